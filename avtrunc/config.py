@@ -1,0 +1,162 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import InputError, line_of
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "config" / "avtrunc.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    kit_tables: bool
+
+    @property
+    def mos(self):
+        return f"mos_{self.process}"
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    input: str
+    output: str
+    sense: str
+    side: dict
+
+    @property
+    def inverting(self):
+        return self.sense == "negative_unate"
+
+
+@dataclass(frozen=True)
+class Branch:
+    name: str
+    parent: str
+    length_um: float
+    sink: bool
+
+
+@dataclass(frozen=True)
+class CaseSpec:
+    name: str
+    layer: str
+    width_um: float
+    section_um: float
+    branches: tuple
+
+
+@dataclass
+class Config:
+    path: Path
+    nominal: float
+    low: float
+    corners: list
+    drivers: dict
+    proof: dict
+    slew_extra_ns: list
+    load_extra_pf: dict
+    cases: list
+    seeds: dict = field(default_factory=dict)
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise InputError(self.path, None, f"no corner named {name!r}")
+
+    def case(self, name):
+        for case in self.cases:
+            if case.name == name:
+                return case
+        raise InputError(self.path, None, f"no case named {name!r}")
+
+
+def _need(table, key, path, where, kind=None):
+    if key not in table:
+        raise InputError(path, line_of(path, where), f"{where}: missing key {key!r}")
+    value = table[key]
+    if kind is not None and not isinstance(value, kind):
+        raise InputError(path, line_of(path, key), f"{where}.{key} has the wrong type ({type(value).__name__})")
+    return value
+
+
+def load(path=None):
+    path = Path(path or DEFAULT)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the configuration ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        line = getattr(error, "lineno", None)
+        raise InputError(path, line, f"not valid TOML: {error}") from None
+
+    number = (int, float)
+    supplies = _need(data, "supplies", path, "[supplies]", dict)
+
+    corners = []
+    for entry in _need(data, "corner", path, "[[corner]]", list):
+        name = _need(entry, "name", path, "[[corner]]", str)
+        where = f"corner {name}"
+        process = _need(entry, "process", path, where, str)
+        if process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise InputError(path, line_of(path, f'"{name}"'), f"{where}: unknown process {process!r}")
+        vdd = float(_need(entry, "vdd", path, where, number))
+        if not 0.3 <= vdd <= 1.65:
+            raise InputError(path, line_of(path, f'"{name}"'), f"{where}: supply {vdd} V is outside 0.3 V to 1.65 V")
+        corners.append(Corner(name, process, vdd,
+                              float(_need(entry, "temp", path, where, number)),
+                              bool(entry.get("kit_tables", False))))
+
+    drivers = {}
+    for cell, entry in _need(data, "driver", path, "[driver]", dict).items():
+        where = f"driver.{cell}"
+        drivers[cell] = Arc(cell,
+                            _need(entry, "input", path, where, str),
+                            _need(entry, "output", path, where, str),
+                            _need(entry, "sense", path, where, str),
+                            dict(entry.get("side", {})))
+
+    proof = _need(data, "proof", path, "[proof]", dict)
+    for cell in _need(proof, "drivers", path, "[proof]", list):
+        if cell not in drivers:
+            raise InputError(path, line_of(path, "drivers ="), f"proof driver {cell} has no [driver.{cell}] arc")
+
+    grid = _need(data, "grid", path, "[grid]", dict)
+    load_extra = _need(grid, "load_extra_pf", path, "[grid]", dict)
+
+    cases = []
+    for entry in _need(data, "case", path, "[[case]]", list):
+        name = _need(entry, "name", path, "[[case]]", str)
+        where = f"case {name}"
+        branches = []
+        known = {"driver"}
+        for branch in _need(entry, "branches", path, where, list):
+            bname = _need(branch, "name", path, where, str)
+            parent = _need(branch, "from", path, where, str)
+            if parent not in known:
+                raise InputError(path, line_of(path, f'name = "{bname}"'),
+                                 f"{where}: branch {bname} starts from {parent!r}, which is not an earlier branch")
+            length = float(_need(branch, "length_um", path, where, number))
+            if length <= 0:
+                raise InputError(path, line_of(path, f'name = "{bname}"'), f"{where}: branch {bname} has no length")
+            known.add(bname)
+            branches.append(Branch(bname, parent, length, bool(branch.get("sink", False))))
+        cases.append(CaseSpec(name, _need(entry, "layer", path, where, str),
+                              float(_need(entry, "width_um", path, where, number)),
+                              float(_need(entry, "section_um", path, where, number)),
+                              tuple(branches)))
+
+    return Config(path, float(_need(supplies, "nominal", path, "[supplies]", number)),
+                  float(_need(supplies, "low", path, "[supplies]", number)),
+                  corners, drivers, proof,
+                  [float(x) for x in _need(grid, "slew_extra_ns", path, "[grid]", list)],
+                  {cell: [float(x) for x in values] for cell, values in load_extra.items()},
+                  cases, dict(data.get("seeds", {})))

@@ -1,0 +1,27 @@
+from pathlib import Path
+
+
+class InputError(Exception):
+    """Bad input: names the file and, where known, the line."""
+
+    def __init__(self, path, line, message):
+        self.path = str(path)
+        self.line = line
+        self.message = message
+        where = f"{self.path}:{line}" if line else self.path
+        super().__init__(f"{where}: {message}")
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed or could not start."""
+
+
+def line_of(path, needle):
+    """First line of a text file holding needle, for error messages; None when absent."""
+    try:
+        for number, text in enumerate(Path(path).read_text().splitlines(), 1):
+            if needle in text:
+                return number
+    except OSError:
+        return None
+    return None

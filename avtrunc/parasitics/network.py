@@ -1,0 +1,63 @@
+from dataclasses import dataclass, field
+
+import networkx
+
+
+@dataclass
+class Net:
+    """One parasitic net in SI units (ohm, farad, henry).
+
+    Node names are SPEF names: pins as INST:PIN (or a top port name), inner nodes as NET:N.
+    A coupling capacitor ties a node of this net to a node of another net; the one-port pi
+    sees that other node as an ideal rail.
+    """
+
+    name: str
+    driver: str
+    sinks: list
+    resistors: list = field(default_factory=list)      # (node_a, node_b, ohm)
+    capacitors: list = field(default_factory=list)     # (node, farad) to ground
+    couplings: list = field(default_factory=list)      # (node, other_net_node, farad)
+    inductors: list = field(default_factory=list)      # (node_a, node_b, henry)
+    source: str = ""                                   # FILE:LINE of the *D_NET, for messages
+
+    @property
+    def ports(self):
+        return [self.driver, *self.sinks]
+
+    def nodes(self):
+        seen = dict.fromkeys(self.ports)
+        for a, b, _ in self.resistors + self.inductors:
+            seen.setdefault(a)
+            seen.setdefault(b)
+        for node, _ in self.capacitors:
+            seen.setdefault(node)
+        for node, _, _ in self.couplings:
+            seen.setdefault(node)
+        return list(seen)
+
+    def graph(self):
+        graph = networkx.MultiGraph()
+        graph.add_nodes_from(self.nodes())
+        for a, b, value in self.resistors:
+            graph.add_edge(a, b, kind="R", value=value)
+        for a, b, value in self.inductors:
+            graph.add_edge(a, b, kind="L", value=value)
+        return graph
+
+    def ground_capacitance(self):
+        return sum(value for _, value in self.capacitors)
+
+    def coupling_capacitance(self):
+        return sum(value for _, _, value in self.couplings)
+
+    def total_capacitance(self):
+        return self.ground_capacitance() + self.coupling_capacitance()
+
+    def total_resistance(self):
+        return sum(value for _, _, value in self.resistors)
+
+
+def spice_node(name):
+    """A SPEF node name as an ngspice node name."""
+    return name.replace(":", "_").replace("/", "_").replace("[", "_").replace("]", "_")
