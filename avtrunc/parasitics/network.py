@@ -61,3 +61,23 @@ class Net:
 def spice_node(name):
     """A SPEF node name as an ngspice node name."""
     return name.replace(":", "_").replace("/", "_").replace("[", "_").replace("]", "_")
+
+
+@dataclass
+class ReducedNet:
+    """A net as OpenSTA reads it: the driver's pi and each load's Elmore delay (SI units).
+
+    c_near is the capacitance at the driver (SPEF's C2), c_far the one behind r (SPEF's C1).
+    """
+
+    name: str
+    driver: str
+    cell: str
+    c_near: float
+    r: float
+    c_far: float
+    elmore: dict                                       # sink pin -> seconds
+
+    @property
+    def total_capacitance(self):
+        return self.c_near + self.c_far
