@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -95,8 +96,8 @@ def load(path=None):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        line = getattr(error, "lineno", None)
-        raise InputError(path, line, f"not valid TOML: {error}") from None
+        found = re.search(r"at line (\d+)", str(error))
+        raise InputError(path, int(found.group(1)) if found else None, f"not valid TOML: {error}") from None
 
     number = (int, float)
     supplies = _need(data, "supplies", path, "[supplies]", dict)

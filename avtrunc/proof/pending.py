@@ -1,0 +1,58 @@
+"""Reading signoff/pending: our own exclusion rows, and the rule that no accuracy row stands there."""
+
+import re
+from pathlib import Path
+
+from ..errors import InputError
+
+ACCURACY = re.compile(r"\b(pi|prima)_(delay|slew)_ratio\b|\bpath(_slew)?_ratio\b")
+NUMBER = re.compile(r"\d")
+
+
+def rows(path):
+    """(line number, key, reason) of each row; blank lines and # comments are skipped."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the pending list ({error.strerror})") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) < 2:
+            raise InputError(path, number, f"row {parts[0]!r} gives no reason")
+        found.append((number, parts[0], parts[1].strip()))
+    return found
+
+
+def exclusions(path):
+    """{(net, corner, driver)} from rows excluded:pi:NET:CORNER:DRIVER; each must give its measured error."""
+    found = set()
+    if not Path(path).exists():
+        raise InputError(path, None, "missing pending list")
+    for number, key, reason in rows(path):
+        if not key.startswith("excluded:"):
+            continue
+        parts = key.split(":")
+        if len(parts) != 5 or parts[1] != "pi" or not all(parts[2:]):
+            raise InputError(path, number, f"{key}: an exclusion is excluded:pi:NET:CORNER:DRIVER")
+        if not NUMBER.search(reason):
+            raise InputError(path, number, f"{key}: the reason must give the measured error")
+        found.add((parts[2], parts[3], parts[4]))
+    return found
+
+
+def check(path):
+    """Problems with the list: an accuracy row on it, or a malformed exclusion. Empty when sound."""
+    problems = []
+    for number, key, reason in rows(path):
+        if ACCURACY.search(key):
+            problems.append(f"{path}:{number}: accuracy row {key} may not stand on the pending list")
+    try:
+        exclusions(path)
+    except InputError as error:
+        problems.append(str(error))
+    return problems
