@@ -374,9 +374,9 @@ def main(argv=None):
             raise InputError(path, None, "missing file")
 
     liberty = kit.liberty_header()
-    if liberty.input_threshold_rise != liberty.output_threshold_rise:
+    if liberty.input_rise != liberty.output_rise:
         raise InputError(liberty.path, None, "input and output delay thresholds differ; the bench takes one")
-    thresholds = Thresholds(liberty.input_threshold_rise, liberty.slew_lower_rise, liberty.slew_upper_rise)
+    thresholds = Thresholds(liberty.input_rise, liberty.slew_lower_rise, liberty.slew_upper_rise)
 
     cases = args.case or [case.name for case in cfg.cases]
     spefs = args.spef or [Path(args.cases_dir) / f"{name}.spef" for name in cases]
@@ -401,9 +401,9 @@ def main(argv=None):
               for c in middles(loads, args.load_intervals or intervals)]
 
     excluded = pending_list.exclusions(args.pending)
-    spiceinit = kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit = kit.kit_root() / kit.SPICEINIT
     bench = Bench(cfg, corner, args.driver, vdd, header.resolve(), netlist.resolve(), folder, thresholds,
-                  root=Path("build"), spiceinit=spiceinit, env=kit.environment())
+                  root=Path("build"), spiceinit=spiceinit, env={"PDK_ROOT": str(kit.pdk_root()), "PDK": kit.KIT})
     outcomes, models, c_pin = bench.prove(nets, subckts, points, excluded)
     write_csv(folder / "proof.csv", outcomes)
     record = Path("build/proof") / corner.name / f"{args.driver}.csv"

@@ -1,0 +1,503 @@
+"""SPEF reading (detailed and reduced nets) and writing of reduced nets with their OpenSTA Tcl."""
+
+import math
+import re
+from pathlib import Path
+
+from avtrunc import __version__
+from avtrunc.errors import InputError
+from avtrunc.parasitics.network import Net, ReducedNet
+
+UNITS = {
+    "*T_UNIT": {"PS": 1e-12, "NS": 1e-9, "US": 1e-6},
+    "*C_UNIT": {"FF": 1e-15, "PF": 1e-12},
+    "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3},
+    "*L_UNIT": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6, "NH": 1e-9},
+}
+
+HEADER = {
+    "*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
+    "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER",
+}
+
+DIRECTIONS = {"I", "O", "B"}
+
+# a name map reference such as *12, *12:3 or *12:A
+MAPPED = re.compile(r"\*(\d+)(.*)")
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+# total capacitance against the sum of the parts
+CAP_RELATIVE = 0.01
+CAP_ABSOLUTE = 1e-18
+
+
+def _tokens(text):
+    """Split a line into tokens, dropping a // comment that is neither quoted nor escaped."""
+    quoted = False
+    escaped = False
+    for position, char in enumerate(text):
+        if escaped:
+            escaped = False
+        elif char == "\\":
+            escaped = True
+        elif char == '"':
+            quoted = not quoted
+        elif not quoted and text.startswith("//", position):
+            text = text[:position]
+            break
+    return text.split()
+
+
+def _is_keyword(token):
+    return token.startswith("*") and not MAPPED.fullmatch(token)
+
+
+class _Reader:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.names = {}
+        self.units = {}
+        self.seen_net = False
+        self.line = 0
+        try:
+            text = self.path.read_text()
+        except OSError as error:
+            raise InputError(path, None, f"cannot read SPEF: {error.strerror}") from error
+        except UnicodeDecodeError as error:
+            raise InputError(path, None, "SPEF is not a text file") from error
+        self.lines = [(number, _tokens(line)) for number, line in enumerate(text.splitlines(), 1)]
+        self.last_line = len(self.lines)
+        self.lines = [(number, tokens) for number, tokens in self.lines if tokens]
+        self.position = 0
+
+    def fail(self, message, line=None):
+        raise InputError(self.path, line or self.line, message)
+
+    def next(self):
+        if self.position >= len(self.lines):
+            return None
+        self.line, tokens = self.lines[self.position]
+        self.position += 1
+        return tokens
+
+    def peek_keyword(self):
+        """The keyword that opens the next line, or None when the line is an entry or absent."""
+        if self.position >= len(self.lines):
+            return None
+        first = self.lines[self.position][1][0]
+        return first if _is_keyword(first) else None
+
+    # values and names
+
+    def number(self, token, what):
+        if not NUMBER.fullmatch(token):
+            self.fail(f"{what} '{token}' is not a number")
+        return float(token)
+
+    def value(self, token, unit, what):
+        if unit not in self.units:
+            self.fail(f"{what} needs {unit}, which the header does not give")
+        value = self.number(token, what)
+        if value < 0:
+            self.fail(f"negative {what} {token}")
+        return value * self.units[unit]
+
+    def name(self, token):
+        match = MAPPED.fullmatch(token)
+        if not match:
+            if token.startswith("*"):
+                self.fail(f"'{token}' is a keyword where a name belongs")
+            return token
+        index = int(match.group(1))
+        if index not in self.names:
+            self.fail(f"name map reference *{index} is not defined")
+        return self.names[index] + match.group(2)
+
+    # header
+
+    def header(self, tokens):
+        keyword = tokens[0]
+        if keyword not in HEADER | set(UNITS) | {"*NAME_MAP", "*PORTS"}:
+            self.fail(f"unknown keyword {keyword}")
+        if self.seen_net:
+            self.fail(f"{keyword} after the first net")
+        if keyword in UNITS:
+            self.unit(tokens)
+        elif keyword == "*DELIMITER":
+            if tokens[1:] != [":"]:
+                self.fail("only ':' is supported as *DELIMITER")
+        elif keyword == "*NAME_MAP":
+            self.name_map()
+        elif keyword == "*PORTS":
+            self.ports()
+
+    def unit(self, tokens):
+        keyword = tokens[0]
+        if len(tokens) != 3:
+            self.fail(f"{keyword} needs a value and a unit word")
+        scale = self.number(tokens[1], keyword)
+        if scale <= 0:
+            self.fail(f"{keyword} value {tokens[1]} must be positive")
+        words = UNITS[keyword]
+        word = tokens[2].upper()
+        if word not in words:
+            self.fail(f"unknown unit word {tokens[2]} for {keyword} (expected {' '.join(words)})")
+        self.units[keyword] = scale * words[word]
+
+    def name_map(self):
+        while self.position < len(self.lines) and MAPPED.fullmatch(self.lines[self.position][1][0]):
+            tokens = self.next()
+            index = int(MAPPED.fullmatch(tokens[0]).group(1))
+            if len(tokens) != 2 or MAPPED.fullmatch(tokens[0]).group(2):
+                self.fail("a name map entry is *INDEX NAME")
+            if index in self.names:
+                self.fail(f"name map index *{index} defined twice")
+            self.names[index] = tokens[1]
+
+    def ports(self):
+        while self.position < len(self.lines) and not self.peek_keyword():
+            tokens = self.next()
+            self.name(tokens[0])
+            if len(tokens) < 2 or tokens[1] not in DIRECTIONS:
+                self.fail("a port entry is NAME DIRECTION with direction I, O or B")
+            self.attributes(tokens[2:])
+
+    def attributes(self, tokens):
+        """Optional *C x y, *L cap, *S rise fall and *D cell after a port or pin."""
+        counts = {"*C": 2, "*L": 1, "*S": 2, "*D": 1}
+        index = 0
+        while index < len(tokens):
+            keyword = tokens[index]
+            if keyword not in counts:
+                self.fail(f"unknown connection attribute {keyword}")
+            values = tokens[index + 1:index + 1 + counts[keyword]]
+            if len(values) < counts[keyword]:
+                self.fail(f"{keyword} needs {counts[keyword]} value(s)")
+            if keyword == "*L":
+                self.value(values[0], "*C_UNIT", "pin capacitance")
+            elif keyword in ("*C", "*S"):
+                for value in values:
+                    self.number(value, keyword)
+            index += 1 + counts[keyword]
+
+    # document
+
+    def read(self, kinds):
+        """Read the header and yield the opening tokens of each net of the given kinds."""
+        if not self.lines:
+            raise InputError(self.path, 1, "file is empty")
+        while True:
+            tokens = self.next()
+            if tokens is None:
+                break
+            keyword = tokens[0]
+            if keyword in kinds:
+                self.seen_net = True
+                yield keyword, tokens
+            elif not _is_keyword(keyword):
+                self.fail(f"unexpected '{' '.join(tokens)}' outside a net")
+            else:
+                self.header(tokens)
+
+    def section(self):
+        """Entry lines up to the next keyword."""
+        while self.position < len(self.lines) and not self.peek_keyword():
+            yield self.next()
+
+
+def _pin_owner(name):
+    """Split NAME:SUFFIX at the last unescaped colon; None for a bare name."""
+    for position in range(len(name) - 1, 0, -1):
+        if name[position] == ":" and name[position - 1] != "\\":
+            return name[:position]
+    return None
+
+
+def _read_d_net(reader, tokens, nets_seen):
+    net_line = reader.line
+    source = f"{reader.path}:{net_line}"
+    if len(tokens) != 3:
+        reader.fail("*D_NET needs a net name and a total capacitance")
+    for unit in ("*C_UNIT", "*R_UNIT"):
+        if unit not in reader.units:
+            reader.fail(f"{unit} missing before the first *D_NET")
+    name = reader.name(tokens[1])
+    if name in nets_seen:
+        reader.fail(f"net {name} defined twice (first at {nets_seen[name]})")
+    nets_seen[name] = source
+    total = reader.value(tokens[2], "*C_UNIT", "total capacitance")
+
+    connections = []
+    ground, coupled, resistors, inductors = [], [], [], []
+    ended = False
+    while not ended:
+        keyword = reader.peek_keyword()
+        if keyword is None:
+            if reader.position >= len(reader.lines):
+                reader.fail(f"net {name} has no *END (the file ends at line {reader.last_line})",
+                            net_line)
+            reader.next()
+            reader.fail(f"entry outside a section in net {name}")
+        reader.next()
+        if keyword == "*END":
+            ended = True
+        elif keyword == "*CONN":
+            _read_conn(reader, connections)
+        elif keyword == "*CAP":
+            for entry in reader.section():
+                if len(entry) not in (3, 4):
+                    reader.fail("a *CAP entry is ID NODE VALUE or ID NODE OTHER VALUE")
+                nodes = [reader.name(token) for token in entry[1:-1]]
+                value = reader.value(entry[-1], "*C_UNIT", "capacitance")
+                (ground if len(nodes) == 1 else coupled).append((reader.line, nodes, value))
+        elif keyword in ("*RES", "*INDUC"):
+            unit = "*R_UNIT" if keyword == "*RES" else "*L_UNIT"
+            what = "resistance" if keyword == "*RES" else "inductance"
+            for entry in reader.section():
+                if len(entry) != 4:
+                    reader.fail(f"a {keyword} entry is ID NODE NODE VALUE")
+                nodes = [reader.name(token) for token in entry[1:3]]
+                value = reader.value(entry[3], unit, what)
+                (resistors if keyword == "*RES" else inductors).append((reader.line, nodes, value))
+        else:
+            reader.fail(f"unknown keyword {keyword} in net {name}")
+
+    # membership of every node
+    pins = {pin for _, pin, _, _ in connections}
+
+    def own(node):
+        return node in pins or _pin_owner(node) == name
+
+    def check(line, nodes, what):
+        for node in nodes:
+            if not own(node):
+                reader.fail(f"{what} names node {node}, which is not in net {name}", line)
+
+    for line, nodes, _ in ground:
+        check(line, nodes, "capacitor")
+    for line, nodes, _ in resistors:
+        check(line, nodes, "resistor")
+    for line, nodes, _ in inductors:
+        check(line, nodes, "inductor")
+    couplings = []
+    for line, (first, second), value in coupled:
+        if own(first) and own(second):
+            reader.fail(f"coupling capacitor joins two nodes of net {name}", line)
+        if own(first):
+            couplings.append((first, second, value))
+        elif own(second):
+            couplings.append((second, first, value))
+        else:
+            reader.fail(f"coupling capacitor touches no node of net {name}", line)
+
+    # driver and sinks
+    drivers = [pin for _, pin, kind, direction in connections
+               if (kind, direction) in (("*I", "O"), ("*P", "I"))]
+    if len(drivers) != 1:
+        found = ", ".join(drivers) if drivers else "none"
+        reader.fail(f"net {name} needs exactly one driver (*I with O or *P with I), found {found}",
+                    net_line)
+    sinks = [pin for _, pin, _, _ in connections if pin != drivers[0]]
+
+    parts = sum(value for _, _, value in ground) + sum(value for _, _, value in coupled)
+    if abs(total - parts) > CAP_RELATIVE * parts + CAP_ABSOLUTE:
+        reader.fail(f"net {name} total capacitance {total:.6g} F differs from the sum of its "
+                    f"*CAP entries {parts:.6g} F by more than 1 %", net_line)
+
+    return Net(
+        name=name,
+        driver=drivers[0],
+        sinks=sinks,
+        resistors=[(a, b, value) for _, (a, b), value in resistors],
+        capacitors=[(node, value) for _, (node,), value in ground],
+        couplings=couplings,
+        inductors=[(a, b, value) for _, (a, b), value in inductors],
+        source=source,
+    )
+
+
+def _read_conn(reader, connections):
+    while reader.peek_keyword() in (None, "*P", "*I") and reader.position < len(reader.lines):
+        entry = reader.next()
+        kind = entry[0]
+        if kind not in ("*P", "*I"):
+            reader.fail(f"'{kind}' where *P or *I belongs in *CONN")
+        if len(entry) < 3:
+            reader.fail(f"a {kind} entry needs a name and a direction")
+        pin = reader.name(entry[1])
+        if entry[2] not in DIRECTIONS:
+            reader.fail(f"direction {entry[2]} of {pin} is not I, O or B")
+        if kind == "*I" and _pin_owner(pin) is None:
+            reader.fail(f"*I pin {pin} is not INST:PIN")
+        if any(pin == seen for _, seen, _, _ in connections):
+            reader.fail(f"pin {pin} connected twice")
+        reader.attributes(entry[3:])
+        connections.append((reader.line, pin, kind, entry[2]))
+
+
+def read_spef(path):
+    """Detailed nets (*D_NET) of a SPEF file, in SI units."""
+    reader = _Reader(path)
+    nets = []
+    seen = {}
+    for _, tokens in reader.read({"*D_NET"}):
+        nets.append(_read_d_net(reader, tokens, seen))
+    if not nets:
+        raise InputError(path, reader.last_line, "no *D_NET in the file")
+    return nets
+
+
+def _read_r_net(reader, tokens, seen):
+    net_line = reader.line
+    if len(tokens) != 3:
+        reader.fail("*R_NET needs a net name and a total capacitance")
+    for unit in ("*C_UNIT", "*R_UNIT", "*T_UNIT"):
+        if unit not in reader.units:
+            reader.fail(f"{unit} missing before the first *R_NET")
+    name = reader.name(tokens[1])
+    if name in seen:
+        reader.fail(f"net {name} defined twice")
+    seen.add(name)
+    total = reader.value(tokens[2], "*C_UNIT", "total capacitance")
+
+    fields = {}
+    elmore = {}
+    while True:
+        keyword = reader.peek_keyword()
+        if keyword is None:
+            if reader.position >= len(reader.lines):
+                reader.fail(f"net {name} has no *END (the file ends at line {reader.last_line})",
+                            net_line)
+            reader.next()
+            reader.fail(f"entry outside a section in net {name}")
+        entry = reader.next()
+        if keyword == "*END":
+            if "*LOADS" not in fields:
+                reader.fail(f"net {name} ends before *LOADS")
+            break
+        if keyword in fields or "*LOADS" in fields:
+            reader.fail(f"{keyword} out of place in net {name} (one driver per net is read)")
+        if keyword in ("*DRIVER", "*CELL"):
+            if len(entry) != 2:
+                reader.fail(f"{keyword} needs one name")
+            fields[keyword] = reader.name(entry[1])
+        elif keyword == "*C2_R1_C1":
+            if len(entry) != 4:
+                reader.fail("*C2_R1_C1 needs three values")
+            fields[keyword] = (
+                reader.value(entry[1], "*C_UNIT", "C2"),
+                reader.value(entry[2], "*R_UNIT", "R1"),
+                reader.value(entry[3], "*C_UNIT", "C1"),
+            )
+        elif keyword == "*LOADS":
+            missing = [key for key in ("*DRIVER", "*CELL", "*C2_R1_C1") if key not in fields]
+            if missing:
+                reader.fail(f"*LOADS before {' '.join(missing)} in net {name}")
+            fields[keyword] = True
+            while reader.peek_keyword() == "*RC":
+                load = reader.next()
+                if len(load) != 3:
+                    reader.fail("an *RC entry is *RC PIN DELAY")
+                pin = reader.name(load[1])
+                if pin in elmore:
+                    reader.fail(f"load {pin} listed twice")
+                elmore[pin] = reader.value(load[2], "*T_UNIT", "Elmore delay")
+        else:
+            reader.fail(f"unknown keyword {keyword} in net {name}")
+
+    c_near, r, c_far = fields["*C2_R1_C1"]
+    if abs(total - (c_near + c_far)) > CAP_RELATIVE * (c_near + c_far) + CAP_ABSOLUTE:
+        reader.fail(f"net {name} total capacitance differs from C2 + C1 by more than 1 %", net_line)
+    return ReducedNet(name=name, driver=fields["*DRIVER"], cell=fields["*CELL"],
+                      c_near=c_near, r=r, c_far=c_far, elmore=elmore)
+
+
+def read_rnet(path):
+    """Reduced nets (*R_NET) of a SPEF file as written by write_rnet, in SI units."""
+    reader = _Reader(path)
+    nets = []
+    seen = set()
+    for _, tokens in reader.read({"*R_NET"}):
+        nets.append(_read_r_net(reader, tokens, seen))
+    if not nets:
+        raise InputError(path, reader.last_line, "no *R_NET in the file")
+    return nets
+
+
+# writers
+
+def _number(value, what):
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{what} is {value}, which cannot be written")
+    return f"{value:.9g}"
+
+
+def _pi_text(net, farad, ohm):
+    return (
+        _number(net.c_near * farad, f"c_near of {net.name}"),
+        _number(net.r * ohm, f"r of {net.name}"),
+        _number(net.c_far * farad, f"c_far of {net.name}"),
+    )
+
+
+def _elmore_text(net):
+    return [(pin, _number(delay * 1e9, f"Elmore delay of {net.name} to {pin}"))
+            for pin, delay in net.elmore.items()]
+
+
+def write_rnet(path, reduced_nets, design="avtrunc", header_lines=()):
+    """One *R_NET per reduced net; header_lines become comments under the first line."""
+    lines = ["// generated by avtrunc reduce"]
+    lines += [line if line.startswith("//") else f"// {line}" for line in header_lines]
+    lines += [
+        '*SPEF "IEEE 1481-1998"',
+        f'*DESIGN "{design}"',
+        '*DATE ""',
+        '*VENDOR "avtrunc"',
+        '*PROGRAM "avtrunc reduce"',
+        f'*VERSION "{__version__}"',
+        '*DESIGN_FLOW "NAME_SCOPE LOCAL"',
+        "*DIVIDER /",
+        "*DELIMITER :",
+        "*BUS_DELIMITER [ ]",
+        "*T_UNIT 1 NS",
+        "*C_UNIT 1 FF",
+        "*R_UNIT 1 OHM",
+        "*L_UNIT 1 HENRY",
+        "",
+    ]
+    for net in reduced_nets:
+        near, r, far = _pi_text(net, 1e15, 1.0)
+        total = _number(net.total_capacitance * 1e15, f"total capacitance of {net.name}")
+        lines += [
+            f"*R_NET {net.name} {total}",
+            f"*DRIVER {net.driver}",
+            f"*CELL {net.cell}",
+            f"*C2_R1_C1 {near} {r} {far}",
+            "*LOADS",
+        ]
+        lines += [f"*RC {pin} {delay}" for pin, delay in _elmore_text(net)]
+        lines += ["*END", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def _tcl_pin(name):
+    owner = _pin_owner(name)
+    if owner is not None:
+        name = f"{owner}/{name[len(owner) + 1:]}"
+    if re.search(r'[\s\[\]{}$;"\\]', name):
+        return "{" + name + "}"
+    return name
+
+
+def write_pi_tcl(path, reduced_nets):
+    """The same pi and Elmore values as OpenSTA commands for both transitions (pF, kohm, ns)."""
+    lines = ["# generated by avtrunc reduce"]
+    for net in reduced_nets:
+        driver = _tcl_pin(net.driver)
+        near, r, far = _pi_text(net, 1e12, 1e-3)
+        lines.append(f"sta::set_pi_model {driver} {near} {r} {far}")
+        for pin, delay in _elmore_text(net):
+            lines.append(f"sta::set_elmore {driver} {_tcl_pin(pin)} {delay}")
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,63 @@
+"""Reduced models written as ngspice subcircuits."""
+
+from ..errors import InputError
+from ..parasitics.mna import locate
+from ..parasitics.network import spice_node
+
+UNIT_CAPACITANCE = 1e-12
+
+
+def _value(number):
+    return f"{number:.5e}"
+
+
+def _check_ports(model, ports):
+    if len(set(ports)) != len(ports):
+        raise InputError(*locate(model.source, model.net),
+                         f"net {model.net}: pins map onto the same ngspice node ({' '.join(ports)})")
+
+
+def pi_subckt(model, name):
+    ports = [spice_node(pin) for pin in model.ports]
+    _check_ports(model, ports)
+
+    # internal node names must stay clear of the pins
+    taken = set(ports)
+
+    def local(base):
+        node = base
+        while node in taken:
+            node += "_"
+        taken.add(node)
+        return node
+
+    driver = ports[0]
+    far = local("pi_far")
+    lines = [
+        f"* net {model.net}: O'Brien-Savarino pi model with a transfer to each sink",
+        f".subckt {name} {' '.join(ports)}",
+        f"Cnear {driver} 0 {_value(model.c_near)}",
+        f"Rpi {driver} {far} {_value(model.r)}",
+        f"Cfar {far} 0 {_value(model.c_far)}",
+    ]
+
+    # sink buffers
+    for k, (sink, port) in enumerate(zip(model.sinks, ports[1:]), 1):
+        transfer = model.transfers[sink]
+        if transfer.b1 == 0:
+            lines.append(f"Eout{k} {port} 0 {driver} 0 1")
+            continue
+        source = local(f"t{k}_in")
+        held = local(f"t{k}_cap")
+        lines.append(f"Ein{k} {source} 0 {driver} 0 1")
+        if transfer.b2 > 0:
+            middle = local(f"t{k}_mid")
+            lines.append(f"Rt{k} {source} {middle} {_value(transfer.b1 / UNIT_CAPACITANCE)}")
+            lines.append(f"Lt{k} {middle} {held} {_value(transfer.b2 / UNIT_CAPACITANCE)}")
+        else:
+            lines.append(f"Rt{k} {source} {held} {_value(transfer.b1 / UNIT_CAPACITANCE)}")
+        lines.append(f"Ct{k} {held} 0 {_value(UNIT_CAPACITANCE)}")
+        lines.append(f"Eout{k} {port} 0 {held} 0 1")
+
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,79 @@
+"""O'Brien and Savarino pi model of a loaded net, with a transfer to every sink."""
+
+from dataclasses import dataclass
+
+from ..parasitics.mna import fail
+from ..parasitics.network import ReducedNet
+from .moments import admittance_moments, transfer_moments
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """H(s) = 1/(1 + b1·s + b2·s²), with b2 = 0 for a single pole."""
+
+    b1: float
+    b2: float
+
+
+@dataclass
+class PiModel:
+    net: str
+    driver: str
+    sinks: list
+    c_near: float
+    r: float
+    c_far: float
+    sink_loads: dict
+    transfers: dict
+    elmore: dict
+    cell: str = ""
+    source: str = ""
+
+    @property
+    def ports(self):
+        return [self.driver, *self.sinks]
+
+    @property
+    def total_capacitance(self):
+        return self.c_near + self.c_far
+
+    def to_reduced(self, cell=None):
+        return ReducedNet(self.net, self.driver, self.cell if cell is None else cell,
+                          self.c_near, self.r, self.c_far, dict(self.elmore))
+
+
+def choose_transfer(m1, m2):
+    """Two-moment transfer where its poles are stable, else the Elmore pole."""
+    b1 = -m1
+    b2 = m1 * m1 - m2
+    if b1 > 0 and b2 > 0:
+        return Transfer(b1, b2)
+    return Transfer(b1, 0.0)
+
+
+def fit_pi(net, sink_loads, cell=""):
+    sink_loads = dict(sink_loads or {})
+    stray = set(sink_loads) - set(net.sinks)
+    if stray:
+        raise fail(net, f"sink load given for {' '.join(sorted(stray))}, which is not a sink of the net")
+    loads = {sink: float(sink_loads.get(sink, 0.0)) for sink in net.sinks}
+
+    # pi from the driver's admittance
+    y1, y2, y3 = admittance_moments(net, loads)
+    if not (y2 < 0 and y3 > 0):
+        raise fail(net, f"no valid pi model (y2 = {y2:.6g}, y3 = {y3:.6g})")
+    c_far = y2 * y2 / y3
+    c_near = y1 - c_far
+    r = -y3 * y3 / y2 ** 3
+
+    # transfers to the sinks
+    transfers = {}
+    delays = {}
+    for sink, (m1, m2) in transfer_moments(net, loads, 2).items():
+        if m1 > 0:
+            raise fail(net, f"sink {sink} has a negative Elmore delay ({-m1:.6g} s)")
+        transfers[sink] = choose_transfer(m1, m2)
+        delays[sink] = -m1
+
+    return PiModel(net.name, net.driver, list(net.sinks), c_near, r, c_far, loads,
+                   transfers, delays, cell, net.source)
