@@ -17,7 +17,7 @@ MODELS = "libs.tech/ngspice/models"
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
 
-# Magic numbers the two top metals as metal6 and metal7 (their resist values match the ITF's RPSQ)
+# Magic calls the two top metals metal6 and metal7 (their resist values match the ITF's RPSQ)
 MAGIC_LAYER = {
     "Metal1": "metal1",
     "Metal2": "metal2",
@@ -256,28 +256,36 @@ def _percent(path, number, attribute, text):
 def liberty_header(path=None):
     path = Path(path) if path else kit_file(TYPICAL_LIBERTY)
     found = {}
+    library = None
     for number, text, depth in _liberty_header_lines(path):
+        if depth == 0 and library is None and re.match(r"\s*library\s*\(", text):
+            library = number
         if depth != 1:
             continue
         match = re.match(r"\s*([a-z_]+)\s*([:(].*)$", text)
         if match and match.group(1) not in found:
             found[match.group(1)] = (number, match.group(2).strip())
+    if library is None:
+        raise InputError(path, None, "no library group before the first cell")
 
     values = {}
-    for attribute in UNITS:
+    for field, attribute in [(name, name) for name in UNITS] + list(THRESHOLDS.items()):
         if attribute not in found:
-            raise InputError(path, None, f"the library header has no {attribute}")
-        values[attribute] = _unit(path, *found[attribute][:1], attribute, found[attribute][1])
-    for field, attribute in THRESHOLDS.items():
-        if attribute not in found:
-            raise InputError(path, None, f"the library header has no {attribute}")
-        values[field] = _percent(path, found[attribute][0], attribute, found[attribute][1])
+            raise InputError(path, library, f"the library header has no {attribute}")
+        number, text = found[attribute]
+        read = _unit if attribute in UNITS else _percent
+        values[field] = read(path, number, attribute, text)
+
     derate = 1.0
     if "slew_derate_from_library" in found:
         number, text = found["slew_derate_from_library"]
-        derate = _percent(path, number, "slew_derate_from_library", text) * 100
-        if derate > 1:
-            raise InputError(path, number, f"slew_derate_from_library is above 1: {text}")
+        match = re.fullmatch(r":\s*([0-9.eE+-]+)\s*;?", text)
+        try:
+            derate = float(match.group(1))
+        except (AttributeError, ValueError):
+            derate = 0.0
+        if not 0 < derate <= 1:
+            raise InputError(path, number, f"slew_derate_from_library has a value that cannot be read: {text}")
 
     return Header(str(path), values["time_unit"], values["capacitive_load_unit"],
                   values["pulling_resistance_unit"], values["voltage_unit"],
@@ -298,10 +306,12 @@ def _index(path, number, text):
 def _group(lines, start):
     """Lines of the brace group that opens on line index start."""
     depth = 0
+    opened = False
     for index in range(start, len(lines)):
         depth += lines[index].count("{") - lines[index].count("}")
+        opened = opened or "{" in lines[index]
         yield index, lines[index]
-        if depth <= 0 and "{" in "".join(lines[start:index + 1]):
+        if opened and depth <= 0:
             return
 
 

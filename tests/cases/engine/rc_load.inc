@@ -1,0 +1,2 @@
+* load of the rc step deck
+c1 out 0 2p
