@@ -89,11 +89,16 @@ def model_header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def environment():
+    """What the kit's .spiceinit needs to find the OSDI models."""
+    return {"PDK_ROOT": str(pdk_root()), "PDK": KIT}
+
+
 def prepare_run_folder(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit_file(SPICEINIT), folder / ".spiceinit")
-    return {"PDK_ROOT": str(pdk_root()), "PDK": KIT}
+    return environment()
 
 
 # Cell netlists

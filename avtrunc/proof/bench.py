@@ -129,7 +129,8 @@ class Bench:
     # runs
 
     def simulate(self, tasks):
-        results = engine.run_tasks(tasks, root=self.root, spiceinit=self.spiceinit, env=self.env)
+        results = engine.run_tasks(tasks, root=self.root, spiceinit=self.spiceinit, env=self.env,
+                                   runs=self.folder.resolve() / "run")
         return results
 
     def analysis(self, point, window):
@@ -137,6 +138,13 @@ class Bench:
         stop = ramp + 2 * window + ramp
         step = window / self.cfg.proof["time_points"]
         return f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ramp
+
+    def run(self, net, point, window):
+        """One point on a loaded deck: its slew, load and window altered, then the transient."""
+        analysis, _ = self.analysis(point, window)
+        alters = [f"alterparam slew={point.slew:.6g}", f"alterparam cload={point.cload:.6g}",
+                  f"alterparam wnd={window:.6g}", "reset"]
+        return engine.Run(alters, analysis, self.vectors(net))
 
     def vectors(self, net):
         return ["time", "v(in)"] + [f"v({spice_node(pin)})" for pin in net.sinks]
@@ -203,21 +211,24 @@ class Bench:
             for point in points:
                 ramp = point.slew / (self.thresholds.slew_high - self.thresholds.slew_low)
                 window[net.name, point.slew, point.cload] = ramp + factor * (elmore_guess + 1e-9)
+        initial = dict(window)
         pending = [(net, point) for net in nets for point in points]
         for attempt in range(self.cfg.proof["stop_doublings"] + 1):
             if not pending:
                 break
-            tasks = []
-            for net, point in pending:
+            tasks, order = [], []
+            for net in nets:
+                mine = [point for other, point in pending if other is net]
+                if not mine:
+                    continue
                 name, text = subckts[net.name]
-                win = window[net.name, point.slew, point.cload]
-                deck = self.proof_deck(net, "full", name, text, point, win)
-                analysis, _ = self.analysis(point, win)
-                tasks.append(engine.Task(deck, [engine.Run([], analysis, self.vectors(net))]))
-            results = self.simulate(tasks)
+                deck = self.proof_deck(net, "full", name, text, points[0], initial[net.name, points[0].slew, points[0].cload])
+                tasks.append(engine.Task(deck, [self.run(net, point, window[net.name, point.slew, point.cload])
+                                                for point in mine]))
+                order += [(net, point) for point in mine]
+            results = [result for runs in self.simulate(tasks) for result in runs]
             still = []
-            for (net, point), runs in zip(pending, results):
-                result = runs[0]
+            for (net, point), result in zip(order, results):
                 key = net.name, point.slew, point.cload
                 if not result.ok:
                     raise SimulationError(f"full net {net.name} at slew {point.slew:.4g} s, load {point.cload:.4g} F failed: {result.error}")
@@ -236,25 +247,24 @@ class Bench:
             names = ", ".join(f"{net.name} at slew {point.slew:.4g} s, load {point.cload:.4g} F" for net, point in pending)
             raise SimulationError(f"full net never settled after {self.cfg.proof['stop_doublings']} doublings: {names}")
 
-        # pi models, refitted for each set of sink loads
+        # pi models, refitted for each set of sink loads; one deck a load, the slews altered
         tasks = []
         order = []
         for net in nets:
-            for point in points:
-                loads = {pin: point.cload + c_pin for pin in net.sinks}
+            for cload in dict.fromkeys(point.cload for point in points):
+                mine = [point for point in points if point.cload == cload]
+                loads = {pin: cload + c_pin for pin in net.sinks}
                 model = fit_pi(net, loads, cell=self.driver)
                 name = f"{net.name}_pi"
-                text = pi_subckt(model, name)
-                key = net.name, point.slew, point.cload
-                deck = self.proof_deck(net, "pi", name, text, point, window[key])
-                analysis, _ = self.analysis(point, window[key])
-                tasks.append(engine.Task(deck, [engine.Run([], analysis, self.vectors(net))]))
-                order.append((net, point))
-        results = self.simulate(tasks)
+                deck = self.proof_deck(net, "pi", name, pi_subckt(model, name), mine[0],
+                                       window[net.name, mine[0].slew, cload])
+                tasks.append(engine.Task(deck, [self.run(net, point, window[net.name, point.slew, cload])
+                                                for point in mine]))
+                order += [(net, point) for point in mine]
+        results = [result for runs in self.simulate(tasks) for result in runs]
         allowance_pct = self.cfg.proof["allowance_pct"]
         allowance_s = self.cfg.proof["allowance_ps"] * 1e-12
-        for (net, point), runs in zip(order, results):
-            result = runs[0]
+        for (net, point), result in zip(order, results):
             key = net.name, point.slew, point.cload
             if not result.ok:
                 raise SimulationError(f"pi model of {net.name} failed to simulate: {result.error}")
@@ -403,7 +413,7 @@ def main(argv=None):
     excluded = pending_list.exclusions(args.pending)
     spiceinit = kit.kit_root() / kit.SPICEINIT
     bench = Bench(cfg, corner, args.driver, vdd, header.resolve(), netlist.resolve(), folder, thresholds,
-                  root=Path("build"), spiceinit=spiceinit, env={"PDK_ROOT": str(kit.pdk_root()), "PDK": kit.KIT})
+                  root=Path("build"), spiceinit=spiceinit, env=kit.environment())
     outcomes, models, c_pin = bench.prove(nets, subckts, points, excluded)
     write_csv(folder / "proof.csv", outcomes)
     record = Path("build/proof") / corner.name / f"{args.driver}.csv"

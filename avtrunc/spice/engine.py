@@ -363,14 +363,14 @@ class _Slot:
         self.ending = False
 
 
-def _simulate(queue, jobs, root, spiceinit, env, library, on_result):
+def _simulate(queue, jobs, runs, spiceinit, env, library, on_result):
     """Runs every queued deck on `jobs` workers; on_result(task, run, ok, error, vectors, record)."""
     context = multiprocessing.get_context("spawn")
     slots = {}
 
     def start(number):
         receiver, sender = context.Pipe()
-        folder = Path(root) / "run" / f"w{number}"
+        folder = Path(runs) / f"w{number}"
         process = context.Process(target=_worker, args=(str(folder), spiceinit, env, library, sender), daemon=True)
         process.start()
         sender.close()
@@ -438,8 +438,12 @@ def _simulate(queue, jobs, root, spiceinit, env, library, on_result):
             slot.process.join()
 
 
-def run_tasks(tasks, jobs=None, root="build", spiceinit=None, env=None, base=None):
-    """Results of every run of every task, in task order, from the cache where it has them."""
+def run_tasks(tasks, jobs=None, root="build", spiceinit=None, env=None, base=None, runs=None):
+    """Results of every run of every task, in task order, from the cache where it has them.
+
+    The cache lives in ROOT/cache and the worker folders in RUNS (default ROOT/run). Processes that
+    run side by side share the cache but must each have their own RUNS.
+    """
     tasks = list(tasks)
     root = Path(root).resolve()
     if spiceinit is not None:
@@ -486,7 +490,8 @@ def run_tasks(tasks, jobs=None, root="build", spiceinit=None, env=None, base=Non
         results[number][index] = Result(ok, error, vectors if ok else {}, cached=False)
 
     if queue:
-        _simulate(queue, min(jobs, len(queue)), root, spiceinit, env, library_name(), on_result)
+        _simulate(queue, min(jobs, len(queue)), Path(runs) if runs else root / "run", spiceinit, env,
+                  library_name(), on_result)
 
     for number, task in enumerate(tasks):
         for index in range(len(task.runs)):
