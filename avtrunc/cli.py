@@ -2,76 +2,55 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from .errors import InputError, SimulationError
 
-
-def cases(argv):
-    parser = argparse.ArgumentParser(prog="avtrunc cases", description="write the test nets from kit metal data")
-    parser.add_argument("--out", default="tests/cases")
-    parser.add_argument("--config", default=None)
-    args = parser.parse_args(argv)
-    from . import config
-    from .cases.generate import write_all
-    for spef, spice in write_all(config.load(args.config), args.out):
-        print(f"wrote {spef} and {spice}")
-    return 0
+VERBS = {
+    "cases": ("avtrunc.cases.command", "write the test nets from kit metal data, as SPEF and SPICE"),
+    "reduce": ("avtrunc.reduce.command", "reduce each net of a SPEF file to a pi model, as SPEF and OpenSTA Tcl"),
+    "prove": ("avtrunc.proof.command", "prove the reduced models of every case net behind one driver cell"),
+    "report": ("avtrunc.proof.report", "write the proof report from the bench records"),
+    "pending": ("avtrunc.proof.pending", "check signoff/pending"),
+}
 
 
-def reduce(argv):
-    parser = argparse.ArgumentParser(prog="avtrunc reduce", description="reduce each net of a SPEF file to a pi model")
-    parser.add_argument("spef")
-    parser.add_argument("--cell", required=True, help="driver cell, written as *CELL")
-    parser.add_argument("--sink-ff", type=float, required=True, help="receiver pin capacitance at each sink, fF")
-    parser.add_argument("--out", required=True, help="SPEF to write; a Tcl file of the same name goes beside it")
-    args = parser.parse_args(argv)
-    from .parasitics.spef import read_spef, write_pi_tcl, write_rnet
-    from .reduce.pi import fit_pi
-    reduced = []
-    for net in read_spef(args.spef):
-        model = fit_pi(net, {pin: args.sink_ff * 1e-15 for pin in net.sinks}, cell=args.cell)
-        reduced.append(model.to_reduced(args.cell))
-        print(f"{net.name}: C2 {model.c_near * 1e15:.2f} fF, R1 {model.r:.1f} ohm, C1 {model.c_far * 1e15:.2f} fF")
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    write_rnet(out, reduced)
-    write_pi_tcl(out.with_suffix(".tcl"), reduced)
-    print(f"wrote {out} and {out.with_suffix('.tcl')}")
-    return 0
+class UsageError(Exception):
+    """A command line that cannot be read."""
 
 
-def prove(argv):
-    from .proof.bench import main
-    return main(argv)
+class Parser(argparse.ArgumentParser):
+    """argparse with a one-line error instead of usage text and exit."""
+
+    def error(self, message):
+        raise UsageError(f"{self.prog}: {message} (see {self.prog} --help)")
 
 
-def report(argv):
-    from .proof.report import main
-    return main(argv)
-
-
-def pending(argv):
-    parser = argparse.ArgumentParser(prog="avtrunc pending", description="check signoff/pending")
-    parser.add_argument("path", nargs="?", default="signoff/pending")
-    args = parser.parse_args(argv)
-    from .proof.pending import check
-    problems = check(args.path)
-    for line in problems:
-        print(line, file=sys.stderr)
-    return 1 if problems else 0
-
-
-VERBS = {"cases": cases, "reduce": reduce, "prove": prove, "report": report, "pending": pending}
+def usage():
+    lines = ["usage: avtrunc VERB [options]   (avtrunc VERB --help for each verb's options)", "", "verbs:"]
+    lines += [f"  {verb:8} {about}" for verb, (_, about) in VERBS.items()]
+    return "\n".join(lines)
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv[0] in ("-h", "--help", "help"):
+        print(usage())
+        return 0
     if not argv or argv[0] not in VERBS:
-        print(f"usage: avtrunc {{{','.join(VERBS)}}} ...", file=sys.stderr)
+        given = f"unknown verb {argv[0]!r}" if argv else "no verb given"
+        print(f"avtrunc: {given}; the verbs are {', '.join(VERBS)} (see avtrunc --help)", file=sys.stderr)
         return 2
+    verb = argv[0]
     try:
-        return VERBS[argv[0]](argv[1:])
-    except (InputError, SimulationError) as error:
-        print(f"avtrunc {argv[0]}: {error}", file=sys.stderr)
+        module = __import__(VERBS[verb][0], fromlist=["main"])
+        return module.main(argv[1:])
+    except UsageError as error:
+        print(error, file=sys.stderr)
+        return 2
+    except InputError as error:
+        print(f"avtrunc {verb}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    except SimulationError as error:
+        # ngspice's own lines follow the first, so they are kept
+        print(f"avtrunc {verb}: {error}", file=sys.stderr)
         return 1

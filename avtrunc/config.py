@@ -16,6 +16,7 @@ class Corner:
     vdd: float
     temp: float
     kit_tables: bool
+    liberty: str = None          # the kit's Liberty file of this corner, where it ships one
 
     @property
     def mos(self):
@@ -52,6 +53,23 @@ class CaseSpec:
     branches: tuple
 
 
+@dataclass(frozen=True)
+class Receiver:
+    cell: str
+    pin_slew: float
+    pin_window: float
+    pin_time_points: int
+
+
+@dataclass(frozen=True)
+class StressPoint:
+    name: str
+    driver: str
+    case: str
+    slew: float
+    sink_load: float
+
+
 @dataclass
 class Config:
     path: Path
@@ -63,19 +81,24 @@ class Config:
     slew_extra_ns: list
     load_extra_pf: dict
     cases: list
+    receiver: Receiver = None
+    stress: list = field(default_factory=list)
+    reduce: dict = field(default_factory=dict)
     seeds: dict = field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners:
             if corner.name == name:
                 return corner
-        raise InputError(self.path, None, f"no corner named {name!r}")
+        raise InputError(self.path, None, f"no corner named {name!r} (the corners are "
+                                          f"{', '.join(corner.name for corner in self.corners)})")
 
     def case(self, name):
         for case in self.cases:
             if case.name == name:
                 return case
-        raise InputError(self.path, None, f"no case named {name!r}")
+        raise InputError(self.path, None, f"no case named {name!r} (the cases are "
+                                          f"{', '.join(case.name for case in self.cases)})")
 
 
 def _need(table, key, path, where, kind=None):
@@ -112,9 +135,12 @@ def load(path=None):
         vdd = float(_need(entry, "vdd", path, where, number))
         if not 0.3 <= vdd <= 1.65:
             raise InputError(path, line_of(path, f'"{name}"'), f"{where}: supply {vdd} V is outside 0.3 V to 1.65 V")
+        liberty = entry.get("liberty")
+        if liberty is not None and not isinstance(liberty, str):
+            raise InputError(path, line_of(path, f'"{name}"'), f"{where}: liberty must be a file name")
         corners.append(Corner(name, process, vdd,
                               float(_need(entry, "temp", path, where, number)),
-                              bool(entry.get("kit_tables", False))))
+                              bool(entry.get("kit_tables", False)), liberty))
 
     drivers = {}
     for cell, entry in _need(data, "driver", path, "[driver]", dict).items():
@@ -155,9 +181,44 @@ def load(path=None):
                               float(_need(entry, "section_um", path, where, number)),
                               tuple(branches)))
 
+    table = _need(data, "receiver", path, "[receiver]", dict)
+    receiver = Receiver(_need(table, "cell", path, "[receiver]", str),
+                        float(_need(table, "pin_slew_ns", path, "[receiver]", number)) * 1e-9,
+                        float(_need(table, "pin_window_ns", path, "[receiver]", number)) * 1e-9,
+                        _need(table, "pin_time_points", path, "[receiver]", int))
+    if receiver.cell not in drivers:
+        raise InputError(path, line_of(path, "[receiver]"), f"receiver {receiver.cell} has no [driver.{receiver.cell}] arc")
+    if min(receiver.pin_slew, receiver.pin_window) <= 0 or receiver.pin_time_points < 10:
+        raise InputError(path, line_of(path, "[receiver]"), "[receiver] needs a positive slew and window and 10 or more time points")
+
+    names = {case.name for case in cases}
+    stress = []
+    for entry in data.get("stress", []):
+        name = _need(entry, "name", path, "[[stress]]", str)
+        where = f"stress point {name}"
+        point = StressPoint(name, _need(entry, "driver", path, where, str), _need(entry, "case", path, where, str),
+                            float(_need(entry, "slew_ns", path, where, number)) * 1e-9,
+                            float(_need(entry, "sink_load_pf", path, where, number)) * 1e-12)
+        line = line_of(path, f'name = "{name}"')
+        if point.driver not in drivers:
+            raise InputError(path, line, f"{where}: unknown driver {point.driver}")
+        if point.case not in names:
+            raise InputError(path, line, f"{where}: unknown case {point.case}")
+        if point.slew <= 0 or point.sink_load < 0:
+            raise InputError(path, line, f"{where}: needs a positive slew and a load of zero or more")
+        if any(other.name == name for other in stress):
+            raise InputError(path, line, f"{where} is named twice")
+        stress.append(point)
+
+    reduce = dict(data.get("reduce", {}))
+    port_load = reduce.get("port_load_ff")
+    if not isinstance(port_load, number) or port_load <= 0:
+        raise InputError(path, line_of(path, "[reduce]") or line_of(path, "port_load_ff"),
+                         "[reduce] needs port_load_ff, a load above zero in fF")
+
     return Config(path, float(_need(supplies, "nominal", path, "[supplies]", number)),
                   float(_need(supplies, "low", path, "[supplies]", number)),
                   corners, drivers, proof,
                   [float(x) for x in _need(grid, "slew_extra_ns", path, "[grid]", list)],
                   {cell: [float(x) for x in values] for cell, values in load_extra.items()},
-                  cases, dict(data.get("seeds", {})))
+                  cases, receiver, stress, reduce, dict(data.get("seeds", {})))

@@ -25,3 +25,17 @@ def line_of(path, needle):
     except OSError:
         return None
     return None
+
+
+def locate(source, name):
+    """Path and line of a FILE:LINE source string, for InputError."""
+    path, _, line = source.rpartition(":")
+    if path and line.isdigit():
+        return path, int(line)
+    return source or f"net {name}", None
+
+
+def net_error(net, message):
+    """InputError at the SPEF line of a net (or a model fitted from it)."""
+    name = getattr(net, "name", None) or getattr(net, "net", "")
+    return InputError(*locate(net.source, name), f"net {name}: {message}")

@@ -112,4 +112,4 @@ def test_pins_that_collide_in_spice():
     transfers = {"u1:A": Transfer(1e-12, 0.0), "u1_A": Transfer(2e-12, 0.0)}
     with pytest.raises(InputError) as caught:
         pi_subckt(hand_model(transfers, sinks=("u1:A", "u1_A")), "x")
-    assert str(caught.value).startswith("tests/cases/tree.spef:21: net tree: pins map onto the same ngspice node")
+    assert str(caught.value).startswith("tests/cases/tree.spef:21: net tree: pins u1:A and u1_A map onto the same ngspice node")

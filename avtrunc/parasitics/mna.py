@@ -6,7 +6,7 @@ import networkx
 import numpy
 import scipy.linalg
 
-from ..errors import InputError
+from ..errors import net_error
 
 
 @dataclass
@@ -24,18 +24,6 @@ class System:
                 C[:p, :p], C[:p, p:], C[p:, :p], C[p:, p:])
 
 
-def locate(source, name):
-    """Path and line of a FILE:LINE source string for InputError."""
-    path, _, line = source.rpartition(":")
-    if path and line.isdigit():
-        return path, int(line)
-    return source or f"net {name}", None
-
-
-def fail(net, message):
-    return InputError(*locate(net.source, net.name), f"net {net.name}: {message}")
-
-
 def stamp(net, sink_loads=None, ports=None):
     """G and C of a net over its nodes, ports first.
 
@@ -46,15 +34,15 @@ def stamp(net, sink_loads=None, ports=None):
     sink_loads = dict(sink_loads or {})
 
     if net.inductors:
-        raise fail(net, "inductors are not supported by the pi path yet")
+        raise net_error(net, "inductors are not supported by the pi path yet")
     for pin, value in sink_loads.items():
         if pin not in net.sinks:
-            raise fail(net, f"sink load given for {pin}, which is not a sink of the net")
+            raise net_error(net, f"sink load given for {pin}, which is not a sink of the net")
         if not value >= 0:
-            raise fail(net, f"sink load {value} F at {pin} is not a capacitance")
+            raise net_error(net, f"sink load {value} F at {pin} is not a capacitance")
     for a, b, value in net.resistors:
         if not value > 0:
-            raise fail(net, f"resistor {a} to {b} has value {value} ohm")
+            raise net_error(net, f"resistor {a} to {b} has value {value} ohm")
 
     # connectivity through resistors
     graph = networkx.Graph()
@@ -62,12 +50,12 @@ def stamp(net, sink_loads=None, ports=None):
     graph.add_edges_from((a, b) for a, b, _ in net.resistors if a != b)
     bare = [pin for pin in ports if graph.degree(pin) == 0]
     if bare:
-        raise fail(net, f"port with no resistor: {' '.join(bare)}")
+        raise net_error(net, f"port with no resistor: {' '.join(bare)}")
     port_set = set(ports)
     for component in networkx.connected_components(graph):
         if not component & port_set:
             nodes = " ".join(sorted(component))
-            raise fail(net, f"internal island with no resistive path to a port: {nodes}")
+            raise net_error(net, f"internal island with no resistive path to a port: {nodes}")
 
     # node order
     names = ports + [node for node in net.nodes() if node not in port_set]

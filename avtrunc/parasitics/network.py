@@ -20,6 +20,8 @@ class Net:
     couplings: list = field(default_factory=list)      # (node, other_net_node, farad)
     inductors: list = field(default_factory=list)      # (node_a, node_b, henry)
     source: str = ""                                   # FILE:LINE of the *D_NET, for messages
+    cells: dict = field(default_factory=dict)          # pin -> cell type from its *D entry
+    pin_lines: dict = field(default_factory=dict)      # pin -> SPEF line of its *CONN entry
 
     @property
     def ports(self):
@@ -58,9 +60,34 @@ class Net:
         return sum(value for _, _, value in self.resistors)
 
 
+def unescape(name):
+    """A SPEF name with its backslash escapes removed, as OpenSTA and Verilog name it."""
+    out = []
+    escaped = False
+    for char in name:
+        if escaped or char != "\\":
+            out.append(char)
+            escaped = False
+        else:
+            escaped = True
+    return "".join(out)
+
+
 def spice_node(name):
     """A SPEF node name as an ngspice node name."""
-    return name.replace(":", "_").replace("/", "_").replace("[", "_").replace("]", "_")
+    plain = unescape(name)
+    return "".join(char if char.isalnum() or char == "_" else "_" for char in plain)
+
+
+def port_nodes(pins, where=""):
+    """ngspice node of each pin, in order; two pins that map onto one node are an error."""
+    nodes = [spice_node(pin) for pin in pins]
+    seen = {}
+    for pin, node in zip(pins, nodes):
+        if node in seen:
+            raise ValueError(f"{where}pins {seen[node]} and {pin} map onto the same ngspice node {node}")
+        seen[node] = pin
+    return nodes
 
 
 @dataclass

@@ -1,6 +1,7 @@
 """Reading signoff/pending: our own exclusion rows, and the rule that no accuracy row stands there."""
 
 import re
+import sys
 from pathlib import Path
 
 from ..errors import InputError
@@ -56,3 +57,14 @@ def check(path):
     except InputError as error:
         problems.append(str(error))
     return problems
+
+
+def main(argv=None):
+    from ..cli import Parser
+    parser = Parser(prog="avtrunc pending", description="check signoff/pending")
+    parser.add_argument("path", nargs="?", default="signoff/pending")
+    args = parser.parse_args(argv)
+    problems = check(args.path)
+    for line in problems:
+        print(line, file=sys.stderr)
+    return 1 if problems else 0

@@ -1,6 +1,5 @@
 """Short report of the pi proofs from the bench records in build/proof."""
 
-import argparse
 import csv
 import datetime
 import subprocess
@@ -62,7 +61,8 @@ def render(worst, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="avtrunc report")
+    from ..cli import Parser
+    parser = Parser(prog="avtrunc report", description="write the proof report from the bench records")
     parser.add_argument("--records", default="build/proof")
     parser.add_argument("--out", default="reports/proof_pi.md")
     parser.add_argument("--run", default=None, help="words naming the run that made the records")

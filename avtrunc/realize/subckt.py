@@ -1,8 +1,7 @@
 """Reduced models written as ngspice subcircuits."""
 
-from ..errors import InputError
-from ..parasitics.mna import locate
-from ..parasitics.network import spice_node
+from ..errors import net_error
+from ..parasitics.network import port_nodes
 
 UNIT_CAPACITANCE = 1e-12
 
@@ -11,15 +10,11 @@ def _value(number):
     return f"{number:.5e}"
 
 
-def _check_ports(model, ports):
-    if len(set(ports)) != len(ports):
-        raise InputError(*locate(model.source, model.net),
-                         f"net {model.net}: pins map onto the same ngspice node ({' '.join(ports)})")
-
-
 def pi_subckt(model, name):
-    ports = [spice_node(pin) for pin in model.ports]
-    _check_ports(model, ports)
+    try:
+        ports = port_nodes(model.ports)
+    except ValueError as error:
+        raise net_error(model, str(error)) from None
 
     # internal node names must stay clear of the pins
     taken = set(ports)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..parasitics.mna import fail
+from ..errors import net_error
 from ..parasitics.network import ReducedNet
 from .moments import admittance_moments, transfer_moments
 
@@ -55,13 +55,13 @@ def fit_pi(net, sink_loads, cell=""):
     sink_loads = dict(sink_loads or {})
     stray = set(sink_loads) - set(net.sinks)
     if stray:
-        raise fail(net, f"sink load given for {' '.join(sorted(stray))}, which is not a sink of the net")
+        raise net_error(net, f"sink load given for {' '.join(sorted(stray))}, which is not a sink of the net")
     loads = {sink: float(sink_loads.get(sink, 0.0)) for sink in net.sinks}
 
     # pi from the driver's admittance
     y1, y2, y3 = admittance_moments(net, loads)
     if not (y2 < 0 and y3 > 0):
-        raise fail(net, f"no valid pi model (y2 = {y2:.6g}, y3 = {y3:.6g})")
+        raise net_error(net, f"no valid pi model (y2 = {y2:.6g}, y3 = {y3:.6g})")
     c_far = y2 * y2 / y3
     c_near = y1 - c_far
     r = -y3 * y3 / y2 ** 3
@@ -71,7 +71,7 @@ def fit_pi(net, sink_loads, cell=""):
     delays = {}
     for sink, (m1, m2) in transfer_moments(net, loads, 2).items():
         if m1 > 0:
-            raise fail(net, f"sink {sink} has a negative Elmore delay ({-m1:.6g} s)")
+            raise net_error(net, f"sink {sink} has a negative Elmore delay ({-m1:.6g} s)")
         transfers[sink] = choose_transfer(m1, m2)
         delays[sink] = -m1
 
