@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from avtrunc import kit
+from avtrunc import kit, liberty
 from avtrunc.config import Corner
 from avtrunc.errors import InputError
 
@@ -162,7 +162,7 @@ def test_copy_cells(tmp_path):
 # Liberty header
 
 def test_kit_liberty_header():
-    header = kit.liberty_header()
+    header = liberty.read_header()
     assert header.time == pytest.approx(1e-9)
     assert header.capacitance == pytest.approx(1e-12)
     assert header.resistance == pytest.approx(1e3)
@@ -175,7 +175,7 @@ def test_kit_liberty_header():
 
 def test_header_copy_reads_like_kit(tmp_path):
     path = liberty_head(tmp_path)
-    assert kit.liberty_header(path) == dataclasses.replace(kit.liberty_header(), path=str(path))
+    assert liberty.read_header(path) == dataclasses.replace(liberty.read_header(), path=str(path))
 
 
 @pytest.mark.parametrize("old, new, scale", [
@@ -190,13 +190,13 @@ def test_header_copy_reads_like_kit(tmp_path):
     ("slew_derate_from_library : 1", "slew_derate_from_library : 0.5", ("slew_derate", 0.5)),
 ])
 def test_header_other_units(tmp_path, old, new, scale):
-    header = kit.liberty_header(liberty_head(tmp_path, (old, new)))
+    header = liberty.read_header(liberty_head(tmp_path, (old, new)))
     assert getattr(header, scale[0]) == pytest.approx(scale[1])
 
 
 def test_header_without_derate(tmp_path):
     path = liberty_head(tmp_path, ("slew_derate_from_library : 1;", ""))
-    assert kit.liberty_header(path).slew_derate == 1.0
+    assert liberty.read_header(path).slew_derate == 1.0
 
 
 @pytest.mark.parametrize("old, new, needle", [
@@ -212,7 +212,7 @@ def test_header_without_derate(tmp_path):
 def test_garbled_header_names_file_and_line(tmp_path, old, new, needle):
     path = liberty_head(tmp_path, (old, new))
     with pytest.raises(InputError) as error:
-        kit.liberty_header(path)
+        liberty.read_header(path)
     assert error.value.path == str(path)
     assert error.value.line == line_number(path, needle)
     assert str(error.value).startswith(f"{path}:{error.value.line}: ")
@@ -225,7 +225,7 @@ def test_missing_header_attribute(tmp_path, attribute):
     line = next(line for line in text.splitlines() if line.strip().startswith(attribute))
     path = liberty_head(tmp_path, (line + "\n", ""))
     with pytest.raises(InputError, match=attribute) as error:
-        kit.liberty_header(path)
+        liberty.read_header(path)
     assert error.value.line == line_number(path, "library (")
 
 
@@ -235,25 +235,25 @@ def test_header_stops_at_first_cell(tmp_path):
     text = path.read_text().replace("  }\n}\n", '    time_unit : "1ns";\n  }\n}\n')
     path.write_text(text)
     with pytest.raises(InputError, match="no time_unit"):
-        kit.liberty_header(path)
+        liberty.read_header(path)
 
 
 def test_commented_attribute_is_ignored(tmp_path):
     path = liberty_head(tmp_path, ('  time_unit : "1ns";', '  /* time_unit : "1ns"; */'))
     with pytest.raises(InputError, match="no time_unit"):
-        kit.liberty_header(path)
+        liberty.read_header(path)
 
 
 # index grid
 
 def test_inverter_index_grid():
-    slews, loads = kit.index_grid("sg13g2_inv_1")
+    slews, loads = liberty.index_grid("sg13g2_inv_1")
     assert slews == pytest.approx([s * 1e-9 for s in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)])
     assert loads == pytest.approx([c * 1e-12 for c in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)])
 
 
 def test_buffer_has_its_own_loads():
-    _, loads = kit.index_grid("sg13g2_buf_8")
+    _, loads = liberty.index_grid("sg13g2_buf_8")
     assert loads[-1] == pytest.approx(2.4e-12)
 
 
@@ -304,20 +304,20 @@ def small_lib(tmp_path, swapped=False, own_index=""):
 
 
 def test_grid_from_template(tmp_path):
-    slews, loads = kit.index_grid("one", small_lib(tmp_path))
+    slews, loads = liberty.index_grid("one", small_lib(tmp_path))
     assert slews == pytest.approx([1e-12, 2e-12])
     assert loads == pytest.approx([10e-15, 20e-15, 30e-15])
 
 
 def test_grid_template_with_swapped_axes(tmp_path):
-    slews, loads = kit.index_grid("one", small_lib(tmp_path, swapped=True))
+    slews, loads = liberty.index_grid("one", small_lib(tmp_path, swapped=True))
     assert slews == pytest.approx([10e-12, 20e-12, 30e-12])
     assert loads == pytest.approx([1e-15, 2e-15])
 
 
 def test_grid_own_index_wins(tmp_path):
     own = '          index_1 ("3, 4");\n'
-    slews, loads = kit.index_grid("one", small_lib(tmp_path, own_index=own))
+    slews, loads = liberty.index_grid("one", small_lib(tmp_path, own_index=own))
     assert slews == pytest.approx([3e-12, 4e-12])
     assert loads == pytest.approx([10e-15, 20e-15, 30e-15])
 
@@ -325,7 +325,7 @@ def test_grid_own_index_wins(tmp_path):
 def test_grid_garbled_index(tmp_path):
     path = small_lib(tmp_path, own_index='          index_1 ("3, four");\n')
     with pytest.raises(InputError) as error:
-        kit.index_grid("one", path)
+        liberty.index_grid("one", path)
     assert error.value.line == line_number(path, '"3, four"')
 
 
@@ -333,13 +333,13 @@ def test_grid_unknown_template(tmp_path):
     path = small_lib(tmp_path)
     path.write_text(path.read_text().replace("cell_rise (grid)", "cell_rise (nogrid)"))
     with pytest.raises(InputError, match="nogrid") as error:
-        kit.index_grid("one", path)
+        liberty.index_grid("one", path)
     assert error.value.line == line_number(path, "cell_rise (nogrid)")
 
 
 def test_grid_unknown_cell(tmp_path):
     with pytest.raises(InputError, match="no cell named two"):
-        kit.index_grid("two", small_lib(tmp_path))
+        liberty.index_grid("two", small_lib(tmp_path))
 
 
 # metal data

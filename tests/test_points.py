@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from avtrunc import config, kit
+from avtrunc import config, kit, liberty
 from avtrunc.proof.points import extend, middles, offset
 
 
@@ -39,7 +39,7 @@ def test_offset_just_past_a_quarter():
 @pytest.mark.parametrize("driver", ["sg13g2_inv_1", "sg13g2_buf_8"])
 def test_r12_points_sit_a_quarter_interval_from_the_grid(driver):
     cfg = config.load()
-    slews_index, loads_index = kit.index_grid(driver)
+    slews_index, loads_index = liberty.index_grid(driver)
     slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
     loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf[driver]])
     intervals = cfg.proof["intervals"]

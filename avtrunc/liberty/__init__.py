@@ -1,0 +1,1 @@
+from .reader import Header, index_grid, read_header  # noqa: F401

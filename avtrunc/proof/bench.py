@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 
 from .. import config as configuration
-from .. import kit
+from .. import kit, liberty
 from ..errors import InputError, SimulationError
 from ..parasitics.network import spice_node
 from ..parasitics.spef import read_spef, write_pi_tcl, write_rnet
@@ -383,7 +383,7 @@ def main(argv=None):
         if not path.is_file():
             raise InputError(path, None, "missing file")
 
-    liberty = kit.liberty_header()
+    liberty = liberty.read_header()
     if liberty.input_rise != liberty.output_rise:
         raise InputError(liberty.path, None, "input and output delay thresholds differ; the bench takes one")
     thresholds = Thresholds(liberty.input_rise, liberty.slew_lower_rise, liberty.slew_upper_rise)
@@ -403,7 +403,7 @@ def main(argv=None):
             raise InputError(full, None, "missing full netlist of the case")
         subckts[name] = (name, full.read_text())
 
-    slews_index, loads_index = kit.index_grid(args.driver)
+    slews_index, loads_index = liberty.index_grid(args.driver)
     slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
     loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(args.driver, [])])
     intervals = cfg.proof["intervals"]
