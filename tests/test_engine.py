@@ -35,6 +35,10 @@ def crossing(result, level):
     return numpy.interp(level, value[after - 1:after + 1], time[after - 1:after + 1])
 
 
+def key(deck, run, version, base=None, where="deck"):
+    return cache.run_key(cache.deck_digest(deck, base, where), run, version)
+
+
 def no_ngspice(monkeypatch):
     """Makes any start of ngspice, including the version probe, fail the test."""
     def refuse(*args, **kwargs):
@@ -144,7 +148,7 @@ def test_quit_ends_the_task_and_the_next_task_runs(tmp_path):
     assert second[0].ok and second[0].vectors["v(out)"][0] == pytest.approx(2.0)
 
     # the quit is a result of its own, the run after it was never tried
-    version = f"{engine.ngspice_version()} spiceinit none"
+    version = f"{engine._version(tmp_path)} spiceinit none"
     digest = cache.deck_digest(tasks[0].deck)
     assert (tmp_path / "cache" / f"{cache.run_key(digest, tasks[0].runs[1], version)}.failed").is_file()
     assert not list((tmp_path / "cache").glob(f"{cache.run_key(digest, tasks[0].runs[2], version)}.*"))
@@ -202,31 +206,31 @@ def test_key_follows_included_content_not_its_path(tmp_path):
     shutil.copy(CASES / "rc_load.inc", first / "load.inc")
     shutil.copy(CASES / "rc_load.inc", moved / "other.inc")
 
-    original = cache.key(rc_deck(f".include {first / 'load.inc'}"), run, "v")
-    assert cache.key(rc_deck(f".include {moved / 'other.inc'}"), run, "v") == original
-    assert cache.key(rc_deck(".include other.inc"), run, "v", base=moved) == original
+    original = key(rc_deck(f".include {first / 'load.inc'}"), run, "v")
+    assert key(rc_deck(f".include {moved / 'other.inc'}"), run, "v") == original
+    assert key(rc_deck(".include other.inc"), run, "v", base=moved) == original
 
     (first / "load.inc").write_text("c1 out 0 2.5p\n")
-    assert cache.key(rc_deck(f".include {first / 'load.inc'}"), run, "v") != original
+    assert key(rc_deck(f".include {first / 'load.inc'}"), run, "v") != original
 
 
 def test_key_follows_run_and_version():
     deck = rc_deck()
-    keys = {cache.key(deck, step(), "v1"), cache.key(deck, step(), "v2"), cache.key(deck, step("3n"), "v1"),
-            cache.key(deck, step(alters=["reset"]), "v1"), cache.key(deck, Run([], "tran 1p 6n 0 1p", ["time"]), "v1")}
+    keys = {key(deck, step(), "v1"), key(deck, step(), "v2"), key(deck, step("3n"), "v1"),
+            key(deck, step(alters=["reset"]), "v1"), key(deck, Run([], "tran 1p 6n 0 1p", ["time"]), "v1")}
     assert len(keys) == 5
 
 
 def test_key_of_library_section_reads_only_that_section(tmp_path):
     library = tmp_path / "corners.lib"
     shutil.copy(CASES / "corners.lib", library)
-    light = cache.key(rc_deck(f".lib {library} light"), step(), "v")
-    heavy = cache.key(rc_deck(f".lib {library} heavy"), step(), "v")
+    light = key(rc_deck(f".lib {library} light"), step(), "v")
+    heavy = key(rc_deck(f".lib {library} heavy"), step(), "v")
     assert light != heavy
 
     library.write_text(library.read_text().replace("3p", "4p"))
-    assert cache.key(rc_deck(f".lib {library} light"), step(), "v") == light
-    assert cache.key(rc_deck(f".lib {library} heavy"), step(), "v") != heavy
+    assert key(rc_deck(f".lib {library} light"), step(), "v") == light
+    assert key(rc_deck(f".lib {library} heavy"), step(), "v") != heavy
 
 
 def test_library_section_simulates(tmp_path):
@@ -262,18 +266,18 @@ def test_missing_nested_include_names_the_including_file(tmp_path):
     outer = tmp_path / "outer.inc"
     outer.write_text("* outer\n.include inner.inc\n")
     with pytest.raises(InputError) as caught:
-        cache.key(rc_deck(f".include {outer}"), step(), "v")
+        key(rc_deck(f".include {outer}"), step(), "v")
     assert caught.value.path == str(outer) and caught.value.line == 2
 
 
 def test_missing_library_section(tmp_path):
     with pytest.raises(InputError, match="section typical not found"):
-        cache.key(rc_deck(f".lib {CASES / 'corners.lib'} typical"), step(), "v", where="bench.sp")
+        key(rc_deck(f".lib {CASES / 'corners.lib'} typical"), step(), "v", where="bench.sp")
 
 
 def test_library_line_without_section():
     with pytest.raises(InputError, match="expected .lib FILE SECTION") as caught:
-        cache.key(rc_deck(f".lib {CASES / 'corners.lib'}"), step(), "v", where="bench.sp")
+        key(rc_deck(f".lib {CASES / 'corners.lib'}"), step(), "v", where="bench.sp")
     assert caught.value.line == 5
 
 
@@ -287,18 +291,18 @@ def chain(folder, count):
 def test_include_depth_limit(tmp_path):
     deepest = tmp_path / "deepest"
     deepest.mkdir()
-    cache.key(chain(deepest, cache.INCLUDE_DEPTH), step(), "v")
+    key(chain(deepest, cache.INCLUDE_DEPTH), step(), "v")
     past = tmp_path / "past"
     past.mkdir()
     with pytest.raises(InputError, match="nested deeper"):
-        cache.key(chain(past, cache.INCLUDE_DEPTH + 1), step(), "v")
+        key(chain(past, cache.INCLUDE_DEPTH + 1), step(), "v")
 
 
 def test_include_loop_fails(tmp_path):
     loop = tmp_path / "loop.inc"
     loop.write_text("* includes itself\n.include loop.inc\n")
     with pytest.raises(InputError, match="nested deeper"):
-        cache.key(rc_deck(f".include {loop}"), step(), "v")
+        key(rc_deck(f".include {loop}"), step(), "v")
 
 
 @pytest.mark.parametrize("deck, line, words", [
@@ -341,5 +345,15 @@ def test_missing_spiceinit(tmp_path):
                   spiceinit=tmp_path / "nokit" / ".spiceinit")
 
 
-def test_version_names_ngspice():
-    assert re.fullmatch(r"ngspice-\d+", engine.ngspice_version())
+def test_version_names_ngspice(tmp_path):
+    assert re.fullmatch(r"ngspice-\d+", engine._version(tmp_path))
+
+
+@pytest.mark.parametrize("cores", [{0, 1}, {3}, {0, 1, 2, 5}])
+def test_workers_follow_the_usable_cores(monkeypatch, cores):
+    monkeypatch.delenv("AVTRUNC_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(cores))
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    assert engine._jobs(None) == len(cores)
+    monkeypatch.setenv("AVTRUNC_JOBS", "3")
+    assert engine._jobs(None) == 3

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from avtrunc.spice.measure import (NotCrossed, Thresholds, allowance, crossings, last_crossing,
-                                   measure_edge, ratio, worst)
+                                   measure_edge)
 
 LIBERTY = Thresholds(0.5, 0.2, 0.8)
 
@@ -70,18 +70,9 @@ def test_garbled_waveform_fails():
 
 
 def test_allowance_limits():
-    # 5 % of 1 ns is 50 ps; 2 ps wins below 40 ps
+    # 5 % of 1 ns is 50 ps; 5 % of 20 ps is 1 ps, under the 2 ps floor
     assert allowance(1e-9, 5, 2e-12) == pytest.approx(50e-12)
-    assert allowance(20e-12, 5, 2e-12) == pytest.approx(2e-12)
-    assert ratio(1.05e-9, 1e-9, 5, 2e-12) == pytest.approx(1.0)
-    assert ratio(1.0501e-9, 1e-9, 5, 2e-12) > 1.0
-    assert ratio(0.9499e-9, 1e-9, 5, 2e-12) > 1.0
-    assert ratio(22.1e-12, 20e-12, 5, 2e-12) > 1.0
-    assert ratio(21.9e-12, 20e-12, 5, 2e-12) < 1.0
-
-
-def test_worst_in_both_orders():
-    assert worst([(0.5, "a"), (1.5, "b")]) == (1.5, "b")
-    assert worst([(1.5, "b"), (0.5, "a")]) == (1.5, "b")
-    with pytest.raises(ValueError):
-        worst([])
+    assert allowance(-1e-9, 5, 2e-12) == pytest.approx(50e-12)
+    assert allowance(40e-12, 5, 2e-12) == pytest.approx(2e-12)
+    assert allowance(40.1e-12, 5, 2e-12) > 2e-12
+    assert allowance(20e-12, 5, 2e-12) == 2e-12

@@ -1,7 +1,9 @@
 import pytest
 
-from avtrunc.errors import InputError
-from avtrunc.proof.bench import Outcome, summarise
+from avtrunc.errors import InputError, SimulationError
+from avtrunc.proof.bench import Outcome
+from avtrunc.proof.measurement import Comparison
+from avtrunc.proof.records import summarise
 from avtrunc.proof.pending import check, exclusions, rows
 
 
@@ -26,7 +28,15 @@ def test_accuracy_row_on_the_list_fails(tmp_path):
 
 def test_exclusion_rows(tmp_path):
     path = write(tmp_path, "excluded:pi:ladder_metal1_5mm:tt_1p20V_25C:sg13g2_buf_8  delay ratio 1.2\n")
-    assert exclusions(path) == {("ladder_metal1_5mm", "tt_1p20V_25C", "sg13g2_buf_8")}
+    assert exclusions(path) == {("pi", "ladder_metal1_5mm", "tt_1p20V_25C", "sg13g2_buf_8")}
+
+
+def test_stress_exclusion_and_unknown_model(tmp_path):
+    path = write(tmp_path, "excluded:pi:tree@heavy:tt:sg13g2_buf_8  delay ratio 3.5\n")
+    assert exclusions(path) == {("pi", "tree@heavy", "tt", "sg13g2_buf_8")}
+    path = write(tmp_path, "unbuilt:a:b  fine\nexcluded:nokit:tree:tt:sg13g2_buf_8  delay ratio 3.5\n")
+    with pytest.raises(InputError, match=r":2: .*unknown model nokit"):
+        exclusions(path)
 
 
 @pytest.mark.parametrize("text, line", [
@@ -48,41 +58,67 @@ def test_missing_list_fails(tmp_path):
         rows(tmp_path / "nothing")
 
 
-def outcome(net, delay, slew):
-    return Outcome(net, 1e-9, 1e-13, "ld1:A", True, 1e-9, 1e-9, delay_ratio=delay, slew_ratio=slew)
+def outcome(label, delay, slew, model="pi"):
+    return Outcome(model, label, label.split("@")[0], 1e-9, 1e-13, "ld1:A", True, 1e-9, 1e-9,
+                   Comparison(delay, slew))
 
 
 def test_worst_over_nets_in_both_orders():
     first = [outcome("a", 0.4, 0.9), outcome("b", 0.7, 0.2)]
     for outcomes in (first, first[::-1]):
-        delay, slew, _, stale = summarise(outcomes, "tt", "inv", set())
-        assert (delay, slew, stale) == (0.7, 0.9, [])
+        summary = summarise(outcomes, "pi", "tt", "inv", set())
+        assert (summary.delay_ratio, summary.slew_ratio, summary.stale) == (0.7, 0.9, [])
+
+
+def test_worst_of_one_label_in_both_orders():
+    first = [outcome("a", 0.4, 0.9), outcome("a", 0.7, 0.2)]
+    for outcomes in (first, first[::-1]):
+        worst = summarise(outcomes, "pi", "tt", "inv", set()).worst["a"]
+        assert (worst.delay.delay_ratio, worst.slew.slew_ratio) == (0.7, 0.9)
 
 
 def test_listed_net_is_left_out_and_judged_per_driver():
     outcomes = [outcome("a", 0.4, 0.3), outcome("b", 1.7, 0.2)]
-    listed = {("b", "tt", "buf")}
+    listed = {("pi", "b", "tt", "buf")}
     # listed behind another driver only: b still counts here and fails
-    delay, _, _, stale = summarise(outcomes, "tt", "inv", listed)
-    assert delay == 1.7 and stale == []
-    delay, _, _, stale = summarise(outcomes, "tt", "buf", listed)
-    assert delay == 0.4 and stale == []
+    summary = summarise(outcomes, "pi", "tt", "inv", listed)
+    assert summary.delay_ratio == 1.7 and summary.stale == []
+    summary = summarise(outcomes, "pi", "tt", "buf", listed)
+    assert summary.delay_ratio == 0.4 and summary.stale == []
+
+
+def test_stress_miss_keeps_the_grid_points_counted():
+    outcomes = [outcome("tree", 0.8, 0.3), outcome("tree@heavy", 3.5, 3.5), outcome("other", 0.2, 0.9)]
+    summary = summarise(outcomes, "pi", "tt", "buf", {("pi", "tree@heavy", "tt", "buf")})
+    assert (summary.delay_ratio, summary.slew_ratio, summary.stale) == (0.8, 0.9, [])
+    # unlisted, the stress point's miss shows on the row
+    assert summarise(outcomes, "pi", "tt", "buf", set()).delay_ratio == 3.5
+
+
+def test_exclusion_of_another_model_does_not_apply():
+    outcomes = [outcome("a", 1.4, 0.3), outcome("a", 0.2, 0.1, model="prima")]
+    summary = summarise(outcomes, "pi", "tt", "inv", {("prima", "a", "tt", "inv")})
+    assert summary.delay_ratio == 1.4 and summary.stale == []
+    summary = summarise(outcomes, "prima", "tt", "inv", {("prima", "a", "tt", "inv")})
+    assert summary.stale == ["a"]
 
 
 def test_listed_net_that_passes_is_stale():
     outcomes = [outcome("a", 0.4, 0.3), outcome("b", 1.0, 0.2)]
-    _, _, _, stale = summarise(outcomes, "tt", "inv", {("b", "tt", "inv")})
-    assert stale == ["b"]
+    assert summarise(outcomes, "pi", "tt", "inv", {("pi", "b", "tt", "inv")}).stale == ["b"]
     outcomes = [outcome("a", 0.4, 0.3), outcome("b", 1.001, 0.2)]
-    _, _, _, stale = summarise(outcomes, "tt", "inv", {("b", "tt", "inv")})
-    assert stale == []
+    assert summarise(outcomes, "pi", "tt", "inv", {("pi", "b", "tt", "inv")}).stale == []
+    outcomes = [outcome("a", 0.4, 0.3), outcome("b", 0.2, 1.001)]
+    assert summarise(outcomes, "pi", "tt", "inv", {("pi", "b", "tt", "inv")}).stale == []
 
 
 def test_listed_net_not_proven_is_reported():
-    _, _, _, stale = summarise([outcome("a", 0.4, 0.3)], "tt", "inv", {("gone", "tt", "inv")})
-    assert stale == ["gone (not proven here)"]
+    summary = summarise([outcome("a", 0.4, 0.3)], "pi", "tt", "inv", {("pi", "gone", "tt", "inv")})
+    assert summary.stale == ["gone (not proven here)"]
 
 
 def test_nothing_measured_fails():
-    with pytest.raises(Exception):
-        summarise([], "tt", "inv", set())
+    with pytest.raises(SimulationError):
+        summarise([], "pi", "tt", "inv", set())
+    with pytest.raises(SimulationError):
+        summarise([outcome("a", 0.4, 0.3, model="prima")], "pi", "tt", "inv", set())

@@ -3,7 +3,7 @@ import pytest
 from avtrunc.errors import InputError
 from avtrunc.parasitics.network import Net, ReducedNet
 from avtrunc.reduce import pi as pi_module
-from avtrunc.reduce.moments import admittance_moments, elmore, transfer_moments
+from avtrunc.reduce.moments import DriverMoments, driver_moments
 from avtrunc.reduce.pi import Transfer, choose_transfer, fit_pi
 
 SOURCE = "tests/cases/ladder.spef:7"
@@ -42,19 +42,19 @@ def test_elmore_of_ten_section_ladder():
     # sum over k of 100 * (2 fF * (11 - k) + 5 fF)
     # = 100 * (2 fF * 55 + 10 * 5 fF) = 100 * 160 fF = 16 ps
     net = ladder(10, 1000.0, 20e-15)
-    assert elmore(net, {"ld1:A": 5e-15})["ld1:A"] == pytest.approx(16e-12, rel=1e-12)
+    assert driver_moments(net, {"ld1:A": 5e-15}).elmore()["ld1:A"] == pytest.approx(16e-12, rel=1e-12)
 
 
 def test_two_section_moments_by_hand():
     # R1 = 100, C1 = 10 fF, R2 = 200, C2 = 20 fF.
     # Elmore delays: T1 = 100 * 30 fF = 3 ps, T2 = 3 ps + 200 * 20 fF = 7 ps
     # H(s) = 1 / (1 + 7 ps s + R1 R2 C1 C2 s^2), so m1 = -7e-12, m2 = 49e-24 - 4e-24 = 45e-24
-    m1, m2 = transfer_moments(two_sections(), {})["b:A"]
+    m1, m2 = driver_moments(two_sections(), {}).transfers["b:A"]
     assert m1 == pytest.approx(-7e-12, rel=1e-12)
     assert m2 == pytest.approx(45e-24, rel=1e-12)
 
     # y1 = 30 fF, y2 = -(C1 T1 + C2 T2) = -(30 + 140) e-27, y3 = C1 T1^2 + C2 T2^2 = (9 + 98) e-38
-    y1, y2, y3 = admittance_moments(two_sections(), {})
+    y1, y2, y3 = driver_moments(two_sections(), {}).admittance
     assert y1 == pytest.approx(30e-15, rel=1e-12)
     assert y2 == pytest.approx(-1.7e-25, rel=1e-12)
     assert y3 == pytest.approx(1.07e-36, rel=1e-12)
@@ -78,7 +78,7 @@ def test_y1_is_total_capacitance():
     net.capacitors.append(("drv:Z", 1.5e-15))
     net.couplings.append(("ladder:17", "aggressor:4", 6e-15))
     # 40 fF wire + 1.5 fF at the driver + 6 fF coupling + 3 fF load
-    y1, _, _ = admittance_moments(net, {"ld1:A": 3e-15})
+    y1, _, _ = driver_moments(net, {"ld1:A": 3e-15}).admittance
     assert y1 == pytest.approx(50.5e-15, rel=1e-12)
 
 
@@ -93,7 +93,7 @@ def test_uniform_line_pi():
 
 def test_moments_on_500_nodes():
     net = ladder(500, 5000.0, 500e-15)
-    delay = elmore(net, {"ld1:A": 0.0})["ld1:A"]
+    delay = driver_moments(net, {"ld1:A": 0.0}).elmore()["ld1:A"]
     # sum over k of 10 ohm * 1 fF * (501 - k) = 1e-14 * 500 * 501 / 2
     assert delay == pytest.approx(1e-14 * 500 * 501 / 2, rel=1e-12)
 
@@ -106,7 +106,7 @@ def test_pi_refits_for_sink_load():
     heavy = fit_pi(net, {"ld1:A": 30e-15})
 
     for model, load in ((light, 3e-15), (heavy, 30e-15)):
-        y1, y2, y3 = admittance_moments(net, {"ld1:A": load})
+        y1, y2, y3 = driver_moments(net, {"ld1:A": load}).admittance
         assert model.c_near == pytest.approx(y1 - y2 * y2 / y3, rel=1e-12)
         assert model.r == pytest.approx(-y3 * y3 / y2 ** 3, rel=1e-12)
         assert model.c_far == pytest.approx(y2 * y2 / y3, rel=1e-12)
@@ -151,7 +151,7 @@ def test_side_branch_sink_gets_one_pole():
                          ("t:1", "t:2", 300.0), ("t:2", "far:A", 400.0)],
               capacitors=[("t:1", 5e-15), ("near:A", 4e-15), ("t:2", 6e-15), ("far:A", 2e-15)],
               source=SOURCE)
-    moments = transfer_moments(net, {"near:A": 1e-15})
+    moments = driver_moments(net, {"near:A": 1e-15}).transfers
     assert moments["near:A"][1] == pytest.approx(8.62e-24, rel=1e-12)
     assert moments["far:A"][1] == pytest.approx(20.38e-24, rel=1e-12)
 
@@ -186,16 +186,20 @@ def test_transfer_with_negative_b1_is_one_pole():
 
 
 def test_fit_falls_back_to_one_pole(monkeypatch):
-    def moments(net, loads, order):
-        return {"ld1:A": [-2e-12, 5e-24]}
+    real = driver_moments
 
-    monkeypatch.setattr(pi_module, "transfer_moments", moments)
+    def moments(net, loads):
+        return DriverMoments(real(net, loads).admittance, {"ld1:A": [-2e-12, 5e-24]})
+
+    monkeypatch.setattr(pi_module, "driver_moments", moments)
     model = fit_pi(ladder(5, 50.0, 5e-15), {})
     assert model.transfers["ld1:A"] == Transfer(2e-12, 0.0)
 
 
 def test_fit_refuses_negative_elmore(monkeypatch):
-    monkeypatch.setattr(pi_module, "transfer_moments", lambda net, loads, order: {"ld1:A": [1e-12, 1e-24]})
+    real = driver_moments
+    monkeypatch.setattr(pi_module, "driver_moments",
+                        lambda net, loads: DriverMoments(real(net, loads).admittance, {"ld1:A": [1e-12, 1e-24]}))
     with pytest.raises(InputError, match="ladder.spef:7: .*negative Elmore delay"):
         fit_pi(ladder(5, 50.0, 5e-15), {})
 
@@ -210,7 +214,7 @@ def test_no_valid_pi_without_capacitance():
 
 @pytest.mark.parametrize("y2, y3", [(0.0, 1e-36), (1e-25, 1e-36), (-1e-25, 0.0), (-1e-25, -1e-36)])
 def test_no_valid_pi_from_moments(monkeypatch, y2, y3):
-    monkeypatch.setattr(pi_module, "admittance_moments", lambda net, loads: (1e-14, y2, y3))
+    monkeypatch.setattr(pi_module, "driver_moments", lambda net, loads: DriverMoments((1e-14, y2, y3), {}))
     with pytest.raises(InputError, match="no valid pi model"):
         fit_pi(ladder(5, 50.0, 5e-15), {})
 
@@ -239,3 +243,17 @@ def test_to_reduced():
     assert (reduced.c_near, reduced.r, reduced.c_far) == (model.c_near, model.r, model.c_far)
     assert reduced.elmore == model.elmore
     assert model.to_reduced("sg13g2_buf_8").cell == "sg13g2_buf_8"
+
+
+def test_one_factorisation_for_admittance_and_transfers(monkeypatch):
+    from avtrunc.reduce import moments as moments_module
+    calls = []
+    real = moments_module.scipy.linalg.lu_factor
+
+    def counted(matrix):
+        calls.append(matrix.shape)
+        return real(matrix)
+
+    monkeypatch.setattr(moments_module.scipy.linalg, "lu_factor", counted)
+    fit_pi(ladder(20, 200.0, 20e-15), {"ld1:A": 3e-15})
+    assert len(calls) == 1

@@ -80,3 +80,31 @@ def write_all(config, folder="tests/cases"):
     if not folder.is_absolute():
         folder = configuration.ROOT / folder
     return [write_case(spec, folder) for spec in config.cases]
+
+
+def netlist_capacitance(path):
+    """Total capacitance of a case's full SPICE netlist as this generator writes it.
+
+    The proof sizes its loads from this and not from the SPEF, so a fault in the SPEF reader
+    cannot move them.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the netlist ({error.strerror})") from None
+    total = 0.0
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0][0] in "*.R" or words[0][0] == "r":
+            continue
+        if words[0][0] not in "Cc" or len(words) != 4:
+            raise InputError(path, number, f"not a line of a case netlist: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise InputError(path, number, f"capacitance {words[3]} is not a plain number") from None
+        if value < 0:
+            raise InputError(path, number, f"negative capacitance {words[3]}")
+        total += value
+    return total

@@ -1,1 +1,160 @@
-from .bench import main  # noqa: F401
+"""avtrunc prove: the proof bench of one driver cell at one corner, as a command."""
+
+import os
+from pathlib import Path
+
+from .. import config as configuration
+from .. import kit, liberty
+from ..cases.generate import netlist_capacitance
+from ..cli import Parser
+from ..errors import InputError
+from ..parasitics.spef import read_spef, write_pi_tcl, write_rnet
+from ..spice.measure import Thresholds
+from . import pending as pending_list
+from .bench import Bench
+from .decks import Decks
+from .models import KINDS
+from .points import extend, grid_points, outside_grid, stress_points
+from .records import summarise, table, write_csv
+
+
+def arguments(argv):
+    parser = Parser(prog="avtrunc prove", description="prove the reduced models of every case net behind one driver")
+    parser.add_argument("--driver", required=True)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--case", action="append", help="case name (default: every case of the configuration)")
+    parser.add_argument("--spef", action="append", help="read the net from this SPEF instead of tests/cases/CASE.spef")
+    parser.add_argument("--cases-dir", default="tests/cases")
+    parser.add_argument("--config", default=None)
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--records", default="build/proof", help="folder of the records that avtrunc report reads")
+    parser.add_argument("--slew-intervals", type=int, nargs="+")
+    parser.add_argument("--load-intervals", type=int, nargs="+")
+    parser.add_argument("--no-stress", action="store_true", help="leave the configuration's stress points out")
+    parser.add_argument("--models", default=None, help="folder for the written models (default DIR/models)")
+    parser.add_argument("--table", action="store_true", help="print every sink and edge of every point")
+    args = parser.parse_args(argv)
+    if not args.corner:
+        parser.error("no corner: give --corner or run under signoff (SIGNOFF_CORNER)")
+    if args.spef and len(args.spef) != len(args.case or []):
+        parser.error("give one --spef for each --case")
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
+
+    # every input is read before anything is written
+    cfg = configuration.load(args.config)
+    corner = cfg.corner(args.corner)
+    if args.driver not in cfg.proof["drivers"]:
+        raise InputError(cfg.path, None, f"{args.driver} is not a proof driver (the proof drivers are "
+                                         f"{', '.join(cfg.proof['drivers'])})")
+    names = args.case or [case.name for case in cfg.cases]
+    for name in names:
+        cfg.case(name)
+    kinds = [KINDS[name] for name in cfg.proof["models"]]
+    for given in (args.header, args.netlist):
+        if given and not Path(given).is_file():
+            raise InputError(given, None, "missing file")
+
+    spefs = args.spef or [Path(args.cases_dir) / f"{name}.spef" for name in names]
+    nets, subckts, wires = [], {}, {}
+    for name, spef in zip(names, spefs):
+        found = [net for net in read_spef(spef) if net.name == name]
+        if not found:
+            raise InputError(spef, None, f"no net named {name}")
+        nets.append(found[0])
+        full = Path(args.cases_dir) / f"{name}.sp"
+        if not full.is_file():
+            raise InputError(full, None, "missing full netlist of the case")
+        subckts[name] = (name, full.read_text())
+        wires[name] = netlist_capacitance(full)
+
+    header = liberty.read_header()
+    if header.input_rise != header.output_rise:
+        raise InputError(header.path, None, "input and output delay thresholds differ; the bench takes one")
+    thresholds = Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
+
+    slews_index, loads_index = liberty.index_grid(args.driver)
+    slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
+    loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(args.driver, [])])
+    intervals = cfg.proof["intervals"]
+    try:
+        grid = grid_points(slews, loads, args.slew_intervals or intervals, args.load_intervals or intervals)
+    except ValueError as error:
+        raise InputError(cfg.path, None, f"proof points of {args.driver}: {error}") from None
+    points_of = {net.name: grid + ([] if args.no_stress else stress_points(cfg.stress, args.driver, net))
+                 for net in nets}
+    excluded = pending_list.exclusions(args.pending, tuple(KINDS))
+
+    # run folder, and the kit's own files where signoff hands none
+    folder = Path(args.dir or f"build/prove/{corner.name}/{args.driver}")
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.header:
+        model_header = Path(args.header)
+    else:
+        model_header = folder / "header.sp"
+        model_header.write_text(kit.model_header(corner, cfg.seeds.get("ngspice", 1)))
+    if args.netlist:
+        netlist = Path(args.netlist)
+    else:
+        netlist = folder / "cells.sp"
+        netlist.write_text("\n".join(kit.cell_subckt(cell) for cell in sorted({args.driver, cfg.receiver.cell})) + "\n")
+
+    vdd = args.vdd if args.vdd is not None else corner.vdd
+    decks = Decks(cfg, args.driver, vdd, model_header.resolve(), netlist.resolve(), thresholds)
+    bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment())
+
+    receiver_pin = bench.pin_capacitance()
+    window, references = bench.full(nets, points_of, subckts)
+    past = []
+    for net in nets:
+        for point in grid:
+            seen = [edge.slew for edge in references[net.name, point].values()]
+            past += outside_grid(net, wires[net.name], point, receiver_pin, seen, slews, loads)
+    if past:
+        raise InputError(cfg.path, None, f"the grid of {args.driver} does not span the cases (R13): "
+                         + "; ".join(dict.fromkeys(past)))
+
+    outcomes = []
+    for kind in kinds:
+        outcomes += bench.model(kind, nets, points_of, receiver_pin, window, references)
+    write_csv(folder / "proof.csv", outcomes)
+    write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes)
+    summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded) for kind in kinds]
+
+    # a net's model is written where its grid points pass; stress points are judged apart
+    out = Path(args.models) if args.models else folder / "models"
+    for kind, summary in zip(kinds, summaries):
+        keep = [kind.reduced(kind.fit(net, {pin: receiver_pin for pin in net.sinks}, args.driver), args.driver)
+                for net in nets if summary.worst[net.name].passes]
+        if keep:
+            out.mkdir(parents=True, exist_ok=True)
+            write_rnet(out / f"{kind.name}.spef", keep)
+            write_pi_tcl(out / f"{kind.name}.tcl", keep)
+
+    if args.table:
+        print(table(outcomes, cfg.proof["allowance_pct"], cfg.proof["allowance_ps"]))
+        print()
+    print(f"proof behind {args.driver} at {corner.name}: {len(grid)} grid points and "
+          f"{sum(len(points) for points in points_of.values()) - len(grid) * len(nets)} stress points, "
+          f"receiver {cfg.receiver.cell} pin {receiver_pin * 1e15:.3f} fF")
+    for summary in summaries:
+        print(f"{'model':6} {'net or stress point':34} {'worst delay':>12} {'worst slew':>12}  listed")
+        for label, worst in summary.worst.items():
+            listed = "yes" if (summary.model, label, corner.name, args.driver) in excluded else "no"
+            marks = [" (at least)" if outcome.comparison.bound else "" for outcome in (worst.delay, worst.slew)]
+            print(f"{summary.model:6} {label:34} {worst.delay.delay_ratio:12.3f}{marks[0]} "
+                  f"{worst.slew.slew_ratio:12.3f}{marks[1]}  {listed}")
+        for label in summary.stale:
+            print(f"listed in {args.pending} but passes: {summary.model} {label}")
+    for summary in summaries:
+        print(f"{summary.model}_delay_ratio = {summary.delay_ratio:.4f}")
+        print(f"{summary.model}_slew_ratio = {summary.slew_ratio:.4f}")
+        print(f"{summary.model}_stale_exclusions = {len(summary.stale)}")
+    return 0

@@ -29,8 +29,14 @@ def rows(path):
     return found
 
 
-def exclusions(path):
-    """{(net, corner, driver)} from rows excluded:pi:NET:CORNER:DRIVER; each must give its measured error."""
+def exclusions(path, models=None):
+    """{(model, net, corner, driver)} from rows excluded:MODEL:NET:CORNER:DRIVER.
+
+    NET may be NET@STRESS for a stress point. Each row must give its measured error.
+    """
+    if models is None:
+        from .models import KINDS
+        models = tuple(KINDS)
     found = set()
     if not Path(path).exists():
         raise InputError(path, None, "missing pending list")
@@ -38,11 +44,13 @@ def exclusions(path):
         if not key.startswith("excluded:"):
             continue
         parts = key.split(":")
-        if len(parts) != 5 or parts[1] != "pi" or not all(parts[2:]):
-            raise InputError(path, number, f"{key}: an exclusion is excluded:pi:NET:CORNER:DRIVER")
+        if len(parts) != 5 or not all(parts[1:]):
+            raise InputError(path, number, f"{key}: an exclusion is excluded:MODEL:NET:CORNER:DRIVER")
+        if parts[1] not in models:
+            raise InputError(path, number, f"{key}: unknown model {parts[1]} (the models are {', '.join(models)})")
         if not NUMBER.search(reason):
             raise InputError(path, number, f"{key}: the reason must give the measured error")
-        found.add((parts[2], parts[3], parts[4]))
+        found.add(tuple(parts[1:]))
     return found
 
 

@@ -1,6 +1,23 @@
-"""Proof points at the geometric middle of grid intervals."""
+"""Proof points: geometric middles of the driver's grid intervals, and the named stress points."""
 
 import math
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Point:
+    """An input slew and the net's total receiver load, shared equally among its sinks."""
+
+    slew: float
+    load: float
+    stress: str = ""             # name of a stress point; empty for a grid point
+
+    def sink_load(self, net):
+        return self.load / len(net.sinks)
+
+    def label(self, net):
+        """The name a point's outcomes are judged and listed under."""
+        return f"{net.name}@{self.stress}" if self.stress else net.name
 
 
 def extend(index, extra):
@@ -34,3 +51,49 @@ def offset(value, grid):
             share = math.log(value / low) / math.log(high / low)
             return min(share, 1.0 - share)
     raise AssertionError("unreachable")
+
+
+def grid_points(slews, loads, slew_intervals, load_intervals):
+    """Every pairing of the chosen slew and load middles, each at least a quarter interval off the grid."""
+    points = []
+    for slew in middles(slews, slew_intervals):
+        for load in middles(loads, load_intervals):
+            for value, grid, axis in ((slew, slews, "slew"), (load, loads, "load")):
+                if offset(value, grid) < 0.25:
+                    raise ValueError(f"{axis} point {value:.4g} lies within a quarter interval of the grid")
+            points.append(Point(slew, load))
+    return points
+
+
+def stress_points(stress, driver, net):
+    """The configuration's stress points of this driver and net, at their own load at each sink."""
+    return [Point(entry.slew, entry.sink_load * len(net.sinks), entry.name)
+            for entry in stress if entry.driver == driver and entry.case == net.name]
+
+
+def by_load(points):
+    """Points grouped by load, in first-seen order: {load: [points]}."""
+    groups = {}
+    for point in points:
+        groups.setdefault(point.load, []).append(point)
+    return groups
+
+
+def outside_grid(net, wire, point, receiver_pin, slews_seen, slews, loads):
+    """Why a grid point of a net leaves the driver's grid, or an empty list.
+
+    The driver's whole load is the wire, the point's receiver load and every receiver's pin, and
+    every output slew seen at the net's sinks must lie inside the slew axis too (R13).
+    """
+    problems = []
+    whole = wire + point.load + len(net.sinks) * receiver_pin
+    if whole > loads[-1]:
+        problems.append(f"{net.name}: whole load {whole * 1e12:.4g} pF at the point of "
+                        f"{point.load * 1e12:.4g} pF lies past the last grid load {loads[-1] * 1e12:.4g} pF")
+    if slews_seen:
+        worst = max(slews_seen)
+        if worst > slews[-1]:
+            problems.append(f"{net.name}: output slew {worst * 1e9:.4g} ns at the point of "
+                            f"{point.slew * 1e9:.4g} ns, {point.load * 1e12:.4g} pF lies past the last grid "
+                            f"slew {slews[-1] * 1e9:.4g} ns")
+    return problems

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..errors import net_error
 from ..parasitics.network import ReducedNet
-from .moments import admittance_moments, transfer_moments
+from .moments import driver_moments
 
 
 @dataclass(frozen=True)
@@ -59,7 +59,8 @@ def fit_pi(net, sink_loads, cell=""):
     loads = {sink: float(sink_loads.get(sink, 0.0)) for sink in net.sinks}
 
     # pi from the driver's admittance
-    y1, y2, y3 = admittance_moments(net, loads)
+    moments = driver_moments(net, loads)
+    y1, y2, y3 = moments.admittance
     if not (y2 < 0 and y3 > 0):
         raise net_error(net, f"no valid pi model (y2 = {y2:.6g}, y3 = {y3:.6g})")
     c_far = y2 * y2 / y3
@@ -69,7 +70,7 @@ def fit_pi(net, sink_loads, cell=""):
     # transfers to the sinks
     transfers = {}
     delays = {}
-    for sink, (m1, m2) in transfer_moments(net, loads, 2).items():
+    for sink, (m1, m2) in moments.transfers.items():
         if m1 > 0:
             raise net_error(net, f"sink {sink} has a negative Elmore delay ({-m1:.6g} s)")
         transfers[sink] = choose_transfer(m1, m2)

@@ -153,10 +153,6 @@ def run_key(digest, run, version):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def key(deck, run, version, base=None, where="deck"):
-    return run_key(deck_digest(deck, base, where), run, version)
-
-
 # storage
 
 def lookup(root, name, vectors):

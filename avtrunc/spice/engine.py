@@ -295,13 +295,6 @@ def _probe_version(library):
     return answer[1], answer[2]
 
 
-def ngspice_version():
-    library = library_name()
-    if library not in _versions:
-        _versions[library] = _probe_version(library)
-    return _versions[library][0]
-
-
 def _version(root):
     """The version, remembered on disk by the loaded library file so a cached call needs no ngspice."""
     library = library_name()
@@ -325,11 +318,19 @@ def _version(root):
     return version
 
 
+def usable_cores():
+    """Cores this process may run on, so a job pinned to two cores runs two workers."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def _jobs(jobs):
     if jobs is None:
         text = os.environ.get("AVTRUNC_JOBS", "").strip()
         if not text:
-            return os.cpu_count() or 1
+            return usable_cores()
         try:
             jobs = int(text)
         except ValueError:

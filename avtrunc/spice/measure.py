@@ -69,15 +69,3 @@ def measure_edge(time, vin, vout, vdd, thresholds, input_rising, output_rising, 
 def allowance(full_value, percent, floor):
     """Allowed error: percent of the full net's value or the floor, whichever is larger."""
     return max(abs(full_value) * percent / 100.0, floor)
-
-
-def ratio(model_value, full_value, percent, floor):
-    return abs(model_value - full_value) / allowance(full_value, percent, floor)
-
-
-def worst(values):
-    """The greatest of a list of (ratio, label) pairs; an empty list is an error, not zero."""
-    values = list(values)
-    if not values:
-        raise ValueError("no figures to take the worst of")
-    return max(values, key=lambda item: item[0])

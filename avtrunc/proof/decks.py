@@ -1,0 +1,83 @@
+"""Proof and pin-capacitance decks from the templates in spice/decks."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..errors import InputError
+from ..parasitics.network import port_nodes
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "spice" / "decks"
+
+
+def supply_node(port):
+    upper = port.upper()
+    if upper == "VDD":
+        return "vdd"
+    if upper == "VSS":
+        return "vss"
+    return None
+
+
+def cell_line(instance, arc, connect, where):
+    """An instance of the arc's cell with its input and output on the given nodes.
+
+    Side inputs take their levels from the arc; any other port is an error.
+    """
+    nodes = []
+    for port in kit.cell_ports(arc.cell):
+        if port in connect:
+            nodes.append(connect[port])
+        elif port in arc.side:
+            nodes.append("vdd" if arc.side[port] else "vss")
+        elif supply_node(port):
+            nodes.append(supply_node(port))
+        else:
+            raise InputError(where, None, f"{arc.cell}: port {port} has no level in its arc")
+    return f"X{instance} {' '.join(nodes)} {arc.cell}"
+
+
+@dataclass
+class Decks:
+    cfg: object
+    driver: str
+    vdd: float
+    header: Path
+    netlist: Path
+    thresholds: object
+
+    @property
+    def slew_span(self):
+        return self.thresholds.slew_high - self.thresholds.slew_low
+
+    def ramp(self, slew):
+        """Full swing time of a straight ramp whose slew-threshold span takes `slew`."""
+        return slew / self.slew_span
+
+    def proof(self, net, kind, subckt_name, subckt_text, point, window):
+        """The net behind the driver, one receiver and one load at each sink, both edges from one pulse."""
+        arc = self.cfg.drivers[self.driver]
+        receiver = self.cfg.drivers[self.cfg.receiver.cell]
+        nodes = port_nodes(net.ports, f"net {net.name}: ")
+        lines = []
+        for number, node in enumerate(nodes[1:], 1):
+            lines.append(cell_line(f"r{number}", receiver, {receiver.input: node, receiver.output: f"r{number}_out"},
+                                   self.cfg.path))
+            lines.append(f"Cl{number} {node} 0 'cload'")
+        return (TEMPLATES / "proof.sp").read_text().format(
+            driver=self.driver, net=net.name, model=kind,
+            header=self.header, netlist=self.netlist, net_text=subckt_text,
+            slew=f"{point.slew:.6g}", cload=f"{point.sink_load(net):.6g}", window=f"{window:.6g}",
+            slew_span=f"{self.slew_span:.6g}", vdd=f"{self.vdd:.6g}", v0="0", v1=f"{self.vdd:.6g}",
+            driver_line=cell_line("drv", arc, {arc.input: "in", arc.output: nodes[0]}, self.cfg.path),
+            net_nodes=" ".join(nodes), subckt=subckt_name, sink_lines="\n".join(lines))
+
+    def pin(self):
+        """The receiver alone on a ramp up and back down, for its input charge."""
+        settings = self.cfg.receiver
+        arc = self.cfg.drivers[settings.cell]
+        return (TEMPLATES / "pin.sp").read_text().format(
+            cell=settings.cell, pin=arc.input, header=self.header, netlist=self.netlist,
+            slew=f"{settings.pin_slew:.6g}", window=f"{settings.pin_window:.6g}",
+            slew_span=f"{self.slew_span:.6g}", vdd=f"{self.vdd:.6g}",
+            cell_line=cell_line("pin", arc, {arc.input: "in", arc.output: "y"}, self.cfg.path))
