@@ -18,12 +18,14 @@ $(VENV)/installed: pyproject.toml
 
 # ladder_metal2_2mm behind sg13g2_inv_1 at tt_1p20V_25C: reduce, prove and print the table
 demo: install
-	$(PY) -m avtrunc prove --driver sg13g2_inv_1 --corner tt_1p20V_25C --case ladder_metal2_2mm --dir build/demo
+	$(PY) -m avtrunc prove --driver sg13g2_inv_1 --corner tt_1p20V_25C --case ladder_metal2_2mm \
+		--dir build/demo --records build/demo/records --table
 	@echo
 	@cat build/demo/models/pi.spef
 
 test: install
 	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory demo
 	$(PY) -m avtrunc pending signoff/pending
 	mkdir -p build
 	signoff run signoff/nets.toml 2>&1 | tee build/signoff_nets.txt

@@ -122,3 +122,20 @@ def test_point_shares_its_load_among_sinks():
     assert point.sink_load(ladder()) == pytest.approx(45e-15)
     assert point.label(ladder()) == "line"
     assert Point(1e-10, 90e-15, "heavy").label(ladder()) == "line@heavy"
+
+
+def test_table_by_hand():
+    from avtrunc.proof.bench import Outcome
+    from avtrunc.proof.records import table
+    # full 400 ps and 500 ps, model 410 ps and 490 ps: +10 ps is 2.5 % and 0.5 of the 20 ps allowance,
+    # -10 ps is -2 % and 0.4 of 25 ps
+    outcome = Outcome("pi", "line", "line", 0.1e-9, 0.02e-12, "ld1:A", False, 400e-12, 500e-12,
+                      compare(Edge(400e-12, 500e-12, False, 0.0), Edge(410e-12, 490e-12, False, 0.0), 5.0, 2e-12))
+    lines = table([outcome], 5.0, 2.0).splitlines()
+    assert lines[0].startswith("ratio: |model - full| over the allowance, 5 % of the full net's value or 2 ps")
+    assert "delay" in lines[1] and "slew" in lines[1]
+    assert lines[3].split() == ["ns", "pF", "ps", "ps", "ps", "%", "ps", "ps", "ps", "%"]
+    assert lines[4].split() == ["pi", "line", "0.1", "0.02", "ld1:A", "fall",
+                                "400.00", "410.00", "10.00", "2.50", "0.500",
+                                "500.00", "490.00", "-10.00", "-2.00", "0.400"]
+    assert len(lines) == 5

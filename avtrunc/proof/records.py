@@ -73,23 +73,27 @@ def write_csv(path, outcomes):
 
 def table(outcomes, percent, floor_ps):
     """Every sink and edge of every point: full and model delay and slew in ps, errors and ratios."""
+    group = f"{'full':>9} {'model':>9} {'error':>8} {'error':>7} {'ratio':>6}"
+    units = f"{'ps':>9} {'ps':>9} {'ps':>8} {'%':>7} {'':>6}"
     lines = [
-        f"ratio = |model - full| / max({percent:g} % of full, {floor_ps:g} ps); a point passes at 1 or less",
-        f"{'model':6} {'net':26} {'slew ns':>8} {'load pF':>8} {'sink':10} {'edge':4} "
-        f"{'full d ps':>10} {'model d ps':>10} {'err ps':>8} {'err %':>7} {'ratio':>6} "
-        f"{'full s ps':>10} {'model s ps':>10} {'err ps':>8} {'err %':>7} {'ratio':>6}",
+        f"ratio: |model - full| over the allowance, {percent:g} % of the full net's value or {floor_ps:g} ps "
+        "if that is larger; 1 or less passes",
+        f"{'':6} {'':26} {'':8} {'':8} {'':10} {'':4} {'delay':^42} {'slew':^42}",
+        f"{'model':6} {'net':26} {'slew':>8} {'load':>8} {'sink':10} {'edge':4} {group} {group}",
+        f"{'':6} {'':26} {'ns':>8} {'pF':>8} {'':10} {'':4} {units} {units}",
     ]
     for o in outcomes:
         c = o.comparison
         cells = []
         for full, model, ratio in ((o.full_delay, c.model_delay, c.delay_ratio), (o.full_slew, c.model_slew, c.slew_ratio)):
             if c.bound:
-                cells.append(f"{full * 1e12:10.2f} {'unfinished':>10} {'':>8} {'':>7} {ratio:5.3f}+")
+                cells.append(f"{full * 1e12:9.2f} {'unfinished':>9} {'':>8} {'':>7} {ratio:5.3f}+")
             else:
                 error = model - full
-                cells.append(f"{full * 1e12:10.2f} {model * 1e12:10.2f} {error * 1e12:8.2f} "
+                cells.append(f"{full * 1e12:9.2f} {model * 1e12:9.2f} {error * 1e12:8.2f} "
                              f"{100 * error / full:7.2f} {ratio:6.3f}")
         lines.append(f"{o.model:6} {o.label:26} {o.slew * 1e9:8.4g} {o.load * 1e12:8.4g} {o.sink:10} "
                      f"{'rise' if o.rising else 'fall':4} " + " ".join(cells))
-    lines.append("a ratio marked + is a lower bound: the model had not finished that edge by the end of its window")
+    if any(o.comparison.bound for o in outcomes):
+        lines.append("a ratio marked + is a lower bound: the model had not finished that edge by the end of its window")
     return "\n".join(lines)
