@@ -49,9 +49,11 @@ def test_two_section_moments_by_hand():
     # R1 = 100, C1 = 10 fF, R2 = 200, C2 = 20 fF.
     # Elmore delays: T1 = 100 * 30 fF = 3 ps, T2 = 3 ps + 200 * 20 fF = 7 ps
     # H(s) = 1 / (1 + 7 ps s + R1 R2 C1 C2 s^2), so m1 = -7e-12, m2 = 49e-24 - 4e-24 = 45e-24
-    m1, m2 = driver_moments(two_sections(), {}).transfers["b:A"]
+    # and m3 = -(b1^3 - 2 b1 b2) = -(343 - 56) e-36
+    m1, m2, m3 = driver_moments(two_sections(), {}).transfers["b:A"]
     assert m1 == pytest.approx(-7e-12, rel=1e-12)
     assert m2 == pytest.approx(45e-24, rel=1e-12)
+    assert m3 == pytest.approx(-287e-36, rel=1e-12)
 
     # y1 = 30 fF, y2 = -(C1 T1 + C2 T2) = -(30 + 140) e-27, y3 = C1 T1^2 + C2 T2^2 = (9 + 98) e-38
     y1, y2, y3 = driver_moments(two_sections(), {}).admittance
@@ -136,14 +138,15 @@ def test_sinks_in_either_order():
         assert model.elmore == {sink: pytest.approx(value, rel=1e-12) for sink, value in expected.items()}
         assert model.sink_loads == {"near:A": 1e-15, "far:A": 0.0}
         assert model.total_capacitance == pytest.approx(18e-15, rel=1e-12)
-        assert model.transfers["near:A"].b2 == 0.0
+        assert model.transfers["near:A"].b2 > 0 and model.transfers["near:A"].a1 > 0
         assert model.transfers["far:A"].b2 == pytest.approx(4.62e-24, rel=1e-9)
+        assert model.transfers["far:A"].a1 == 0.0
 
 
-def test_side_branch_sink_gets_one_pole():
+def test_side_branch_sink_gets_a_zero():
     # m2 at node k is the sum over j of R_kj C_j T_j, R_kj the shared path resistance.
     # near:A: 100*5f*1.8p + 300*5f*2.8p + 100*6f*4.2p + 100*2f*5.0p = 8.62e-24
-    #         b2 = 2.8p^2 - 8.62e-24 = -0.78e-24, so one pole
+    #         b2 = 2.8p^2 - 8.62e-24 = -0.78e-24, so no pair of poles on two moments
     # far:A:  100*5f*1.8p + 100*5f*2.8p + 400*6f*4.2p + 800*2f*5.0p = 20.38e-24
     #         b2 = 5.0p^2 - 20.38e-24 = 4.62e-24, so two moments
     net = Net("t", "d:Z", ["near:A", "far:A"],
@@ -181,6 +184,31 @@ def test_transfer_choice_in_both_orders():
     assert [choose_transfer(-1e-12, m2).b2 > 0 for m2 in (2e-24, 0.5e-24)] == [False, True]
 
 
+# H = (1 + 1 ps s) / (1 + 3 ps s + 1 ps^2 s^2) has m1 = -2 ps, m2 = 5 ps^2 and m3 = -13 ps^3
+
+def test_pole_zero_transfer_by_hand():
+    transfer = choose_transfer(-2e-12, 5e-24, -13e-36)
+    assert transfer.b1 == pytest.approx(3e-12, rel=1e-12)
+    assert transfer.b2 == pytest.approx(1e-24, rel=1e-12)
+    assert transfer.a1 == pytest.approx(1e-12, rel=1e-12)
+    # without m3 it stays one pole
+    assert choose_transfer(-2e-12, 5e-24) == Transfer(2e-12, 0.0)
+
+
+def test_pole_zero_just_past_its_limit():
+    # With m1 = -2 ps and m2 = 5 ps^2, b1 = -10 ps - m3/ps^2 and b2 = 2 b1 - 5 ps^2, so b2 > 0
+    # needs m3 below -12.5 ps^3; b1 > 0 and a1 = b1 - 2 ps > 0 follow from it.
+    assert choose_transfer(-2e-12, 5e-24, -12.499e-36) == Transfer(2e-12, 0.0)
+    transfer = choose_transfer(-2e-12, 5e-24, -12.501e-36)
+    assert transfer.b2 == pytest.approx(0.002e-24, rel=1e-6)
+    assert transfer.b1 == pytest.approx(2.501e-12, rel=1e-9)
+    assert transfer.a1 == pytest.approx(0.501e-12, rel=1e-9)
+
+
+def test_two_poles_win_over_a_zero():
+    assert choose_transfer(-3e-12, 5e-24, -13e-36).a1 == 0.0
+
+
 def test_transfer_with_negative_b1_is_one_pole():
     assert choose_transfer(1e-12, -5e-24).b2 == 0.0
 
@@ -189,7 +217,7 @@ def test_fit_falls_back_to_one_pole(monkeypatch):
     real = driver_moments
 
     def moments(net, loads):
-        return DriverMoments(real(net, loads).admittance, {"ld1:A": [-2e-12, 5e-24]})
+        return DriverMoments(real(net, loads).admittance, {"ld1:A": [-2e-12, 5e-24, 20e-36]})
 
     monkeypatch.setattr(pi_module, "driver_moments", moments)
     model = fit_pi(ladder(5, 50.0, 5e-15), {})
@@ -199,7 +227,7 @@ def test_fit_falls_back_to_one_pole(monkeypatch):
 def test_fit_refuses_negative_elmore(monkeypatch):
     real = driver_moments
     monkeypatch.setattr(pi_module, "driver_moments",
-                        lambda net, loads: DriverMoments(real(net, loads).admittance, {"ld1:A": [1e-12, 1e-24]}))
+                        lambda net, loads: DriverMoments(real(net, loads).admittance, {"ld1:A": [1e-12, 1e-24, -1e-36]}))
     with pytest.raises(InputError, match="ladder.spef:7: .*negative Elmore delay"):
         fit_pi(ladder(5, 50.0, 5e-15), {})
 

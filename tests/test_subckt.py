@@ -113,3 +113,34 @@ def test_pins_that_collide_in_spice():
     with pytest.raises(InputError) as caught:
         pi_subckt(hand_model(transfers, sinks=("u1:A", "u1_A")), "x")
     assert str(caught.value).startswith("tests/cases/tree.spef:21: net tree: pins u1:A and u1_A map onto the same ngspice node")
+
+
+def test_pole_zero_sink_elements():
+    # b1 = 3 ps, b2 = 1 ps^2 and a1 = 1 ps over 1 pF: R = 3 ohm, L = 1 pH, and a third of the
+    # resistor's voltage added to the capacitor's
+    found = elements(pi_subckt(hand_model({"u1:A": Transfer(3e-12, 1e-24, 1e-12), "u2:A": Transfer(2e-12, 0.0)}), "x"))
+    assert found["Rt1"] == (["t1_in", "t1_mid"], pytest.approx(3.0, rel=1e-12))
+    assert found["Lt1"] == (["t1_mid", "t1_cap"], pytest.approx(1e-12, rel=1e-12))
+    assert found["Eout1"] == (["u1_A", "t1_zero", "t1_cap", "0"], 1.0)
+    assert found["Ez1"] == (["t1_zero", "0", "t1_in", "t1_mid"], pytest.approx(1 / 3, rel=1e-5))
+    assert "Ez2" not in found
+
+
+def test_sink_transfers_in_ngspice(tmp_path):
+    # a second path: the subcircuit's sink voltages in an ngspice AC run against
+    # H(s) = (1 + a1 s)/(1 + b1 s + b2 s²) for a pole-zero, a two-pole and a one-pole sink
+    import cmath
+
+    from avtrunc.spice.engine import Run, Task, run_tasks
+    transfers = {"u1:A": Transfer(3e-11, 1e-22, 1e-11), "u2:A": Transfer(7e-11, 4e-22), "u3:A": Transfer(2e-11, 0.0)}
+    model = hand_model(transfers, sinks=("u1:A", "u2:A", "u3:A"))
+    deck = "\n".join(["sink transfers", pi_subckt(model, "x"), "vdrv d 0 dc 0 ac 1",
+                      "xnet d s1 s2 s3 x", ".end"])
+    for frequency in (1e9, 5e9, 2e10):
+        run = Run([], f"ac lin 1 {frequency:.6g} {frequency:.6g}", ["frequency", "v(s1)", "v(s2)", "v(s3)"])
+        result = run_tasks([Task(deck, [run])], jobs=1, root=tmp_path)[0][0]
+        assert result.ok, result.error
+        s = 2j * cmath.pi * frequency
+        for node, transfer in zip(("s1", "s2", "s3"), transfers.values()):
+            expected = (1 + transfer.a1 * s) / (1 + transfer.b1 * s + transfer.b2 * s * s)
+            assert result.vectors[f"v({node})"][0] == pytest.approx(expected.real, rel=1e-4, abs=1e-6)

@@ -52,7 +52,13 @@ def pi_subckt(model, name):
         else:
             lines.append(f"Rt{k} {source} {held} {_value(transfer.b1 / UNIT_CAPACITANCE)}")
         lines.append(f"Ct{k} {held} 0 {_value(UNIT_CAPACITANCE)}")
-        lines.append(f"Eout{k} {port} 0 {held} 0 1")
+        if transfer.a1 > 0:
+            # The resistor carries b1·s·V(held), so the zero adds a1/b1 of its voltage.
+            zero = local(f"t{k}_zero")
+            lines.append(f"Eout{k} {port} {zero} {held} 0 1")
+            lines.append(f"Ez{k} {zero} 0 {source} {middle} {_value(transfer.a1 / transfer.b1)}")
+        else:
+            lines.append(f"Eout{k} {port} 0 {held} 0 1")
 
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

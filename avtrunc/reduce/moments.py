@@ -11,7 +11,7 @@ from ..parasitics.mna import stamp
 @dataclass(frozen=True)
 class DriverMoments:
     """y1, y2, y3 of the driving-point admittance Y(s) = y1 s + y2 s² + y3 s³ + ..., and
-    m1, m2 of V_sink/V_driver for every sink."""
+    m1, m2, m3 of V_sink/V_driver for every sink."""
 
     admittance: tuple
     transfers: dict
@@ -26,9 +26,9 @@ def driver_moments(net, sink_loads):
     _, _, Gip, Gii, _, _, Cip, Cii = system.split()
     factors = scipy.linalg.lu_factor(Gii)
 
-    # node voltages x_0, x_1, x_2 of the Taylor series for a unit driver voltage
+    # node voltages x_0 .. x_3 of the Taylor series for a unit driver voltage
     terms = [scipy.linalg.lu_solve(factors, -Gip[:, 0])]
-    for k in range(2):
+    for k in range(3):
         rhs = -Cii @ terms[-1]
         if k == 0:
             rhs -= Cip[:, 0]
@@ -44,5 +44,5 @@ def driver_moments(net, sink_loads):
     transfers = {}
     for sink in net.sinks:
         row = system.names.index(sink) - system.ports
-        transfers[sink] = [float(terms[1][row]), float(terms[2][row])]
+        transfers[sink] = [float(terms[k][row]) for k in (1, 2, 3)]
     return DriverMoments(admittance, transfers)

@@ -9,10 +9,11 @@ from .moments import driver_moments
 
 @dataclass(frozen=True)
 class Transfer:
-    """H(s) = 1/(1 + b1·s + b2·s²), with b2 = 0 for a single pole."""
+    """H(s) = (1 + a1·s)/(1 + b1·s + b2·s²), with b2 = 0 for a single pole and a1 = 0 for no zero."""
 
     b1: float
     b2: float
+    a1: float = 0.0
 
 
 @dataclass
@@ -42,12 +43,24 @@ class PiModel:
                           self.c_near, self.r, self.c_far, dict(self.elmore))
 
 
-def choose_transfer(m1, m2):
-    """Two-moment transfer where its poles are stable, else the Elmore pole."""
+def choose_transfer(m1, m2, m3=None):
+    """The sink's transfer from its moments m1, m2 (and m3).
+
+    Two poles matched to m1 and m2 where they are stable. A sink near the driver on a branch
+    (m2 > m1²) rises fast and then slowly with the far wire, which no pair of poles on two moments
+    gives, so it takes two poles and a zero matched to m1, m2 and m3 where all three lie in the
+    left half plane. Else the Elmore pole.
+    """
     b1 = -m1
     b2 = m1 * m1 - m2
     if b1 > 0 and b2 > 0:
         return Transfer(b1, b2)
+    if m3 is not None and m2 != m1 * m1:
+        c1 = (m1 * m2 - m3) / (m2 - m1 * m1)
+        c2 = -c1 * m1 - m2
+        a1 = c1 + m1
+        if c1 > 0 and c2 > 0 and a1 > 0:
+            return Transfer(c1, c2, a1)
     return Transfer(b1, 0.0)
 
 
@@ -70,10 +83,10 @@ def fit_pi(net, sink_loads, cell=""):
     # transfers to the sinks
     transfers = {}
     delays = {}
-    for sink, (m1, m2) in moments.transfers.items():
+    for sink, (m1, m2, m3) in moments.transfers.items():
         if m1 > 0:
             raise net_error(net, f"sink {sink} has a negative Elmore delay ({-m1:.6g} s)")
-        transfers[sink] = choose_transfer(m1, m2)
+        transfers[sink] = choose_transfer(m1, m2, m3)
         delays[sink] = -m1
 
     return PiModel(net.name, net.driver, list(net.sinks), c_near, r, c_far, loads,
