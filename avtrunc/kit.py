@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,13 +93,6 @@ def environment():
     return {"PDK_ROOT": str(pdk_root()), "PDK": KIT}
 
 
-def prepare_run_folder(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit_file(SPICEINIT), folder / ".spiceinit")
-    return environment()
-
-
 # Cell netlists
 
 def _subckt_lines(cell):
@@ -189,8 +181,13 @@ def _magic_caps(layer):
             units = words[1:]
         elif words[0] == "variants":
             nominal = "()" in "".join(words[1:]).split(",") or words[1:] == ["*"]
-        elif nominal and words[0] in ("defaultareacap", "defaultperimeter", "defaultsidewall") \
-                and len(words) > 2 and words[2] == name and words[0] not in found:
+        elif words[0] in ("defaultareacap", "defaultperimeter", "defaultsidewall") and name in words[1:3]:
+            # types, plane and one value each (two for a sidewall)
+            needed = 5 if words[0] == "defaultsidewall" else 4
+            if len(words) < needed:
+                raise InputError(path, number, f"{words[0]} of {name} has {len(words)} words, fewer than {needed}")
+            if not nominal or words[2] != name or words[0] in found:
+                continue
             try:
                 found[words[0]] = [float(word) for word in words[3:]]
             except ValueError:

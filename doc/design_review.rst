@@ -1,9 +1,17 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work (R1 to R13) and read again later for five more cases
-(C1 to C5). Each row gives the failing case, its severity, what we did and what covers it. A finding
-for a part that is not built yet points at its row in ``signoff/pending``.
+A reduced model can look right and still time a path wrong. The risks we track are a model that
+leaks at DC, which a weak cell at 0.75 V cannot pull to the rail; a pi that OpenSTA applies to
+one edge only, or to the wrong pins; loads and slews that leave the Liberty grid, so that the
+proof judges points that no table holds; and a fault in our SPEF reader that the proof cannot see
+because it reads the same file. Each row gives a case that fails, its severity, the fix and the
+test or sign-off row that covers it. A finding for a part that is not built yet points at its row
+in ``signoff/pending``.
+
+The R rows come from the first reading of the plan and the C rows from the second. The D rows
+were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, by using the
+command line as a new user would, and in the proof runs of the same issue.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +37,9 @@ for a part that is not built yet points at its row in ``signoff/pending``.
      - OpenSTA keeps a SPEF pi for rising outputs only; C2 is the near capacitance
      - high
      - ``*C2_R1_C1`` is written with C2 at the driver, and a Tcl file sets both edges
-     - ``tests/test_spef.py`` (writer, units); the path rows wait in ``unbuilt:opensta:paths``
-       and ``unbuilt:opensta:spef-tcl-agreement``
+     - ``tests/test_design.py`` (OpenSTA on our counter: rising arrivals from the SPEF and from the
+       Tcl file agree, and a falling output sees the pi); the path rows wait in
+       ``unbuilt:opensta:paths``
    * - R4
      - No one-port pi matches the coupled pair
      - high
@@ -44,9 +53,11 @@ for a part that is not built yet points at its row in ``signoff/pending``.
    * - R6
      - The pF fault ends the bench instead of failing a figure
      - high
-     - The window is sized from the full net; a model that has not crossed reports a lower bound
-     - ``[[fault]]`` entry for ``tests/faults/spef_pf.patch`` on ``pi_delay_inv_1``; the unit test
-       with capacitance scaled by 1000 is not written yet
+     - The window is sized from the full net, and a model that has not finished its edge reports
+       the least error it can have
+     - ``tests/test_proof_runs.py`` (ladder_metal1_5mm read in pF behind inv_1 at ss_0p675V_125C:
+       the bench ends normally with ``pi_delay_ratio`` above 1); ``[[fault]]`` entry for
+       ``tests/faults/spef_pf.patch`` on ``pi_delay_inv_1``
    * - R7
      - Nothing catches the Lur'e sign fault
      - high
@@ -76,13 +87,16 @@ for a part that is not built yet points at its row in ``signoff/pending``.
    * - R12
      - Proof points 1 % off the grid hide interpolation error
      - medium
-     - Points sit at the geometric middle of grid intervals 0, 3 and the last, in both axes
+     - Points sit at the geometric middle of grid intervals 0, 3 and the last, in both axes, and the
+       bench refuses a point within a quarter interval of the grid
      - ``tests/test_points.py``
    * - R13
      - Test loads exceed the kit's index range
      - medium
-     - Grids gain points (slews to 40 ns, inv_1 loads to 0.6 pF)
-     - a test of each case's load and slew against the grids is not written yet
+     - Grids gain points (slews to 40 ns, inv_1 loads to 1.5 pF), and the bench refuses a grid
+       point whose whole load or output slew lies past its driver's grid
+     - ``tests/test_proof_runs.py`` (whole load of every case at the heaviest point, and the output
+       slews of every case at ss_0p675V_125C behind inv_1 and buf_8)
    * - C1
      - OpenSTA's sink slew is never compared with SPICE
      - high
@@ -101,10 +115,58 @@ for a part that is not built yet points at its row in ``signoff/pending``.
    * - C4
      - An exclusion that does not name the driver fails CI either way
      - high
-     - The key is ``excluded:pi:NET:CORNER:DRIVER`` and staleness is judged per driver
+     - The key is ``excluded:MODEL:NET:CORNER:DRIVER`` and staleness is judged per driver
      - ``tests/test_pending.py``
    * - C5
      - D + Dᵀ is singular on the RLC line, so the Riccati form fails
      - high
      - Not built yet; the Lur'e equations are to be solved by deflating subspaces there
      - ``unbuilt:bt:positive-real``
+   * - D1
+     - The Tcl file named a Yosys flop pin as SPEF does (``u\.count\[3\]\$_DFFE_PP_:Q``); OpenSTA
+       found no such pin, and since that was the first line, sourcing the file applied nothing
+     - high
+     - Pin names in the Tcl file are OpenSTA's own: escapes removed, ``INST/PIN``, braced for Tcl
+     - ``tests/test_spef.py`` (names), ``tests/test_design.py`` (OpenSTA sources our Tcl file for the
+       counter with no error)
+   * - D2
+     - ``avtrunc reduce --cell`` named one driver cell for every net of a design
+     - high
+     - Each net's cell comes from the ``*D`` entry of its driver pin; an unknown cell is an error
+       naming the net, the cell and the SPEF line
+     - ``tests/test_reduce.py`` (``nokit_inv_1``)
+   * - D3
+     - ``avtrunc reduce --sink-ff`` put one load on every sink pin
+     - high
+     - Each sink takes its pin capacitance from the corner's Liberty and a top-level port the load of
+       ``[reduce] port_load_ff``; ``--sink-ff`` and ``--port-ff`` are optional overrides
+     - ``tests/test_reduce.py``
+   * - D4
+     - A node joined a net when its name began with the net's name, so an instance named like a net
+       could join it
+     - medium
+     - A node of net N is a pin in N's ``*CONN`` or an internal node ``N:integer``
+     - ``tests/test_spef.py``
+   * - D5
+     - The proof put a point's whole load at every sink, four times the grid's load on
+       tree_metal2_4sinks (1.86 pF at each sink behind buf_8, whose grid ends at 2.4 pF)
+     - medium
+     - A point's load is the net's total receiver load, shared among its sinks; the missed point
+       stays as the stress point ``heavy_sinks``, judged under its own label
+     - ``tests/test_proof_runs.py`` (R13), ``tests/test_pending.py`` (a stress miss leaves the
+       net's grid points on the row); the stress point in every buf_8 bench
+   * - D6
+     - On tree_metal2_4sinks behind buf_8 the near tap ld1:A fell with a slew 17.5 % short at
+       tt_1p20V_25C, at every grid load. Two moments give it no stable pair of poles (m2 > m1²),
+       and one Elmore pole misses its fast start and slow tail
+     - high
+     - Such a sink takes two poles and a zero matched to three moments
+     - ``tests/test_pi.py`` (the transfer by hand and just past its limit), ``tests/test_subckt.py``
+       (the realised transfer in an ngspice AC run); rows ``pi_delay_buf_8`` and ``pi_slew_buf_8``
+   * - D7
+     - A bad corner, case or option printed argparse's usage text or a traceback, and ``prove``
+       made its run folder before reading its inputs
+     - low
+     - One-line errors that list the valid corners and cases; every input is read before anything
+       is written
+     - ``tests/test_prove_command.py``, ``tests/test_reduce.py``

@@ -1,10 +1,9 @@
-import dataclasses
 import shutil
 from pathlib import Path
 
 import pytest
 
-from avtrunc import kit, liberty
+from avtrunc import kit
 from avtrunc.config import Corner
 from avtrunc.errors import InputError
 
@@ -22,21 +21,6 @@ def fake_kit(tmp_path, monkeypatch, *relatives):
         shutil.copyfile(real / relative, target)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return tmp_path / kit.KIT
-
-
-def liberty_head(tmp_path, edit=None):
-    """The kit Liberty's header and its first cell, with one line edited."""
-    lines = kit.kit_file(kit.TYPICAL_LIBERTY).read_text().splitlines()
-    first_cell = next(n for n, text in enumerate(lines) if text.strip().startswith("cell ("))
-    lines = lines[:first_cell + 1] + ["  }", "}"]
-    text = "\n".join(lines) + "\n"
-    if edit:
-        old, new = edit
-        assert old in text
-        text = text.replace(old, new, 1)
-    path = tmp_path / "head.lib"
-    path.write_text(text)
-    return path
 
 
 def line_number(path, needle):
@@ -103,11 +87,10 @@ def test_header_diode_section(process, diode):
     assert lines[-2] == ".temp -40"
 
 
-def test_run_folder(tmp_path):
-    folder = tmp_path / "runs" / "a"
-    env = kit.prepare_run_folder(folder)
-    assert (folder / ".spiceinit").read_text() == (kit.kit_root() / kit.SPICEINIT).read_text()
+def test_environment():
+    env = kit.environment()
     assert env == {"PDK_ROOT": str(kit.pdk_root()), "PDK": "ihp-sg13g2"}
+    assert (kit.kit_root() / kit.SPICEINIT).is_file()
     assert Path(env["PDK_ROOT"], env["PDK"]) == kit.kit_root()
 
 
@@ -157,189 +140,6 @@ def test_copy_cells(tmp_path):
     text = paths[1].read_text()
     assert text.startswith("* ")
     assert kit.cell_subckt("sg13g2_buf_8") in text
-
-
-# Liberty header
-
-def test_kit_liberty_header():
-    header = liberty.read_header()
-    assert header.time == pytest.approx(1e-9)
-    assert header.capacitance == pytest.approx(1e-12)
-    assert header.resistance == pytest.approx(1e3)
-    assert header.voltage == pytest.approx(1.0)
-    assert (header.input_rise, header.input_fall, header.output_rise, header.output_fall) == (0.5, 0.5, 0.5, 0.5)
-    assert (header.slew_lower_rise, header.slew_lower_fall) == (0.2, 0.2)
-    assert (header.slew_upper_rise, header.slew_upper_fall) == (0.8, 0.8)
-    assert header.slew_derate == 1.0
-
-
-def test_header_copy_reads_like_kit(tmp_path):
-    path = liberty_head(tmp_path)
-    assert liberty.read_header(path) == dataclasses.replace(liberty.read_header(), path=str(path))
-
-
-@pytest.mark.parametrize("old, new, scale", [
-    ('time_unit : "1ns"', 'time_unit : "1ps"', ("time", 1e-12)),
-    ('time_unit : "1ns"', 'time_unit : "10ps"', ("time", 1e-11)),
-    ("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)", ("capacitance", 1e-15)),
-    ('pulling_resistance_unit : "1kohm"', 'pulling_resistance_unit : "1ohm"', ("resistance", 1.0)),
-    ('voltage_unit : "1V"', 'voltage_unit : "1mV"', ("voltage", 1e-3)),
-    ("slew_lower_threshold_pct_rise : 20", "slew_lower_threshold_pct_rise : 10", ("slew_lower_rise", 0.1)),
-    ("slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 90", ("slew_upper_fall", 0.9)),
-    ("input_threshold_pct_fall : 50", "input_threshold_pct_fall : 40", ("input_fall", 0.4)),
-    ("slew_derate_from_library : 1", "slew_derate_from_library : 0.5", ("slew_derate", 0.5)),
-])
-def test_header_other_units(tmp_path, old, new, scale):
-    header = liberty.read_header(liberty_head(tmp_path, (old, new)))
-    assert getattr(header, scale[0]) == pytest.approx(scale[1])
-
-
-def test_header_without_derate(tmp_path):
-    path = liberty_head(tmp_path, ("slew_derate_from_library : 1;", ""))
-    assert liberty.read_header(path).slew_derate == 1.0
-
-
-@pytest.mark.parametrize("old, new, needle", [
-    ('time_unit : "1ns"', 'time_unit : "1xs"', "time_unit"),
-    ('time_unit : "1ns"', 'time_unit : "ns"', "time_unit"),
-    ("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,pv)", "capacitive_load_unit"),
-    ('pulling_resistance_unit : "1kohm"', 'pulling_resistance_unit : "1kfarad"', "pulling_resistance_unit"),
-    ("input_threshold_pct_rise : 50", "input_threshold_pct_rise : fifty", "input_threshold_pct_rise"),
-    ("slew_upper_threshold_pct_rise : 80", "slew_upper_threshold_pct_rise : 100", "slew_upper_threshold_pct_rise"),
-    ("slew_lower_threshold_pct_fall : 20", "slew_lower_threshold_pct_fall : 0", "slew_lower_threshold_pct_fall"),
-    ("slew_derate_from_library : 1", "slew_derate_from_library : 1.01", "slew_derate_from_library"),
-])
-def test_garbled_header_names_file_and_line(tmp_path, old, new, needle):
-    path = liberty_head(tmp_path, (old, new))
-    with pytest.raises(InputError) as error:
-        liberty.read_header(path)
-    assert error.value.path == str(path)
-    assert error.value.line == line_number(path, needle)
-    assert str(error.value).startswith(f"{path}:{error.value.line}: ")
-
-
-@pytest.mark.parametrize("attribute", ["time_unit", "capacitive_load_unit", "output_threshold_pct_rise",
-                                       "slew_lower_threshold_pct_rise"])
-def test_missing_header_attribute(tmp_path, attribute):
-    text = liberty_head(tmp_path).read_text()
-    line = next(line for line in text.splitlines() if line.strip().startswith(attribute))
-    path = liberty_head(tmp_path, (line + "\n", ""))
-    with pytest.raises(InputError, match=attribute) as error:
-        liberty.read_header(path)
-    assert error.value.line == line_number(path, "library (")
-
-
-def test_header_stops_at_first_cell(tmp_path):
-    # time_unit moved into the first cell is not part of the header
-    path = liberty_head(tmp_path, ('  time_unit : "1ns";\n', ""))
-    text = path.read_text().replace("  }\n}\n", '    time_unit : "1ns";\n  }\n}\n')
-    path.write_text(text)
-    with pytest.raises(InputError, match="no time_unit"):
-        liberty.read_header(path)
-
-
-def test_commented_attribute_is_ignored(tmp_path):
-    path = liberty_head(tmp_path, ('  time_unit : "1ns";', '  /* time_unit : "1ns"; */'))
-    with pytest.raises(InputError, match="no time_unit"):
-        liberty.read_header(path)
-
-
-# index grid
-
-def test_inverter_index_grid():
-    slews, loads = liberty.index_grid("sg13g2_inv_1")
-    assert slews == pytest.approx([s * 1e-9 for s in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)])
-    assert loads == pytest.approx([c * 1e-12 for c in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)])
-
-
-def test_buffer_has_its_own_loads():
-    _, loads = liberty.index_grid("sg13g2_buf_8")
-    assert loads[-1] == pytest.approx(2.4e-12)
-
-
-TEMPLATE_LIB = """library (small) {
-  capacitive_load_unit (1,ff);
-  pulling_resistance_unit : "1kohm";
-  time_unit : "1ps";
-  voltage_unit : "1V";
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
-  lu_table_template (grid) {
-    variable_1 : VARIABLE_1;
-    variable_2 : VARIABLE_2;
-    index_1 ("1, 2");
-    index_2 ("10, 20, 30");
-  }
-  cell (one) {
-    pin (Y) {
-      timing () {
-        cell_fall (grid) {
-          index_1 ("7, 8");
-          values ("1, 2, 3", "4, 5, 6");
-        }
-        cell_rise (grid) {
-OWN_INDEX          values ("1, 2, 3", "4, 5, 6");
-        }
-      }
-    }
-  }
-}
-"""
-
-
-def small_lib(tmp_path, swapped=False, own_index=""):
-    variables = ["input_net_transition", "total_output_net_capacitance"]
-    if swapped:
-        variables.reverse()
-    text = TEMPLATE_LIB.replace("VARIABLE_1", variables[0]).replace("VARIABLE_2", variables[1])
-    path = tmp_path / "small.lib"
-    path.write_text(text.replace("OWN_INDEX", own_index))
-    return path
-
-
-def test_grid_from_template(tmp_path):
-    slews, loads = liberty.index_grid("one", small_lib(tmp_path))
-    assert slews == pytest.approx([1e-12, 2e-12])
-    assert loads == pytest.approx([10e-15, 20e-15, 30e-15])
-
-
-def test_grid_template_with_swapped_axes(tmp_path):
-    slews, loads = liberty.index_grid("one", small_lib(tmp_path, swapped=True))
-    assert slews == pytest.approx([10e-12, 20e-12, 30e-12])
-    assert loads == pytest.approx([1e-15, 2e-15])
-
-
-def test_grid_own_index_wins(tmp_path):
-    own = '          index_1 ("3, 4");\n'
-    slews, loads = liberty.index_grid("one", small_lib(tmp_path, own_index=own))
-    assert slews == pytest.approx([3e-12, 4e-12])
-    assert loads == pytest.approx([10e-15, 20e-15, 30e-15])
-
-
-def test_grid_garbled_index(tmp_path):
-    path = small_lib(tmp_path, own_index='          index_1 ("3, four");\n')
-    with pytest.raises(InputError) as error:
-        liberty.index_grid("one", path)
-    assert error.value.line == line_number(path, '"3, four"')
-
-
-def test_grid_unknown_template(tmp_path):
-    path = small_lib(tmp_path)
-    path.write_text(path.read_text().replace("cell_rise (grid)", "cell_rise (nogrid)"))
-    with pytest.raises(InputError, match="nogrid") as error:
-        liberty.index_grid("one", path)
-    assert error.value.line == line_number(path, "cell_rise (nogrid)")
-
-
-def test_grid_unknown_cell(tmp_path):
-    with pytest.raises(InputError, match="no cell named two"):
-        liberty.index_grid("two", small_lib(tmp_path))
 
 
 # metal data
@@ -438,3 +238,21 @@ def test_nominal_variant_in_either_order(tmp_path, monkeypatch):
     tech.write_text("\n".join(moved) + "\n")
     assert kit.metal("Metal1").area_cap == pytest.approx(35.015e-6)
     assert kit.metal("Metal1").sidewall == pytest.approx(28.735e-18)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("defaultareacap     allm1 metal1 35.015", "defaultareacap     metal1"),
+    ("defaultareacap     allm1 metal1 35.015", "defaultareacap     allm1 metal1"),
+    ("defaultperimeter   allm1 metal1 39.585", "defaultperimeter   allm1 metal1"),
+    ("defaultsidewall    allm1 metal1 28.735 -0.057", "defaultsidewall    allm1 metal1 28.735"),
+])
+def test_short_magic_rule(tmp_path, monkeypatch, old, new):
+    tech = metal_kit(tmp_path, monkeypatch) / kit.MAGIC_EXTRACT
+    text = tech.read_text()
+    assert text.count(old) >= 1
+    tech.write_text(text.replace(old, new, 1))
+    with pytest.raises(InputError, match="fewer than") as error:
+        kit.metal("Metal1")
+    short = next(n for n, line in enumerate(tech.read_text().splitlines(), 1) if line.strip() == new.strip())
+    assert (error.value.path, error.value.line) == (str(tech), short)
+    assert kit.metal("Metal2").area_cap == pytest.approx(18.180e-6)

@@ -285,3 +285,22 @@ def test_one_factorisation_for_admittance_and_transfers(monkeypatch):
     monkeypatch.setattr(moments_module.scipy.linalg, "lu_factor", counted)
     fit_pi(ladder(20, 200.0, 20e-15), {"ld1:A": 3e-15})
     assert len(calls) == 1
+
+
+def test_capacitance_behind_one_resistor_gives_no_near_capacitance():
+    # y1 = C, y2 = -R C², y3 = R² C³: C_far = C and C_near = 0, which round-off puts just below zero
+    net = Net("one", "a:Z", ["b:A"], resistors=[("a:Z", "b:A", 137.0)], capacitors=[("b:A", 3.3e-15)], source=SOURCE)
+    for load in (0.0, 1e-21, 4.38e-15):
+        model = fit_pi(net, {"b:A": load})
+        assert model.c_near >= 0.0
+        assert model.c_near == pytest.approx(0.0, abs=1e-12 * (3.3e-15 + load))
+        assert model.c_far == pytest.approx(3.3e-15 + load, rel=1e-12)
+        assert model.r == pytest.approx(137.0, rel=1e-12)
+
+
+def test_near_capacitance_past_round_off_is_refused(monkeypatch):
+    # y1 = 1e-14 and C_far = y2²/y3 = 1.00000001e-14 leave C_near at -1e-22, past 1e-12·y1
+    monkeypatch.setattr(pi_module, "driver_moments",
+                        lambda net, loads: DriverMoments((1e-14, -1.00000001e-26, 1e-38), {}))
+    with pytest.raises(InputError, match="no valid pi model"):
+        fit_pi(ladder(5, 50.0, 5e-15), {})

@@ -1,8 +1,7 @@
-import math
 
 import pytest
 
-from avtrunc import config, kit, liberty
+from avtrunc import config, liberty
 from avtrunc.proof.points import extend, middles, offset
 
 

@@ -27,6 +27,9 @@ MAPPED = re.compile(r"\*(\d+)(.*)")
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
+# the standard's pos_integer after NET: in an internal node name
+INTERNAL = re.compile(r"\d+")
+
 # total capacitance against the sum of the parts
 CAP_RELATIVE = 0.01
 CAP_ABSOLUTE = 1e-18
@@ -164,8 +167,9 @@ class _Reader:
             self.attributes(tokens[2:])
 
     def attributes(self, tokens):
-        """Optional *C x y, *L cap, *S rise fall and *D cell after a port or pin."""
+        """Optional *C x y, *L cap, *S rise fall and *D cell after a port or pin; gives the *D cell."""
         counts = {"*C": 2, "*L": 1, "*S": 2, "*D": 1}
+        cell = None
         index = 0
         while index < len(tokens):
             keyword = tokens[index]
@@ -179,7 +183,12 @@ class _Reader:
             elif keyword in ("*C", "*S"):
                 for value in values:
                     self.number(value, keyword)
+            elif cell is not None:
+                self.fail("*D given twice")
+            else:
+                cell = values[0]
             index += 1 + counts[keyword]
+        return cell
 
     # document
 
@@ -206,12 +215,24 @@ class _Reader:
             yield self.next()
 
 
+def split_pin(name):
+    """NAME:SUFFIX split at the last unescaped colon, or (None, name) for a bare name."""
+    colon = None
+    escaped = False
+    for position, char in enumerate(name):
+        if escaped:
+            escaped = False
+        elif char == "\\":
+            escaped = True
+        elif char == ":" and position > 0:
+            colon = position
+    if colon is None:
+        return None, name
+    return name[:colon], name[colon + 1:]
+
+
 def _pin_owner(name):
-    """Split NAME:SUFFIX at the last unescaped colon; None for a bare name."""
-    for position in range(len(name) - 1, 0, -1):
-        if name[position] == ":" and name[position - 1] != "\\":
-            return name[:position]
-    return None
+    return split_pin(name)[0]
 
 
 def _net_keyword(reader, name, net_line):
@@ -269,10 +290,11 @@ def _read_d_net(reader, tokens, nets_seen):
             reader.fail(f"unknown keyword {keyword} in net {name}")
 
     # membership of every node
-    pins = {pin for _, pin, _, _ in connections}
+    pins = {pin for _, pin, _, _, _ in connections}
 
     def own(node):
-        return node in pins or _pin_owner(node) == name
+        owner, suffix = split_pin(node)
+        return node in pins or (owner == name and INTERNAL.fullmatch(suffix) is not None)
 
     def check(line, nodes, what):
         for node in nodes:
@@ -297,13 +319,13 @@ def _read_d_net(reader, tokens, nets_seen):
             reader.fail(f"coupling capacitor touches no node of net {name}", line)
 
     # driver and sinks
-    drivers = [pin for _, pin, kind, direction in connections
+    drivers = [pin for _, pin, kind, direction, _ in connections
                if (kind, direction) in (("*I", "O"), ("*P", "I"))]
     if len(drivers) != 1:
         found = ", ".join(drivers) if drivers else "none"
         reader.fail(f"net {name} needs exactly one driver (*I with O or *P with I), found {found}",
                     net_line)
-    sinks = [pin for _, pin, _, _ in connections if pin != drivers[0]]
+    sinks = [pin for _, pin, _, _, _ in connections if pin != drivers[0]]
 
     parts = sum(value for _, _, value in ground) + sum(value for _, _, value in coupled)
     if abs(total - parts) > CAP_RELATIVE * parts + CAP_ABSOLUTE:
@@ -319,6 +341,8 @@ def _read_d_net(reader, tokens, nets_seen):
         couplings=couplings,
         inductors=[(a, b, value) for _, (a, b), value in inductors],
         source=source,
+        cells={pin: cell for _, pin, _, _, cell in connections if cell is not None},
+        pin_lines={pin: line for line, pin, _, _, _ in connections},
     )
 
 
@@ -335,10 +359,10 @@ def _read_conn(reader, connections):
             reader.fail(f"direction {entry[2]} of {pin} is not I, O or B")
         if kind == "*I" and _pin_owner(pin) is None:
             reader.fail(f"*I pin {pin} is not INST:PIN")
-        if any(pin == seen for _, seen, _, _ in connections):
+        if any(pin == seen for _, seen, _, _, _ in connections):
             reader.fail(f"pin {pin} connected twice")
-        reader.attributes(entry[3:])
-        connections.append((reader.line, pin, kind, entry[2]))
+        cell = reader.attributes(entry[3:])
+        connections.append((reader.line, pin, kind, entry[2], cell))
 
 
 def read_spef(path):
@@ -485,22 +509,76 @@ def write_rnet(path, reduced_nets, design="avtrunc", header_lines=()):
     Path(path).write_text("\n".join(lines))
 
 
-def _tcl_pin(name):
-    owner = _pin_owner(name)
-    if owner is not None:
-        name = f"{owner}/{name[len(owner) + 1:]}"
-    if re.search(r'[\s\[\]{}$;"\\]', name):
-        return "{" + name + "}"
-    return name
+def sta_name(name):
+    r"""A SPEF pin or port name as OpenSTA names it, with INST:PIN as INST/PIN.
+
+    SPEF escapes go, except before '/' and '\', which OpenSTA keeps escaped in its own names
+    (the Yosys instance '\blk/u1 ' is 'blk\/u1' there, where 'blk/u1' could also name a hierarchy).
+    """
+    def plain(text):
+        out = []
+        escaped = False
+        for char in text:
+            if escaped:
+                out.append("\\" + char if char in "/\\" else char)
+                escaped = False
+            elif char == "\\":
+                escaped = True
+            else:
+                out.append(char)
+        return "".join(out)
+
+    owner, pin = split_pin(name)
+    return plain(pin) if owner is None else f"{plain(owner)}/{plain(pin)}"
 
 
-def write_pi_tcl(path, reduced_nets):
-    """The same pi and Elmore values as OpenSTA commands for both transitions (pF, kohm, ns)."""
-    lines = ["# generated by avtrunc reduce"]
+TCL_SPECIAL = re.compile(r'[\s\[\]{}$;"\\]')
+
+
+def _braces_balance(text):
+    depth = 0
+    escaped = False
+    for char in text:
+        if escaped:
+            escaped = False
+        elif char == "\\":
+            escaped = True
+        elif char in "{}":
+            depth += 1 if char == "{" else -1
+            if depth < 0:
+                return False
+    return depth == 0 and not escaped
+
+
+def tcl_word(text):
+    """One Tcl word for a name: braced when it holds a Tcl special, backslashed where braces cannot be."""
+    if not TCL_SPECIAL.search(text):
+        return text
+    if _braces_balance(text):
+        return "{" + text + "}"
+    return TCL_SPECIAL.sub(lambda match: "\\" + match.group(0), text)
+
+
+def write_pi_tcl(path, reduced_nets, units=None):
+    """The same pi and Elmore values as OpenSTA commands for both transitions.
+
+    OpenSTA takes these numbers in the units of the Liberty file it has read, so units is that
+    file's header (avtrunc.liberty.read_header); without it the kit's typical Liberty gives them.
+    """
+    if units is None:
+        from ..liberty import read_header
+        units = read_header()
+    lines = [
+        "# generated by avtrunc reduce",
+        f"# units of {Path(units.path).name}: {units.capacitance:g} F, {units.resistance:g} ohm, {units.time:g} s",
+    ]
     for net in reduced_nets:
-        driver = _tcl_pin(net.driver)
-        near, r, far = _pi_text(net, 1e12, 1e-3)
+        driver = tcl_word(sta_name(net.driver))
+        near = _number(net.c_near / units.capacitance, f"c_near of {net.name}")
+        r = _number(net.r / units.resistance, f"r of {net.name}")
+        far = _number(net.c_far / units.capacitance, f"c_far of {net.name}")
         lines.append(f"sta::set_pi_model {driver} {near} {r} {far}")
-        for pin, delay in _elmore_text(net):
-            lines.append(f"sta::set_elmore {driver} {_tcl_pin(pin)} {delay}")
+        for pin, delay in net.elmore.items():
+            value = _number(delay / units.time, f"Elmore delay of {net.name} to {pin}")
+            lines.append(f"sta::set_elmore {driver} {tcl_word(sta_name(pin))} {value}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -136,7 +136,7 @@ def main(argv=None):
         if keep:
             out.mkdir(parents=True, exist_ok=True)
             write_rnet(out / f"{kind.name}.spef", keep)
-            write_pi_tcl(out / f"{kind.name}.tcl", keep)
+            write_pi_tcl(out / f"{kind.name}.tcl", keep, header)
 
     if args.table:
         print(table(outcomes, cfg.proof["allowance_pct"], cfg.proof["allowance_ps"]))

@@ -1,25 +1,159 @@
+import contextlib
+import math
+import os
 from pathlib import Path
 
 from ..cli import Parser
+from ..errors import InputError, locate, net_error
+from ..parasitics.network import unescape
+from ..parasitics.spef import split_pin
+
+
+def _positive(parser, option, value):
+    if value is not None and not (math.isfinite(value) and value > 0):
+        parser.error(f"{option} must be a load above zero in fF, not {value:g}")
+
+
+def _is_port(pin):
+    return split_pin(pin)[0] is None
+
+
+def _cell_pin(pin):
+    """The Liberty pin name of a SPEF INST:PIN."""
+    return unescape(split_pin(pin)[1])
+
+
+def _pin_error(spef, net, pin, message):
+    return InputError(spef, net.pin_lines.get(pin) or locate(net.source, net.name)[1], f"net {net.name}: {message}")
+
+
+def driver_cell(spef, net, library):
+    """The cell written as *CELL: the driver's own *D cell, or the port name for a net driven by a port."""
+    # OpenSTA 3.1.0 needs a *CELL line in every *R_NET but never looks the name up, and a port
+    # has no library cell, so a port-driven net names its port there.
+    if _is_port(net.driver):
+        return None
+    cell = net.cells.get(net.driver)
+    if cell is None:
+        raise _pin_error(spef, net, net.driver, f"driver pin {net.driver} has no *D cell")
+    if cell not in library.cells:
+        raise _pin_error(spef, net, net.driver, f"driver cell {cell} is not in {library.path}")
+    pin = _cell_pin(net.driver)
+    found = library.cells[cell].pins.get(pin)
+    if found is None or found.direction not in ("output", "inout"):
+        raise _pin_error(spef, net, net.driver, f"driver pin {net.driver} is not an output of {cell} in {library.path}")
+    return cell
+
+
+def sink_loads(spef, net, library, sink_ff, port_ff):
+    """Farads at each sink: the Liberty pin capacitance of its *D cell, or the port load."""
+    loads = {}
+    for sink in net.sinks:
+        if _is_port(sink):
+            loads[sink] = port_ff * 1e-15
+            continue
+        if sink_ff is not None:
+            loads[sink] = sink_ff * 1e-15
+            continue
+        cell = net.cells.get(sink)
+        if cell is None:
+            raise _pin_error(spef, net, sink, f"sink pin {sink} has no *D cell, so its load is unknown "
+                                              "(give --sink-ff to load every cell pin alike)")
+        if cell not in library.cells:
+            raise _pin_error(spef, net, sink, f"sink cell {cell} of {sink} is not in {library.path}")
+        pin = _cell_pin(sink)
+        found = library.cells[cell].pins.get(pin)
+        if found is None or found.direction not in ("input", "inout"):
+            raise _pin_error(spef, net, sink, f"sink pin {sink} is not an input of {cell} in {library.path}")
+        if found.capacitance is None:
+            raise _pin_error(spef, net, sink, f"pin {pin} of {cell} has no capacitance in {library.path}")
+        loads[sink] = found.capacitance
+    return loads
+
+
+def _made_folders(folder):
+    """Create folder and its missing parents; gives the ones made, deepest first."""
+    missing = []
+    for parent in [folder, *folder.parents]:
+        if parent.exists():
+            break
+        missing.append(parent)
+    for parent in reversed(missing):
+        parent.mkdir()
+    return missing
+
+
+def write_both(out, write_spef, write_tcl):
+    """Write the SPEF and the Tcl beside it through temporary names, so that a failure keeps old files."""
+    tcl = out.with_suffix(".tcl")
+    for target in (out, tcl):
+        if target.is_dir():
+            raise InputError(target, None, "cannot write the reduced nets over a folder")
+    made, temporary = [], []
+    try:
+        made = _made_folders(out.parent)
+        for target, write in ((out, write_spef), (tcl, write_tcl)):
+            name = target.with_name(f".{target.name}.{os.getpid()}.tmp")
+            temporary.append(name)
+            write(name)
+        for name, target in zip(temporary, (out, tcl)):
+            os.replace(name, target)
+        temporary = []
+    except OSError as error:
+        for name in temporary:
+            with contextlib.suppress(OSError):
+                name.unlink()
+        for folder in made:
+            with contextlib.suppress(OSError):
+                folder.rmdir()
+        reason = error.strerror or str(error)
+        raise InputError(out, None, f"cannot write the reduced nets ({reason})") from None
+    return tcl
 
 
 def main(argv=None):
     parser = Parser(prog="avtrunc reduce", description="reduce each net of a SPEF file to a pi model")
     parser.add_argument("spef")
-    parser.add_argument("--cell", required=True, help="driver cell, written as *CELL")
-    parser.add_argument("--sink-ff", type=float, required=True, help="receiver pin capacitance at each sink, fF")
     parser.add_argument("--out", required=True, help="SPEF to write; a Tcl file of the same name goes beside it")
+    parser.add_argument("--corner", help="configured corner whose Liberty gives the pin loads (default: the first)")
+    parser.add_argument("--liberty", help="Liberty file to use instead of the corner's own")
+    parser.add_argument("--sink-ff", type=float, help="load of every cell pin sink, fF, instead of its Liberty capacitance")
+    parser.add_argument("--port-ff", type=float, help="load of every top-level output port, fF (default: [reduce] port_load_ff)")
+    parser.add_argument("--config", help="configuration file (default: config/avtrunc.toml)")
     args = parser.parse_args(argv)
+    _positive(parser, "--sink-ff", args.sink_ff)
+    _positive(parser, "--port-ff", args.port_ff)
+    out = Path(args.out)
+    if out.suffix == ".tcl":
+        parser.error("--out names the SPEF file, and the Tcl file goes beside it, so it cannot end in .tcl")
+
+    from .. import config
+    from ..liberty import kit_liberty, read_library
     from ..parasitics.spef import read_spef, write_pi_tcl, write_rnet
     from .pi import fit_pi
-    reduced = []
+
+    settings = config.load(args.config)
+    corner = settings.corner(args.corner) if args.corner else settings.corners[0]
+    port_ff = args.port_ff if args.port_ff is not None else settings.reduce["port_load_ff"]
+    library = read_library(args.liberty or kit_liberty(corner))
+
+    # everything is read and fitted before the first file is written
+    reduced, report = [], []
     for net in read_spef(args.spef):
-        model = fit_pi(net, {pin: args.sink_ff * 1e-15 for pin in net.sinks}, cell=args.cell)
-        reduced.append(model.to_reduced(args.cell))
-        print(f"{net.name}: C2 {model.c_near * 1e15:.2f} fF, R1 {model.r:.1f} ohm, C1 {model.c_far * 1e15:.2f} fF")
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    write_rnet(out, reduced)
-    write_pi_tcl(out.with_suffix(".tcl"), reduced)
-    print(f"wrote {out} and {out.with_suffix('.tcl')}")
+        cell = driver_cell(args.spef, net, library)
+        loads = sink_loads(args.spef, net, library, args.sink_ff, port_ff)
+        model = fit_pi(net, loads, cell=cell or net.driver)
+        for value, what in ((model.c_near, "C2"), (model.r, "R1"), (model.c_far, "C1")):
+            if not (math.isfinite(value) and value >= 0):
+                raise net_error(net, f"the fitted pi has {what} = {value:.6g}, which cannot be written")
+        reduced.append(model.to_reduced())
+        source = f"cell {cell}" if cell else f"port {net.driver}"
+        report.append(f"{net.name}: C2 {model.c_near * 1e15:.2f} fF, R1 {model.r:.1f} ohm, "
+                      f"C1 {model.c_far * 1e15:.2f} fF, {source}")
+
+    notes = [f"from {args.spef}", f"corner {corner.name}, pin loads from {library.path}"]
+    tcl = write_both(out, lambda path: write_rnet(path, reduced, header_lines=notes),
+                     lambda path: write_pi_tcl(path, reduced, library.header))
+    print("\n".join(report))
+    print(f"wrote {out} and {tcl}")
     return 0

@@ -7,6 +7,9 @@ from ..parasitics.network import ReducedNet
 from .moments import driver_moments
 
 
+ROUND_OFF = 1e-12
+
+
 @dataclass(frozen=True)
 class Transfer:
     """H(s) = (1 + a1·s)/(1 + b1·s + b2·s²), with b2 = 0 for a single pole and a1 = 0 for no zero."""
@@ -76,8 +79,14 @@ def fit_pi(net, sink_loads, cell=""):
     y1, y2, y3 = moments.admittance
     if not (y2 < 0 and y3 > 0):
         raise net_error(net, f"no valid pi model (y2 = {y2:.6g}, y3 = {y3:.6g})")
+    # y1·y3 >= y2², so C_near >= 0; a net whose capacitance sits behind one resistor gives
+    # C_near = 0, which comes out a few round-off units below zero
     c_far = y2 * y2 / y3
     c_near = y1 - c_far
+    if -ROUND_OFF * y1 <= c_near < 0:
+        c_near = 0.0
+    if c_near < 0:
+        raise net_error(net, f"no valid pi model (C_near = {c_near:.6g} F from y1 = {y1:.6g})")
     r = -y3 * y3 / y2 ** 3
 
     # transfers to the sinks

@@ -1,0 +1,236 @@
+import bisect
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..errors import InputError
+from .reader import Header, _strip_comments, read_header
+
+LIBERTY_DIR = "libs.ref/sg13g2_stdcell/lib"
+
+DIRECTIONS = ("input", "output", "inout", "internal")
+
+TOKEN = re.compile(r"""
+    (?P<space>\s+|\\[ \t]*\n)
+  | (?P<string>"(?:[^"\\\n]|\\.)*")
+  | (?P<open_string>")
+  | (?P<punct>[(){}:;,])
+  | (?P<word>[^\s(){}:;,"]+)
+""", re.VERBOSE | re.DOTALL)
+
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    line: int
+    attributes: dict = field(default_factory=dict)     # simple attribute -> (text, line), first one kept
+    groups: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    capacitance: float        # farad, None where the pin gives none
+    line: int
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    line: int
+    pins: dict
+
+
+@dataclass(frozen=True)
+class Library:
+    path: str
+    header: Header
+    cells: dict
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise InputError(self.path, None, f"no cell named {name}")
+        return self.cells[name]
+
+    def pin(self, cell, pin):
+        found = self.cell(cell)
+        if pin not in found.pins:
+            raise InputError(self.path, found.line, f"cell {cell} has no pin {pin}")
+        return found.pins[pin]
+
+    def pin_capacitance(self, cell, pin):
+        found = self.pin(cell, pin)
+        if found.capacitance is None:
+            raise InputError(self.path, found.line, f"pin {pin} of cell {cell} gives no capacitance")
+        return found.capacitance
+
+
+def _tokens(path, text):
+    """(kind, text, line) of every token; a string may run over several lines."""
+    breaks = [position for position, char in enumerate(text) if char == "\n"]
+    tokens = []
+    for match in TOKEN.finditer(text):
+        kind = match.lastgroup
+        if kind == "space":
+            continue
+        line = bisect.bisect_right(breaks, match.start()) + 1
+        if kind == "open_string":
+            raise InputError(path, line, "string that is never closed")
+        tokens.append((kind, match.group(), line))
+    return tokens
+
+
+def _unquote(text):
+    return text[1:-1] if text.startswith('"') else text
+
+
+def _parse(path, tokens):
+    """The group tree of a Liberty file; an empty root holds its top groups."""
+    root = Group("", [], 0)
+    stack = [root]
+    index = 0
+    count = len(tokens)
+
+    def token(at, what):
+        if at >= count:
+            raise InputError(path, tokens[-1][2], f"the file ends inside {what}")
+        return tokens[at]
+
+    while index < count:
+        kind, text, line = tokens[index]
+        if text == "}" and kind == "punct":
+            if len(stack) == 1:
+                raise InputError(path, line, "'}' closes no group")
+            stack.pop()
+            index += 1
+            continue
+        if text == ";" and kind == "punct":
+            index += 1
+            continue
+        if kind != "word":
+            raise InputError(path, line, f"'{text}' where an attribute or group name belongs")
+        name = text
+        _, mark, _ = token(index + 1, f"{name}")
+        if mark == ":":
+            # the value runs to ';' or, where that is missing, to the end of the line
+            index += 2
+            values = []
+            while index < count:
+                kind, text, at = tokens[index]
+                if text == ";" and kind == "punct":
+                    index += 1
+                    break
+                if (kind == "punct" and text in "{}") or (values and at != line):
+                    break
+                values.append(text)
+                index += 1
+            if not values:
+                raise InputError(path, line, f"attribute {name} has no value")
+            stack[-1].attributes.setdefault(name, (" ".join(values), line))
+        elif mark == "(":
+            index += 2
+            names = []
+            while True:
+                kind, text, _ = token(index, f"the parentheses of {name}")
+                index += 1
+                if kind == "punct" and text == ")":
+                    break
+                if kind == "punct" and text != ",":
+                    raise InputError(path, line, f"'{text}' inside the parentheses of {name}")
+                if text != ",":
+                    names.append(_unquote(text))
+            if index < count and tokens[index][1] == "{" and tokens[index][0] == "punct":
+                group = Group(name, names, line)
+                stack[-1].groups.append(group)
+                stack.append(group)
+                index += 1
+        else:
+            raise InputError(path, line, f"{name} is followed by '{mark}', not ':' or '('")
+    if len(stack) > 1:
+        raise InputError(path, stack[-1].line, f"group {stack[-1].kind} is never closed")
+    return root
+
+
+def _pins(path, header, cell):
+    pins = {}
+    groups = list(cell.groups)
+    while groups:
+        group = groups.pop(0)
+        if group.kind in ("bus", "bundle"):
+            groups.extend(group.groups)
+        if group.kind != "pin":
+            continue
+        direction = None
+        if "direction" in group.attributes:
+            text, line = group.attributes["direction"]
+            direction = _unquote(text)
+            if direction not in DIRECTIONS:
+                raise InputError(path, line, f"pin {' '.join(group.names)} of {cell.names[0]} has the "
+                                             f"unknown direction {text}")
+        capacitance = None
+        if "capacitance" in group.attributes:
+            text, line = group.attributes["capacitance"]
+            try:
+                capacitance = float(_unquote(text)) * header.capacitance
+            except ValueError:
+                capacitance = -1.0
+            if not capacitance >= 0 or capacitance == float("inf"):
+                raise InputError(path, line, f"capacitance of pin {' '.join(group.names)} of "
+                                             f"{cell.names[0]} cannot be read: {text}")
+        for name in group.names:
+            if name in pins:
+                raise InputError(path, group.line, f"cell {cell.names[0]} has pin {name} twice")
+            pins[name] = Pin(name, direction, capacitance, group.line)
+    return pins
+
+
+_CACHE = {}
+
+
+def read_library(path):
+    """Cells and pins of a Liberty file, capacitance in farads, kept while the file is unchanged."""
+    path = Path(path)
+    try:
+        status = os.stat(path)
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the Liberty file ({error.strerror})") from None
+    key = str(path.resolve())
+    signature = (status.st_mtime_ns, status.st_size, status.st_ino)
+    cached = _CACHE.get(key)
+    if cached and cached[0] == signature:
+        return cached[1]
+
+    header = read_header(path)
+    text = "\n".join(_strip_comments(kit.read_lines(path)))
+    root = _parse(path, _tokens(path, text))
+    libraries = [group for group in root.groups if group.kind == "library"]
+    if not libraries:
+        raise InputError(path, None, "no library group")
+    cells = {}
+    for group in libraries[0].groups:
+        if group.kind != "cell":
+            continue
+        if len(group.names) != 1:
+            raise InputError(path, group.line, "a cell group takes one name")
+        name = group.names[0]
+        if name in cells:
+            raise InputError(path, group.line, f"cell {name} is defined twice (first at line {cells[name].line})")
+        cells[name] = Cell(name, group.line, _pins(path, header, group))
+    if not cells:
+        raise InputError(path, libraries[0].line, "the library has no cells")
+
+    library = Library(str(path), header, cells)
+    _CACHE[key] = (signature, library)
+    return library
+
+
+def kit_liberty(corner):
+    """The kit's Liberty file of a configured corner."""
+    if not corner.liberty:
+        raise InputError(kit.kit_root() / LIBERTY_DIR, None,
+                         f"the kit ships no Liberty for corner {corner.name}; give --liberty")
+    return kit.kit_file(f"{LIBERTY_DIR}/{corner.liberty}")
