@@ -1,6 +1,5 @@
 # A mapped design's nets as detailed SPEF from kit metal data
 
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +9,7 @@ from .. import kit
 from ..errors import InputError
 from ..liberty import read_library
 from ..parasitics.spef import header as spef_header
+from .generate import Sections
 
 # Every net is drawn as a trunk from its driver to one branch point, and from there a
 # branch to each sink. The k-th sink (k = 1, 2, ...) gets a branch of k * BRANCH_UM, so
@@ -336,30 +336,11 @@ def net_elements(net, connections, layer=LAYER, width_um=WIDTH_UM):
     name = escape_net(net)
     driver, *sinks = [spef_pin(c) for c in connections]
     trunk, branches = branch_lengths(len(sinks))
-    resistors, capacitors = [], {}
-    counter = 0
-
-    def run(start, end, length):
-        nonlocal counter
-        count = max(1, math.floor(length / SECTION_UM + 0.5))
-        resistance, capacitance = kit.wire_rc(layer, width_um, length / count)
-        node = start
-        for section in range(count):
-            if section == count - 1 and end is not None:
-                far = end
-            else:
-                counter += 1
-                far = f"{name}:{counter}"
-            resistors.append((node, far, resistance))
-            capacitors[node] = capacitors.get(node, 0.0) + capacitance / 2
-            capacitors[far] = capacitors.get(far, 0.0) + capacitance / 2
-            node = far
-        return node
-
-    branch_point = run(driver, None, trunk)
+    wire = Sections(name, layer, width_um, SECTION_UM)
+    branch_point = wire.run(driver, None, trunk)
     for sink, length in zip(sinks, branches):
-        run(branch_point, sink, length)
-    return resistors, list(capacitors.items())
+        wire.run(branch_point, sink, length)
+    return wire.resistors, list(wire.capacitors.items())
 
 
 def _relative(path):

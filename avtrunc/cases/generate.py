@@ -12,34 +12,51 @@ from ..parasitics.spef import header as spef_header
 DRIVER_PIN = "drv:Z"
 
 
+class Sections:
+    """A net's wire as pi sections, half of each section's capacitance at either end, in SI."""
+
+    def __init__(self, name, layer, width_um, section_um):
+        self.name = name
+        self.layer = layer
+        self.width_um = width_um
+        self.section_um = section_um
+        self.resistors = []
+        self.capacitors = {}
+        self.counter = 0
+
+    def run(self, start, end, length_um):
+        """Wire from start to end, or to a new inner node where end is None; gives the far node."""
+        count = max(1, math.floor(length_um / self.section_um + 0.5))
+        resistance, capacitance = kit.wire_rc(self.layer, self.width_um, length_um / count)
+        node = start
+        for section in range(count):
+            if section == count - 1 and end is not None:
+                far = end
+            else:
+                self.counter += 1
+                far = f"{self.name}:{self.counter}"
+            self.resistors.append((node, far, resistance))
+            self.capacitors[node] = self.capacitors.get(node, 0.0) + capacitance / 2
+            self.capacitors[far] = self.capacitors.get(far, 0.0) + capacitance / 2
+            node = far
+        return node
+
+
 def elements(spec):
     """Pins, resistors and ground capacitors of a case in SI, as pi sections per branch."""
     ends = {"driver": DRIVER_PIN}
-    resistors, capacitors = [], {}
+    wire = Sections(spec.name, spec.layer, spec.width_um, spec.section_um)
     sinks = []
-    counter = 0
     for branch in spec.branches:
-        count = max(1, math.floor(branch.length_um / spec.section_um + 0.5))
-        resistance, capacitance = kit.wire_rc(spec.layer, spec.width_um, branch.length_um / count)
-        node = ends[branch.parent]
-        for section in range(count):
-            last = section == count - 1
-            if last and branch.sink:
-                far = f"ld{len(sinks) + 1}:A"
-            else:
-                counter += 1
-                far = f"{spec.name}:{counter}"
-            resistors.append((node, far, resistance))
-            capacitors[node] = capacitors.get(node, 0.0) + capacitance / 2
-            capacitors[far] = capacitors.get(far, 0.0) + capacitance / 2
-            node = far
+        end = f"ld{len(sinks) + 1}:A" if branch.sink else None
+        node = wire.run(ends[branch.parent], end, branch.length_um)
         if branch.sink:
             sinks.append(node)
         ends[branch.name] = node
     if not sinks:
         raise InputError(configuration.DEFAULT, line_of(configuration.DEFAULT, f'"{spec.name}"'),
                          f"case {spec.name} has no sink branch")
-    return [DRIVER_PIN] + sinks, resistors, list(capacitors.items())
+    return [DRIVER_PIN] + sinks, wire.resistors, list(wire.capacitors.items())
 
 
 def write_case(spec, folder):
