@@ -64,3 +64,52 @@ def test_branch_from_an_unknown_parent(tmp_path):
     path.write_text(text)
     with pytest.raises(InputError, match="trunk_c"):
         config.load(path)
+
+
+def test_receiver_stress_and_reduce_settings():
+    cfg = config.load()
+    assert cfg.receiver.cell == "sg13g2_inv_1"
+    assert cfg.receiver.pin_slew == pytest.approx(0.1e-9)
+    assert [(s.name, s.driver, s.case) for s in cfg.stress] == [("heavy_sinks", "sg13g2_buf_8", "tree_metal2_4sinks")]
+    assert cfg.stress[0].sink_load == pytest.approx(1.85903e-12)
+    assert cfg.reduce["port_load_ff"] == 10.0
+    assert [c.liberty is not None for c in cfg.corners] == [c.kit_tables for c in cfg.corners]
+
+
+@pytest.mark.parametrize("old, new, needle", [
+    ('driver = "sg13g2_buf_8"\ncase', 'driver = "nokit_inv_1"\ncase', "stress point heavy_sinks: unknown driver nokit_inv_1"),
+    ('case = "tree_metal2_4sinks"', 'case = "nokit_tree"', "stress point heavy_sinks: unknown case nokit_tree"),
+    ("sink_load_pf = 1.85903", "sink_load_pf = -0.001", "needs a positive slew"),
+    ("slew_ns = 0.0423882", "slew_ns = 0", "needs a positive slew"),
+    ("port_load_ff = 10.0", "port_load_ff = 0", "port_load_ff, a load above zero"),
+    ("port_load_ff = 10.0", "port_load_ff = \"ten\"", "port_load_ff, a load above zero"),
+    ('cell = "sg13g2_inv_1"', 'cell = "nokit_inv_1"', "receiver nokit_inv_1 has no [driver.nokit_inv_1] arc"),
+    ("pin_time_points = 2000", "pin_time_points = 9", "10 or more time points"),
+    ("pin_window_ns = 2.0", "pin_window_ns = 0.0", "positive slew and window"),
+    ('liberty = "sg13g2_stdcell_typ_1p20V_25C.lib"', "liberty = 1", "liberty must be a file name"),
+])
+def test_garbled_settings_fail(tmp_path, old, new, needle):
+    text = open(config.DEFAULT).read()
+    assert text.count(old) == 1
+    path = tmp_path / "bad.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
+
+
+def test_stress_point_named_twice(tmp_path):
+    text = open(config.DEFAULT).read()
+    start = text.index("[[stress]]")
+    block = text[start:text.index("\n\n", start) + 2]
+    path = tmp_path / "bad.toml"
+    path.write_text(text.replace(block, block + block))
+    with pytest.raises(InputError, match="heavy_sinks is named twice"):
+        config.load(path)
+
+
+def test_the_pin_run_just_inside_its_limits(tmp_path):
+    text = open(config.DEFAULT).read().replace("pin_time_points = 2000", "pin_time_points = 10")
+    path = tmp_path / "edge.toml"
+    path.write_text(text)
+    assert config.load(path).receiver.pin_time_points == 10

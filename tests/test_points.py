@@ -2,7 +2,7 @@
 import pytest
 
 from avtrunc import config, liberty
-from avtrunc.proof.points import extend, middles, offset
+from avtrunc.proof.points import Point, extend, grid_points, middles, offset, stress_points
 
 
 def test_middles_are_geometric():
@@ -48,3 +48,28 @@ def test_r12_points_sit_a_quarter_interval_from_the_grid(driver):
         assert points[-1] > grid[-2]            # the last interval is among them
         for value in points:
             assert offset(value, grid) >= 0.25
+
+
+def test_grid_points_pair_every_middle():
+    points = grid_points([1.0, 4.0, 16.0], [1.0, 9.0], [0, -1], [0])
+    assert [(p.slew, p.load, p.stress) for p in points] == [(2.0, 3.0, ""), (8.0, 3.0, "")]
+
+
+def test_grid_points_refuse_a_point_near_the_grid(monkeypatch):
+    from avtrunc.proof import points as module
+    # 1.2 lies 0.13 of the log interval from 1, inside the quarter that R12 keeps clear
+    monkeypatch.setattr(module, "middles", lambda grid, intervals: [1.2])
+    with pytest.raises(ValueError, match="within a quarter interval"):
+        grid_points([1.0, 4.0], [1.0, 4.0], [0], [0])
+
+
+def test_stress_points_of_one_driver_and_net():
+    from avtrunc.config import StressPoint
+    from avtrunc.parasitics.network import Net
+    net = Net("tree", "d:Z", ["a:A", "b:A", "c:A"])
+    stress = [StressPoint("heavy", "sg13g2_buf_8", "tree", 4e-11, 1e-12),
+              StressPoint("other", "sg13g2_inv_1", "tree", 4e-11, 1e-12),
+              StressPoint("elsewhere", "sg13g2_buf_8", "line", 4e-11, 1e-12)]
+    found = stress_points(stress, "sg13g2_buf_8", net)
+    assert found == [Point(4e-11, 3e-12, "heavy")]
+    assert found[0].sink_load(net) == pytest.approx(1e-12)
