@@ -157,7 +157,8 @@ command line as a new user would, and in the proof runs of the same issue.
        net's grid points on the row); the stress point in every buf_8 bench
    * - D6
      - On tree_metal2_4sinks behind buf_8 the near tap ld1:A fell with a slew 17.5 % short at
-       tt_1p20V_25C, at every grid load. Two moments give it no stable pair of poles (m2 > m1²),
+       tt_1p20V_25C (1.86 pF over four sinks, sign-off run at commit 04c089e, before the fix), and
+       the slew missed at every grid load. Two moments give it no stable pair of poles (m2 > m1²),
        and one Elmore pole misses its fast start and slow tail
      - high
      - Such a sink takes two poles and a zero matched to three moments

@@ -149,8 +149,8 @@ def main(argv=None):
         for label, worst in summary.worst.items():
             listed = "yes" if (summary.model, label, corner.name, args.driver) in excluded else "no"
             marks = [" (at least)" if outcome.comparison.bound else "" for outcome in (worst.delay, worst.slew)]
-            print(f"{summary.model:6} {label:34} {worst.delay.delay_ratio:12.3f}{marks[0]} "
-                  f"{worst.slew.slew_ratio:12.3f}{marks[1]}  {listed}")
+            print(f"{summary.model:6} {label:34} {worst.delay.delay_ratio:12.4f}{marks[0]} "
+                  f"{worst.slew.slew_ratio:12.4f}{marks[1]}  {listed}")
         for label in summary.stale:
             print(f"listed in {args.pending} but passes: {summary.model} {label}")
     for summary in summaries:

@@ -49,7 +49,7 @@ def rows(worst, stress):
             mark = " (at least)" if row["lower_bound"] == "1" else ""
             where = (f"{row['sink']} {row['edge']}, slew {float(row['slew_ns']):.3g} ns, "
                      f"load {float(row['load_pf']):.3g} pF, full net {float(row[full]):.4g} ns")
-            cells += [f"{float(row[ratio]):.3f}{mark}", where]
+            cells += [f"{float(row[ratio]):.4f}{mark}", where]
         lines.append(f"| {model} | {label} | {driver} | {corner} | " + " | ".join(cells) + " |")
     return lines
 
