@@ -113,7 +113,8 @@ def test_metal1_ladder_sections(written):
     assert caps["ladder_metal1_5mm:50"] == pytest.approx(4.23862e-15)
 
 
-def path_resistance(resistors, start, end):
+def path_resistance(resistors, start):
+    """Resistance from start to every node of a tree."""
     neighbours = {}
     for a, b, value in resistors:
         neighbours.setdefault(a, []).append((b, value))
@@ -126,7 +127,7 @@ def path_resistance(resistors, start, end):
             if other not in distance:
                 distance[other] = distance[node] + value
                 todo.append(other)
-    return distance[end]
+    return distance
 
 
 def test_tree_has_four_sinks_at_their_depths(written):
@@ -136,7 +137,7 @@ def test_tree_has_four_sinks_at_their_depths(written):
     assert [direction for _, direction in pins] == ["O", "I", "I", "I", "I"]
     # 0.088 / 0.2 ohm per um over 360, 800, 1100 and 1700 um
     for pin, length in [("ld1:A", 360), ("ld2:A", 800), ("ld3:A", 1100), ("ld4:A", 1700)]:
-        assert path_resistance(resistors, "drv:Z", pin) == pytest.approx(0.44 * length)
+        assert path_resistance(resistors, "drv:Z")[pin] == pytest.approx(0.44 * length)
 
 
 def test_file_headers(written):

@@ -10,6 +10,7 @@ from avtrunc.errors import InputError
 from avtrunc.parasitics.network import unescape
 from avtrunc.parasitics.spef import read_rnet, read_spef
 from avtrunc.sta import run as sta
+from test_cases import path_resistance
 
 COUNTER = Path(__file__).parent / "cases" / "counter"
 NETLIST = COUNTER / "counter_sg13g2.v"
@@ -84,22 +85,6 @@ def test_net_totals_by_hand():
     assert nets["_04_"].total_capacitance() == pytest.approx(14.6464e-15)
     assert nets["count[0]"].total_resistance() == pytest.approx(352.0)
     assert nets["count[0]"].total_capacitance() == pytest.approx(58.5856e-15)
-
-
-def path_resistance(resistors, start):
-    neighbours = {}
-    for a, b, value in resistors:
-        neighbours.setdefault(a, []).append((b, value))
-        neighbours.setdefault(b, []).append((a, value))
-    distance = {start: 0.0}
-    todo = [start]
-    while todo:
-        node = todo.pop()
-        for other, value in neighbours[node]:
-            if other not in distance:
-                distance[other] = distance[node] + value
-                todo.append(other)
-    return distance
 
 
 def test_sinks_sit_at_their_branch_lengths():

@@ -182,3 +182,20 @@ def test_second_simulation_agrees_with_the_engine(tmp_path, capsys):
         rising = row["edge"] == "rise"
         assert float(row["full_delay_ns"]) * 1e-9 == pytest.approx(batch["delay", rising], rel=0.005)
         assert float(row["full_slew_ns"]) * 1e-9 == pytest.approx(batch["slew", rising], rel=0.005)
+
+
+def test_bench_refuses_a_grid_that_does_not_span_a_case(tmp_path, capsys):
+    # Without the 1.5 pF point, inv_1's last load middle is 0.424 pF, and ladder_metal1_5mm's
+    # 0.424 pF of wire on top of it passes the grid's 0.6 pF.
+    text = open(config.DEFAULT).read()
+    assert "sg13g2_inv_1 = [0.6, 1.5]" in text
+    short = tmp_path / "short.toml"
+    short.write_text(text.replace("sg13g2_inv_1 = [0.6, 1.5]", "sg13g2_inv_1 = [0.6]"))
+    code = cli.main(["prove", "--driver", "sg13g2_inv_1", "--corner", "tt_1p20V_25C", "--config", str(short),
+                     "--case", "ladder_metal1_5mm", "--no-stress", "--slew-intervals", "0", "--load-intervals", "-1",
+                     "--dir", str(tmp_path / "run"), "--records", str(tmp_path / "records")])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert "does not span the cases (R13): ladder_metal1_5mm: whole load 0.85" in err
+    assert "past the last grid load 0.6 pF" in err
+    assert not (tmp_path / "run" / "proof.csv").exists()

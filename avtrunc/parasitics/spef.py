@@ -231,10 +231,6 @@ def split_pin(name):
     return name[:colon], name[colon + 1:]
 
 
-def _pin_owner(name):
-    return split_pin(name)[0]
-
-
 def _net_keyword(reader, name, net_line):
     """The next section keyword inside a net; a cut-off file or a stray entry is an error."""
     keyword = reader.peek_keyword()
@@ -357,7 +353,7 @@ def _read_conn(reader, connections):
         pin = reader.name(entry[1])
         if entry[2] not in DIRECTIONS:
             reader.fail(f"direction {entry[2]} of {pin} is not I, O or B")
-        if kind == "*I" and _pin_owner(pin) is None:
+        if kind == "*I" and split_pin(pin)[0] is None:
             reader.fail(f"*I pin {pin} is not INST:PIN")
         if any(pin == seen for _, seen, _, _, _ in connections):
             reader.fail(f"pin {pin} connected twice")

@@ -45,6 +45,11 @@ def arguments(argv):
     return args
 
 
+def span(cfg, driver, past):
+    if past:
+        raise InputError(cfg.path, None, f"the grid of {driver} does not span the cases (R13): " + "; ".join(past))
+
+
 def main(argv=None):
     args = arguments(argv)
 
@@ -110,16 +115,15 @@ def main(argv=None):
     decks = Decks(cfg, args.driver, vdd, model_header.resolve(), netlist.resolve(), thresholds)
     bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment())
 
+    # R13: whole loads before the full nets run, their output slews after
     receiver_pin = bench.pin_capacitance()
+    span(cfg, args.driver, [problem for net in nets for point in grid
+                            for problem in outside_grid(net, wires[net.name], point, receiver_pin, [], slews, loads)])
     window, references = bench.full(nets, points_of, subckts)
-    past = []
-    for net in nets:
-        for point in grid:
-            seen = [edge.slew for edge in references[net.name, point].values()]
-            past += outside_grid(net, wires[net.name], point, receiver_pin, seen, slews, loads)
-    if past:
-        raise InputError(cfg.path, None, f"the grid of {args.driver} does not span the cases (R13): "
-                         + "; ".join(dict.fromkeys(past)))
+    span(cfg, args.driver, [problem for net in nets for point in grid
+                            for problem in outside_grid(net, wires[net.name], point, receiver_pin,
+                                                        [edge.slew for edge in references[net.name, point].values()],
+                                                        slews, loads)])
 
     outcomes = []
     for kind in kinds:
