@@ -31,11 +31,11 @@ test: install
 	signoff run signoff/nets.toml 2>&1 | tee build/signoff_nets.txt
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	$(PY) -m avtrunc report --out build/proof_pi.md
+	$(PY) -m avtrunc report --out build/proof.md
 	@! tail -n 1 build/signoff_nets.txt | grep -q "SIGNOFF FAIL"
 
 report: install
-	$(PY) -m avtrunc report --out reports/proof_pi.md
+	$(PY) -m avtrunc report --out reports/proof.md
 
 clean:
 	rm -rf build

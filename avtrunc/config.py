@@ -70,6 +70,18 @@ class StressPoint:
     sink_load: float
 
 
+@dataclass(frozen=True)
+class Prima:
+    """Block count of the PRIMA Krylov space, per net where given, and the deflation tolerance."""
+
+    blocks: int
+    deflation: float
+    by_net: dict
+
+    def blocks_for(self, net):
+        return self.by_net.get(net, self.blocks)
+
+
 @dataclass
 class Config:
     path: Path
@@ -85,6 +97,7 @@ class Config:
     stress: list = field(default_factory=list)
     reduce: dict = field(default_factory=dict)
     seeds: dict = field(default_factory=dict)
+    prima: Prima = None
 
     def corner(self, name):
         for corner in self.corners:
@@ -216,9 +229,25 @@ def load(path=None):
         raise InputError(path, line_of(path, "[reduce]") or line_of(path, "port_load_ff"),
                          "[reduce] needs port_load_ff, a load above zero in fF")
 
+    table = data.get("prima", {})
+    where = line_of(path, "[prima]")
+    blocks = table.get("blocks", 2)
+    deflation = table.get("deflation", 1e-10)
+    by_net = table.get("blocks_by_net", {})
+    if not isinstance(by_net, dict):
+        raise InputError(path, line_of(path, "blocks_by_net") or where, "[prima] blocks_by_net must be a table of net = blocks")
+    for net, count in [("", blocks), *by_net.items()]:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            what = f"blocks of {net}" if net else "blocks"
+            raise InputError(path, line_of(path, f"{net} =" if net else "blocks =") or where,
+                             f"[prima] {what} must be a whole number of at least 1, not {count!r}")
+    if isinstance(deflation, bool) or not isinstance(deflation, number) or not 0 < deflation < 1:
+        raise InputError(path, line_of(path, "deflation =") or where, "[prima] deflation must lie between 0 and 1")
+    prima = Prima(blocks, float(deflation), dict(by_net))
+
     return Config(path, float(_need(supplies, "nominal", path, "[supplies]", number)),
                   float(_need(supplies, "low", path, "[supplies]", number)),
                   corners, drivers, proof,
                   [float(x) for x in _need(grid, "slew_extra_ns", path, "[grid]", list)],
                   {cell: [float(x) for x in values] for cell, values in load_extra.items()},
-                  cases, receiver, stress, reduce, dict(data.get("seeds", {})))
+                  cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima)

@@ -26,8 +26,9 @@ command line as a new user would, and in the proof runs of the same issue.
      - In the impedance form the RC pole at s = 0 comes out at round-off, on either side of zero
      - high
      - Pins are ports driven by voltage and internal nodes are reduced, so G_ii is non-singular
-     - ``tests/test_mna.py`` (ladder_metal2_2mm poles below zero, Y(0) = 0); PRIMA and ``dc_leak_ratio``
-       wait in ``unbuilt:prima:reduction`` and ``unbuilt:checks:dc-leak``
+     - ``tests/test_mna.py`` (ladder_metal2_2mm poles below zero, Y(0) = 0); ``tests/test_prima.py``
+       (PRIMA of ladder_metal2_2mm at 2, 3 and 4 blocks: every pole left of zero, no DC current);
+       rows ``dc_leak_*`` and ``unstable_poles_*``
    * - R2
      - A pi fitted at 3 fF is driven at 30 fF
      - high
@@ -48,8 +49,11 @@ command line as a new user would, and in the proof runs of the same issue.
    * - R5
      - Plain block Arnoldi loses the port nodes
      - high
-     - Not built yet
-     - ``unbuilt:prima:reduction``
+     - V = diag(I, V_i), with V_i from the block Krylov space of the inner nodes started from the
+       DC solution
+     - ``tests/test_prima.py`` (the subcircuit's port nodes are the net's pins, G and C are
+       symmetric, and the written elements give back G and C); rows ``prima_delay_*`` and
+       ``prima_slew_*``
    * - R6
      - The pF fault ends the bench instead of failing a figure
      - high
@@ -61,8 +65,11 @@ command line as a new user would, and in the proof runs of the same issue.
    * - R7
      - Nothing catches the Lur'e sign fault
      - high
-     - Not built yet
-     - ``unbuilt:fault:lure-sign``, ``unbuilt:checks:unstable-poles``
+     - ``unstable_poles`` is counted for every pi and PRIMA model a bench plays back or writes, and a
+       model that fails it is not simulated and its rows take a ratio of 1000; the positive-real
+       solver and its fault are not built yet
+     - ``tests/test_checks.py`` (a refused model is not simulated and its rows fail by value); rows
+       ``unstable_poles_*``; ``unbuilt:fault:lure-sign``
    * - R8
      - Balanced truncation fails on ordinary nets
      - high
@@ -78,7 +85,7 @@ command line as a new user would, and in the proof runs of the same issue.
      - high
      - Proofs run once, inside the sign-off benches; decks are loaded once a net and load and the
        points altered; results are cached under the expanded deck
-     - the time printed by ``.ci/run``
+     - the time printed by ``.ci/run``; the count-and-cost table in ``doc/proof_cost.md``
    * - R11
      - Dense solves at 3000 states are too slow
      - high
@@ -171,3 +178,11 @@ command line as a new user would, and in the proof runs of the same issue.
      - One-line errors that list the valid corners and cases; every input is read before anything
        is written
      - ``tests/test_prove_command.py``, ``tests/test_reduce.py``
+   * - D8
+     - PRIMA's orthonormal basis wrote ladder_metal1_5mm with 33 Ω from the driver pin to ground and
+       a web of negative resistors whose currents cancel at DC only to the digits written (2 blocks,
+       tt_1p20V_25C bench run during this work)
+     - medium
+     - The basis is changed, within the same span, so that its columns sum to the all-ones vector;
+       the reduced G then keeps zero row sums, and the subcircuit has no resistor to ground
+     - ``tests/test_prima.py`` (no resistor to ground in the written tree model); rows ``dc_leak_*``

@@ -68,19 +68,19 @@ def test_totals_equal_wire_rc(written, name):
     spec, spef, spice = written[name]
     ohm, farad = branch_totals(spec)
     _, resistors, capacitors, total = read_spef(spef)
-    assert sum(r for *_, r in resistors) == pytest.approx(ohm, rel=1e-9)
-    assert sum(c for _, c in capacitors) == pytest.approx(farad, rel=1e-9)
-    assert total == pytest.approx(farad, rel=1e-9)
+    assert sum(r for *_, r in resistors) == pytest.approx(ohm, rel=1e-9, abs=0)
+    assert sum(c for _, c in capacitors) == pytest.approx(farad, rel=1e-9, abs=0)
+    assert total == pytest.approx(farad, rel=1e-9, abs=0)
     _, resistors, capacitors = read_spice(spice)
-    assert sum(r for *_, r in resistors) == pytest.approx(ohm, rel=1e-7)
-    assert sum(c for _, c in capacitors) == pytest.approx(farad, rel=1e-7)
+    assert sum(r for *_, r in resistors) == pytest.approx(ohm, rel=1e-7, abs=0)
+    assert sum(c for _, c in capacitors) == pytest.approx(farad, rel=1e-7, abs=0)
 
 
 def test_case_totals_by_hand(written):
     # 0.110 * 5000 / 0.16, 5000 * 84.7724 aF, 0.088 * 2000 / 0.2, 2000 * 73.232 aF, 2060 * 73.232 aF
-    assert branch_totals(written["ladder_metal1_5mm"][0]) == pytest.approx((3437.5, 423.862e-15))
-    assert branch_totals(written["ladder_metal2_2mm"][0]) == pytest.approx((880.0, 146.464e-15))
-    assert branch_totals(written["tree_metal2_4sinks"][0]) == pytest.approx((906.4, 150.85792e-15))
+    assert branch_totals(written["ladder_metal1_5mm"][0]) == pytest.approx((3437.5, 423.862e-15), rel=1e-6, abs=0)
+    assert branch_totals(written["ladder_metal2_2mm"][0]) == pytest.approx((880.0, 146.464e-15), rel=1e-6, abs=0)
+    assert branch_totals(written["tree_metal2_4sinks"][0]) == pytest.approx((906.4, 150.85792e-15), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks"])
@@ -92,10 +92,10 @@ def test_spef_and_spice_hold_the_same_elements(written, name):
     assert len(spef_r) == len(spice_r) and len(spef_c) == len(spice_c)
     for (a, b, value), (c, d, other) in zip(spef_r, spice_r):
         assert (spice_node(a), spice_node(b)) == (c, d)
-        assert other == pytest.approx(value, rel=1e-7)
+        assert other == pytest.approx(value, rel=1e-7, abs=0)
     for (node, value), (other_node, other) in zip(spef_c, spice_c):
         assert spice_node(node) == other_node
-        assert other == pytest.approx(value, rel=1e-7)
+        assert other == pytest.approx(value, rel=1e-7, abs=0)
 
 
 def test_metal1_ladder_sections(written):
@@ -108,9 +108,9 @@ def test_metal1_ladder_sections(written):
     assert resistors[0][:2] == ("drv:Z", "ladder_metal1_5mm:1")
     assert resistors[-1][:2] == ("ladder_metal1_5mm:99", "ld1:A")
     caps = dict(capacitors)
-    assert caps["drv:Z"] == pytest.approx(2.11931e-15)
-    assert caps["ld1:A"] == pytest.approx(2.11931e-15)
-    assert caps["ladder_metal1_5mm:50"] == pytest.approx(4.23862e-15)
+    assert caps["drv:Z"] == pytest.approx(2.11931e-15, rel=1e-6, abs=0)
+    assert caps["ld1:A"] == pytest.approx(2.11931e-15, rel=1e-6, abs=0)
+    assert caps["ladder_metal1_5mm:50"] == pytest.approx(4.23862e-15, rel=1e-6, abs=0)
 
 
 def path_resistance(resistors, start):
@@ -161,7 +161,7 @@ def test_spef_numbers_keep_eight_digits(tmp_path):
     spef, spice = write_case(spec, tmp_path)
     _, resistors, capacitors, _ = read_spef(spef)
     assert [r for *_, r in resistors] == [0.6875] * 3
-    assert dict(capacitors)["short:1"] == pytest.approx(84.7724e-18, rel=1e-9)
+    assert dict(capacitors)["short:1"] == pytest.approx(84.7724e-18, rel=1e-9, abs=0)
     assert "C2 short_1 0 8.4772400e-17" in spice.read_text().splitlines()
 
 

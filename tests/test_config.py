@@ -69,9 +69,9 @@ def test_branch_from_an_unknown_parent(tmp_path):
 def test_receiver_stress_and_reduce_settings():
     cfg = config.load()
     assert cfg.receiver.cell == "sg13g2_inv_1"
-    assert cfg.receiver.pin_slew == pytest.approx(0.1e-9)
+    assert cfg.receiver.pin_slew == pytest.approx(0.1e-9, rel=1e-6, abs=0)
     assert [(s.name, s.driver, s.case) for s in cfg.stress] == [("heavy_sinks", "sg13g2_buf_8", "tree_metal2_4sinks")]
-    assert cfg.stress[0].sink_load == pytest.approx(1.85903e-12)
+    assert cfg.stress[0].sink_load == pytest.approx(1.85903e-12, rel=1e-6, abs=0)
     assert cfg.reduce["port_load_ff"] == 10.0
     assert [c.liberty is not None for c in cfg.corners] == [c.kit_tables for c in cfg.corners]
 

@@ -72,8 +72,8 @@ def test_net_totals_follow_the_rule():
     assert len(nets) == 15
     for net in nets:
         length = wire_length(len(net.sinks))
-        assert net.total_resistance() == pytest.approx(length * ohm_per_um, rel=1e-9), net.name
-        assert net.total_capacitance() == pytest.approx(length * farad_per_um, rel=1e-9), net.name
+        assert net.total_resistance() == pytest.approx(length * ohm_per_um, rel=1e-9, abs=0), net.name
+        assert net.total_capacitance() == pytest.approx(length * farad_per_um, rel=1e-9, abs=0), net.name
 
 
 def test_net_totals_by_hand():
@@ -82,9 +82,9 @@ def test_net_totals_by_hand():
     # count[0] has four pins and its port: 50 + 50 * 15 = 800 um, 352 ohm and 58.5856 fF.
     nets = {net.name: net for net in read_spef(SPEF)}
     assert nets["_04_"].total_resistance() == pytest.approx(88.0)
-    assert nets["_04_"].total_capacitance() == pytest.approx(14.6464e-15)
+    assert nets["_04_"].total_capacitance() == pytest.approx(14.6464e-15, rel=1e-6, abs=0)
     assert nets["count[0]"].total_resistance() == pytest.approx(352.0)
-    assert nets["count[0]"].total_capacitance() == pytest.approx(58.5856e-15)
+    assert nets["count[0]"].total_capacitance() == pytest.approx(58.5856e-15, rel=1e-6, abs=0)
 
 
 def test_sinks_sit_at_their_branch_lengths():
@@ -305,8 +305,8 @@ def test_arrival_takes_the_max_field(tmp_path):
     # the field after the colon is taken, whichever of the two is greater
     lines = ["arrival at a/Y", "(clk ^) r 0.3:0.2 f 0.1:0.4", "arrival at b/Y", "(clk ^) r 0.2:0.3 f 0.4:0.1"]
     found = sta.arrivals(fake_run(tmp_path, lines), ["a/Y", "b/Y"])
-    assert found["a/Y"] == pytest.approx({"rise": 0.2e-9, "fall": 0.4e-9})
-    assert found["b/Y"] == pytest.approx({"rise": 0.3e-9, "fall": 0.1e-9})
+    assert found["a/Y"] == pytest.approx({"rise": 0.2e-9, "fall": 0.4e-9}, rel=1e-6, abs=0)
+    assert found["b/Y"] == pytest.approx({"rise": 0.3e-9, "fall": 0.1e-9}, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("lines, line, message", [

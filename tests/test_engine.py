@@ -64,7 +64,7 @@ def test_alterparam_gives_each_time_constant(tmp_path, loads):
     results = run_tasks([Task(rc_deck(), runs)], jobs=1, root=tmp_path)[0]
     for load, result in zip(loads, results):
         assert result.ok, result.error
-        assert crossing(result, LEVEL) == pytest.approx(1e3 * float(load[:-1]) * 1e-12, rel=0.005)
+        assert crossing(result, LEVEL) == pytest.approx(1e3 * float(load[:-1]) * 1e-12, rel=0.005, abs=0)
 
 
 def test_ac_vector_gives_real_part(tmp_path):
@@ -195,7 +195,7 @@ def test_included_file_simulates_relative_to_base(tmp_path):
     task = Task(rc_deck(".include rc_load.inc"), [step()])
     result = run_tasks([task], jobs=1, root=tmp_path, base=CASES)[0][0]
     assert result.ok, result.error
-    assert crossing(result, LEVEL) == pytest.approx(2e-9, rel=0.005)
+    assert crossing(result, LEVEL) == pytest.approx(2e-9, rel=0.005, abs=0)
 
 
 def test_key_follows_included_content_not_its_path(tmp_path):
@@ -238,7 +238,7 @@ def test_library_section_simulates(tmp_path):
     task = Task(rc_deck(".lib corners.lib heavy"), [step("9n")])
     result = run_tasks([task], jobs=1, root=tmp_path, base=CASES)[0][0]
     assert result.ok, result.error
-    assert crossing(result, LEVEL) == pytest.approx(3e-9, rel=0.005)
+    assert crossing(result, LEVEL) == pytest.approx(3e-9, rel=0.005, abs=0)
 
 
 def test_damaged_cache_entry_is_simulated_again(tmp_path):

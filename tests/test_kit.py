@@ -147,35 +147,35 @@ def test_copy_cells(tmp_path):
 def test_metal1_data():
     metal = kit.metal("Metal1")
     assert metal.sheet_resistance == pytest.approx(0.110)
-    assert metal.area_cap == pytest.approx(35.015e-18 / 1e-12)
-    assert metal.fringe_cap == pytest.approx(39.585e-18 / 1e-6)
-    assert metal.sidewall == pytest.approx(28.735e-18)
-    assert metal.sidewall_offset == pytest.approx(-0.057e-6)
+    assert metal.area_cap == pytest.approx(35.015e-18 / 1e-12, rel=1e-6, abs=0)
+    assert metal.fringe_cap == pytest.approx(39.585e-18 / 1e-6, rel=1e-6, abs=0)
+    assert metal.sidewall == pytest.approx(28.735e-18, rel=1e-6, abs=0)
+    assert metal.sidewall_offset == pytest.approx(-0.057e-6, rel=1e-6, abs=0)
 
 
 def test_top_metal_maps_to_magic_metal7():
     metal = kit.metal("TopMetal2")
     assert metal.sheet_resistance == pytest.approx(0.011)
-    assert metal.area_cap == pytest.approx(3.233e-6)
+    assert metal.area_cap == pytest.approx(3.233e-6, rel=1e-6, abs=0)
 
 
 def test_metal1_wire():
     # 0.110 * 5000 / 0.16 and 5000 * (35.015 * 0.16 + 2 * 39.585) aF
     ohm, farad = kit.wire_rc("Metal1", 0.16, 5000)
     assert ohm == pytest.approx(3437.5)
-    assert farad == pytest.approx(423.862e-15)
+    assert farad == pytest.approx(423.862e-15, rel=1e-6, abs=0)
 
 
 def test_metal2_wire():
     # 0.088 * 2000 / 0.2 and 2000 * (18.180 * 0.2 + 2 * 34.798) aF
     ohm, farad = kit.wire_rc("Metal2", 0.2, 2000)
     assert ohm == pytest.approx(880.0)
-    assert farad == pytest.approx(146.464e-15)
+    assert farad == pytest.approx(146.464e-15, rel=1e-6, abs=0)
 
 
 def test_metal2_sidewall():
     # 1000 * 40.981 / (0.21 - 0.033) aF
-    assert kit.sidewall_cap("Metal2", 0.21, 1000) == pytest.approx(231.5311e-15, rel=1e-6)
+    assert kit.sidewall_cap("Metal2", 0.21, 1000) == pytest.approx(231.5311e-15, rel=1e-6, abs=0)
 
 
 def test_unknown_layer():
@@ -236,8 +236,8 @@ def test_nominal_variant_in_either_order(tmp_path, monkeypatch):
     nominal = next(n for n, line in enumerate(lines) if line.startswith("variants ()") and n > 150)
     moved = lines[:nominal] + lines[start:end] + lines[nominal:start] + lines[end:]
     tech.write_text("\n".join(moved) + "\n")
-    assert kit.metal("Metal1").area_cap == pytest.approx(35.015e-6)
-    assert kit.metal("Metal1").sidewall == pytest.approx(28.735e-18)
+    assert kit.metal("Metal1").area_cap == pytest.approx(35.015e-6, rel=1e-6, abs=0)
+    assert kit.metal("Metal1").sidewall == pytest.approx(28.735e-18, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -255,4 +255,4 @@ def test_short_magic_rule(tmp_path, monkeypatch, old, new):
         kit.metal("Metal1")
     short = next(n for n, line in enumerate(tech.read_text().splitlines(), 1) if line.strip() == new.strip())
     assert (error.value.path, error.value.line) == (str(tech), short)
-    assert kit.metal("Metal2").area_cap == pytest.approx(18.180e-6)
+    assert kit.metal("Metal2").area_cap == pytest.approx(18.180e-6, rel=1e-6, abs=0)

@@ -36,10 +36,10 @@ def line_number(path, needle):
 
 def test_kit_liberty_header():
     header = liberty.read_header()
-    assert header.time == pytest.approx(1e-9)
-    assert header.capacitance == pytest.approx(1e-12)
-    assert header.resistance == pytest.approx(1e3)
-    assert header.voltage == pytest.approx(1.0)
+    assert header.time == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert header.capacitance == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert header.resistance == pytest.approx(1e3, rel=1e-6, abs=0)
+    assert header.voltage == pytest.approx(1.0, rel=1e-6, abs=0)
     assert (header.input_rise, header.input_fall, header.output_rise, header.output_fall) == (0.5, 0.5, 0.5, 0.5)
     assert (header.slew_lower_rise, header.slew_lower_fall) == (0.2, 0.2)
     assert (header.slew_upper_rise, header.slew_upper_fall) == (0.8, 0.8)
@@ -64,7 +64,7 @@ def test_header_copy_reads_like_kit(tmp_path):
 ])
 def test_header_other_units(tmp_path, old, new, scale):
     header = liberty.read_header(liberty_head(tmp_path, (old, new)))
-    assert getattr(header, scale[0]) == pytest.approx(scale[1])
+    assert getattr(header, scale[0]) == pytest.approx(scale[1], rel=1e-6, abs=0)
 
 
 def test_header_without_derate(tmp_path):
@@ -121,13 +121,15 @@ def test_commented_attribute_is_ignored(tmp_path):
 
 def test_inverter_index_grid():
     slews, loads = liberty.index_grid("sg13g2_inv_1")
-    assert slews == pytest.approx([s * 1e-9 for s in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)])
-    assert loads == pytest.approx([c * 1e-12 for c in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)])
+    assert slews == pytest.approx([s * 1e-9 for s in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)],
+                                  rel=1e-6, abs=0)
+    assert loads == pytest.approx([c * 1e-12 for c in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)],
+                                  rel=1e-6, abs=0)
 
 
 def test_buffer_has_its_own_loads():
     _, loads = liberty.index_grid("sg13g2_buf_8")
-    assert loads[-1] == pytest.approx(2.4e-12)
+    assert loads[-1] == pytest.approx(2.4e-12, rel=1e-6, abs=0)
 
 
 TEMPLATE_LIB = """library (small) {
@@ -178,21 +180,21 @@ def small_lib(tmp_path, swapped=False, own_index=""):
 
 def test_grid_from_template(tmp_path):
     slews, loads = liberty.index_grid("one", small_lib(tmp_path))
-    assert slews == pytest.approx([1e-12, 2e-12])
-    assert loads == pytest.approx([10e-15, 20e-15, 30e-15])
+    assert slews == pytest.approx([1e-12, 2e-12], rel=1e-6, abs=0)
+    assert loads == pytest.approx([10e-15, 20e-15, 30e-15], rel=1e-6, abs=0)
 
 
 def test_grid_template_with_swapped_axes(tmp_path):
     slews, loads = liberty.index_grid("one", small_lib(tmp_path, swapped=True))
-    assert slews == pytest.approx([10e-12, 20e-12, 30e-12])
-    assert loads == pytest.approx([1e-15, 2e-15])
+    assert slews == pytest.approx([10e-12, 20e-12, 30e-12], rel=1e-6, abs=0)
+    assert loads == pytest.approx([1e-15, 2e-15], rel=1e-6, abs=0)
 
 
 def test_grid_own_index_wins(tmp_path):
     own = '          index_1 ("3, 4");\n'
     slews, loads = liberty.index_grid("one", small_lib(tmp_path, own_index=own))
-    assert slews == pytest.approx([3e-12, 4e-12])
-    assert loads == pytest.approx([10e-15, 20e-15, 30e-15])
+    assert slews == pytest.approx([3e-12, 4e-12], rel=1e-6, abs=0)
+    assert loads == pytest.approx([10e-15, 20e-15, 30e-15], rel=1e-6, abs=0)
 
 
 def test_grid_garbled_index(tmp_path):
@@ -235,7 +237,7 @@ def test_strip_comments(lines, kept):
 def test_attribute_commented_at_line_start(tmp_path):
     # a commented 1ps at column 0 ahead of the real 1ns must not count
     path = liberty_head(tmp_path, ('  time_unit : "1ns";', '/* time_unit : "1ps"; */ time_unit : "1ns";'))
-    assert liberty.read_header(path).time == pytest.approx(1e-9)
+    assert liberty.read_header(path).time == pytest.approx(1e-9, rel=1e-6, abs=0)
 
 
 # cells and pins
@@ -246,9 +248,9 @@ PINS = CASES / "pins.lib"
 def test_kit_pin_capacitance():
     # sg13g2_inv_1 pin A reads "capacitance : 0.00286745;" in pF in the kit's typical Liberty
     library = liberty.read_library(kit.kit_file(kit.TYPICAL_LIBERTY))
-    assert library.pin_capacitance("sg13g2_inv_1", "A") == pytest.approx(2.86745e-15, rel=1e-12)
+    assert library.pin_capacitance("sg13g2_inv_1", "A") == pytest.approx(2.86745e-15, rel=1e-12, abs=0)
     assert library.pin("sg13g2_inv_1", "Y").direction == "output"
-    assert library.pin("sg13g2_dfrbp_1", "CLK").capacitance == pytest.approx(2.79631e-15, rel=1e-12)
+    assert library.pin("sg13g2_dfrbp_1", "CLK").capacitance == pytest.approx(2.79631e-15, rel=1e-12, abs=0)
     assert len(library.cells) == 84
 
 
@@ -257,13 +259,14 @@ def test_small_library_pins():
     assert list(library.cells) == ["two_in", "quoted"]
     two_in = library.cells["two_in"]
     assert list(two_in.pins) == ["Y", "A", "B", "C", "D", "int_node"]
-    assert [two_in.pins[name].capacitance for name in "ABCD"] == pytest.approx([2.5e-15, 2.5e-15, 1.25e-15, 3e-15])
+    assert [two_in.pins[name].capacitance for name in "ABCD"] == pytest.approx([2.5e-15, 2.5e-15, 1.25e-15, 3e-15],
+                                                                             rel=1e-6, abs=0)
     assert two_in.pins["D"].line == line_number(PINS, "pin (D)")
     assert two_in.pins["int_node"].direction == "internal"
     quoted = library.cells["quoted"]
     assert {name: pin.direction for name, pin in quoted.pins.items()} == {"Q[0]": "output", "Q[1]": "output",
                                                                          "E": "inout"}
-    assert library.pin_capacitance("quoted", "E") == pytest.approx(0.5e-15)
+    assert library.pin_capacitance("quoted", "E") == pytest.approx(0.5e-15, rel=1e-6, abs=0)
 
 
 def test_unknown_cell_names_the_liberty():
@@ -300,7 +303,7 @@ def test_cache_follows_the_file(tmp_path):
     first = liberty.read_library(path)
     assert liberty.read_library(path) is first
     path.write_text(path.read_text().replace("capacitance : 0.5;", "capacitance : 0.75;"))
-    assert liberty.read_library(path).pin_capacitance("quoted", "E") == pytest.approx(0.75e-15)
+    assert liberty.read_library(path).pin_capacitance("quoted", "E") == pytest.approx(0.75e-15, rel=1e-6, abs=0)
 
 
 GARBLED_PINS = [
@@ -368,7 +371,7 @@ def test_kit_liberty_of_configured_corners():
     slow = liberty.kit_liberty(settings.corner("ss_1p08V_125C"))
     assert slow.name == "sg13g2_stdcell_slow_1p08V_125C.lib"
     # slow sg13g2_inv_1 pin A reads "capacitance : 0.0027026;"
-    assert liberty.read_library(slow).pin_capacitance("sg13g2_inv_1", "A") == pytest.approx(2.7026e-15)
+    assert liberty.read_library(slow).pin_capacitance("sg13g2_inv_1", "A") == pytest.approx(2.7026e-15, rel=1e-6, abs=0)
 
 
 def test_corner_without_kit_liberty():

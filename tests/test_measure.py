@@ -35,15 +35,15 @@ def test_edge_against_hand_calculation():
     time, vin, vout = ramp_and_response(tau)
     edge = measure_edge(time, vin, vout, 1.0, LIBERTY, True, True, 0, 20e-9)
     # input crosses 50 % at 1.5 ns, so the delay is tau ln 2 and the slew tau ln 4
-    assert edge.delay == pytest.approx(tau * math.log(2), rel=1e-4)
-    assert edge.slew == pytest.approx(tau * math.log(4), rel=1e-4)
+    assert edge.delay == pytest.approx(tau * math.log(2), rel=1e-4, abs=0)
+    assert edge.slew == pytest.approx(tau * math.log(4), rel=1e-4, abs=0)
 
 
 def test_falling_edge_and_swapped_sense():
     tau = 1e-9
     time, vin, vout = ramp_and_response(tau, rising_output=False)
     edge = measure_edge(time, vin, vout, 1.0, LIBERTY, True, False, 0, 20e-9)
-    assert edge.slew == pytest.approx(tau * math.log(4), rel=1e-4)
+    assert edge.slew == pytest.approx(tau * math.log(4), rel=1e-4, abs=0)
     with pytest.raises(NotCrossed):
         measure_edge(time, vin, vout, 1.0, LIBERTY, True, True, 0, 20e-9)
 
@@ -52,7 +52,7 @@ def test_supply_scales_the_levels():
     tau = 1e-9
     time, vin, vout = ramp_and_response(tau)
     edge = measure_edge(time, 0.75 * vin, 0.75 * vout, 0.75, LIBERTY, True, True, 0, 20e-9)
-    assert edge.delay == pytest.approx(tau * math.log(2), rel=1e-4)
+    assert edge.delay == pytest.approx(tau * math.log(2), rel=1e-4, abs=0)
 
 
 def test_not_crossed_inside_the_window():
@@ -71,8 +71,8 @@ def test_garbled_waveform_fails():
 
 def test_allowance_limits():
     # 5 % of 1 ns is 50 ps; 5 % of 20 ps is 1 ps, under the 2 ps floor
-    assert allowance(1e-9, 5, 2e-12) == pytest.approx(50e-12)
-    assert allowance(-1e-9, 5, 2e-12) == pytest.approx(50e-12)
-    assert allowance(40e-12, 5, 2e-12) == pytest.approx(2e-12)
+    assert allowance(1e-9, 5, 2e-12) == pytest.approx(50e-12, rel=1e-6, abs=0)
+    assert allowance(-1e-9, 5, 2e-12) == pytest.approx(50e-12, rel=1e-6, abs=0)
+    assert allowance(40e-12, 5, 2e-12) == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert allowance(40.1e-12, 5, 2e-12) > 2e-12
     assert allowance(20e-12, 5, 2e-12) == 2e-12

@@ -67,8 +67,8 @@ def test_measure_a_finished_edge():
     edge = measure(time, vin, vout, 1.0, LIBERTY, True, False, 0.0, 10e-9)
     assert isinstance(edge, Edge)
     # input 50 % at 1.5 ns, output 50 % at 4 ns; 80 % to 20 % takes 0.6 of 2 ns
-    assert edge.delay == pytest.approx(2.5e-9, rel=1e-6)
-    assert edge.slew == pytest.approx(1.2e-9, rel=1e-6)
+    assert edge.delay == pytest.approx(2.5e-9, rel=1e-6, abs=0)
+    assert edge.slew == pytest.approx(1.2e-9, rel=1e-6, abs=0)
 
 
 def test_measure_an_edge_cut_off_before_half_swing():
@@ -76,7 +76,7 @@ def test_measure_an_edge_cut_off_before_half_swing():
     vin = ramp(time, 1e-9, 1e-9)
     vout = ramp(time, 8e-9, 10e-9)          # passes 20 % at 10 ns, the window's end
     edge = measure(time, vin, vout, 1.0, LIBERTY, True, True, 0.0, 9.5e-9)
-    assert edge == Unfinished(True, pytest.approx(8e-9), 0.0)
+    assert edge == Unfinished(True, pytest.approx(8e-9, rel=1e-6, abs=0), 0.0)
 
 
 def test_measure_an_edge_cut_off_after_half_swing():
@@ -85,8 +85,8 @@ def test_measure_an_edge_cut_off_after_half_swing():
     vout = ramp(time, 2e-9, 10e-9)          # 20 % at 4 ns, 50 % at 7 ns, 80 % at 10 ns
     edge = measure(time, vin, vout, 1.0, LIBERTY, True, True, 0.0, 9e-9)
     assert isinstance(edge, Unfinished)
-    assert edge.delay_at_least == pytest.approx(5.5e-9, rel=1e-6)
-    assert edge.slew_at_least == pytest.approx(5e-9, rel=1e-6)
+    assert edge.delay_at_least == pytest.approx(5.5e-9, rel=1e-6, abs=0)
+    assert edge.slew_at_least == pytest.approx(5e-9, rel=1e-6, abs=0)
 
 
 # windows and load groups
@@ -100,8 +100,8 @@ def test_first_window_by_hand():
     # 1 kohm of wire under 50 fF of wire and 150 fF of load is 0.2 ns; with 1 ns for the cell,
     # five times 1.2 ns is 6 ns after a 0.3 ns ramp
     assert CELL_GUESS == 1e-9
-    assert first_window(ladder(), Point(0.18e-9, 150e-15), 0.3e-9, 5.0) == pytest.approx(6.3e-9)
-    assert first_window(ladder(), Point(0.18e-9, 50e-15), 0.3e-9, 5.0) == pytest.approx(5.8e-9)
+    assert first_window(ladder(), Point(0.18e-9, 150e-15), 0.3e-9, 5.0) == pytest.approx(6.3e-9, rel=1e-6, abs=0)
+    assert first_window(ladder(), Point(0.18e-9, 50e-15), 0.3e-9, 5.0) == pytest.approx(5.8e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("window, needed, expected", [(2e-9, 3e-9, 4e-9), (2e-9, 5e-9, 5e-9), (2e-9, 4e-9, 4e-9)])
@@ -119,7 +119,7 @@ def test_points_grouped_by_load():
 
 def test_point_shares_its_load_among_sinks():
     point = Point(1e-10, 90e-15)
-    assert point.sink_load(ladder()) == pytest.approx(45e-15)
+    assert point.sink_load(ladder()) == pytest.approx(45e-15, rel=1e-6, abs=0)
     assert point.label(ladder()) == "line"
     assert Point(1e-10, 90e-15, "heavy").label(ladder()) == "line@heavy"
 

@@ -37,13 +37,13 @@ def test_stamp_two_sections_by_hand():
     expected_g = [[0.01, 0.0, -0.01],
                   [0.0, 0.005, -0.005],
                   [-0.01, -0.005, 0.015]]
-    assert numpy.allclose(system.G, expected_g, rtol=1e-15, atol=0)
+    assert numpy.allclose(system.G.toarray(), expected_g, rtol=1e-15, atol=0)
     # coupling goes to ground, sink load adds at its port
-    assert numpy.allclose(system.C, numpy.diag([1e-15, 25e-15, 14e-15]), rtol=1e-15, atol=0)
+    assert numpy.allclose(system.C.toarray(), numpy.diag([1e-15, 25e-15, 14e-15]), rtol=1e-15, atol=0)
 
     Gpp, Gpi, Gip, Gii, Cpp, Cpi, Cip, Cii = system.split()
     assert Gpp.shape == (2, 2) and Gpi.shape == (2, 1) and Gip.shape == (1, 2) and Gii.shape == (1, 1)
-    assert Cii[0, 0] == pytest.approx(14e-15, rel=1e-15)
+    assert Cii[0, 0] == pytest.approx(14e-15, rel=1e-15, abs=0)
 
 
 def test_one_section_admittance_by_hand():
@@ -52,8 +52,8 @@ def test_one_section_admittance_by_hand():
     system = stamp(net, {"b:A": 1e-12}, ports=["a:Z"])
     s = 1e9j
     expected = s * 1e-12 / (1 + s * 1000.0 * 1e-12)
-    assert admittance(system, s)[0, 0] == pytest.approx(expected, rel=1e-12)
-    assert poles(system) == pytest.approx([-1e9], rel=1e-12)
+    assert admittance(system, s)[0, 0] == pytest.approx(expected, rel=1e-12, abs=0)
+    assert poles(system) == pytest.approx([-1e9], rel=1e-12, abs=0)
 
 
 # R1: voltage-driven ports give strictly stable poles and no DC leakage
@@ -71,7 +71,7 @@ def test_metal2_ladder_has_no_dc_leak():
     two_port = admittance(stamp(net, {"ld1:A": 3e-15}), 0.0)
     assert numpy.all(numpy.abs(two_port @ numpy.ones(2)) <= 1e-15)
     # the two-port still holds the wire's 880 ohm between its pins
-    assert two_port[0, 1].real == pytest.approx(-1 / 880.0, rel=1e-9)
+    assert two_port[0, 1].real == pytest.approx(-1 / 880.0, rel=1e-9, abs=0)
 
     driver_only = admittance(stamp(net, {"ld1:A": 3e-15}, ports=["drv:Z"]), 0.0)
     assert abs(driver_only[0, 0]) <= 1e-15
@@ -103,7 +103,7 @@ def test_remove_capless_keeps_admittance():
     full = admittance(system, s)
     small = admittance(reduced, s)
     assert numpy.linalg.norm(small - full) <= 1e-9 * numpy.linalg.norm(full)
-    assert numpy.allclose(reduced.G, reduced.G.T, rtol=0, atol=1e-15)
+    assert numpy.allclose(reduced.G.toarray(), reduced.G.T.toarray(), rtol=0, atol=1e-15)
 
 
 def test_remove_capless_without_capless_nodes_is_identity():
@@ -153,7 +153,7 @@ def test_sink_off_the_driver_is_an_island_for_the_driver_port():
 def test_inductors_are_refused():
     net = ladder(3, 30.0, 3e-15)
     net.inductors.append(("drv:Z", "ladder:1", 1e-9))
-    with pytest.raises(InputError, match="ladder.spef:12: .*inductors are not supported by the pi path yet"):
+    with pytest.raises(InputError, match="ladder.spef:12: .*inductors are not supported by the RC reductions yet"):
         stamp(net)
 
 

@@ -42,7 +42,7 @@ def test_elmore_of_ten_section_ladder():
     # sum over k of 100 * (2 fF * (11 - k) + 5 fF)
     # = 100 * (2 fF * 55 + 10 * 5 fF) = 100 * 160 fF = 16 ps
     net = ladder(10, 1000.0, 20e-15)
-    assert driver_moments(net, {"ld1:A": 5e-15}).elmore()["ld1:A"] == pytest.approx(16e-12, rel=1e-12)
+    assert driver_moments(net, {"ld1:A": 5e-15}).elmore()["ld1:A"] == pytest.approx(16e-12, rel=1e-12, abs=0)
 
 
 def test_two_section_moments_by_hand():
@@ -51,28 +51,28 @@ def test_two_section_moments_by_hand():
     # H(s) = 1 / (1 + 7 ps s + R1 R2 C1 C2 s^2), so m1 = -7e-12, m2 = 49e-24 - 4e-24 = 45e-24
     # and m3 = -(b1^3 - 2 b1 b2) = -(343 - 56) e-36
     m1, m2, m3 = driver_moments(two_sections(), {}).transfers["b:A"]
-    assert m1 == pytest.approx(-7e-12, rel=1e-12)
-    assert m2 == pytest.approx(45e-24, rel=1e-12)
-    assert m3 == pytest.approx(-287e-36, rel=1e-12)
+    assert m1 == pytest.approx(-7e-12, rel=1e-12, abs=0)
+    assert m2 == pytest.approx(45e-24, rel=1e-12, abs=0)
+    assert m3 == pytest.approx(-287e-36, rel=1e-12, abs=0)
 
     # y1 = 30 fF, y2 = -(C1 T1 + C2 T2) = -(30 + 140) e-27, y3 = C1 T1^2 + C2 T2^2 = (9 + 98) e-38
     y1, y2, y3 = driver_moments(two_sections(), {}).admittance
-    assert y1 == pytest.approx(30e-15, rel=1e-12)
-    assert y2 == pytest.approx(-1.7e-25, rel=1e-12)
-    assert y3 == pytest.approx(1.07e-36, rel=1e-12)
+    assert y1 == pytest.approx(30e-15, rel=1e-12, abs=0)
+    assert y2 == pytest.approx(-1.7e-25, rel=1e-12, abs=0)
+    assert y3 == pytest.approx(1.07e-36, rel=1e-12, abs=0)
 
 
 def test_two_section_pi_by_hand():
     # c_far = 1.7e-25^2 / 1.07e-36 = 27.0093 fF, c_near = 30 fF - c_far = 2.9907 fF
     # r = 1.07e-36^2 / 1.7e-25^3 = 1.1449e-72 / 4.913e-75 = 233.035 ohm
     model = fit_pi(two_sections(), {})
-    assert model.c_far == pytest.approx(2.89e-50 / 1.07e-36, rel=1e-12)
-    assert model.c_near == pytest.approx(30e-15 - 2.89e-50 / 1.07e-36, rel=1e-9)
-    assert model.r == pytest.approx(1.1449e-72 / 4.913e-75, rel=1e-12)
+    assert model.c_far == pytest.approx(2.89e-50 / 1.07e-36, rel=1e-12, abs=0)
+    assert model.c_near == pytest.approx(30e-15 - 2.89e-50 / 1.07e-36, rel=1e-9, abs=0)
+    assert model.r == pytest.approx(1.1449e-72 / 4.913e-75, rel=1e-12, abs=0)
     transfer = model.transfers["b:A"]
-    assert transfer.b1 == pytest.approx(7e-12, rel=1e-12)
-    assert transfer.b2 == pytest.approx(4e-24, rel=1e-9)
-    assert model.elmore == {"b:A": pytest.approx(7e-12, rel=1e-12)}
+    assert transfer.b1 == pytest.approx(7e-12, rel=1e-12, abs=0)
+    assert transfer.b2 == pytest.approx(4e-24, rel=1e-9, abs=0)
+    assert model.elmore == {"b:A": pytest.approx(7e-12, rel=1e-12, abs=0)}
 
 
 def test_y1_is_total_capacitance():
@@ -81,23 +81,23 @@ def test_y1_is_total_capacitance():
     net.couplings.append(("ladder:17", "aggressor:4", 6e-15))
     # 40 fF wire + 1.5 fF at the driver + 6 fF coupling + 3 fF load
     y1, _, _ = driver_moments(net, {"ld1:A": 3e-15}).admittance
-    assert y1 == pytest.approx(50.5e-15, rel=1e-12)
+    assert y1 == pytest.approx(50.5e-15, rel=1e-12, abs=0)
 
 
 def test_uniform_line_pi():
     # Distributed line without load: C/6, 12R/25, 5C/6
     r_total, c_total = 1000.0, 200e-15
     model = fit_pi(ladder(200, r_total, c_total, split_ends=True), {})
-    assert model.c_near == pytest.approx(c_total / 6, rel=1e-2)
-    assert model.r == pytest.approx(12 * r_total / 25, rel=1e-2)
-    assert model.c_far == pytest.approx(5 * c_total / 6, rel=1e-2)
+    assert model.c_near == pytest.approx(c_total / 6, rel=1e-2, abs=0)
+    assert model.r == pytest.approx(12 * r_total / 25, rel=1e-2, abs=0)
+    assert model.c_far == pytest.approx(5 * c_total / 6, rel=1e-2, abs=0)
 
 
 def test_moments_on_500_nodes():
     net = ladder(500, 5000.0, 500e-15)
     delay = driver_moments(net, {"ld1:A": 0.0}).elmore()["ld1:A"]
     # sum over k of 10 ohm * 1 fF * (501 - k) = 1e-14 * 500 * 501 / 2
-    assert delay == pytest.approx(1e-14 * 500 * 501 / 2, rel=1e-12)
+    assert delay == pytest.approx(1e-14 * 500 * 501 / 2, rel=1e-12, abs=0)
 
 
 # R2: the pi follows the sink load
@@ -109,9 +109,9 @@ def test_pi_refits_for_sink_load():
 
     for model, load in ((light, 3e-15), (heavy, 30e-15)):
         y1, y2, y3 = driver_moments(net, {"ld1:A": load}).admittance
-        assert model.c_near == pytest.approx(y1 - y2 * y2 / y3, rel=1e-12)
-        assert model.r == pytest.approx(-y3 * y3 / y2 ** 3, rel=1e-12)
-        assert model.c_far == pytest.approx(y2 * y2 / y3, rel=1e-12)
+        assert model.c_near == pytest.approx(y1 - y2 * y2 / y3, rel=1e-12, abs=0)
+        assert model.r == pytest.approx(-y3 * y3 / y2 ** 3, rel=1e-12, abs=0)
+        assert model.c_far == pytest.approx(y2 * y2 / y3, rel=1e-12, abs=0)
         assert model.sink_loads == {"ld1:A": load}
 
     assert heavy.c_near > 1.1 * light.c_near
@@ -135,11 +135,11 @@ def test_sinks_in_either_order():
         net = Net("t", "d:Z", sinks, resistors=resistors, capacitors=capacitors, source=SOURCE)
         model = fit_pi(net, {"near:A": 1e-15})
         assert model.sinks == sinks
-        assert model.elmore == {sink: pytest.approx(value, rel=1e-12) for sink, value in expected.items()}
+        assert model.elmore == {sink: pytest.approx(value, rel=1e-12, abs=0) for sink, value in expected.items()}
         assert model.sink_loads == {"near:A": 1e-15, "far:A": 0.0}
-        assert model.total_capacitance == pytest.approx(18e-15, rel=1e-12)
+        assert model.total_capacitance == pytest.approx(18e-15, rel=1e-12, abs=0)
         assert model.transfers["near:A"].b2 > 0 and model.transfers["near:A"].a1 > 0
-        assert model.transfers["far:A"].b2 == pytest.approx(4.62e-24, rel=1e-9)
+        assert model.transfers["far:A"].b2 == pytest.approx(4.62e-24, rel=1e-9, abs=0)
         assert model.transfers["far:A"].a1 == 0.0
 
 
@@ -155,8 +155,8 @@ def test_side_branch_sink_gets_a_zero():
               capacitors=[("t:1", 5e-15), ("near:A", 4e-15), ("t:2", 6e-15), ("far:A", 2e-15)],
               source=SOURCE)
     moments = driver_moments(net, {"near:A": 1e-15}).transfers
-    assert moments["near:A"][1] == pytest.approx(8.62e-24, rel=1e-12)
-    assert moments["far:A"][1] == pytest.approx(20.38e-24, rel=1e-12)
+    assert moments["near:A"][1] == pytest.approx(8.62e-24, rel=1e-12, abs=0)
+    assert moments["far:A"][1] == pytest.approx(20.38e-24, rel=1e-12, abs=0)
 
 
 # transfer choice
@@ -167,15 +167,15 @@ def test_side_branch_sink_gets_a_zero():
 ])
 def test_two_moment_transfer(m2, b2):
     transfer = choose_transfer(-1e-12, m2)
-    assert transfer.b1 == pytest.approx(1e-12, rel=1e-15)
-    assert transfer.b2 == pytest.approx(b2, rel=1e-6)
+    assert transfer.b1 == pytest.approx(1e-12, rel=1e-15, abs=0)
+    assert transfer.b2 == pytest.approx(b2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("m2", [1e-24, 1.000001e-24, 3e-24])
 def test_one_pole_transfer(m2):
     # b2 = 1e-24 - m2 is zero or negative
     transfer = choose_transfer(-1e-12, m2)
-    assert transfer.b1 == pytest.approx(1e-12, rel=1e-15)
+    assert transfer.b1 == pytest.approx(1e-12, rel=1e-15, abs=0)
     assert transfer.b2 == 0.0
 
 
@@ -188,9 +188,9 @@ def test_transfer_choice_in_both_orders():
 
 def test_pole_zero_transfer_by_hand():
     transfer = choose_transfer(-2e-12, 5e-24, -13e-36)
-    assert transfer.b1 == pytest.approx(3e-12, rel=1e-12)
-    assert transfer.b2 == pytest.approx(1e-24, rel=1e-12)
-    assert transfer.a1 == pytest.approx(1e-12, rel=1e-12)
+    assert transfer.b1 == pytest.approx(3e-12, rel=1e-12, abs=0)
+    assert transfer.b2 == pytest.approx(1e-24, rel=1e-12, abs=0)
+    assert transfer.a1 == pytest.approx(1e-12, rel=1e-12, abs=0)
     # without m3 it stays one pole
     assert choose_transfer(-2e-12, 5e-24) == Transfer(2e-12, 0.0)
 
@@ -200,9 +200,9 @@ def test_pole_zero_just_past_its_limit():
     # needs m3 below -12.5 ps^3; b1 > 0 and a1 = b1 - 2 ps > 0 follow from it.
     assert choose_transfer(-2e-12, 5e-24, -12.499e-36) == Transfer(2e-12, 0.0)
     transfer = choose_transfer(-2e-12, 5e-24, -12.501e-36)
-    assert transfer.b2 == pytest.approx(0.002e-24, rel=1e-6)
-    assert transfer.b1 == pytest.approx(2.501e-12, rel=1e-9)
-    assert transfer.a1 == pytest.approx(0.501e-12, rel=1e-9)
+    assert transfer.b2 == pytest.approx(0.002e-24, rel=1e-6, abs=0)
+    assert transfer.b1 == pytest.approx(2.501e-12, rel=1e-9, abs=0)
+    assert transfer.a1 == pytest.approx(0.501e-12, rel=1e-9, abs=0)
 
 
 def test_two_poles_win_over_a_zero():
@@ -276,13 +276,13 @@ def test_to_reduced():
 def test_one_factorisation_for_admittance_and_transfers(monkeypatch):
     from avtrunc.reduce import moments as moments_module
     calls = []
-    real = moments_module.scipy.linalg.lu_factor
+    real = moments_module.scipy.sparse.linalg.splu
 
     def counted(matrix):
         calls.append(matrix.shape)
         return real(matrix)
 
-    monkeypatch.setattr(moments_module.scipy.linalg, "lu_factor", counted)
+    monkeypatch.setattr(moments_module.scipy.sparse.linalg, "splu", counted)
     fit_pi(ladder(20, 200.0, 20e-15), {"ld1:A": 3e-15})
     assert len(calls) == 1
 
@@ -294,8 +294,8 @@ def test_capacitance_behind_one_resistor_gives_no_near_capacitance():
         model = fit_pi(net, {"b:A": load})
         assert model.c_near >= 0.0
         assert model.c_near == pytest.approx(0.0, abs=1e-12 * (3.3e-15 + load))
-        assert model.c_far == pytest.approx(3.3e-15 + load, rel=1e-12)
-        assert model.r == pytest.approx(137.0, rel=1e-12)
+        assert model.c_far == pytest.approx(3.3e-15 + load, rel=1e-12, abs=0)
+        assert model.r == pytest.approx(137.0, rel=1e-12, abs=0)
 
 
 def test_near_capacitance_past_round_off_is_refused(monkeypatch):

@@ -72,4 +72,4 @@ def test_stress_points_of_one_driver_and_net():
               StressPoint("elsewhere", "sg13g2_buf_8", "line", 4e-11, 1e-12)]
     found = stress_points(stress, "sg13g2_buf_8", net)
     assert found == [Point(4e-11, 3e-12, "heavy")]
-    assert found[0].sink_load(net) == pytest.approx(1e-12)
+    assert found[0].sink_load(net) == pytest.approx(1e-12, rel=1e-6, abs=0)

@@ -105,12 +105,15 @@ def test_r13_output_slews_inside_the_grid(tmp_path, capsys, driver):
 
 # a second simulation of one proof point: batch ngspice with .meas, built here from scratch
 
-def second_simulation(tmp_path, driver, corner_name, case, slew, load):
+def second_simulation(tmp_path, driver, corner_name, case, slew, load, netlist=None):
+    """Delays and slews of both edges at the far sink; netlist holds the net's subcircuit
+    (default: the case's full netlist)."""
+    netlist = Path(netlist or CASES / f"{case}.sp")
     cfg = config.load()
     corner = cfg.corner(corner_name)
     header = liberty.read_header()
     vdd = corner.vdd
-    folder = tmp_path / "batch"
+    folder = tmp_path / f"batch_{netlist.stem}"
     folder.mkdir()
     shutil.copyfile(kit.kit_root() / kit.SPICEINIT, folder / ".spiceinit")
     (folder / "models.sp").write_text(kit.model_header(corner, 1))
@@ -121,7 +124,7 @@ def second_simulation(tmp_path, driver, corner_name, case, slew, load):
 
     arc = cfg.drivers[driver]
     sides = {port: ("vdd" if level else "0") for port, level in arc.side.items()}
-    full = re.search(r"\.subckt (\S+) (.*)", (CASES / f"{case}.sp").read_text())
+    full = re.search(r"\.subckt (\S+) (.*)", netlist.read_text())
     pins = full.group(2).split()
     ramp = slew / (header.slew_upper_rise - header.slew_lower_rise)
     hold = 40e-9
@@ -135,7 +138,7 @@ def second_simulation(tmp_path, driver, corner_name, case, slew, load):
         f"* second simulation: {case} behind {driver} at {corner_name}",
         ".include models.sp",
         ".include cells.sp",
-        f".include {CASES / f'{case}.sp'}",
+        f".include {netlist}",
         f"vsupply vdd 0 {vdd}",
         f"vin in 0 pwl(0 0 1n 0 {1e-9 + ramp:.6e} {vdd} {1e-9 + hold:.6e} {vdd} {1e-9 + hold + ramp:.6e} 0)",
         instance("drv", driver, {arc.input: "in", arc.output: pins[0], **sides, "VSS": "0"}),
@@ -174,14 +177,35 @@ def test_second_simulation_agrees_with_the_engine(tmp_path, capsys):
     code, _, records = prove(tmp_path, capsys, "--driver", "sg13g2_inv_1", "--corner", "tt_1p20V_25C",
                              "--case", "ladder_metal2_2mm", "--no-stress",
                              "--slew-intervals", "3", "--load-intervals", "3")
+    records = [row for row in records if row["model"] == "pi"]
     assert code == 0 and len(records) == 2
     slew = float(records[0]["slew_ns"]) * 1e-9
     load = float(records[0]["load_pf"]) * 1e-12
     batch = second_simulation(tmp_path, "sg13g2_inv_1", "tt_1p20V_25C", "ladder_metal2_2mm", slew, load)
     for row in records:
         rising = row["edge"] == "rise"
-        assert float(row["full_delay_ns"]) * 1e-9 == pytest.approx(batch["delay", rising], rel=0.005)
-        assert float(row["full_slew_ns"]) * 1e-9 == pytest.approx(batch["slew", rising], rel=0.005)
+        assert float(row["full_delay_ns"]) * 1e-9 == pytest.approx(batch["delay", rising], rel=0.005, abs=0)
+        assert float(row["full_slew_ns"]) * 1e-9 == pytest.approx(batch["slew", rising], rel=0.005, abs=0)
+
+
+def test_second_simulation_of_the_written_prima_model(tmp_path, capsys):
+    # the PRIMA model that the bench wrote, played back by batch ngspice at the same point
+    code, out, records = prove(tmp_path, capsys, "--driver", "sg13g2_inv_1", "--corner", "tt_0p75V_25C",
+                               "--case", "tree_metal2_4sinks", "--no-stress",
+                               "--slew-intervals", "3", "--load-intervals", "3")
+    assert code == 0
+    written = tmp_path / "run" / "models" / "prima.sp"
+    assert re.search(r"^\.subckt tree_metal2_4sinks_prima drv_Z ld1_A ", written.read_text(), re.M)
+    rows = [row for row in records if row["model"] == "prima" and row["sink"] == "ld1:A"]
+    assert len(rows) == 2
+    slew = float(rows[0]["slew_ns"]) * 1e-9
+    load = float(rows[0]["load_pf"]) * 1e-12
+    batch = second_simulation(tmp_path, "sg13g2_inv_1", "tt_0p75V_25C", "tree_metal2_4sinks", slew, load, written)
+    for row in rows:
+        rising = row["edge"] == "rise"
+        assert float(row["model_delay_ns"]) * 1e-9 == pytest.approx(batch["delay", rising], rel=0.005, abs=0)
+        assert float(row["model_slew_ns"]) * 1e-9 == pytest.approx(batch["slew", rising], rel=0.005, abs=0)
+    assert figure(out, "unstable_poles") == 0 and figure(out, "dc_leak_ratio") <= 1
 
 
 def test_bench_refuses_a_grid_that_does_not_span_a_case(tmp_path, capsys):

@@ -92,7 +92,7 @@ def test_good_run_loads_from_kit_liberty(tmp_path, capsys):
     # the fit keeps the total, so each total is the wire plus the Liberty pin loads
     assert totals(out) == pytest.approx(wire_and_loads(TYP), rel=1e-6)
     library = liberty.read_library(kit.kit_file(kit.TYPICAL_LIBERTY))
-    assert library.pin_capacitance("sg13g2_inv_1", "A") == pytest.approx(TYP["inv_1 A"] * 1e-12, rel=1e-12)
+    assert library.pin_capacitance("sg13g2_inv_1", "A") == pytest.approx(TYP["inv_1 A"] * 1e-12, rel=1e-12, abs=0)
 
     cells = {net.name: net.cell for net in read_rnet(out)}
     assert cells == {"clk": "clk", "d[1]": "d[1]", r"count\[3\]": "sg13g2_dfrbp_1", "out": "sg13g2_inv_1",
@@ -332,7 +332,7 @@ def same(found, wanted):
     # OpenSTA keeps parasitics in single precision
     assert set(found) == set(wanted)
     for key, value in wanted.items():
-        assert found[key] == pytest.approx(value, rel=1e-6), key
+        assert found[key] == pytest.approx(value, rel=1e-6, abs=0), key
 
 
 def test_sta_reads_the_detailed_case(tmp_path):

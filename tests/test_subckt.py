@@ -47,9 +47,9 @@ def test_header_ports_and_no_multiplier():
 def test_pi_element_values():
     model = fit_pi(tree(), {"u2:A": 3e-15})
     found = elements(pi_subckt(model, "tree_pi"))
-    assert found["Cnear"] == (["drv_u0_Z", "0"], pytest.approx(model.c_near, rel=1e-5))
-    assert found["Rpi"] == (["drv_u0_Z", "pi_far"], pytest.approx(model.r, rel=1e-5))
-    assert found["Cfar"] == (["pi_far", "0"], pytest.approx(model.c_far, rel=1e-5))
+    assert found["Cnear"] == (["drv_u0_Z", "0"], pytest.approx(model.c_near, rel=1e-5, abs=0))
+    assert found["Rpi"] == (["drv_u0_Z", "pi_far"], pytest.approx(model.r, rel=1e-5, abs=0))
+    assert found["Cfar"] == (["pi_far", "0"], pytest.approx(model.c_far, rel=1e-5, abs=0))
 
 
 def test_values_have_six_digits():
@@ -62,8 +62,8 @@ def test_two_moment_sink():
     # b1 = 7 ps and b2 = 4e-24 s^2 over 1 pF give R = 7 ohm and L = 4 pH
     found = elements(pi_subckt(hand_model({"u1:A": Transfer(7e-12, 4e-24), "u2:A": Transfer(2e-12, 0.0)}), "x"))
     assert found["Ein1"] == (["t1_in", "0", "drv_u0_Z", "0"], 1.0)
-    assert found["Rt1"] == (["t1_in", "t1_mid"], pytest.approx(7.0, rel=1e-12))
-    assert found["Lt1"] == (["t1_mid", "t1_cap"], pytest.approx(4e-12, rel=1e-12))
+    assert found["Rt1"] == (["t1_in", "t1_mid"], pytest.approx(7.0, rel=1e-12, abs=0))
+    assert found["Lt1"] == (["t1_mid", "t1_cap"], pytest.approx(4e-12, rel=1e-12, abs=0))
     assert found["Ct1"] == (["t1_cap", "0"], 1e-12)
     assert found["Eout1"] == (["u1_A", "0", "t1_cap", "0"], 1.0)
 
@@ -72,7 +72,7 @@ def test_one_pole_sink_has_no_inductor():
     # b1 = 2 ps over 1 pF gives R = 2 ohm
     found = elements(pi_subckt(hand_model({"u1:A": Transfer(7e-12, 4e-24), "u2:A": Transfer(2e-12, 0.0)}), "x"))
     assert "Lt2" not in found
-    assert found["Rt2"] == (["t2_in", "t2_cap"], pytest.approx(2.0, rel=1e-12))
+    assert found["Rt2"] == (["t2_in", "t2_cap"], pytest.approx(2.0, rel=1e-12, abs=0))
     assert found["Eout2"] == (["u2_A", "0", "t2_cap", "0"], 1.0)
 
 
@@ -80,7 +80,7 @@ def test_transfers_follow_sink_order():
     transfers = {"u1:A": Transfer(7e-12, 4e-24), "u2:A": Transfer(2e-12, 0.0)}
     found = elements(pi_subckt(hand_model(transfers, sinks=("u2:A", "u1:A")), "x"))
     assert found["Eout1"][0][0] == "u2_A" and "Lt1" not in found
-    assert found["Eout2"][0][0] == "u1_A" and found["Lt2"][1] == pytest.approx(4e-12, rel=1e-12)
+    assert found["Eout2"][0][0] == "u1_A" and found["Lt2"][1] == pytest.approx(4e-12, rel=1e-12, abs=0)
 
 
 def test_fitted_transfers():
@@ -88,9 +88,9 @@ def test_fitted_transfers():
     found = elements(pi_subckt(model, "tree_pi"))
     for k, sink in enumerate(model.sinks, 1):
         transfer = model.transfers[sink]
-        assert found[f"Rt{k}"][1] * 1e-12 == pytest.approx(transfer.b1, rel=1e-5)
+        assert found[f"Rt{k}"][1] * 1e-12 == pytest.approx(transfer.b1, rel=1e-5, abs=0)
         if transfer.b2 > 0:
-            assert found[f"Lt{k}"][1] * 1e-12 == pytest.approx(transfer.b2, rel=1e-5)
+            assert found[f"Lt{k}"][1] * 1e-12 == pytest.approx(transfer.b2, rel=1e-5, abs=0)
 
 
 def test_zero_delay_sink_copies_the_driver():
@@ -119,8 +119,8 @@ def test_pole_zero_sink_elements():
     # b1 = 3 ps, b2 = 1 ps^2 and a1 = 1 ps over 1 pF: R = 3 ohm, L = 1 pH, and a third of the
     # resistor's voltage added to the capacitor's
     found = elements(pi_subckt(hand_model({"u1:A": Transfer(3e-12, 1e-24, 1e-12), "u2:A": Transfer(2e-12, 0.0)}), "x"))
-    assert found["Rt1"] == (["t1_in", "t1_mid"], pytest.approx(3.0, rel=1e-12))
-    assert found["Lt1"] == (["t1_mid", "t1_cap"], pytest.approx(1e-12, rel=1e-12))
+    assert found["Rt1"] == (["t1_in", "t1_mid"], pytest.approx(3.0, rel=1e-12, abs=0))
+    assert found["Lt1"] == (["t1_mid", "t1_cap"], pytest.approx(1e-12, rel=1e-12, abs=0))
     assert found["Eout1"] == (["u1_A", "t1_zero", "t1_cap", "0"], 1.0)
     assert found["Ez1"] == (["t1_zero", "0", "t1_in", "t1_mid"], pytest.approx(1 / 3, rel=1e-5))
     assert "Ez2" not in found

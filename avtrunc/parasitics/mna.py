@@ -1,20 +1,27 @@
-"""Modified nodal analysis of a parasitic net with voltage-driven ports."""
+"""Modified nodal analysis of a parasitic net with voltage-driven ports, on sparse matrices."""
 
 from dataclasses import dataclass
 
-import networkx
 import numpy
 import scipy.linalg
+import scipy.sparse
+import scipy.sparse.csgraph
+import scipy.sparse.linalg
 
 from ..errors import net_error
+
+# poles() works on dense matrices
+DENSE_LIMIT = 4000
 
 
 @dataclass
 class System:
+    """G and C in CSR form over names, the ports first."""
+
     names: list
     ports: int
-    G: numpy.ndarray
-    C: numpy.ndarray
+    G: scipy.sparse.csr_matrix
+    C: scipy.sparse.csr_matrix
     source: str = ""
 
     def split(self):
@@ -22,6 +29,10 @@ class System:
         G, C = self.G, self.C
         return (G[:p, :p], G[:p, p:], G[p:, :p], G[p:, p:],
                 C[:p, :p], C[:p, p:], C[p:, :p], C[p:, p:])
+
+
+def _matrix(rows, columns, values, size):
+    return scipy.sparse.coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
 
 
 def stamp(net, sink_loads=None, ports=None):
@@ -34,7 +45,7 @@ def stamp(net, sink_loads=None, ports=None):
     sink_loads = dict(sink_loads or {})
 
     if net.inductors:
-        raise net_error(net, "inductors are not supported by the pi path yet")
+        raise net_error(net, "inductors are not supported by the RC reductions yet")
     for pin, value in sink_loads.items():
         if pin not in net.sinks:
             raise net_error(net, f"sink load given for {pin}, which is not a sink of the net")
@@ -44,43 +55,40 @@ def stamp(net, sink_loads=None, ports=None):
         if not value > 0:
             raise net_error(net, f"resistor {a} to {b} has value {value} ohm")
 
-    # connectivity through resistors
-    graph = networkx.Graph()
-    graph.add_nodes_from(net.nodes())
-    graph.add_edges_from((a, b) for a, b, _ in net.resistors if a != b)
-    bare = [pin for pin in ports if graph.degree(pin) == 0]
-    if bare:
-        raise net_error(net, f"port with no resistor: {' '.join(bare)}")
-    port_set = set(ports)
-    for component in networkx.connected_components(graph):
-        if not component & port_set:
-            nodes = " ".join(sorted(component))
-            raise net_error(net, f"internal island with no resistive path to a port: {nodes}")
-
     # node order
+    port_set = set(ports)
     names = ports + [node for node in net.nodes() if node not in port_set]
     index = {name: k for k, name in enumerate(names)}
     size = len(names)
-    G = numpy.zeros((size, size))
-    C = numpy.zeros((size, size))
 
-    for a, b, value in net.resistors:
-        if a == b:
-            continue
-        i, j = index[a], index[b]
-        g = 1.0 / value
-        G[i, i] += g
-        G[j, j] += g
-        G[i, j] -= g
-        G[j, i] -= g
+    # conductances
+    first = numpy.array([index[a] for a, b, _ in net.resistors if a != b], dtype=numpy.int64)
+    second = numpy.array([index[b] for a, b, _ in net.resistors if a != b], dtype=numpy.int64)
+    g = numpy.array([1.0 / value for a, b, value in net.resistors if a != b])
+    G = _matrix(numpy.concatenate((first, second, first, second)),
+                numpy.concatenate((first, second, second, first)),
+                numpy.concatenate((g, g, -g, -g)), size)
+
+    # connectivity through resistors
+    touched = numpy.zeros(size, dtype=bool)
+    touched[first] = True
+    touched[second] = True
+    bare = [pin for pin in ports if not touched[index[pin]]]
+    if bare:
+        raise net_error(net, f"port with no resistor: {' '.join(bare)}")
+    count, labels = scipy.sparse.csgraph.connected_components(G, directed=False)
+    reached = set(labels[:len(ports)])
+    if len(reached) < count:
+        stranded = min(label for label in range(count) if label not in reached)
+        nodes = " ".join(sorted(names[k] for k in numpy.flatnonzero(labels == stranded)))
+        raise net_error(net, f"internal island with no resistive path to a port: {nodes}")
 
     # couplings see the other net as an ideal rail
-    for node, value in net.capacitors:
-        C[index[node], index[node]] += value
-    for node, _, value in net.couplings:
-        C[index[node], index[node]] += value
-    for pin, value in sink_loads.items():
-        C[index[pin], index[pin]] += value
+    rows = [index[node] for node, _ in net.capacitors] + [index[node] for node, _, _ in net.couplings]
+    values = [value for _, value in net.capacitors] + [value for _, _, value in net.couplings]
+    rows += [index[pin] for pin in sink_loads]
+    values += list(sink_loads.values())
+    C = _matrix(rows, rows, values, size)
 
     return System(names, len(ports), G, C, net.source)
 
@@ -88,39 +96,42 @@ def stamp(net, sink_loads=None, ports=None):
 def remove_capless(system):
     """Eliminate internal nodes without capacitance by a Schur complement of G."""
     p = system.ports
-    internal = numpy.arange(p, len(system.names))
-    empty = [k for k in internal
-             if not system.C[k, :].any() and not system.C[:, k].any()]
+    C = system.C.tocsr()
+    present = (abs(C).sum(axis=0).A1 + abs(C).sum(axis=1).A1) != 0
+    empty = [k for k in range(p, len(system.names)) if not present[k]]
     if not empty:
         return system
     dropped = set(empty)
     keep = [k for k in range(len(system.names)) if k not in dropped]
 
-    G = system.G
-    G_kk = G[numpy.ix_(keep, keep)]
-    G_ke = G[numpy.ix_(keep, empty)]
-    G_ee = G[numpy.ix_(empty, empty)]
-    G_ek = G[numpy.ix_(empty, keep)]
-    reduced = G_kk - G_ke @ numpy.linalg.solve(G_ee, G_ek)
-    return System([system.names[k] for k in keep], p, reduced,
-                  system.C[numpy.ix_(keep, keep)].copy(), system.source)
+    G = system.G.tocsc()
+    G_kk = G[keep, :][:, keep]
+    G_ke = G[keep, :][:, empty]
+    G_ee = G[empty, :][:, empty]
+    G_ek = G[empty, :][:, keep]
+    eliminated = scipy.sparse.linalg.splu(G_ee.tocsc()).solve(G_ek.toarray())
+    reduced = scipy.sparse.csr_matrix(G_kk - G_ke @ eliminated)
+    return System([system.names[k] for k in keep], p, reduced, C[keep, :][:, keep], system.source)
 
 
 def admittance(system, s):
-    """Port admittance matrix Y(s) for a complex frequency s."""
+    """Port admittance matrix Y(s) for a complex frequency s, dense p by p."""
     Gpp, Gpi, Gip, Gii, Cpp, Cpi, Cip, Cii = system.split()
-    Y = Gpp + s * Cpp
+    Y = (Gpp + s * Cpp).toarray().astype(complex)
     if Gii.shape[0] == 0:
-        return Y.astype(complex)
-    inner = numpy.linalg.solve(Gii + s * Cii, Gip + s * Cip)
+        return Y
+    factors = scipy.sparse.linalg.splu((Gii + s * Cii).astype(complex).tocsc())
+    inner = factors.solve((Gip + s * Cip).toarray().astype(complex))
     return Y - (Gpi + s * Cpi) @ inner
 
 
 def poles(system):
-    """Finite eigenvalues of the pencil Gii + s·Cii, sorted."""
+    """Finite eigenvalues of the pencil Gii + s·Cii, sorted. Dense, so for small systems only."""
     reduced = remove_capless(system)
     _, _, _, Gii, _, _, _, Cii = reduced.split()
     if Gii.shape[0] == 0:
         return numpy.zeros(0, dtype=complex)
-    values = scipy.linalg.eigvals(-Gii, Cii)
+    if Gii.shape[0] > DENSE_LIMIT:
+        raise ValueError(f"{Gii.shape[0]} internal nodes are too many for dense poles (limit {DENSE_LIMIT})")
+    values = scipy.linalg.eigvals(-Gii.toarray(), Cii.toarray())
     return numpy.sort_complex(values[numpy.isfinite(values)])

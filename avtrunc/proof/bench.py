@@ -16,6 +16,7 @@ from ..errors import SimulationError
 from ..parasitics.network import port_nodes
 from ..spice import engine
 from ..spice.measure import Edge, NotCrossed
+from .checks import REFUSED_RATIO, check_models
 from .measurement import Comparison, compare, measure
 from .points import by_load
 
@@ -69,6 +70,8 @@ class Bench:
     spiceinit: Path
     env: dict
     root: Path = Path("build")
+    simulated: int = 0
+    cached: int = 0
 
     @property
     def vdd(self):
@@ -79,8 +82,15 @@ class Bench:
         return self.decks.thresholds
 
     def simulate(self, tasks):
-        return engine.run_tasks(tasks, root=self.root, spiceinit=self.spiceinit, env=self.env,
-                                runs=self.folder.resolve() / "run")
+        results = engine.run_tasks(tasks, root=self.root, spiceinit=self.spiceinit, env=self.env,
+                                   runs=self.folder.resolve() / "run")
+        for runs in results:
+            for result in runs:
+                if result.cached:
+                    self.cached += 1
+                else:
+                    self.simulated += 1
+        return results
 
     def transient(self, point, window):
         ramp = self.decks.ramp(point.slew)
@@ -178,21 +188,36 @@ class Bench:
             raise SimulationError(f"full net never settled after {self.cfg.proof['stop_doublings']} doublings: {names}")
         return window, references
 
+    def check(self, kind, models, labels):
+        """ModelCheck of each model: its DC leak in ngspice and its poles."""
+        return check_models(kind, models, labels, self.vdd, self.simulate)
+
     def model(self, kind, nets, points_of, receiver_pin, window, references):
-        """Outcomes of one model kind on every point, fitted once a load or once a net."""
-        tasks, order = [], []
+        """Outcomes and checks of one model kind on every point, fitted once a load or once a net.
+
+        A model that fails its checks is not simulated, and its points take REFUSED_RATIO.
+        """
+        fitted = []
         for net in nets:
             points = points_of[net.name]
             groups = by_load(points).values() if kind.refit_per_load else [points]
             for group in groups:
                 loads = {pin: group[0].sink_load(net) + receiver_pin for pin in net.sinks}
-                fitted = kind.fit(net, loads, self.driver)
-                name = f"{net.name}_{kind.name}"
-                deck = self.decks.proof(net, kind.name, name, kind.subckt(fitted, name), group[0],
-                                        window[net.name, group[0]])
-                tasks.append(engine.Task(deck, [self.run(net, point, window[net.name, point]) for point in group]))
-                order += [(net, point) for point in group]
-        results = [result for runs in self.simulate(tasks) for result in runs]
+                what = f"{group[0].sink_load(net) * 1e15:.4g} fF at each sink" if kind.refit_per_load else ""
+                fitted.append((net, list(group), kind.fit(net, loads, self.driver), what))
+        checks = self.check(kind, [model for _, _, model, _ in fitted], [what for *_, what in fitted])
+
+        tasks, order, refused = [], [], []
+        for (net, group, fitted_model, _), check in zip(fitted, checks):
+            if not check.passes:
+                refused += [(net, point, check) for point in group]
+                continue
+            name = f"{net.name}_{kind.name}"
+            deck = self.decks.proof(net, kind.name, name, kind.subckt(fitted_model, name), group[0],
+                                    window[net.name, group[0]])
+            tasks.append(engine.Task(deck, [self.run(net, point, window[net.name, point]) for point in group]))
+            order += [(net, point) for point in group]
+        results = [result for runs in self.simulate(tasks) for result in runs] if tasks else []
 
         percent = self.cfg.proof["allowance_pct"]
         floor = self.cfg.proof["allowance_ps"] * 1e-12
@@ -206,4 +231,9 @@ class Bench:
                 outcomes.append(Outcome(kind.name, point.label(net), net.name, point.slew, point.load, pin, rising,
                                         reference.delay, reference.slew,
                                         compare(reference, edges[pin, rising], percent, floor)))
-        return outcomes
+        for net, point, check in refused:
+            for (pin, rising), reference in references[net.name, point].items():
+                outcomes.append(Outcome(kind.name, point.label(net), net.name, point.slew, point.load, pin, rising,
+                                        reference.delay, reference.slew,
+                                        Comparison(REFUSED_RATIO, REFUSED_RATIO, refused=check.reason())))
+        return outcomes, checks

@@ -13,7 +13,8 @@ from ..spice.measure import Thresholds
 from . import pending as pending_list
 from .bench import Bench
 from .decks import Decks
-from .models import KINDS
+from .checks import figures
+from .models import NAMES, kinds as model_kinds
 from .points import extend, grid_points, outside_grid, stress_points
 from .records import summarise, table, write_csv
 
@@ -35,6 +36,7 @@ def arguments(argv):
     parser.add_argument("--slew-intervals", type=int, nargs="+")
     parser.add_argument("--load-intervals", type=int, nargs="+")
     parser.add_argument("--no-stress", action="store_true", help="leave the configuration's stress points out")
+    parser.add_argument("--cache", default="build", help="folder whose cache/ holds the ngspice results")
     parser.add_argument("--models", default=None, help="folder for the written models (default DIR/models)")
     parser.add_argument("--table", action="store_true", help="print every sink and edge of every point")
     args = parser.parse_args(argv)
@@ -62,7 +64,10 @@ def main(argv=None):
     names = args.case or [case.name for case in cfg.cases]
     for name in names:
         cfg.case(name)
-    kinds = [KINDS[name] for name in cfg.proof["models"]]
+    unknown = [name for name in cfg.proof["models"] if name not in NAMES]
+    if unknown:
+        raise InputError(cfg.path, None, f"unknown proof model {', '.join(unknown)} (the models are {', '.join(NAMES)})")
+    kinds = model_kinds(cfg, cfg.proof["models"])
     for given in (args.header, args.netlist):
         if given and not Path(given).is_file():
             raise InputError(given, None, "missing file")
@@ -95,7 +100,7 @@ def main(argv=None):
         raise InputError(cfg.path, None, f"proof points of {args.driver}: {error}") from None
     points_of = {net.name: grid + ([] if args.no_stress else stress_points(cfg.stress, args.driver, net))
                  for net in nets}
-    excluded = pending_list.exclusions(args.pending, tuple(KINDS))
+    excluded = pending_list.exclusions(args.pending, NAMES)
 
     # run folder, and the kit's own files where signoff hands none
     folder = Path(args.dir or f"build/prove/{corner.name}/{args.driver}")
@@ -113,7 +118,8 @@ def main(argv=None):
 
     vdd = args.vdd if args.vdd is not None else corner.vdd
     decks = Decks(cfg, args.driver, vdd, model_header.resolve(), netlist.resolve(), thresholds)
-    bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment())
+    bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment(),
+                  root=Path(args.cache))
 
     # R13: whole loads before the full nets run, their output slews after
     receiver_pin = bench.pin_capacitance()
@@ -125,22 +131,28 @@ def main(argv=None):
                                                         [edge.slew for edge in references[net.name, point].values()],
                                                         slews, loads)])
 
-    outcomes = []
+    outcomes, checks = [], []
     for kind in kinds:
-        outcomes += bench.model(kind, nets, points_of, receiver_pin, window, references)
+        found, checked = bench.model(kind, nets, points_of, receiver_pin, window, references)
+        outcomes += found
+        checks += checked
     write_csv(folder / "proof.csv", outcomes)
     write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes)
     summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded) for kind in kinds]
 
-    # a net's model is written where its grid points pass; stress points are judged apart
+    # A net's model is written where its grid points pass and the written model itself passes its
+    # checks. The pi is written for the receivers' pins alone; stress points are judged apart.
     out = Path(args.models) if args.models else folder / "models"
     for kind, summary in zip(kinds, summaries):
-        keep = [kind.reduced(kind.fit(net, {pin: receiver_pin for pin in net.sinks}, args.driver), args.driver)
-                for net in nets if summary.worst[net.name].passes]
+        passed = [net for net in nets if summary.worst[net.name].passes]
+        models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks}, args.driver) for net in passed]
+        written = bench.check(kind, models, ["written"] * len(models))
+        checks += written
+        keep = [model for model, check in zip(models, written) if check.passes]
         if keep:
             out.mkdir(parents=True, exist_ok=True)
-            write_rnet(out / f"{kind.name}.spef", keep)
-            write_pi_tcl(out / f"{kind.name}.tcl", keep, header)
+            kind.write(out, keep, args.driver, header)
+    leak, unstable = figures(checks)
 
     if args.table:
         print(table(outcomes, cfg.proof["allowance_pct"], cfg.proof["allowance_ps"]))
@@ -148,6 +160,7 @@ def main(argv=None):
     print(f"proof behind {args.driver} at {corner.name}: {len(grid)} grid points and "
           f"{sum(len(points) for points in points_of.values()) - len(grid) * len(nets)} stress points, "
           f"receiver {cfg.receiver.cell} pin {receiver_pin * 1e15:.3f} fF")
+    print(f"ngspice runs: {bench.simulated} simulated, {bench.cached} from the cache")
     for summary in summaries:
         print(f"{'model':6} {'net or stress point':34} {'worst delay':>12} {'worst slew':>12}  listed")
         for label, worst in summary.worst.items():
@@ -157,8 +170,13 @@ def main(argv=None):
                   f"{worst.slew.slew_ratio:12.4f}{marks[1]}  {listed}")
         for label in summary.stale:
             print(f"listed in {args.pending} but passes: {summary.model} {label}")
+    for check in checks:
+        if not check.passes:
+            print(f"refused: {check.model} model of {check.net} {check.what}: {check.reason()}")
     for summary in summaries:
         print(f"{summary.model}_delay_ratio = {summary.delay_ratio:.4f}")
         print(f"{summary.model}_slew_ratio = {summary.slew_ratio:.4f}")
         print(f"{summary.model}_stale_exclusions = {len(summary.stale)}")
+    print(f"dc_leak_ratio = {leak:.4g}")
+    print(f"unstable_poles = {unstable}")
     return 0

@@ -27,6 +27,7 @@ class Comparison:
     model_delay: float = math.nan
     model_slew: float = math.nan
     bound: bool = False          # the ratios are lower bounds from an unfinished edge
+    refused: str = ""            # why the model's checks kept it from being simulated
 
 
 def measure(time, vin, vout, vdd, thresholds, input_rising, output_rising, start, stop):

@@ -1,7 +1,10 @@
 """The reduced-model kinds that the proof plays back against the full net."""
 
-from ..realize.subckt import pi_subckt
-from ..reduce.pi import fit_pi
+from ..parasitics.network import spice_node
+from ..parasitics.spef import write_pi_tcl, write_rnet
+from ..realize.subckt import pi_subckt, prima_subckt
+from ..reduce import prima
+from ..reduce.pi import fit_pi, pi_poles
 
 
 class PiKind:
@@ -10,14 +13,60 @@ class PiKind:
     name = "pi"
     refit_per_load = True
 
+    def __init__(self, cfg=None):
+        self.cfg = cfg
+
     def fit(self, net, sink_loads, cell):
         return fit_pi(net, sink_loads, cell=cell)
 
     def subckt(self, model, name):
         return pi_subckt(model, name)
 
-    def reduced(self, model, cell):
-        return model.to_reduced(cell)
+    def poles(self, model):
+        return pi_poles(model)
+
+    def held_ports(self, model):
+        # the sinks are outputs of the model's own controlled sources
+        return [model.driver]
+
+    def write(self, folder, models, cell, header):
+        reduced = [model.to_reduced(cell) for model in models]
+        write_rnet(folder / "pi.spef", reduced)
+        write_pi_tcl(folder / "pi.tcl", reduced, header)
 
 
-KINDS = {kind.name: kind for kind in (PiKind(),)}
+class PrimaKind:
+    """PRIMA with the pins kept as nodes. The receivers load the pins from outside, so one
+    reduction of a net serves every load."""
+
+    name = "prima"
+    refit_per_load = False
+
+    def __init__(self, cfg=None):
+        self.cfg = cfg
+
+    def fit(self, net, sink_loads, cell):
+        settings = self.cfg.prima
+        return prima.reduce_prima(net, settings.blocks_for(net.name), settings.deflation, cell=cell)
+
+    def subckt(self, model, name):
+        return prima_subckt(model, name)
+
+    def poles(self, model):
+        return prima.poles(model)
+
+    def held_ports(self, model):
+        return list(model.ports)
+
+    def write(self, folder, models, cell, header):
+        text = "".join(prima_subckt(model, f"{spice_node(model.net)}_prima") for model in models)
+        (folder / "prima.sp").write_text(f"* PRIMA models written by avtrunc prove behind {cell}\n" + text)
+
+
+NAMES = ("pi", "prima")
+KINDS = {"pi": PiKind, "prima": PrimaKind}
+
+
+def kinds(cfg, names):
+    """Kinds of the given names, bound to the configuration."""
+    return [KINDS[name](cfg) for name in names]

@@ -35,8 +35,7 @@ def exclusions(path, models=None):
     NET may be NET@STRESS for a stress point. Each row must give its measured error.
     """
     if models is None:
-        from .models import KINDS
-        models = tuple(KINDS)
+        from .models import NAMES as models
     found = set()
     if not Path(path).exists():
         raise InputError(path, None, "missing pending list")

@@ -55,7 +55,7 @@ def summarise(outcomes, model, corner, driver, excluded):
 
 
 COLUMNS = ["model", "label", "net", "slew_ns", "load_pf", "sink", "edge", "full_delay_ns", "model_delay_ns",
-           "full_slew_ns", "model_slew_ns", "delay_ratio", "slew_ratio", "lower_bound"]
+           "full_slew_ns", "model_slew_ns", "delay_ratio", "slew_ratio", "lower_bound", "refused"]
 
 
 def write_csv(path, outcomes):
@@ -68,7 +68,7 @@ def write_csv(path, outcomes):
             writer.writerow([o.model, o.label, o.net, f"{o.slew * 1e9:.6g}", f"{o.load * 1e12:.6g}", o.sink,
                              "rise" if o.rising else "fall", f"{o.full_delay * 1e9:.6g}", f"{c.model_delay * 1e9:.6g}",
                              f"{o.full_slew * 1e9:.6g}", f"{c.model_slew * 1e9:.6g}",
-                             f"{c.delay_ratio:.6g}", f"{c.slew_ratio:.6g}", int(c.bound)])
+                             f"{c.delay_ratio:.6g}", f"{c.slew_ratio:.6g}", int(c.bound), c.refused])
 
 
 def table(outcomes, percent, floor_ps):
@@ -86,7 +86,9 @@ def table(outcomes, percent, floor_ps):
         c = o.comparison
         cells = []
         for full, model, ratio in ((o.full_delay, c.model_delay, c.delay_ratio), (o.full_slew, c.model_slew, c.slew_ratio)):
-            if c.bound:
+            if c.refused:
+                cells.append(f"{full * 1e12:9.2f} {'refused':>9} {'':>8} {'':>7} {ratio:6.0f}")
+            elif c.bound:
                 cells.append(f"{full * 1e12:9.2f} {'unfinished':>9} {'':>8} {'':>7} {ratio:5.3f}+")
             else:
                 error = model - full
@@ -94,6 +96,8 @@ def table(outcomes, percent, floor_ps):
                              f"{100 * error / full:7.2f} {ratio:6.3f}")
         lines.append(f"{o.model:6} {o.label:26} {o.slew * 1e9:8.4g} {o.load * 1e12:8.4g} {o.sink:10} "
                      f"{'rise' if o.rising else 'fall':4} " + " ".join(cells))
+    for reason in sorted({o.comparison.refused for o in outcomes if o.comparison.refused}):
+        lines.append(f"refused: a model with {reason} was not simulated")
     if any(o.comparison.bound for o in outcomes):
         lines.append("a ratio marked + is a lower bound: the model had not finished that edge by the end of its window")
     return "\n".join(lines)

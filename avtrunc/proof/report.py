@@ -47,6 +47,8 @@ def rows(worst, stress):
         cells = []
         for row, ratio, full in zip(worst[key], ("delay_ratio", "slew_ratio"), ("full_delay_ns", "full_slew_ns")):
             mark = " (at least)" if row["lower_bound"] == "1" else ""
+            if row.get("refused"):
+                mark = f" (refused: {row['refused']})"
             where = (f"{row['sink']} {row['edge']}, slew {float(row['slew_ns']):.3g} ns, "
                      f"load {float(row['load_pf']):.3g} pF, full net {float(row[full]):.4g} ns")
             cells += [f"{float(row[ratio]):.4f}{mark}", where]
@@ -81,7 +83,7 @@ def main(argv=None):
     from ..cli import Parser
     parser = Parser(prog="avtrunc report", description="write the proof report from the bench records")
     parser.add_argument("--records", default="build/proof")
-    parser.add_argument("--out", default="reports/proof_pi.md")
+    parser.add_argument("--out", default="reports/proof.md")
     parser.add_argument("--run", default=None, help="words naming the run that made the records")
     args = parser.parse_args(argv)
     if args.run is None:

@@ -1,5 +1,7 @@
 """Reduced models written as ngspice subcircuits."""
 
+import numpy
+
 from ..errors import net_error
 from ..parasitics.network import port_nodes
 
@@ -60,5 +62,58 @@ def pi_subckt(model, name):
         else:
             lines.append(f"Eout{k} {port} 0 {held} 0 1")
 
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# Below these fractions an element is round-off and is not written: of the largest entry for an
+# element between nodes, of the row's own magnitude for one to ground.
+NEGLIGIBLE = 1e-15
+ROW_ROUND_OFF = 1e-12
+
+
+def _exact(number):
+    return f"{number:.17g}"
+
+
+def matrix_elements(letter, matrix, nodes, inverse):
+    """Two-terminal elements of a symmetric nodal matrix: one between each pair of nodes with a
+    non-zero entry, and one to ground for each non-zero row sum. Values may be negative."""
+    size = len(nodes)
+    floor = NEGLIGIBLE * float(numpy.max(numpy.abs(matrix))) if matrix.size else 0.0
+    lines = []
+    count = 0
+    for j in range(size):
+        for k in range(j + 1, size):
+            value = -matrix[j, k]
+            if abs(value) > floor:
+                count += 1
+                lines.append(f"{letter}{count} {nodes[j]} {nodes[k]} {_exact(1 / value if inverse else value)}")
+        value = float(numpy.sum(matrix[j, :]))
+        if abs(value) > max(floor, ROW_ROUND_OFF * float(numpy.sum(numpy.abs(matrix[j, :])))):
+            count += 1
+            lines.append(f"{letter}{count} {nodes[j]} 0 {_exact(1 / value if inverse else value)}")
+    return lines
+
+
+def prima_subckt(model, name):
+    """A PRIMA model as resistors and capacitors between the pins and the reduced nodes."""
+    try:
+        ports = port_nodes(model.ports)
+    except ValueError as error:
+        raise net_error(model, str(error)) from None
+    taken = set(ports)
+    inner = []
+    for k in range(model.states):
+        node = f"q{k + 1}"
+        while node in taken:
+            node += "_"
+        taken.add(node)
+        inner.append(node)
+    nodes = ports + inner
+    lines = [f"* net {model.net}: PRIMA model, {model.blocks} blocks, {model.states} reduced nodes",
+             f".subckt {name} {' '.join(ports)}"]
+    lines += matrix_elements("R", model.G, nodes, inverse=True)
+    lines += matrix_elements("C", model.C, nodes, inverse=False)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

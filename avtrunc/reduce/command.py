@@ -111,10 +111,53 @@ def write_both(out, write_spef, write_tcl):
     return tcl
 
 
+def write_one(out, write):
+    """Write one file through a temporary name, so that a failure keeps the old file."""
+    if out.is_dir():
+        raise InputError(out, None, "cannot write the reduced nets over a folder")
+    made, name = [], out.with_name(f".{out.name}.{os.getpid()}.tmp")
+    try:
+        made = _made_folders(out.parent)
+        write(name)
+        os.replace(name, out)
+    except OSError as error:
+        with contextlib.suppress(OSError):
+            name.unlink()
+        for folder in made:
+            with contextlib.suppress(OSError):
+                folder.rmdir()
+        raise InputError(out, None, f"cannot write the reduced nets ({error.strerror or error})") from None
+
+
+def reduce_prima_nets(spef, nets, settings, blocks):
+    """PRIMA model of every net, each checked for DC leakage and unstable poles."""
+    import numpy
+
+    from ..proof.checks import LEAK_OHMS, unstable_count
+    from . import prima
+
+    models, report = [], []
+    for net in nets:
+        model = prima.reduce_prima(net, blocks or settings.prima.blocks_for(net.name), settings.prima.deflation)
+        # port current with every pin at 1 V, over that of a 1 GΩ leak at 1 V
+        leak = float(numpy.max(numpy.abs(prima.admittance(model, 0.0) @ numpy.ones(len(model.ports))))) * LEAK_OHMS
+        unstable = unstable_count(prima.poles(model))
+        if not leak <= 1.0 or unstable:
+            raise net_error(net, f"the PRIMA model fails its checks (dc_leak_ratio {leak:.4g}, "
+                                 f"{unstable} unstable poles) and is not written")
+        models.append(model)
+        report.append(f"{net.name}: PRIMA, {model.blocks} blocks, {model.states} reduced nodes, "
+                      f"{model.deflated} columns deflated, dc_leak_ratio {leak:.3g}")
+    return models, report
+
+
 def main(argv=None):
-    parser = Parser(prog="avtrunc reduce", description="reduce each net of a SPEF file to a pi model")
+    parser = Parser(prog="avtrunc reduce", description="reduce each net of a SPEF file to a pi or PRIMA model")
     parser.add_argument("spef")
-    parser.add_argument("--out", required=True, help="SPEF to write; a Tcl file of the same name goes beside it")
+    parser.add_argument("--out", required=True,
+                        help="file to write: pi SPEF with a Tcl file of the same name beside it, or PRIMA subcircuits")
+    parser.add_argument("--method", choices=["pi", "prima"], default="pi")
+    parser.add_argument("--blocks", type=int, help="PRIMA blocks of every net (default: [prima] in the configuration)")
     parser.add_argument("--corner", help="configured corner whose Liberty gives the pin loads (default: the first)")
     parser.add_argument("--liberty", help="Liberty file to use instead of the corner's own")
     parser.add_argument("--sink-ff", type=float, help="load of every cell pin sink, fF, instead of its Liberty capacitance")
@@ -123,6 +166,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     _positive(parser, "--sink-ff", args.sink_ff)
     _positive(parser, "--port-ff", args.port_ff)
+    if args.blocks is not None and args.blocks < 1:
+        parser.error(f"--blocks must be 1 or more, not {args.blocks}")
+    if args.blocks is not None and args.method != "prima":
+        parser.error("--blocks is for --method prima")
     out = Path(args.out)
     if out.suffix == ".tcl":
         parser.error("--out names the SPEF file, and the Tcl file goes beside it, so it cannot end in .tcl")
@@ -134,6 +181,19 @@ def main(argv=None):
 
     settings = config.load(args.config)
     corner = settings.corner(args.corner) if args.corner else settings.corners[0]
+
+    if args.method == "prima":
+        from ..parasitics.network import spice_node
+        from ..realize.subckt import prima_subckt
+
+        models, report = reduce_prima_nets(args.spef, read_spef(args.spef), settings, args.blocks)
+        text = f"* PRIMA models written by avtrunc reduce from {args.spef}\n" + "".join(
+            prima_subckt(model, spice_node(model.net)) for model in models)
+        write_one(out, lambda path: path.write_text(text))
+        print("\n".join(report))
+        print(f"wrote {out}")
+        return 0
+
     port_ff = args.port_ff if args.port_ff is not None else settings.reduce["port_load_ff"]
     library = read_library(args.liberty or kit_liberty(corner))
 

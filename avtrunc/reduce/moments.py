@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy
-import scipy.linalg
+import scipy.sparse.linalg
 
 from ..parasitics.mna import stamp
 
@@ -22,17 +22,24 @@ class DriverMoments:
 
 def driver_moments(net, sink_loads):
     # Only the driver is a port here, so every sink is an internal node carrying its load.
-    system = stamp(net, sink_loads, ports=[net.driver])
+    return system_moments(stamp(net, sink_loads, ports=[net.driver]), net.sinks)
+
+
+def system_moments(system, sinks):
+    """DriverMoments of a system whose one port is the driver, for the named inner nodes.
+
+    The forms of y below hold for a system with no conductance to ground.
+    """
     _, _, Gip, Gii, _, _, Cip, Cii = system.split()
-    factors = scipy.linalg.lu_factor(Gii)
+    factors = scipy.sparse.linalg.splu(Gii.tocsc())
 
     # node voltages x_0 .. x_3 of the Taylor series for a unit driver voltage
-    terms = [scipy.linalg.lu_solve(factors, -Gip[:, 0])]
+    terms = [factors.solve(-Gip[:, [0]].toarray()[:, 0])]
     for k in range(3):
-        rhs = -Cii @ terms[-1]
+        rhs = -(Cii @ terms[-1])
         if k == 0:
-            rhs -= Cip[:, 0]
-        terms.append(scipy.linalg.lu_solve(factors, rhs))
+            rhs -= Cip[:, [0]].toarray()[:, 0]
+        terms.append(factors.solve(rhs))
 
     # G and C are symmetric and G·x0 = 0, so y_(k+1) = x0ᵀ·C·x_k and y3 = x1ᵀ·C·x1.
     # These forms keep y1 at the total capacitance to round-off and y1·y3 >= y2².
@@ -42,7 +49,21 @@ def driver_moments(net, sink_loads):
     admittance = (float(x0 @ C @ x0), float(x0 @ C @ x1), float(x1 @ C @ x1))
 
     transfers = {}
-    for sink in net.sinks:
+    for sink in sinks:
         row = system.names.index(sink) - system.ports
         transfers[sink] = [float(terms[k][row]) for k in (1, 2, 3)]
     return DriverMoments(admittance, transfers)
+
+
+def port_moments(system, count):
+    """Y_0 .. Y_(count-1) of the whole port admittance Y(s) = Σ Y_k·s^k, from one factorisation."""
+    Gpp, Gpi, Gip, Gii, Cpp, Cpi, Cip, Cii = system.split()
+    factors = scipy.sparse.linalg.splu(Gii.tocsc())
+    X = factors.solve(-Gip.toarray())
+    found = [Gpp.toarray() + Gpi @ X]
+    for k in range(1, count):
+        rhs = -(Cii @ X) - (Cip.toarray() if k == 1 else 0.0)
+        following = factors.solve(rhs)
+        found.append((Cpp.toarray() if k == 1 else 0.0) + Gpi @ following + Cpi @ X)
+        X = following
+    return found

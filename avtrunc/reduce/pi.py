@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import numpy
+
 from ..errors import net_error
 from ..parasitics.network import ReducedNet
 from .moments import driver_moments
@@ -100,3 +102,17 @@ def fit_pi(net, sink_loads, cell=""):
 
     return PiModel(net.name, net.driver, list(net.sinks), c_near, r, c_far, loads,
                    transfers, delays, cell, net.source)
+
+
+def pi_poles(model):
+    """Poles of a pi model: the driving point's -1/(R·C_far) and the roots of each sink's
+    1 + b1·s + b2·s²."""
+    found = []
+    if model.r != 0 and model.c_far != 0:
+        found.append(-1.0 / (model.r * model.c_far))
+    for transfer in model.transfers.values():
+        if transfer.b2 != 0:
+            found.extend(numpy.roots([transfer.b2, transfer.b1, 1.0]))
+        elif transfer.b1 != 0:
+            found.append(-1.0 / transfer.b1)
+    return numpy.array(found, dtype=complex)

@@ -1,0 +1,185 @@
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from avtrunc import config
+from avtrunc.errors import InputError
+from avtrunc.parasitics.mna import admittance, stamp
+from avtrunc.parasitics.mna import poles as full_poles
+from avtrunc.parasitics.network import Net, port_nodes
+from avtrunc.parasitics.spef import read_spef
+from avtrunc.proof.checks import unstable_count
+from avtrunc.realize.subckt import prima_subckt
+from avtrunc.reduce import prima
+from avtrunc.reduce.moments import driver_moments, port_moments, system_moments
+
+CASES = Path(__file__).parent / "cases"
+SOURCE = "tests/cases/prima.spef:7"
+
+
+def case_net(name):
+    return [net for net in read_spef(CASES / f"{name}.spef") if net.name == name][0]
+
+
+def relative(a, b):
+    return numpy.linalg.norm(numpy.asarray(a) - numpy.asarray(b)) / numpy.linalg.norm(numpy.asarray(b))
+
+
+def written_matrices(text, nodes):
+    """G and C rebuilt from the R and C lines of a written subcircuit."""
+    index = {node: k for k, node in enumerate(nodes)}
+    G = numpy.zeros((len(nodes), len(nodes)))
+    C = numpy.zeros_like(G)
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "RC" or line.startswith("*"):
+            continue
+        target, value = (G, 1 / float(words[3])) if words[0][0] == "R" else (C, float(words[3]))
+        a, b = index[words[1]], index.get(words[2])
+        target[a, a] += value
+        if b is not None:
+            target[b, b] += value
+            target[a, b] -= value
+            target[b, a] -= value
+    return G, C
+
+
+# R1: strictly stable, no current at DC
+
+@pytest.mark.parametrize("blocks", [2, 3, 4])
+def test_r1_metal2_ladder_stable_and_no_dc_current(blocks):
+    model = prima.reduce_prima(case_net("ladder_metal2_2mm"), blocks)
+    poles = prima.poles(model)
+    assert len(poles) == model.states == 2 * blocks
+    assert numpy.all(poles.real < 0)
+    assert unstable_count(poles) == 0
+    current = prima.admittance(model, 0.0) @ numpy.ones(len(model.ports))
+    assert numpy.max(numpy.abs(current)) <= 1e-15 * numpy.max(numpy.abs(model.G))
+
+
+# R5: the pins stay nodes, and G and C are symmetric
+
+def test_r5_subckt_ports_are_the_pins_and_matrices_symmetric():
+    net = case_net("tree_metal2_4sinks")
+    model = prima.reduce_prima(net, 2)
+    assert numpy.array_equal(model.G, model.G.T) and numpy.array_equal(model.C, model.C.T)
+    text = prima_subckt(model, "tree_prima")
+    header = re.search(r"^\.subckt tree_prima (.*)$", text, re.M).group(1).split()
+    assert header == port_nodes(net.ports)
+    G, C = written_matrices(text, header + [f"q{k + 1}" for k in range(model.states)])
+    assert relative(G, model.G) < 1e-12 and relative(C, model.C) < 1e-12
+    # every pin at the rail leaves every reduced node there too, so nothing goes to ground
+    assert not re.search(r"^R\S* \S+ 0 ", text, re.M)
+    assert "m=" not in text
+
+
+# moments against the moment code
+
+def test_one_block_matches_y0_and_y1_and_elmore_under_load():
+    net = case_net("tree_metal2_4sinks")
+    model = prima.reduce_prima(net, 1)
+    full = port_moments(stamp(net), 2)
+    reduced = port_moments(prima.model_system(model), 2)
+    scale = numpy.max(numpy.abs(full[0]))
+    assert numpy.max(numpy.abs(reduced[0] - full[0])) <= 1e-9 * scale
+    assert relative(reduced[1], full[1]) <= 1e-9
+
+    loads = {sink: (3 + k) * 1e-15 for k, sink in enumerate(net.sinks)}
+    expected = driver_moments(net, loads)
+    got = system_moments(prima.model_system(model, loads, driver_only=True), net.sinks)
+    for sink in net.sinks:
+        assert got.elmore()[sink] == pytest.approx(expected.elmore()[sink], rel=1e-9, abs=0)
+    assert got.admittance[0] == pytest.approx(expected.admittance[0], rel=1e-9, abs=0)
+
+
+def test_two_blocks_match_y2_and_y3_of_the_driving_point():
+    net = case_net("tree_metal2_4sinks")
+    loads = {sink: 4e-15 for sink in net.sinks}
+    expected = driver_moments(net, loads).admittance
+    one = system_moments(prima.model_system(prima.reduce_prima(net, 1), loads, driver_only=True), net.sinks)
+    two = system_moments(prima.model_system(prima.reduce_prima(net, 2), loads, driver_only=True), net.sinks)
+    for k in (0, 1, 2):
+        assert two.admittance[k] == pytest.approx(expected[k], rel=1e-9, abs=0)
+    # one block matches no further than y1 on this tree
+    assert one.admittance[2] != pytest.approx(expected[2], rel=1e-6, abs=0)
+    assert relative(port_moments(prima.model_system(prima.reduce_prima(net, 2)), 4)[3],
+                    port_moments(stamp(net), 4)[3]) <= 1e-9
+
+
+# by hand
+
+def test_one_section_is_exact_with_one_block():
+    r, c = 250.0, 40e-15
+    net = Net("one", "a:Z", [], resistors=[("a:Z", "one:1", r)], capacitors=[("one:1", c)], source=SOURCE)
+    model = prima.reduce_prima(net, 1)
+    assert model.states == 1
+    assert model.G == pytest.approx(numpy.array([[1 / r, -1 / r], [-1 / r, 1 / r]]), rel=1e-12, abs=0)
+    assert model.C == pytest.approx(numpy.array([[0.0, 0.0], [0.0, c]]), rel=1e-12, abs=1e-30)
+    for s in (1e8j, 1e11j, 3e12j):
+        assert prima.admittance(model, s)[0, 0] == pytest.approx(s * c / (1 + s * r * c), rel=1e-12, abs=0)
+
+
+# deflation
+
+def two_sinks_at_one_point():
+    nodes = ["d:Z", "w:1", "w:2", "w:3"]
+    resistors = [(nodes[k], nodes[k + 1], 40.0) for k in range(3)]
+    resistors += [("w:3", "a:A", 5.0), ("w:3", "b:A", 5.0)]
+    return Net("w", "d:Z", ["a:A", "b:A"], resistors=resistors,
+               capacitors=[(node, 8e-15) for node in nodes[1:]], source=SOURCE)
+
+
+def sink_behind_a_sink():
+    nodes = ["d:Z", "v:1", "v:2", "a:A"]
+    resistors = [(nodes[k], nodes[k + 1], 40.0) for k in range(3)] + [("a:A", "b:A", 1.0)]
+    return Net("v", "d:Z", ["a:A", "b:A"], resistors=resistors,
+               capacitors=[(node, 8e-15) for node in nodes[1:3]] + [("a:A", 1e-15)], source=SOURCE)
+
+
+@pytest.mark.parametrize("make", [two_sinks_at_one_point, sink_behind_a_sink])
+def test_dependent_starting_columns_deflate(make):
+    # two sinks off one inner node give parallel starting columns; a sink reached only through
+    # another sink gives a zero column
+    net = make()
+    model = prima.reduce_prima(net, 3)
+    assert model.deflated >= 1
+    assert numpy.all(numpy.isfinite(model.G)) and numpy.all(numpy.isfinite(model.C))
+    for s in (1e9j, 1e11j):
+        assert relative(prima.admittance(model, s), admittance(stamp(net), s)) <= 1e-9
+
+
+def test_arnoldi_stops_at_the_inner_node_count():
+    net = case_net("ladder_metal2_2mm")
+    inner = len(net.nodes()) - len(net.ports)
+    model = prima.reduce_prima(net, inner)
+    assert model.states == inner
+    # every inner node kept: the poles are the full net's, from a second, dense computation
+    assert prima.poles(model) == pytest.approx(full_poles(stamp(net)), rel=1e-6, abs=0)
+
+
+# bad input
+
+@pytest.mark.parametrize("blocks", [0, -1, 1.5, "2"])
+def test_block_count_must_be_whole_and_positive(blocks):
+    with pytest.raises(InputError, match="prima.spef:7: .*whole number of blocks"):
+        prima.reduce_prima(two_sinks_at_one_point(), blocks)
+
+
+def test_blocks_by_net_from_the_configuration(tmp_path):
+    text = open(config.DEFAULT).read()
+    assert "[prima.blocks_by_net]\n" in text
+    good = tmp_path / "good.toml"
+    good.write_text(text.replace("[prima.blocks_by_net]\n", "[prima.blocks_by_net]\nladder_metal1_5mm = 3\n"))
+    settings = config.load(good).prima
+    assert settings.blocks_for("ladder_metal1_5mm") == 3
+    assert settings.blocks_for("ladder_metal2_2mm") == settings.blocks
+
+    bad = tmp_path / "bad.toml"
+    bad.write_text(text.replace("[prima.blocks_by_net]\n", "[prima.blocks_by_net]\nladder_metal1_5mm = 0\n"))
+    with pytest.raises(InputError, match=r"bad.toml:\d+: .*blocks of ladder_metal1_5mm must be a whole number"):
+        config.load(bad)
+    bad.write_text(text.replace("deflation = 1e-10", "deflation = 2.0"))
+    with pytest.raises(InputError, match=r"bad.toml:\d+: .*deflation must lie between 0 and 1"):
+        config.load(bad)

@@ -1,0 +1,81 @@
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from avtrunc import cli
+from avtrunc.parasitics.network import port_nodes
+from avtrunc.parasitics.spef import read_spef
+from avtrunc.reduce import prima
+
+CASES = Path(__file__).parent / "cases"
+FLOPS = CASES / "spef" / "flops.spef"
+
+
+def reduce(capsys, *args):
+    code = cli.main(["reduce", *[str(arg) for arg in args]])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def subckts(path):
+    return re.findall(r"^\.subckt (\S+) (.*)$", Path(path).read_text(), re.M)
+
+
+def test_every_net_written_with_its_pins(tmp_path, capsys):
+    out = tmp_path / "flops_prima.sp"
+    code, printed, _ = reduce(capsys, FLOPS, "--out", out, "--method", "prima")
+    assert code == 0
+    assert out.read_text().startswith("* PRIMA models written by avtrunc reduce")
+    found = dict(subckts(out))
+    nets = read_spef(FLOPS)
+    assert len(found) == len(nets)
+    for net in nets:
+        pins = [pins for name, pins in found.items() if name == port_nodes([net.name])[0]]
+        assert pins == [" ".join(port_nodes(net.ports))]
+    assert "dc_leak_ratio" in printed and "m=" not in out.read_text()
+
+
+def test_blocks_option_sets_the_order(tmp_path, capsys):
+    spef = CASES / "ladder_metal2_2mm.spef"
+    for blocks, states in ((1, 2), (3, 6)):
+        out = tmp_path / f"ladder_{blocks}.sp"
+        code, printed, _ = reduce(capsys, spef, "--out", out, "--method", "prima", "--blocks", blocks)
+        assert code == 0
+        assert f"{blocks} blocks, {states} reduced nodes" in printed
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--method", "prima", "--blocks", "0"], "--blocks must be 1 or more"),
+    (["--blocks", "2"], "--blocks is for --method prima"),
+    (["--method", "lanczos"], "invalid choice"),
+])
+def test_bad_options(tmp_path, capsys, args, message):
+    code, _, err = reduce(capsys, FLOPS, "--out", tmp_path / "x.sp", *args)
+    assert code == 2 and message in err
+    assert not (tmp_path / "x.sp").exists()
+
+
+def test_model_failing_its_checks_is_not_written_and_old_file_stays(tmp_path, capsys, monkeypatch):
+    out = tmp_path / "kept.sp"
+    out.write_text("* an earlier file\n")
+    monkeypatch.setattr(prima, "poles", lambda model: numpy.array([-1e9, 1e6]))
+    code, _, err = reduce(capsys, FLOPS, "--out", out, "--method", "prima")
+    assert code == 1
+    assert re.search(r"flops.spef:\d+: .*fails its checks .*1 unstable poles.* not written", err)
+    assert out.read_text() == "* an earlier file\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["kept.sp"]
+
+
+def test_leaking_model_is_refused(tmp_path, capsys, monkeypatch):
+    real = prima.reduce_prima
+
+    def leaky(net, blocks, tolerance, cell=""):
+        model = real(net, blocks, tolerance, cell)
+        model.G[0, 0] += 1.1e-9          # 0.91 GΩ from the driver to ground
+        return model
+
+    monkeypatch.setattr(prima, "reduce_prima", leaky)
+    code, _, err = reduce(capsys, FLOPS, "--out", tmp_path / "x.sp", "--method", "prima")
+    assert code == 1 and "dc_leak_ratio 1.1" in err

@@ -1,9 +1,10 @@
 # avtrunc
 
-avtrunc reduces RC nets of IHP SG13G2 designs to O'Brien and Savarino pi models and proves in
-ngspice, behind real SG13G2 cells, that each model keeps the delay and slew of the full net. The
-models are written as `*R_NET` SPEF and as an OpenSTA Tcl file that sets the same pi for both
-output edges.
+avtrunc reduces RC nets of IHP SG13G2 designs to O'Brien and Savarino pi models and to PRIMA
+models, and proves in ngspice, behind real SG13G2 cells, that each model keeps the delay and slew
+of the full net. The pi is written as `*R_NET` SPEF and as an OpenSTA Tcl file that sets the same
+pi for both output edges. A PRIMA model keeps every pin of the net as a node and is written as an
+ngspice subcircuit of resistors and capacitors (some of them negative).
 
 ## Set-up
 
@@ -26,8 +27,9 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc cases` | writes the test nets into `tests/cases/` from kit metal data, as SPEF and SPICE |
 | `avtrunc cases --design NETLIST` | writes the detailed SPEF of a mapped netlist (`tests/cases/counter/`) |
 | `avtrunc reduce SPEF --out FILE` | writes each net's pi as `*R_NET` SPEF in FILE and as OpenSTA Tcl beside it |
+| `avtrunc reduce SPEF --out FILE --method prima` | writes each net's PRIMA model as an ngspice subcircuit in FILE (`--blocks N` sets the order) |
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
-| `avtrunc report` | writes `reports/proof_pi.md` from the proof records |
+| `avtrunc report` | writes `reports/proof.md` from the proof records |
 | `avtrunc pending` | fails when an accuracy row stands on `signoff/pending` |
 
 `avtrunc reduce` takes each net's driver cell from the `*D` entry of its driver pin and each sink's
@@ -37,6 +39,36 @@ output port takes `[reduce] port_load_ff` from `config/avtrunc.toml`. `--sink-ff
 override the loads. Pin names in the Tcl file are OpenSTA's own, and the values are in the units of
 the Liberty that gave the loads.
 
+The PRIMA order is a number of Krylov blocks, one column a pin in each block, so a net with p pins
+and q blocks has at most p·q reduced nodes. `[prima] blocks` in `config/avtrunc.toml` sets it for
+every net, and `[prima.blocks_by_net]` for single nets. Two blocks pass every case behind both proof
+drivers at all four corners, and one block misses on the ladders behind sg13g2_buf_8
+(`benchmarks/least_blocks.py`).
+
 `avtrunc prove` runs inside `signoff` as one command bench a driver, and can be run alone with
 `--case` to pick nets, `--slew-intervals` and `--load-intervals` to pick grid intervals, and
 `--table` for the per-point table. Every verb takes `--help`.
+
+Every model that a bench plays back or writes is checked first. `dc_leak_ratio` is its largest DC
+pin current in an ngspice operating point, with its pins held at the supply, over the current of a
+1 GΩ leak, and must be at most 1. `unstable_poles` counts the poles whose real part is not below
+−10⁻⁹·|p|, and must be 0. A model that fails either is not simulated, its points take a ratio of
+1000, and it is not written. `avtrunc reduce --method prima` makes the same two checks on the
+model's matrices and refuses to write a model that fails.
+
+## Cross-check and benchmarks
+
+The test suite runs one proof deck (sg13g2_inv_1 driving ladder_metal2_2mm at tt_1p20V_25C)
+through InSpice 1.5, a PySpice fork, in its own process, and the delay and slew of both output
+edges must match our ctypes engine within 0.1 %. Both load the same libngspice, so this checks our
+binding to ngspice rather than the simulator. InSpice is pinned at 1.5 because the 1.6 releases
+served for Python 3.11 use syntax that needs Python 3.12.
+
+`benchmarks/` holds measurements that print counts and ratios from one run, never timed tests:
+
+| script | measures |
+|---|---|
+| `prima_trees.py` | PRIMA on generated RC trees of 1,000, 10,000 and 100,000 nodes: time and peak memory, and how both grow |
+| `alter_sweep.py` | a proof sweep with `alter` in one loaded deck against reloading the deck for every point |
+| `least_blocks.py` | the least PRIMA block count at which each case passes, behind each driver at each corner |
+| `proof_cost.py` | ngspice runs and seconds for each driver, case and corner, on pinned cores with a cold cache |
