@@ -23,7 +23,7 @@ def configuration(text, blocks):
     text = re.sub(r"^blocks = \d+$", f"blocks = {blocks}", text, count=1, flags=re.M)
     text = re.sub(r"(\[prima\.blocks_by_net\]\n)(?:[^\[\n][^\n]*\n)*", r"\1", text)
     data = tomllib.loads(text)
-    if data["proof"]["models"] != ["prima"] or data["prima"]["blocks"] != blocks or data["prima"].get("blocks_by_net"):
+    if data["proof"]["models"] != ["prima"] or data["prima"].get("blocks") != blocks or data["prima"].get("blocks_by_net"):
         raise SystemExit("least_blocks: could not set the block count in the configuration copy")
     return text
 
