@@ -183,3 +183,13 @@ def test_blocks_by_net_from_the_configuration(tmp_path):
     bad.write_text(text.replace("deflation = 1e-10", "deflation = 2.0"))
     with pytest.raises(InputError, match=r"bad.toml:\d+: .*deflation must lie between 0 and 1"):
         config.load(bad)
+
+
+def test_reduced_nodes_keep_clear_of_a_pin_named_like_them():
+    net = Net("p", "d:Z", ["q1"], resistors=[("d:Z", "p:1", 50.0), ("p:1", "q1", 50.0)],
+              capacitors=[("p:1", 5e-15), ("q1", 2e-15)], source=SOURCE)
+    model = prima.reduce_prima(net, 1)
+    text = prima_subckt(model, "p_prima")
+    assert ".subckt p_prima d_Z q1\n" in text
+    nodes = {word for line in text.splitlines() if line[0] in "RC" for word in line.split()[1:3]}
+    assert "q1_" in nodes

@@ -12,13 +12,8 @@ def _value(number):
     return f"{number:.5e}"
 
 
-def pi_subckt(model, name):
-    try:
-        ports = port_nodes(model.ports)
-    except ValueError as error:
-        raise net_error(model, str(error)) from None
-
-    # internal node names must stay clear of the pins
+def inner_names(ports):
+    """A namer of inner nodes that keeps clear of the pins and of the names it gave before."""
     taken = set(ports)
 
     def local(base):
@@ -28,6 +23,16 @@ def pi_subckt(model, name):
         taken.add(node)
         return node
 
+    return local
+
+
+def pi_subckt(model, name):
+    try:
+        ports = port_nodes(model.ports)
+    except ValueError as error:
+        raise net_error(model, str(error)) from None
+
+    local = inner_names(ports)
     driver = ports[0]
     far = local("pi_far")
     lines = [
@@ -102,15 +107,8 @@ def prima_subckt(model, name):
         ports = port_nodes(model.ports)
     except ValueError as error:
         raise net_error(model, str(error)) from None
-    taken = set(ports)
-    inner = []
-    for k in range(model.states):
-        node = f"q{k + 1}"
-        while node in taken:
-            node += "_"
-        taken.add(node)
-        inner.append(node)
-    nodes = ports + inner
+    local = inner_names(ports)
+    nodes = ports + [local(f"q{k + 1}") for k in range(model.states)]
     lines = [f"* net {model.net}: PRIMA model, {model.blocks} blocks, {model.states} reduced nodes",
              f".subckt {name} {' '.join(ports)}"]
     lines += matrix_elements("R", model.G, nodes, inverse=True)

@@ -83,20 +83,20 @@ def _made_folders(folder):
     return missing
 
 
-def write_both(out, write_spef, write_tcl):
-    """Write the SPEF and the Tcl beside it through temporary names, so that a failure keeps old files."""
-    tcl = out.with_suffix(".tcl")
-    for target in (out, tcl):
+def write_files(pairs):
+    """Write each (target, write) through a temporary name and put them in place together, so
+    that a failure keeps the old files."""
+    for target, _ in pairs:
         if target.is_dir():
             raise InputError(target, None, "cannot write the reduced nets over a folder")
     made, temporary = [], []
     try:
-        made = _made_folders(out.parent)
-        for target, write in ((out, write_spef), (tcl, write_tcl)):
+        made = _made_folders(pairs[0][0].parent)
+        for target, write in pairs:
             name = target.with_name(f".{target.name}.{os.getpid()}.tmp")
             temporary.append(name)
             write(name)
-        for name, target in zip(temporary, (out, tcl)):
+        for name, (target, _) in zip(temporary, pairs):
             os.replace(name, target)
         temporary = []
     except OSError as error:
@@ -107,26 +107,14 @@ def write_both(out, write_spef, write_tcl):
             with contextlib.suppress(OSError):
                 folder.rmdir()
         reason = error.strerror or str(error)
-        raise InputError(out, None, f"cannot write the reduced nets ({reason})") from None
+        raise InputError(pairs[0][0], None, f"cannot write the reduced nets ({reason})") from None
+
+
+def write_both(out, write_spef, write_tcl):
+    """The pi SPEF and the Tcl file beside it."""
+    tcl = out.with_suffix(".tcl")
+    write_files([(out, write_spef), (tcl, write_tcl)])
     return tcl
-
-
-def write_one(out, write):
-    """Write one file through a temporary name, so that a failure keeps the old file."""
-    if out.is_dir():
-        raise InputError(out, None, "cannot write the reduced nets over a folder")
-    made, name = [], out.with_name(f".{out.name}.{os.getpid()}.tmp")
-    try:
-        made = _made_folders(out.parent)
-        write(name)
-        os.replace(name, out)
-    except OSError as error:
-        with contextlib.suppress(OSError):
-            name.unlink()
-        for folder in made:
-            with contextlib.suppress(OSError):
-                folder.rmdir()
-        raise InputError(out, None, f"cannot write the reduced nets ({error.strerror or error})") from None
 
 
 def reduce_prima_nets(spef, nets, settings, blocks):
@@ -189,7 +177,7 @@ def main(argv=None):
         models, report = reduce_prima_nets(args.spef, read_spef(args.spef), settings, args.blocks)
         text = f"* PRIMA models written by avtrunc reduce from {args.spef}\n" + "".join(
             prima_subckt(model, spice_node(model.net)) for model in models)
-        write_one(out, lambda path: path.write_text(text))
+        write_files([(out, lambda path: path.write_text(text))])
         print("\n".join(report))
         print(f"wrote {out}")
         return 0
