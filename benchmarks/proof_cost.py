@@ -32,8 +32,7 @@ def prove(driver, corner, case, cores, folder):
     found = RUNS.search(done.stdout)
     if not found:
         raise SystemExit(f"proof_cost: no run count in the output of {' '.join(command)}")
-    # The cache starts empty, so a hit is a deck met twice in the same proof (the leak check of a
-    # PRIMA model that is written as it was played back).
+    # the cache starts empty, so a hit is a deck met twice in the same proof
     return int(found.group(1)), int(found.group(2)), seconds
 
 

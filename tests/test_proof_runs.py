@@ -192,8 +192,10 @@ def test_second_simulation_of_the_written_prima_model(tmp_path, capsys):
     # the PRIMA model that the bench wrote, played back by batch ngspice at the same point
     code, out, records = prove(tmp_path, capsys, "--driver", "sg13g2_inv_1", "--corner", "tt_0p75V_25C",
                                "--case", "tree_metal2_4sinks", "--no-stress",
-                               "--slew-intervals", "3", "--load-intervals", "3")
+                               "--slew-intervals", "3", "--load-intervals", "3", "--cache", str(tmp_path))
     assert code == 0
+    # the PRIMA model is written as played back, so no deck of this cold run is met twice
+    assert re.search(r"^ngspice runs: [1-9]\d* simulated, 0 from the cache$", out, re.M)
     written = tmp_path / "run" / "models" / "prima.sp"
     assert re.search(r"^\.subckt tree_metal2_4sinks_prima drv_Z ld1_A ", written.read_text(), re.M)
     rows = [row for row in records if row["model"] == "prima" and row["sink"] == "ld1:A"]

@@ -6,7 +6,7 @@ not below -1e-9·|p|. A model that fails either is not simulated and not written
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy
 
@@ -28,6 +28,7 @@ class ModelCheck:
     what: str                    # the loads the model was fitted for, or "" where none
     leak_ratio: float
     unstable: int
+    fitted: object = field(default=None, compare=False, repr=False)
 
     @property
     def passes(self):
@@ -97,7 +98,7 @@ def measure_leaks(kind, models, vdd, simulate):
 def check_models(kind, models, labels, vdd, simulate):
     """ModelCheck of every model: its DC leak in ngspice and its poles."""
     leaks = measure_leaks(kind, models, vdd, simulate) if models else []
-    return [ModelCheck(kind.name, model.net, label, leak, unstable_count(kind.poles(model)))
+    return [ModelCheck(kind.name, model.net, label, leak, unstable_count(kind.poles(model)), model)
             for model, label, leak in zip(models, labels, leaks)]
 
 

@@ -141,14 +141,19 @@ def main(argv=None):
     summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded) for kind in kinds]
 
     # A net's model is written where its grid points pass and the written model itself passes its
-    # checks. The pi is written for the receivers' pins alone; stress points are judged apart.
+    # checks. The pi is fitted again for the receivers' pins alone, while a model that serves every
+    # load is written as it was played back. Stress points are judged apart.
     out = Path(args.models) if args.models else folder / "models"
     for kind, summary in zip(kinds, summaries):
         passed = [net for net in nets if summary.worst[net.name].passes]
-        models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks}, args.driver) for net in passed]
-        written = bench.check(kind, models, ["written"] * len(models))
-        checks += written
-        keep = [model for model, check in zip(models, written) if check.passes]
+        if kind.refit_per_load:
+            models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks}, args.driver) for net in passed]
+            written = bench.check(kind, models, ["written"] * len(models))
+            checks += written
+        else:
+            names = {net.name for net in passed}
+            written = [check for check in checks if check.model == kind.name and check.net in names]
+        keep = [check.fitted for check in written if check.passes]
         if keep:
             out.mkdir(parents=True, exist_ok=True)
             kind.write(out, keep, args.driver, header)

@@ -12,6 +12,15 @@ def _value(number):
     return f"{number:.5e}"
 
 
+def pin_nodes(model):
+    """ngspice nodes of the model's pins, and a namer of its inner nodes."""
+    try:
+        ports = port_nodes(model.ports)
+    except ValueError as error:
+        raise net_error(model, str(error)) from None
+    return ports, inner_names(ports)
+
+
 def inner_names(ports):
     """A namer of inner nodes that keeps clear of the pins and of the names it gave before."""
     taken = set(ports)
@@ -27,12 +36,7 @@ def inner_names(ports):
 
 
 def pi_subckt(model, name):
-    try:
-        ports = port_nodes(model.ports)
-    except ValueError as error:
-        raise net_error(model, str(error)) from None
-
-    local = inner_names(ports)
+    ports, local = pin_nodes(model)
     driver = ports[0]
     far = local("pi_far")
     lines = [
@@ -103,11 +107,7 @@ def matrix_elements(letter, matrix, nodes, inverse):
 
 def prima_subckt(model, name):
     """A PRIMA model as resistors and capacitors between the pins and the reduced nodes."""
-    try:
-        ports = port_nodes(model.ports)
-    except ValueError as error:
-        raise net_error(model, str(error)) from None
-    local = inner_names(ports)
+    ports, local = pin_nodes(model)
     nodes = ports + [local(f"q{k + 1}") for k in range(model.states)]
     lines = [f"* net {model.net}: PRIMA model, {model.blocks} blocks, {model.states} reduced nodes",
              f".subckt {name} {' '.join(ports)}"]

@@ -117,11 +117,11 @@ def write_both(out, write_spef, write_tcl):
     return tcl
 
 
-def reduce_prima_nets(spef, nets, settings, blocks):
+def reduce_prima_nets(nets, settings, blocks):
     """PRIMA model of every net, each checked for DC leakage and unstable poles."""
     import numpy
 
-    from ..proof.checks import LEAK_OHMS, unstable_count
+    from ..proof.checks import LEAK_OHMS, ModelCheck, unstable_count
     from . import prima
 
     models, report = [], []
@@ -129,10 +129,9 @@ def reduce_prima_nets(spef, nets, settings, blocks):
         model = prima.reduce_prima(net, blocks or settings.prima.blocks_for(net.name), settings.prima.deflation)
         # port current with every pin at 1 V, over that of a 1 GΩ leak at 1 V
         leak = float(numpy.max(numpy.abs(prima.admittance(model, 0.0) @ numpy.ones(len(model.ports))))) * LEAK_OHMS
-        unstable = unstable_count(prima.poles(model))
-        if not leak <= 1.0 or unstable:
-            raise net_error(net, f"the PRIMA model fails its checks (dc_leak_ratio {leak:.4g}, "
-                                 f"{unstable} unstable poles) and is not written")
+        check = ModelCheck("prima", net.name, "", leak, unstable_count(prima.poles(model)))
+        if not check.passes:
+            raise net_error(net, f"the PRIMA model fails its checks ({check.reason()}) and is not written")
         models.append(model)
         report.append(f"{net.name}: PRIMA, {model.blocks} blocks, {model.states} reduced nodes, "
                       f"{model.deflated} columns deflated, dc_leak_ratio {leak:.3g}")
@@ -174,7 +173,7 @@ def main(argv=None):
         from ..parasitics.network import spice_node
         from ..realize.subckt import prima_subckt
 
-        models, report = reduce_prima_nets(args.spef, read_spef(args.spef), settings, args.blocks)
+        models, report = reduce_prima_nets(read_spef(args.spef), settings, args.blocks)
         text = f"* PRIMA models written by avtrunc reduce from {args.spef}\n" + "".join(
             prima_subckt(model, spice_node(model.net)) for model in models)
         write_files([(out, lambda path: path.write_text(text))])
