@@ -46,11 +46,25 @@ class Branch:
 
 @dataclass(frozen=True)
 class CaseSpec:
+    """A test net drawn from metal data, or one drawn and extracted by a Magic script.
+
+    A coupled case runs a quiet aggressor beside its one straight branch at spacing_um, held by
+    the cell holder in each of the states held.
+    """
+
     name: str
-    layer: str
-    width_um: float
-    section_um: float
-    branches: tuple
+    layer: str = ""
+    width_um: float = 0.0
+    section_um: float = 0.0
+    branches: tuple = ()
+    spacing_um: float = 0.0
+    holder: str = ""
+    held: tuple = ()
+    magic: str = ""
+
+    @property
+    def coupled(self):
+        return self.spacing_um > 0
 
 
 @dataclass(frozen=True)
@@ -176,6 +190,14 @@ def load(path=None):
     for entry in _need(data, "case", path, "[[case]]", list):
         name = _need(entry, "name", path, "[[case]]", str)
         where = f"case {name}"
+        line = line_of(path, f'name = "{name}"')
+        if "magic" in entry:
+            script = _need(entry, "magic", path, where, str)
+            extra = sorted(set(entry) - {"name", "magic"})
+            if extra:
+                raise InputError(path, line, f"{where}: a Magic case takes no {', '.join(extra)}")
+            cases.append(CaseSpec(name, magic=script))
+            continue
         branches = []
         known = {"driver"}
         for branch in _need(entry, "branches", path, where, list):
@@ -189,10 +211,23 @@ def load(path=None):
                 raise InputError(path, line_of(path, f'name = "{bname}"'), f"{where}: branch {bname} has no length")
             known.add(bname)
             branches.append(Branch(bname, parent, length, bool(branch.get("sink", False))))
+        spacing, holder, held = 0.0, "", ()
+        if "spacing_um" in entry:
+            spacing = float(_need(entry, "spacing_um", path, where, number))
+            holder = _need(entry, "holder", path, where, str)
+            held = tuple(_need(entry, "held", path, where, list))
+            if spacing <= 0:
+                raise InputError(path, line, f"{where}: spacing_um must be positive")
+            if len(branches) != 1 or not branches[0].sink:
+                raise InputError(path, line, f"{where}: a coupled case has one straight branch that ends in a sink")
+            if holder not in drivers:
+                raise InputError(path, line, f"{where}: holder {holder} has no [driver.{holder}] arc")
+            if not held or any(state not in ("held_low", "held_high") for state in held) or len(set(held)) != len(held):
+                raise InputError(path, line, f"{where}: held takes held_low and held_high, each once")
         cases.append(CaseSpec(name, _need(entry, "layer", path, where, str),
                               float(_need(entry, "width_um", path, where, number)),
                               float(_need(entry, "section_um", path, where, number)),
-                              tuple(branches)))
+                              tuple(branches), spacing, holder, held))
 
     table = _need(data, "receiver", path, "[receiver]", dict)
     receiver = Receiver(_need(table, "cell", path, "[receiver]", str),

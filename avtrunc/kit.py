@@ -225,3 +225,18 @@ def wire_rc(layer, width_um, length_um):
 def sidewall_cap(layer, spacing_um, length_um):
     data = metal(layer)
     return length_um * 1e-6 * data.sidewall / (spacing_um * 1e-6 + data.sidewall_offset)
+
+
+def coupled_rc(layer, width_um, spacing_um, length_um):
+    """Resistance, ground capacitance and coupling of one of two parallel wires.
+
+    The neighbour at this spacing stands between the facing edge and the substrate, so only the
+    outer edge keeps its fringe to ground. Magic's extraction of such a pair keeps a few percent of
+    the facing fringe through its fringe halo.
+    """
+    data = metal(layer)
+    width = width_um * 1e-6
+    length = length_um * 1e-6
+    return (data.sheet_resistance * length / width,
+            length * (data.area_cap * width + data.fringe_cap),
+            sidewall_cap(layer, spacing_um, length_um))

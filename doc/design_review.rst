@@ -44,8 +44,14 @@ command line as a new user would, and in the proof runs of the same issue.
    * - R4
      - No one-port pi matches the coupled pair
      - high
-     - Not built yet
-     - ``unbuilt:case:coupled_metal2_1mm``
+     - The quiet aggressor is held by its own sg13g2_inv_1, input at a rail, in the full net's run
+       and in every playback, in both held states. PRIMA keeps all four pins of the pair as ports,
+       so the aggressor's cell and receiver terminate it in playback as in the full net. The pi,
+       fitted with the measured holding resistance, misses on one edge in each state at every
+       corner behind both drivers, and stands in the list by name
+     - ``tests/test_coupled.py``; rows ``prima_delay_*`` and ``prima_slew_*``, which take
+       ``coupled_metal2_1mm@held_low`` and ``@held_high``; the 16 rows
+       ``excluded:pi:coupled_metal2_1mm@...`` with their measured errors
    * - R5
      - Plain block Arnoldi loses the port nodes
      - high
@@ -112,8 +118,14 @@ command line as a new user would, and in the proof runs of the same issue.
    * - C2
      - The coupled pair's pi, fitted with ideal rails, can never pass
      - high
-     - Not built yet; the pi is to be fitted with the aggressor held by its simulated driver
-     - ``unbuilt:case:coupled_metal2_1mm``
+     - The pi is fitted with the aggressor's driver pin tied to ground through the holding
+       resistance of its cell in that state at that corner, from ngspice's ``tf`` at the held
+       point (967 Ω held low and 1713 Ω held high at tt_1p20V_25C, up to 6.66 kΩ at
+       ss_0p675V_125C), and with a receiver's pin at the aggressor's sink. ``avtrunc reduce``
+       refuses to write a pi for a coupled net, since it does not measure that resistance
+     - ``tests/test_holding.py`` (against a DC sweep of the output, within 0.04 %);
+       ``tests/test_coupled.py`` (0 Ω equals the grounded aggressor, the held moments against the
+       two-port form, a huge hold against the floating aggressor); ``unbuilt:reduce:coupled-pi``
    * - C3
      - Balanced truncation leaks to ground at DC
      - high
@@ -186,3 +198,32 @@ command line as a new user would, and in the proof runs of the same issue.
      - The basis is changed, within the same span, so that its columns sum to the all-ones vector;
        the reduced G then keeps zero row sums, and the subcircuit has no resistor to ground
      - ``tests/test_prima.py`` (no resistor to ground in the written tree model); rows ``dc_leak_*``
+   * - D9
+     - The plan gives 56 fF to ground on each line of the coupled pair, which keeps about half of
+       the facing edge's fringe. Magic's extraction of the same pair (``tests/cases/coupled_pair_magic.tcl``)
+       gives 40.1 fF to ground and 227.7 fF of coupling, so the facing fringe is nearly all shielded
+     - low
+     - The generator keeps the area term and the outer edge's fringe only, 38.4 fF, and the kit's
+       side-wall rule as written, 231.5 fF. Magic keeps about 5 % of the facing fringe, and its
+       coupling comes out 1.7 % below the rule's
+     - ``tests/test_coupled.py`` (both totals against a hand calculation from the rules, and
+       against Magic's extraction of the pair)
+   * - D10
+     - With a huge holding resistance the held pi does not take the floating aggressor's moments.
+       Y(0) and y1 stay those of the grounded aggressor at any finite resistance, because the
+       aggressor sits at its rail at DC. Only C_near tends to the floating net's capacitance,
+       while C_far hangs behind a resistance that tends to the hold
+     - low
+     - None needed. The limit is stated in the test, which holds C_near to the floating y1
+       within 1e-9 at 1e15 Ω
+     - ``tests/test_coupled.py``
+   * - D11
+     - Magic 8.3.629's ``extresist`` merges series resistors and leaves the whole ground
+       capacitance on one node, so magic_metal3_wire is one resistor and one capacitor at the
+       sink. ``extresist`` also crashes when one net has two ports
+     - medium
+     - The script extracts the resistance with the driver as the only port, then makes the sink a
+       port and extracts again without resistance. The proof of this case therefore exercises a
+       lumped RC only. The metal comparison still holds, within 0.3 % in C and 5.5 % in R (the
+       via stacks add 36 Ω)
+     - ``tests/test_magic.py``; ``tests/cases/magic_metal3_wire/metal_comparison.md``

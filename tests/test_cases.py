@@ -15,7 +15,8 @@ CASES = Path(__file__).parent / "cases"
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cases")
     cfg = config.load()
-    return {spec.name: (spec, *paths) for spec, paths in zip(cfg.cases, write_all(cfg, folder))}
+    drawn = [spec for spec in cfg.cases if not spec.magic]
+    return {spec.name: (spec, *paths) for spec, paths in zip(drawn, write_all(cfg, folder), strict=True)}
 
 
 def read_spef(path):

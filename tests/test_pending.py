@@ -117,6 +117,16 @@ def test_listed_net_not_proven_is_reported():
     assert summary.stale == ["gone (not proven here)"]
 
 
+def test_listed_net_outside_the_bench_is_not_judged():
+    # a bench run on some cases says nothing of another case's rows, but a held state or stress
+    # point of one of its own cases that it never proved is stale
+    listed = {("pi", "c@held_low", "tt", "inv"), ("pi", "a@held_high", "tt", "inv")}
+    summary = summarise([outcome("a", 0.4, 0.3)], "pi", "tt", "inv", listed, {"a"})
+    assert summary.stale == ["a@held_high (not proven here)"]
+    summary = summarise([outcome("a", 0.4, 0.3)], "pi", "tt", "inv", listed, {"a", "c"})
+    assert summary.stale == ["a@held_high (not proven here)", "c@held_low (not proven here)"]
+
+
 def test_nothing_measured_fails():
     with pytest.raises(SimulationError):
         summarise([], "pi", "tt", "inv", set())

@@ -10,6 +10,7 @@ import pytest
 from avtrunc import cli, config, kit, liberty
 from avtrunc.cases.generate import netlist_capacitance
 from avtrunc.parasitics.network import Net
+from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.points import Point, extend, middles, outside_grid
 
 CASES = Path(__file__).parent / "cases"
@@ -85,7 +86,10 @@ def test_r13_whole_load_of_every_case_inside_the_grid(driver):
     slews, loads = grids(driver)
     heaviest = Point(middles(slews, [-1])[0], middles(loads, [-1])[0])
     for case in config.load().cases:
-        net = Net(case.name, "drv:Z", [f"ld{k}:A" for k in range(1, 1 + sum(b.sink for b in case.branches))])
+        # sinks of the victim from its SPEF; the wire from the full netlist, a coupled pair's
+        # aggressor and coupling included, which can only overstate the load
+        net = [net for net in read_spef(CASES / f"{case.name}.spef") if net.name == case.name][0]
+        assert net.sinks
         wire = netlist_capacitance(CASES / f"{case.name}.sp")
         assert outside_grid(net, wire, heaviest, 5e-15, [], slews, loads) == []
 

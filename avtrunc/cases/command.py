@@ -8,7 +8,14 @@ def main(argv=None):
     parser.add_argument("--config", default=None)
     parser.add_argument("--design", default=None, metavar="NETLIST",
                         help="write the SPEF of a mapped netlist instead of the configured cases")
+    parser.add_argument("--magic", default=None, metavar="SCRATCH",
+                        help="draw and extract magic_metal3_wire with Magic in this scratch folder instead")
     args = parser.parse_args(argv)
+    if args.magic:
+        from .magic import regenerate
+        for path in regenerate(args.magic, args.out):
+            print(f"wrote {path}")
+        return 0
     if args.design:
         from .design import write_design_spef
         print(f"wrote {write_design_spef(args.design, args.out)}")

@@ -8,6 +8,7 @@ from .. import kit
 from ..errors import InputError, line_of
 from ..parasitics.network import spice_node
 from ..parasitics.spef import header as spef_header
+from .magic import spice_value
 
 DRIVER_PIN = "drv:Z"
 
@@ -93,14 +94,22 @@ def write_case(spec, folder):
 
 
 def write_all(config, folder="tests/cases"):
+    """The cases drawn from metal data. A Magic case is drawn and extracted by its own script."""
+    from . import coupled
+
     folder = Path(folder)
     if not folder.is_absolute():
         folder = configuration.ROOT / folder
-    return [write_case(spec, folder) for spec in config.cases]
+    written = []
+    for spec in config.cases:
+        if spec.magic:
+            continue
+        written.append((coupled.write_case if spec.coupled else write_case)(spec, folder))
+    return written
 
 
 def netlist_capacitance(path):
-    """Total capacitance of a case's full SPICE netlist as this generator writes it.
+    """Total capacitance of a case's full SPICE netlist, as this generator or the Magic case writes it.
 
     The proof sizes its loads from this and not from the SPEF, so a fault in the SPEF reader
     cannot move them.
@@ -117,10 +126,9 @@ def netlist_capacitance(path):
             continue
         if words[0][0] not in "Cc" or len(words) != 4:
             raise InputError(path, number, f"not a line of a case netlist: {line.strip()}")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise InputError(path, number, f"capacitance {words[3]} is not a plain number") from None
+        value = spice_value(words[3])
+        if value is None:
+            raise InputError(path, number, f"capacitance {words[3]} is not a SPICE number")
         if value < 0:
             raise InputError(path, number, f"negative capacitance {words[3]}")
         total += value

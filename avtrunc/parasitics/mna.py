@@ -35,22 +35,31 @@ def _matrix(rows, columns, values, size):
     return scipy.sparse.coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
 
 
-def stamp(net, sink_loads=None, ports=None):
+def stamp(net, sink_loads=None, ports=None, holds=None):
     """G and C of a net over its nodes, ports first.
 
-    ports defaults to every pin of the net. The moments pass only the driver, so the sinks
-    become internal nodes that carry their loads.
+    ports defaults to every pin of the net, a quiet aggressor's pins too. The moments pass only
+    the driver, so the sinks become internal nodes that carry their loads. holds ties pins that
+    are not ports to ground through a resistance, and a pin held through 0 ohm is ground itself.
     """
-    ports = list(net.ports if ports is None else ports)
+    ports = list(net.pins if ports is None else ports)
     sink_loads = dict(sink_loads or {})
+    holds = dict(holds or {})
 
     if net.inductors:
         raise net_error(net, "inductors are not supported by the RC reductions yet")
+    loadable = set(net.sinks) | set(net.quiet_sinks)
     for pin, value in sink_loads.items():
-        if pin not in net.sinks:
+        if pin not in loadable:
             raise net_error(net, f"sink load given for {pin}, which is not a sink of the net")
         if not value >= 0:
             raise net_error(net, f"sink load {value} F at {pin} is not a capacitance")
+    for pin, value in holds.items():
+        if pin not in net.quiet or pin in ports:
+            raise net_error(net, f"holding resistance given for {pin}, which is not a quiet aggressor's driver "
+                                 "outside the ports")
+        if not value >= 0:
+            raise net_error(net, f"holding resistance {value} ohm at {pin} is not a resistance")
     for a, b, value in net.resistors:
         if not value > 0:
             raise net_error(net, f"resistor {a} to {b} has value {value} ohm")
@@ -61,15 +70,16 @@ def stamp(net, sink_loads=None, ports=None):
     index = {name: k for k, name in enumerate(names)}
     size = len(names)
 
-    # conductances
+    # conductances, the holds on the diagonal
     first = numpy.array([index[a] for a, b, _ in net.resistors if a != b], dtype=numpy.int64)
     second = numpy.array([index[b] for a, b, _ in net.resistors if a != b], dtype=numpy.int64)
     g = numpy.array([1.0 / value for a, b, value in net.resistors if a != b])
-    G = _matrix(numpy.concatenate((first, second, first, second)),
-                numpy.concatenate((first, second, second, first)),
-                numpy.concatenate((g, g, -g, -g)), size)
+    held = [index[pin] for pin, value in holds.items() if value > 0]
+    G = _matrix(numpy.concatenate((first, second, first, second, held)),
+                numpy.concatenate((first, second, second, first, held)),
+                numpy.concatenate((g, g, -g, -g, [1.0 / holds[names[k]] for k in held])), size)
 
-    # connectivity through resistors
+    # connectivity through resistors: every island needs a port or a held pin
     touched = numpy.zeros(size, dtype=bool)
     touched[first] = True
     touched[second] = True
@@ -77,18 +87,35 @@ def stamp(net, sink_loads=None, ports=None):
     if bare:
         raise net_error(net, f"port with no resistor: {' '.join(bare)}")
     count, labels = scipy.sparse.csgraph.connected_components(G, directed=False)
-    reached = set(labels[:len(ports)])
+    reached = set(labels[:len(ports)]) | {labels[index[pin]] for pin in holds}
     if len(reached) < count:
         stranded = min(label for label in range(count) if label not in reached)
         nodes = " ".join(sorted(names[k] for k in numpy.flatnonzero(labels == stranded)))
         raise net_error(net, f"internal island with no resistive path to a port: {nodes}")
 
-    # couplings see the other net as an ideal rail
-    rows = [index[node] for node, _ in net.capacitors] + [index[node] for node, _, _ in net.couplings]
-    values = [value for _, value in net.capacitors] + [value for _, _, value in net.couplings]
-    rows += [index[pin] for pin in sink_loads]
-    values += list(sink_loads.values())
-    C = _matrix(rows, rows, values, size)
+    # capacitors to ground, loads, and couplings: between two nodes of the net, else to a rail
+    rows = [index[node] for node, _ in net.capacitors] + [index[pin] for pin in sink_loads]
+    values = [value for _, value in net.capacitors] + list(sink_loads.values())
+    columns = list(rows)
+    for node, other, value in net.couplings:
+        if other in index:
+            a, b = index[node], index[other]
+            rows += [a, b, a, b]
+            columns += [a, b, b, a]
+            values += [value, value, -value, -value]
+        else:
+            rows.append(index[node])
+            columns.append(index[node])
+            values.append(value)
+    C = _matrix(rows, columns, values, size)
+
+    # a pin held through 0 ohm is ground
+    grounded = {index[pin] for pin, value in holds.items() if value == 0}
+    if grounded:
+        keep = [k for k in range(size) if k not in grounded]
+        G = G[keep, :][:, keep].tocsr()
+        C = C[keep, :][:, keep].tocsr()
+        names = [names[k] for k in keep]
 
     return System(names, len(ports), G, C, net.source)
 

@@ -2,14 +2,17 @@ from dataclasses import dataclass, field
 
 import networkx
 
+from ..errors import net_error
+
 
 @dataclass
 class Net:
     """One parasitic net in SI units (ohm, farad, henry).
 
     Node names are SPEF names: pins as INST:PIN (or a top port name), inner nodes as NET:N.
-    A coupling capacitor ties a node of this net to a node of another net; the one-port pi
-    sees that other node as an ideal rail.
+    A coupling capacitor ties a node of this net to a node of another net. Where that node
+    belongs to a quiet aggressor joined into this net (see join), the capacitor lies between the
+    two nodes. Otherwise the other node is taken as an ideal rail.
     """
 
     name: str
@@ -22,13 +25,32 @@ class Net:
     source: str = ""                                   # FILE:LINE of the *D_NET, for messages
     cells: dict = field(default_factory=dict)          # pin -> cell type from its *D entry
     pin_lines: dict = field(default_factory=dict)      # pin -> SPEF line of its *CONN entry
+    quiet: dict = field(default_factory=dict)          # aggressor driver pin -> its sink pins
+    held: object = None                                # Held state of the aggressors, where chosen
 
     @property
     def ports(self):
         return [self.driver, *self.sinks]
 
+    @property
+    def quiet_pins(self):
+        return [pin for driver, sinks in self.quiet.items() for pin in (driver, *sinks)]
+
+    @property
+    def quiet_sinks(self):
+        return [pin for sinks in self.quiet.values() for pin in sinks]
+
+    @property
+    def pins(self):
+        """Every pin: the victim's driver and sinks, then each aggressor's driver and sinks."""
+        return self.ports + self.quiet_pins
+
+    @property
+    def base(self):
+        return base_name(self.name)
+
     def nodes(self):
-        seen = dict.fromkeys(self.ports)
+        seen = dict.fromkeys(self.pins)
         for a, b, _ in self.resistors + self.inductors:
             seen.setdefault(a)
             seen.setdefault(b)
@@ -58,6 +80,69 @@ class Net:
 
     def total_resistance(self):
         return sum(value for _, _, value in self.resistors)
+
+
+def base_name(name):
+    """A net's own name, without the held state that a proof adds to it."""
+    return name.split("@", 1)[0]
+
+
+@dataclass(frozen=True)
+class Held:
+    """A quiet aggressor state: each aggressor driver's cell holds its pin at one rail.
+
+    ohms gives the small-signal resistance from each aggressor driver pin to its rail.
+    """
+
+    state: str                                         # held_low or held_high
+    cell: str
+    ohms: dict
+
+
+def join(victim, others):
+    """The victim with every net it couples to joined in as a quiet aggressor.
+
+    A coupling listed by both nets must give the same value in both; it is stamped once.
+    """
+    by_name = {net.name: net for net in others if net.name != victim.name}
+    owner = {}
+    for net in by_name.values():
+        for node in net.nodes():
+            owner[node] = net.name
+    needed = []
+    for _, other, _ in victim.couplings:
+        if other in owner and owner[other] not in needed:
+            needed.append(owner[other])
+    if not needed:
+        return victim
+
+    joined = Net(victim.name, victim.driver, list(victim.sinks), list(victim.resistors),
+                 list(victim.capacitors), [], list(victim.inductors), victim.source,
+                 dict(victim.cells), dict(victim.pin_lines))
+    pairs = {}
+    for node, other, value in victim.couplings:
+        pairs[frozenset((node, other))] = (node, other, value)
+    for name in needed:
+        aggressor = by_name[name]
+        if aggressor.quiet:
+            raise net_error(aggressor, "is already joined to another net")
+        joined.quiet[aggressor.driver] = list(aggressor.sinks)
+        joined.resistors += aggressor.resistors
+        joined.capacitors += aggressor.capacitors
+        joined.inductors += aggressor.inductors
+        joined.cells.update(aggressor.cells)
+        joined.pin_lines.update(aggressor.pin_lines)
+        for node, other, value in aggressor.couplings:
+            key = frozenset((node, other))
+            if key in pairs:
+                listed = pairs[key][2]
+                if abs(listed - value) > 1e-9 * max(abs(listed), abs(value)):
+                    raise net_error(aggressor, f"coupling {node} to {other} is {value:.6g} F here "
+                                               f"and {listed:.6g} F in net {victim.name}")
+            else:
+                pairs[key] = (node, other, value)
+    joined.couplings = list(pairs.values())
+    return joined
 
 
 def unescape(name):

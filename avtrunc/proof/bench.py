@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy
 
 from ..errors import SimulationError
-from ..parasitics.network import port_nodes
+from ..parasitics.network import port_nodes, spice_node
 from ..spice import engine
 from ..spice.measure import Edge, NotCrossed
 from .checks import REFUSED_RATIO, check_models
@@ -163,7 +163,7 @@ class Bench:
                     continue
                 first = points_of[net.name][0]
                 name, text = subckts[net.name]
-                deck = self.decks.proof(net, "full", name, text, first, initial[net.name, first])
+                deck = self.decks.proof(net, "full", name, text, first, initial[net.name, first], net.pins)
                 tasks.append(engine.Task(deck, [self.run(net, point, window[net.name, point]) for point in mine]))
                 order += [(net, point) for point in mine]
             results = [result for runs in self.simulate(tasks) for result in runs]
@@ -203,6 +203,7 @@ class Bench:
             groups = by_load(points).values() if kind.refit_per_load else [points]
             for group in groups:
                 loads = {pin: group[0].sink_load(net) + receiver_pin for pin in net.sinks}
+                loads.update({pin: receiver_pin for pin in net.quiet_sinks})
                 what = f"{group[0].sink_load(net) * 1e15:.4g} fF at each sink" if kind.refit_per_load else ""
                 fitted.append((net, list(group), kind.fit(net, loads, self.driver), what))
         checks = self.check(kind, [model for _, _, model, _ in fitted], [what for *_, what in fitted])
@@ -212,9 +213,9 @@ class Bench:
             if not check.passes:
                 refused += [(net, point, check) for point in group]
                 continue
-            name = f"{net.name}_{kind.name}"
+            name = spice_node(f"{net.name}_{kind.name}")
             deck = self.decks.proof(net, kind.name, name, kind.subckt(fitted_model, name), group[0],
-                                    window[net.name, group[0]])
+                                    window[net.name, group[0]], fitted_model.ports)
             tasks.append(engine.Task(deck, [self.run(net, point, window[net.name, point]) for point in group]))
             order += [(net, point) for point in group]
         results = [result for runs in self.simulate(tasks) for result in runs] if tasks else []
@@ -228,12 +229,12 @@ class Bench:
                 raise SimulationError(f"{kind.name} model of {net.name} failed to simulate: {result.error}")
             edges = self.sink_edges(net, result, point, window[key])
             for (pin, rising), reference in references[key].items():
-                outcomes.append(Outcome(kind.name, point.label(net), net.name, point.slew, point.load, pin, rising,
+                outcomes.append(Outcome(kind.name, point.label(net), net.base, point.slew, point.load, pin, rising,
                                         reference.delay, reference.slew,
                                         compare(reference, edges[pin, rising], percent, floor)))
         for net, point, check in refused:
             for (pin, rising), reference in references[net.name, point].items():
-                outcomes.append(Outcome(kind.name, point.label(net), net.name, point.slew, point.load, pin, rising,
+                outcomes.append(Outcome(kind.name, point.label(net), net.base, point.slew, point.load, pin, rising,
                                         reference.delay, reference.slew,
                                         Comparison(REFUSED_RATIO, REFUSED_RATIO, refused=check.reason())))
         return outcomes, checks

@@ -1,6 +1,7 @@
 """avtrunc prove: the proof bench of one driver cell at one corner, as a command."""
 
 import os
+from dataclasses import replace
 from pathlib import Path
 
 from .. import config as configuration
@@ -8,11 +9,13 @@ from .. import kit, liberty
 from ..cases.generate import netlist_capacitance
 from ..cli import Parser
 from ..errors import InputError
-from ..parasitics.spef import read_spef, write_pi_tcl, write_rnet
+from ..parasitics.network import Held, join
+from ..parasitics.spef import read_spef
 from ..spice.measure import Thresholds
 from . import pending as pending_list
 from .bench import Bench
 from .decks import Decks
+from .holding import measure_holding
 from .checks import figures
 from .models import NAMES, kinds as model_kinds
 from .points import extend, grid_points, outside_grid, stress_points
@@ -75,10 +78,16 @@ def main(argv=None):
     spefs = args.spef or [Path(args.cases_dir) / f"{name}.spef" for name in names]
     nets, subckts, wires = [], {}, {}
     for name, spef in zip(names, spefs):
-        found = [net for net in read_spef(spef) if net.name == name]
+        everything = read_spef(spef)
+        found = [net for net in everything if net.name == name]
         if not found:
             raise InputError(spef, None, f"no net named {name}")
-        nets.append(found[0])
+        net = join(found[0], everything)
+        spec = cfg.case(name)
+        if bool(net.quiet) != spec.coupled:
+            raise InputError(spef, None, f"net {name} is {'' if net.quiet else 'not '}coupled to another net, "
+                                         f"and its case says the opposite")
+        nets.append(net)
         full = Path(args.cases_dir) / f"{name}.sp"
         if not full.is_file():
             raise InputError(full, None, "missing full netlist of the case")
@@ -98,9 +107,8 @@ def main(argv=None):
         grid = grid_points(slews, loads, args.slew_intervals or intervals, args.load_intervals or intervals)
     except ValueError as error:
         raise InputError(cfg.path, None, f"proof points of {args.driver}: {error}") from None
-    points_of = {net.name: grid + ([] if args.no_stress else stress_points(cfg.stress, args.driver, net))
-                 for net in nets}
     excluded = pending_list.exclusions(args.pending, NAMES)
+    holding = {}
 
     # run folder, and the kit's own files where signoff hands none
     folder = Path(args.dir or f"build/prove/{corner.name}/{args.driver}")
@@ -114,12 +122,33 @@ def main(argv=None):
         netlist = Path(args.netlist)
     else:
         netlist = folder / "cells.sp"
-        netlist.write_text("\n".join(kit.cell_subckt(cell) for cell in sorted({args.driver, cfg.receiver.cell})) + "\n")
+        cells = {args.driver, cfg.receiver.cell} | {cfg.case(name).holder for name in names if cfg.case(name).coupled}
+        netlist.write_text("\n".join(kit.cell_subckt(cell) for cell in sorted(cells)) + "\n")
 
     vdd = args.vdd if args.vdd is not None else corner.vdd
     decks = Decks(cfg, args.driver, vdd, model_header.resolve(), netlist.resolve(), thresholds)
     bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment(),
                   root=Path(args.cache))
+
+    # each coupled net once for every held state of its aggressors, at this corner's holding resistance
+    units = []
+    for net in nets:
+        spec = cfg.case(net.name)
+        if not net.quiet:
+            units.append(net)
+            continue
+        ohms = measure_holding(cfg, spec.holder, vdd, model_header.resolve(), netlist.resolve(), bench.simulate,
+                               spec.held)
+        for state in spec.held:
+            unit = replace(net, name=f"{net.name}@{state}",
+                           held=Held(state, spec.holder, {pin: ohms[state] for pin in net.quiet}))
+            units.append(unit)
+            subckts[unit.name] = subckts[net.name]
+            wires[unit.name] = wires[net.name]
+            holding[unit.name] = ohms[state]
+    nets = units
+    points_of = {net.name: grid + ([] if args.no_stress else stress_points(cfg.stress, args.driver, net))
+                 for net in nets}
 
     # R13: whole loads before the full nets run, their output slews after
     receiver_pin = bench.pin_capacitance()
@@ -138,20 +167,28 @@ def main(argv=None):
         checks += checked
     write_csv(folder / "proof.csv", outcomes)
     write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes)
-    summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded) for kind in kinds]
+    summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded, set(names))
+                 for kind in kinds]
 
     # A net's model is written where its grid points pass and the written model itself passes its
     # checks. The pi is fitted again for the receivers' pins alone, while a model that serves every
-    # load is written as it was played back. Stress points are judged apart.
+    # load is written as it was played back. Stress points are judged apart. A coupled net is
+    # written only where it passes in every held state, and its pi is the one fitted for the
+    # strongest hold, which keeps the victim slowest.
     out = Path(args.models) if args.models else folder / "models"
     for kind, summary in zip(kinds, summaries):
-        passed = [net for net in nets if summary.worst[net.name].passes]
+        states = {}
+        for net in nets:
+            states.setdefault(net.base, []).append(net)
+        passed = [units for units in states.values() if all(summary.worst[net.name].passes for net in units)]
         if kind.refit_per_load:
-            models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks}, args.driver) for net in passed]
+            chosen = [min(units, key=lambda net: holding.get(net.name, 0.0)) for units in passed]
+            models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks + net.quiet_sinks}, args.driver)
+                      for net in chosen]
             written = bench.check(kind, models, ["written"] * len(models))
             checks += written
         else:
-            names = {net.name for net in passed}
+            names = {units[0].name for units in passed}
             written = [check for check in checks if check.model == kind.name and check.net in names]
         keep = [check.fitted for check in written if check.passes]
         if keep:
@@ -165,6 +202,8 @@ def main(argv=None):
     print(f"proof behind {args.driver} at {corner.name}: {len(grid)} grid points and "
           f"{sum(len(points) for points in points_of.values()) - len(grid) * len(nets)} stress points, "
           f"receiver {cfg.receiver.cell} pin {receiver_pin * 1e15:.3f} fF")
+    for label, ohms in holding.items():
+        print(f"{label}: aggressor held through {ohms:.1f} ohm")
     print(f"ngspice runs: {bench.simulated} simulated, {bench.cached} from the cache")
     for summary in summaries:
         print(f"{'model':6} {'net or stress point':34} {'worst delay':>12} {'worst slew':>12}  listed")

@@ -54,23 +54,45 @@ class Decks:
         """Full swing time of a straight ramp whose slew-threshold span takes `slew`."""
         return slew / self.slew_span
 
-    def proof(self, net, kind, subckt_name, subckt_text, point, window):
-        """The net behind the driver, one receiver and one load at each sink, both edges from one pulse."""
+    def proof(self, net, kind, subckt_name, subckt_text, point, window, pins=None):
+        """The net behind the driver, one receiver and one load at each sink, both edges from one pulse.
+
+        pins are the subcircuit's pins, the net's own by default. Where they take in a quiet
+        aggressor's pins, its holder cell holds its driver pin in the net's held state and a
+        receiver sits at each of its sinks.
+        """
         arc = self.cfg.drivers[self.driver]
         receiver = self.cfg.drivers[self.cfg.receiver.cell]
-        nodes = port_nodes(net.ports, f"net {net.name}: ")
+        pins = list(net.ports if pins is None else pins)
+        all_nodes = port_nodes(pins, f"net {net.name}: ")
+        node_of = dict(zip(pins, all_nodes))
+        nodes = [node_of[pin] for pin in net.ports]
         lines = []
         for number, node in enumerate(nodes[1:], 1):
             lines.append(cell_line(f"r{number}", receiver, {receiver.input: node, receiver.output: f"r{number}_out"},
                                    self.cfg.path))
             lines.append(f"Cl{number} {node} 0 'cload'")
+        from .holding import input_level
+
+        quiet = [pin for pin in pins if pin in net.quiet]
+        if quiet and net.held is None:
+            raise InputError(self.cfg.path, None, f"net {net.name}: its aggressors have no held state")
+        for number, pin in enumerate(quiet, 1):
+            holder = self.cfg.drivers[net.held.cell]
+            level = "vdd" if input_level(self.cfg, net.held.cell, net.held.state) else "vss"
+            lines.append(cell_line(f"hold{number}", holder, {holder.input: level, holder.output: node_of[pin]},
+                                   self.cfg.path))
+            for count, sink in enumerate(net.quiet[pin], 1):
+                lines.append(cell_line(f"q{number}_{count}", receiver,
+                                       {receiver.input: node_of[sink], receiver.output: f"q{number}_{count}_out"},
+                                       self.cfg.path))
         return (TEMPLATES / "proof.sp").read_text().format(
             driver=self.driver, net=net.name, model=kind,
             header=self.header, netlist=self.netlist, net_text=subckt_text,
             slew=f"{point.slew:.6g}", cload=f"{point.sink_load(net):.6g}", window=f"{window:.6g}",
             slew_span=f"{self.slew_span:.6g}", vdd=f"{self.vdd:.6g}", v0="0", v1=f"{self.vdd:.6g}",
             driver_line=cell_line("drv", arc, {arc.input: "in", arc.output: nodes[0]}, self.cfg.path),
-            net_nodes=" ".join(nodes), subckt=subckt_name, sink_lines="\n".join(lines))
+            net_nodes=" ".join(all_nodes), subckt=subckt_name, sink_lines="\n".join(lines))
 
     def pin(self):
         """The receiver alone on a ramp up and back down, for its input charge."""

@@ -1,6 +1,8 @@
 """The reduced-model kinds that the proof plays back against the full net."""
 
-from ..parasitics.network import spice_node
+from dataclasses import replace
+
+from ..parasitics.network import base_name, spice_node
 from ..parasitics.spef import write_pi_tcl, write_rnet
 from ..realize.subckt import pi_subckt, prima_subckt
 from ..reduce import prima
@@ -30,7 +32,7 @@ class PiKind:
         return [model.driver]
 
     def write(self, folder, models, cell, header):
-        reduced = [model.to_reduced(cell) for model in models]
+        reduced = [replace(model.to_reduced(cell), name=base_name(model.net)) for model in models]
         write_rnet(folder / "pi.spef", reduced)
         write_pi_tcl(folder / "pi.tcl", reduced, header)
 
@@ -47,7 +49,7 @@ class PrimaKind:
 
     def fit(self, net, sink_loads, cell):
         settings = self.cfg.prima
-        return prima.reduce_prima(net, settings.blocks_for(net.name), settings.deflation, cell=cell)
+        return prima.reduce_prima(net, settings.blocks_for(net.base), settings.deflation, cell=cell)
 
     def subckt(self, model, name):
         return prima_subckt(model, name)
@@ -59,7 +61,7 @@ class PrimaKind:
         return list(model.ports)
 
     def write(self, folder, models, cell, header):
-        text = "".join(prima_subckt(model, f"{spice_node(model.net)}_prima") for model in models)
+        text = "".join(prima_subckt(model, f"{spice_node(base_name(model.net))}_prima") for model in models)
         (folder / "prima.sp").write_text(f"* PRIMA models written by avtrunc prove behind {cell}\n" + text)
 
 

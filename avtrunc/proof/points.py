@@ -68,7 +68,7 @@ def grid_points(slews, loads, slew_intervals, load_intervals):
 def stress_points(stress, driver, net):
     """The configuration's stress points of this driver and net, at their own load at each sink."""
     return [Point(entry.slew, entry.sink_load * len(net.sinks), entry.name)
-            for entry in stress if entry.driver == driver and entry.case == net.name]
+            for entry in stress if entry.driver == driver and entry.case == net.base]
 
 
 def by_load(points):

@@ -4,6 +4,7 @@ import csv
 from dataclasses import dataclass, field
 
 from ..errors import SimulationError
+from ..parasitics.network import base_name
 
 
 @dataclass
@@ -33,11 +34,11 @@ class Summary:
     stale: list = field(default_factory=list)
 
 
-def summarise(outcomes, model, corner, driver, excluded):
+def summarise(outcomes, model, corner, driver, excluded, nets=None):
     """Worst ratios of one model over the labels that are not excluded, and stale exclusions.
 
     excluded holds (model, label, corner, driver). A listed label that passes is stale, and so is
-    one that this bench did not prove at all.
+    one of the bench's nets (all nets where none are given) that it did not prove at all.
     """
     worst = {}
     for outcome in outcomes:
@@ -45,7 +46,8 @@ def summarise(outcomes, model, corner, driver, excluded):
             worst.setdefault(outcome.label, Worst()).take(outcome)
     if not worst:
         raise SimulationError(f"the bench measured nothing for the {model} model")
-    listed = {label for kind, label, at, behind in excluded if (kind, at, behind) == (model, corner, driver)}
+    listed = {label for kind, label, at, behind in excluded if (kind, at, behind) == (model, corner, driver)
+              and (nets is None or base_name(label) in nets)}
     counted = [label for label in worst if label not in listed]
     delay = max((worst[label].delay.delay_ratio for label in counted), default=0.0)
     slew = max((worst[label].slew.slew_ratio for label in counted), default=0.0)

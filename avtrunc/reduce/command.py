@@ -124,8 +124,15 @@ def reduce_prima_nets(nets, settings, blocks):
     from ..proof.checks import LEAK_OHMS, ModelCheck, unstable_count
     from . import prima
 
-    models, report = [], []
+    from ..parasitics.network import join
+
+    models, report, joined = [], [], set()
     for net in nets:
+        if net.name in joined:
+            continue
+        # a coupled net is reduced once with its aggressors, whose pins stay ports
+        net = join(net, nets)
+        joined.update(other.name for other in nets if other.driver in net.quiet)
         model = prima.reduce_prima(net, blocks or settings.prima.blocks_for(net.name), settings.prima.deflation)
         # port current with every pin at 1 V, over that of a 1 GΩ leak at 1 V
         leak = float(numpy.max(numpy.abs(prima.admittance(model, 0.0) @ numpy.ones(len(model.ports))))) * LEAK_OHMS
@@ -134,7 +141,8 @@ def reduce_prima_nets(nets, settings, blocks):
             raise net_error(net, f"the PRIMA model fails its checks ({check.reason()}) and is not written")
         models.append(model)
         report.append(f"{net.name}: PRIMA, {model.blocks} blocks, {model.states} reduced nodes, "
-                      f"{model.deflated} columns deflated, dc_leak_ratio {leak:.3g}")
+                      f"{model.deflated} columns deflated, dc_leak_ratio {leak:.3g}"
+                      + (f", aggressor pins {' '.join(net.quiet_pins)} kept as ports" if net.quiet else ""))
     return models, report
 
 
@@ -187,6 +195,10 @@ def main(argv=None):
     # everything is read and fitted before the first file is written
     reduced, report = [], []
     for net in read_spef(args.spef):
+        if net.couplings:
+            # An ideal rail in place of the aggressor's holding cell can make the victim twice as slow.
+            raise net_error(net, "is coupled to another net, and avtrunc reduce does not measure the aggressor's "
+                                 "holding resistance that its pi needs; reduce it with --method prima")
         cell = driver_cell(args.spef, net, library)
         loads = sink_loads(args.spef, net, library, args.sink_ff, port_ff)
         model = fit_pi(net, loads, cell=cell or net.driver)

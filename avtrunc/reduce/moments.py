@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy
 import scipy.sparse.linalg
 
+from ..errors import InputError, locate
 from ..parasitics.mna import stamp
 
 
@@ -21,14 +22,20 @@ class DriverMoments:
 
 
 def driver_moments(net, sink_loads):
-    # Only the driver is a port here, so every sink is an internal node carrying its load.
-    return system_moments(stamp(net, sink_loads, ports=[net.driver]), net.sinks)
+    """Only the driver is a port here, so every sink is an internal node carrying its load.
+
+    A quiet aggressor is held through its driver's resistance in the net's held state, and its
+    sinks take their loads from sink_loads too.
+    """
+    holds = net.held.ohms if net.held is not None else None
+    return system_moments(stamp(net, sink_loads, ports=[net.driver], holds=holds), net.sinks)
 
 
 def system_moments(system, sinks):
     """DriverMoments of a system whose one port is the driver, for the named inner nodes.
 
-    The forms of y below hold for a system with no conductance to ground.
+    The forms of y below need G·x0 = 0: no conductance to ground from the nodes that follow the
+    driver at DC. A held aggressor sits at 0 V at DC, so its holds do not count.
     """
     _, _, Gip, Gii, _, _, Cip, Cii = system.split()
     factors = scipy.sparse.linalg.splu(Gii.tocsc())
@@ -46,6 +53,10 @@ def system_moments(system, sinks):
     C = system.C
     x0 = numpy.concatenate(([1.0], terms[0]))
     x1 = numpy.concatenate(([0.0], terms[1]))
+    leak = numpy.abs(system.G @ x0).max()
+    if leak > 1e-9 * abs(system.G).max():
+        raise InputError(*locate(system.source, "?"), "the driver's net conducts to ground at DC, "
+                         "so its moments do not take the forms used here")
     admittance = (float(x0 @ C @ x0), float(x0 @ C @ x1), float(x1 @ C @ x1))
 
     transfers = {}

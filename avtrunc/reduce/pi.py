@@ -70,11 +70,15 @@ def choose_transfer(m1, m2, m3=None):
 
 
 def fit_pi(net, sink_loads, cell=""):
+    """The pi of a loaded net. A net joined to quiet aggressors needs their held state, since an
+    ideal rail in place of the holding cell can make the victim twice as slow."""
     sink_loads = dict(sink_loads or {})
-    stray = set(sink_loads) - set(net.sinks)
+    stray = set(sink_loads) - set(net.sinks) - set(net.quiet_sinks)
     if stray:
         raise net_error(net, f"sink load given for {' '.join(sorted(stray))}, which is not a sink of the net")
-    loads = {sink: float(sink_loads.get(sink, 0.0)) for sink in net.sinks}
+    if net.quiet and net.held is None:
+        raise net_error(net, "is coupled to quiet aggressors, and its pi needs their held state and holding resistance")
+    loads = {sink: float(sink_loads.get(sink, 0.0)) for sink in net.sinks + net.quiet_sinks}
 
     # pi from the driver's admittance
     moments = driver_moments(net, loads)
@@ -100,7 +104,8 @@ def fit_pi(net, sink_loads, cell=""):
         transfers[sink] = choose_transfer(m1, m2, m3)
         delays[sink] = -m1
 
-    return PiModel(net.name, net.driver, list(net.sinks), c_near, r, c_far, loads,
+    return PiModel(net.name, net.driver, list(net.sinks), c_near, r, c_far,
+                   {sink: loads[sink] for sink in net.sinks},
                    transfers, delays, cell, net.source)
 
 

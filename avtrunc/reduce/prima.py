@@ -6,7 +6,7 @@ block is the DC solution, so Y(0) is exact, and q blocks match 2q moments of Y(s
 are symmetric. Congruence keeps G and C symmetric and positive semi-definite, so the model is passive.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy
 import scipy.linalg
@@ -37,10 +37,11 @@ class PrimaModel:
     deflated: int = 0
     cell: str = ""
     source: str = ""
+    quiet: list = field(default_factory=list)         # quiet aggressors' pins, after the sinks
 
     @property
     def ports(self):
-        return [self.driver, *self.sinks]
+        return [self.driver, *self.sinks, *self.quiet]
 
     @property
     def states(self):
@@ -118,14 +119,17 @@ def project(system, basis):
 
 
 def reduce_prima(net, blocks, tolerance=DEFLATION, cell=""):
-    """PRIMA model of a net with every pin kept as a port and no receiver load inside."""
+    """PRIMA model of a net with every pin kept as a port and no receiver load inside.
+
+    A quiet aggressor's pins are ports too, so its own cells terminate them in playback.
+    """
     if not (isinstance(blocks, int) and blocks >= 1):
         raise net_error(net, f"PRIMA needs a whole number of blocks of at least 1, not {blocks!r}")
     system = stamp(net)
     _, _, Gip, Gii, _, _, Cip, Cii = system.split()
     if Cip.nnz:
-        # Our stamp puts every capacitor to ground, so C_ip is empty. A pin coupled to an
-        # inner node would need G_ii⁻¹C_ip in the second block to keep 2q moments.
+        # A pin coupled to an inner node would need G_ii⁻¹C_ip in the second block to keep
+        # 2q moments. Pins of our coupled cases face pins, so C_ip stays empty there.
         raise net_error(net, "PRIMA here needs no capacitance between a pin and an inner node")
     if Gii.shape[0] == 0:
         basis, deflated = numpy.zeros((0, 0)), 0
@@ -134,7 +138,8 @@ def reduce_prima(net, blocks, tolerance=DEFLATION, cell=""):
         factors = scipy.sparse.linalg.splu(Gii.tocsc())
         basis, deflated = block_arnoldi(factors.solve, Cii, factors.solve(Gip.toarray()), blocks, tolerance)
     G, C = project(system, rail_basis(basis))
-    return PrimaModel(net.name, net.driver, list(net.sinks), G, C, blocks, deflated, cell, net.source)
+    return PrimaModel(net.name, net.driver, list(net.sinks), G, C, blocks, deflated, cell, net.source,
+                      net.quiet_pins)
 
 
 def admittance(model, s):

@@ -1,0 +1,90 @@
+"""Holding resistance of a quiet aggressor's driver cell, from ngspice's tf at the held point."""
+
+import math
+
+import numpy
+
+from ..errors import InputError, SimulationError, line_of
+from ..spice import engine
+from .decks import TEMPLATES, cell_line
+
+STATES = ("held_low", "held_high")
+
+# the held output may sit this fraction of the supply away from its rail
+LEVEL_MARGIN = 0.01
+
+IMPEDANCE = "output_impedance_at_v(out)"
+LEVEL = "v(out)"
+
+
+def _arc(cfg, cell):
+    if cell not in cfg.drivers:
+        raise InputError(cfg.path, None, f"{cell} has no [driver.{cell}] arc")
+    return cfg.drivers[cell]
+
+
+def input_level(cfg, cell, state):
+    """1 where the arc's input must sit at vdd to hold the output in this state, 0 where at ground."""
+    if state not in STATES:
+        raise ValueError(f"unknown holding state {state!r} (the states are {', '.join(STATES)})")
+    arc = _arc(cfg, cell)
+    if arc.sense not in ("negative_unate", "positive_unate"):
+        raise InputError(cfg.path, line_of(cfg.path, f"[driver.{cell}]"),
+                         f"{cell}: a {arc.sense} arc cannot be held by its input level")
+    return int((state == "held_high") != arc.inverting)
+
+
+def holding_deck(cfg, cell, state, header, netlist, vdd):
+    arc = _arc(cfg, cell)
+    rail = "vdd" if input_level(cfg, cell, state) else "vss"
+    line = cell_line("hold", arc, {arc.input: rail, arc.output: "out"}, cfg.path)
+    return (TEMPLATES / "hold.sp").read_text().format(
+        cell=cell, state=state, pin=arc.input, rail=rail, header=header, netlist=netlist,
+        vdd=f"{vdd:.6g}", cell_line=line)
+
+
+def _single(result, name, where):
+    if name not in result.vectors:
+        raise SimulationError(f"{where}: ngspice gave no vector {name}")
+    values = numpy.asarray(result.vectors[name], dtype=float).ravel()
+    if values.size != 1 or not math.isfinite(values[0]):
+        raise SimulationError(f"{where}: {name} is not one finite value ({values.tolist()})")
+    return float(values[0])
+
+
+def measure_holding(cfg, cell, vdd, header, netlist, simulate, states=STATES):
+    """{state: ohm} of the cell's held output at supply vdd."""
+    if not states or len(set(states)) != len(states):
+        raise ValueError(f"expected distinct holding states, got {tuple(states)!r}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise SimulationError(f"holding resistance of {cell}: supply {vdd} V is not positive")
+
+    runs = [engine.Run([], "tf v(out) itest", [IMPEDANCE]), engine.Run([], "op", [LEVEL])]
+    tasks = [engine.Task(holding_deck(cfg, cell, state, header, netlist, vdd), runs) for state in states]
+    results = list(simulate(tasks))
+    if len(results) != len(tasks):
+        raise SimulationError(f"holding resistance of {cell} at {vdd:.6g} V: {len(results)} results "
+                              f"for {len(tasks)} decks")
+
+    found = {}
+    for state, answers in zip(states, results):
+        where = f"holding resistance of {cell} {state} at {vdd:.6g} V"
+        if len(answers) != len(runs):
+            raise SimulationError(f"{where}: {len(answers)} results for {len(runs)} runs")
+        for result in answers:
+            if not result.ok:
+                raise SimulationError(f"{where}: the run failed: {result.error}")
+        impedance, level = answers
+
+        # A wrong sense or side input leaves the output off its rail, and that must not pass as a value.
+        rail = vdd if state == "held_high" else 0.0
+        output = _single(level, LEVEL, where)
+        if not abs(output - rail) <= LEVEL_MARGIN * vdd:
+            raise SimulationError(f"{where}: the output sits at {output:.6g} V, not at its rail {rail:.6g} V "
+                                  f"(check the arc's sense and side inputs)")
+
+        ohms = _single(impedance, IMPEDANCE, where)
+        if not ohms > 0:
+            raise SimulationError(f"{where}: {IMPEDANCE} is {ohms:.6g} ohm, not positive")
+        found[state] = ohms
+    return found

@@ -12,7 +12,7 @@ ngspice subcircuit of resistors and capacitors (some of them negative).
     make test    # installs, runs the tests and the demo, then the sign-off
 
 The project needs the ihp-sg13g2 kit in `$PDK_ROOT`, ngspice 45 with libngspice, OpenSTA (`sta`),
-Yosys, and the sign-off command `signoff`. `make test` runs `signoff run signoff/nets.toml`, and
+Yosys, Magic 8.3, and the sign-off command `signoff`. `make test` runs `signoff run signoff/nets.toml`, and
 only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which `make test` prints.
 
@@ -55,6 +55,33 @@ pin current in an ngspice operating point, with its pins held at the supply, ove
 −10⁻⁹·|p|, and must be 0. A model that fails either is not simulated, its points take a ratio of
 1000, and it is not written. `avtrunc reduce --method prima` makes the same two checks on the
 model's matrices and refuses to write a model that fails.
+
+## Test cases
+
+`avtrunc cases` writes each case of `config/avtrunc.toml` twice, as SPEF for avtrunc to read and as
+a SPICE netlist of the full network for the proof, from the kit's Metal data (sheet resistance from
+the ITF, area, fringe and side-wall capacitance from the Magic extraction rules).
+
+| case | what it exercises |
+|---|---|
+| ladder_metal1_5mm | a long minimum-width Metal1 line (3.44 kΩ, 0.42 pF) |
+| ladder_metal2_2mm | a long Metal2 line (880 Ω, 146 fF) |
+| tree_metal2_4sinks | a branching net with sinks at different depths |
+| coupled_metal2_1mm | two Metal2 lines 0.21 µm apart (231.5 fF coupling, 38.4 fF to ground on each) |
+| magic_metal3_wire | a bent Metal3 wire with via stacks to Metal1, drawn and extracted by Magic |
+
+In the coupled pair, the victim is driven by the proof driver and the aggressor beside it is held
+quiet by its own sg13g2_inv_1 with its input at a rail, once with its output low and once high. The
+proof judges each held state apart, as `coupled_metal2_1mm@held_low` and `@held_high`. The victim's
+pi is fitted with the aggressor's driver pin tied to ground through the holding resistance of that
+inv_1 in that state at that corner, measured in ngspice (`tf` at the held point), because an ideal
+rail there would make the victim up to twice as slow. PRIMA keeps all four pins of the pair, and its
+playback holds the aggressor with the same cell as the full net's run. `avtrunc reduce` writes
+PRIMA models of coupled nets this way, and refuses to write their pi.
+
+`avtrunc cases --magic SCRATCH` runs `tests/cases/magic_metal3_wire/draw.tcl` in Magic
+(`magic -dnull -noconsole`) with the kit's technology file, and writes the layout, Magic's netlist,
+the SPEF made from it and `metal_comparison.md`, which sets Magic's totals beside the generator's.
 
 ## Cross-check and benchmarks
 
