@@ -13,7 +13,7 @@ class InputError(Exception):
 
 
 class SimulationError(Exception):
-    """An ngspice run that failed or could not start."""
+    """An ngspice or Magic run that failed or could not start."""
 
 
 def line_of(path, needle):

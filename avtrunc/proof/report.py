@@ -36,13 +36,20 @@ def collect(folder):
     return worst
 
 
+def is_stress(label):
+    """A stress point's label is NET@POINT; a held state of a coupled net (NET@held_low) is not one."""
+    from .holding import STATES
+
+    return any(part not in STATES for part in label.split("@")[1:])
+
+
 def rows(worst, stress):
     lines = ["| model | net | driver | corner | delay ratio | worst delay point | slew ratio | worst slew point |",
              "|---|---|---|---|---|---|---|---|"]
     order = sorted(worst, key=lambda k: (k[0], k[1], k[2], CORNERS.index(k[3]) if k[3] in CORNERS else 9))
     for key in order:
         model, label, driver, corner = key
-        if ("@" in label) != stress:
+        if is_stress(label) != stress:
             continue
         cells = []
         for row, ratio, full in zip(worst[key], ("delay_ratio", "slew_ratio"), ("full_delay_ns", "full_slew_ns")):
@@ -65,7 +72,8 @@ def render(worst, run):
         "Each row is the worst over its points, every sink and both output edges. A ratio is the error over",
         "the allowance of 5 % or 2 ps, whichever is larger, and passes at 1 or less. A ratio marked 'at least'",
         "comes from a model that had not finished its edge by the end of its window. The load of a grid point",
-        "is the net's total receiver load, shared equally among its sinks.",
+        "is the net's total receiver load, shared equally among its sinks. A coupled net is judged in each",
+        "held state of its aggressor, as NET@held_low and NET@held_high.",
         "",
         "## Grid points",
         "",

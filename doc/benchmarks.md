@@ -54,5 +54,8 @@ ladder_metal1_5mm behind buf_8 at tt_1p20V_25C), so `[prima] blocks = 2`.
 ## Proof cost
 
 `doc/proof_cost.md` holds the ngspice runs and seconds of each driver, case and corner on two
-pinned cores, from `benchmarks/proof_cost.py`. A driver costs about 3.3 minutes of two cores over
-its four corners and three cases, so four more drivers add about 14 minutes to a 2-core CI run.
+pinned cores, from `benchmarks/proof_cost.py` at commit 8db3c57. Over two drivers, four corners and
+five cases there were 2001 runs in 701 s, so a driver costs about 5.8 minutes of two cores. The
+coupled pair counts twice, once for each held state of its aggressor, and takes 69 to 111 runs a
+driver and corner against 33 to 55 for a ladder. Four more drivers would add about 23 minutes to a
+2-core CI run. The clean-clone CI run at 8db3c57 took 635 s on two cores.
