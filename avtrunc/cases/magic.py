@@ -7,6 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import networkx
 import numpy
 
 from .. import config as configuration
@@ -267,18 +268,10 @@ def series_resistance(resistors, start, end, where=""):
 
 
 def _reached(resistors, start):
-    neighbours = {}
-    for a, b, _ in resistors:
-        neighbours.setdefault(a, set()).add(b)
-        neighbours.setdefault(b, set()).add(a)
-    reached = {start}
-    pending = [start]
-    while pending:
-        for other in neighbours.get(pending.pop(), ()):
-            if other not in reached:
-                reached.add(other)
-                pending.append(other)
-    return reached
+    graph = networkx.Graph()
+    graph.add_node(start)
+    graph.add_edges_from((a, b) for a, b, _ in resistors)
+    return networkx.node_connected_component(graph, start)
 
 
 def path_resistance(extracted):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from ..errors import InputError
+from ..errors import InputError, line_of
 from ..parasitics.network import port_nodes
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "spice" / "decks"
@@ -35,6 +35,26 @@ def cell_line(instance, arc, connect, where):
         else:
             raise InputError(where, None, f"{arc.cell}: port {port} has no level in its arc")
     return f"X{instance} {' '.join(nodes)} {arc.cell}"
+
+
+STATES = ("held_low", "held_high")
+
+
+def holder_arc(cfg, cell):
+    if cell not in cfg.drivers:
+        raise InputError(cfg.path, None, f"{cell} has no [driver.{cell}] arc")
+    return cfg.drivers[cell]
+
+
+def input_level(cfg, cell, state):
+    """1 where the arc's input must sit at vdd to hold the output in this state, 0 where at ground."""
+    if state not in STATES:
+        raise ValueError(f"unknown holding state {state!r} (the states are {', '.join(STATES)})")
+    arc = holder_arc(cfg, cell)
+    if arc.sense not in ("negative_unate", "positive_unate"):
+        raise InputError(cfg.path, line_of(cfg.path, f"[driver.{cell}]"),
+                         f"{cell}: a {arc.sense} arc cannot be held by its input level")
+    return int((state == "held_high") != arc.inverting)
 
 
 @dataclass
@@ -72,8 +92,6 @@ class Decks:
             lines.append(cell_line(f"r{number}", receiver, {receiver.input: node, receiver.output: f"r{number}_out"},
                                    self.cfg.path))
             lines.append(f"Cl{number} {node} 0 'cload'")
-        from .holding import input_level
-
         quiet = [pin for pin in pins if pin in net.quiet]
         if quiet and net.held is None:
             raise InputError(self.cfg.path, None, f"net {net.name}: its aggressors have no held state")

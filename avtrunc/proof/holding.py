@@ -4,11 +4,9 @@ import math
 
 import numpy
 
-from ..errors import InputError, SimulationError, line_of
+from ..errors import SimulationError
 from ..spice import engine
-from .decks import TEMPLATES, cell_line
-
-STATES = ("held_low", "held_high")
+from .decks import STATES, TEMPLATES, cell_line, holder_arc, input_level
 
 # the held output may sit this fraction of the supply away from its rail
 LEVEL_MARGIN = 0.01
@@ -17,25 +15,8 @@ IMPEDANCE = "output_impedance_at_v(out)"
 LEVEL = "v(out)"
 
 
-def _arc(cfg, cell):
-    if cell not in cfg.drivers:
-        raise InputError(cfg.path, None, f"{cell} has no [driver.{cell}] arc")
-    return cfg.drivers[cell]
-
-
-def input_level(cfg, cell, state):
-    """1 where the arc's input must sit at vdd to hold the output in this state, 0 where at ground."""
-    if state not in STATES:
-        raise ValueError(f"unknown holding state {state!r} (the states are {', '.join(STATES)})")
-    arc = _arc(cfg, cell)
-    if arc.sense not in ("negative_unate", "positive_unate"):
-        raise InputError(cfg.path, line_of(cfg.path, f"[driver.{cell}]"),
-                         f"{cell}: a {arc.sense} arc cannot be held by its input level")
-    return int((state == "held_high") != arc.inverting)
-
-
 def holding_deck(cfg, cell, state, header, netlist, vdd):
-    arc = _arc(cfg, cell)
+    arc = holder_arc(cfg, cell)
     rail = "vdd" if input_level(cfg, cell, state) else "vss"
     line = cell_line("hold", arc, {arc.input: rail, arc.output: "out"}, cfg.path)
     return (TEMPLATES / "hold.sp").read_text().format(

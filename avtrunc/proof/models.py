@@ -46,10 +46,16 @@ class PrimaKind:
 
     def __init__(self, cfg=None):
         self.cfg = cfg
+        self.reduced = {}
 
     def fit(self, net, sink_loads, cell):
-        settings = self.cfg.prima
-        return prima.reduce_prima(net, settings.blocks_for(net.base), settings.deflation, cell=cell)
+        # The held states of a coupled net share one reduction, since the aggressor's cell sits
+        # outside the model.
+        key = net.base, cell
+        if key not in self.reduced:
+            settings = self.cfg.prima
+            self.reduced[key] = prima.reduce_prima(net, settings.blocks_for(net.base), settings.deflation, cell=cell)
+        return replace(self.reduced[key], net=net.name)
 
     def subckt(self, model, name):
         return prima_subckt(model, name)

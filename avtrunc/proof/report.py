@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from ..errors import InputError
+from .decks import STATES
 
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "tt_0p75V_25C", "ss_0p675V_125C"]
 
@@ -38,8 +39,6 @@ def collect(folder):
 
 def is_stress(label):
     """A stress point's label is NET@POINT; a held state of a coupled net (NET@held_low) is not one."""
-    from .holding import STATES
-
     return any(part not in STATES for part in label.split("@")[1:])
 
 
