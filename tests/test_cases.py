@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from avtrunc import config, kit
-from avtrunc.cases.generate import write_all, write_case
+from avtrunc.cases.command import write_all
+from avtrunc.cases.generate import write_case
 from avtrunc.config import Branch, CaseSpec
 from avtrunc.errors import InputError
 from avtrunc.parasitics.network import spice_node

@@ -6,9 +6,9 @@ import pytest
 from avtrunc import config, kit
 from avtrunc.errors import SimulationError
 from avtrunc.parasitics.network import Net
-from avtrunc.proof import checks
+from avtrunc import checks
 from avtrunc.proof.bench import Bench
-from avtrunc.proof.checks import ModelCheck, figures, leak_ratio, measure_leaks, unstable_count
+from avtrunc.checks import ModelCheck, figures, leak_ratio, measure_leaks, unstable_count
 from avtrunc.proof.measurement import Comparison
 from avtrunc.proof.models import PiKind, PrimaKind
 from avtrunc.proof.points import Point

@@ -10,7 +10,7 @@ from avtrunc.parasitics.mna import admittance, stamp
 from avtrunc.parasitics.mna import poles as full_poles
 from avtrunc.parasitics.network import Net, port_nodes
 from avtrunc.parasitics.spef import read_spef
-from avtrunc.proof.checks import unstable_count
+from avtrunc.checks import unstable_count
 from avtrunc.realize.subckt import prima_subckt
 from avtrunc.reduce import prima
 from avtrunc.reduce.moments import driver_moments, port_moments, system_moments

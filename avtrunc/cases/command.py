@@ -1,4 +1,21 @@
+from pathlib import Path
+
+from .. import config as configuration
 from ..cli import Parser
+from . import coupled, generate
+
+
+def write_all(config, folder="tests/cases"):
+    """The cases drawn from metal data. A Magic case is drawn and extracted by its own script."""
+    folder = Path(folder)
+    if not folder.is_absolute():
+        folder = configuration.ROOT / folder
+    written = []
+    for spec in config.cases:
+        if spec.magic:
+            continue
+        written.append((coupled.write_case if spec.coupled else generate.write_case)(spec, folder))
+    return written
 
 
 def main(argv=None):
@@ -20,8 +37,6 @@ def main(argv=None):
         from .design import write_design_spef
         print(f"wrote {write_design_spef(args.design, args.out)}")
         return 0
-    from .. import config
-    from .generate import write_all
-    for spef, spice in write_all(config.load(args.config), args.out or "tests/cases"):
+    for spef, spice in write_all(configuration.load(args.config), args.out or "tests/cases"):
         print(f"wrote {spef} and {spice}")
     return 0

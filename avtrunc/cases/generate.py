@@ -93,21 +93,6 @@ def write_case(spec, folder):
     return spef_path, spice_path
 
 
-def write_all(config, folder="tests/cases"):
-    """The cases drawn from metal data. A Magic case is drawn and extracted by its own script."""
-    from . import coupled
-
-    folder = Path(folder)
-    if not folder.is_absolute():
-        folder = configuration.ROOT / folder
-    written = []
-    for spec in config.cases:
-        if spec.magic:
-            continue
-        written.append((coupled.write_case if spec.coupled else write_case)(spec, folder))
-    return written
-
-
 def netlist_capacitance(path):
     """Total capacitance of a case's full SPICE netlist, as this generator or the Magic case writes it.
 

@@ -16,7 +16,7 @@ from ..errors import SimulationError
 from ..parasitics.network import port_nodes, spice_node
 from ..spice import engine
 from ..spice.measure import Edge, NotCrossed
-from .checks import REFUSED_RATIO, check_models
+from ..checks import REFUSED_RATIO, check_models
 from .measurement import Comparison, compare, measure
 from .points import by_load
 

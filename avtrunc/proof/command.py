@@ -16,7 +16,7 @@ from . import pending as pending_list
 from .bench import Bench
 from .decks import Decks
 from .holding import measure_holding
-from .checks import figures
+from ..checks import figures
 from .models import NAMES, kinds as model_kinds
 from .points import extend, grid_points, outside_grid, stress_points
 from .records import summarise, table, write_csv

@@ -121,7 +121,7 @@ def reduce_prima_nets(nets, settings, blocks):
     """PRIMA model of every net, each checked for DC leakage and unstable poles."""
     import numpy
 
-    from ..proof.checks import LEAK_OHMS, ModelCheck, unstable_count
+    from ..checks import LEAK_OHMS, ModelCheck, unstable_count
     from . import prima
 
     from ..parasitics.network import join

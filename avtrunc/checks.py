@@ -10,9 +10,9 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from ..errors import SimulationError
-from ..parasitics.network import port_nodes
-from ..spice import engine
+from .errors import SimulationError
+from .parasitics.network import port_nodes
+from .spice import engine
 
 LEAK_OHMS = 1e9
 STABILITY = 1e-9
