@@ -263,6 +263,11 @@ def load(path=None):
     if not isinstance(port_load, number) or port_load <= 0:
         raise InputError(path, line_of(path, "[reduce]") or line_of(path, "port_load_ff"),
                          "[reduce] needs port_load_ff, a load above zero in fF")
+    share = reduce.get("coupled_pi_max_share")
+    if isinstance(share, bool) or not isinstance(share, number) or not 0 <= share <= 1:
+        raise InputError(path, line_of(path, "coupled_pi_max_share") or line_of(path, "[reduce]"),
+                         "[reduce] needs coupled_pi_max_share, a coupling share from 0 to 1")
+    reduce["coupled_pi_max_share"] = float(share)
 
     table = data.get("prima", {})
     where = line_of(path, "[prima]")

@@ -11,7 +11,9 @@ in ``signoff/pending``.
 
 The R rows come from the first reading of the plan and the C rows from the second. The D rows
 were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, by using the
-command line as a new user would, and in the proof runs of the same issue.
+command line as a new user would, and in the proof runs of the same issue. The E rows come from
+the third reading of the plan, after a routed design showed that ``avtrunc reduce`` stopped at
+its first coupled net.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +229,43 @@ command line as a new user would, and in the proof runs of the same issue.
        lumped RC only. The metal comparison still holds, within 0.3 % in C and 5.5 % in R (the
        via stacks add 36 Ω)
      - ``tests/test_magic.py``; ``tests/cases/magic_metal3_wire/metal_comparison.md``
+   * - E1
+     - A routed design would get the coupled pi that the proof lists as failing. A routed gcd has
+       427 coupled nets among its 430, and coupled_metal2_1mm, the only coupled case proven, misses
+       with the held pi in all 16 of its rows, by 28 % in delay behind inv_1 at ss_0p675V_125C.
+       Grounding an aggressor driven from a port would time two equal wires 1.7 times apart
+     - high
+     - ``avtrunc reduce`` writes a coupled net as a held pi only where its coupling share is at
+       most ``[reduce] coupled_pi_max_share``. That limit is the share of a coupled case whose pi
+       passes behind every proof driver, and it stays 0 until one does. Every other coupled net,
+       and every net with an aggressor driven by a top-level input port, is passed through as its
+       ``*D_NET`` and counted
+     - ``tests/test_reduce_held.py`` (the share rule just past its limit both ways, and the pass-through
+       of an aggressor driven from a port), ``tests/test_design.py`` (OpenSTA accepts the reduced
+       counter design). A second pair at the design's 90th-percentile share waits in
+       ``unbuilt:case:coupled_metal2_1mm_spaced``
+   * - E2
+     - Reduce and the OpenSTA acceptance could not run at the low-supply corners. A sink's pin
+       capacitance comes from the corner's Liberty, and the kit ships none at 0.75 V and 0.675 V,
+       while our own Liberty holds only six cells
+     - high
+     - At those corners the sink pin capacitance is to be measured in ngspice as charge over
+       swing. A design's OpenSTA acceptance runs at the two kit corners
+     - Not built yet, ``unbuilt:reduce:low-supply-pins``
+   * - E3
+     - The CI budget did not close. Its sums came to 53 min for Release 1 and about 68 min with
+       Release 2, against 45 min
+     - high
+     - ``make proof`` runs the nine configured points, and only a miss of a written model becomes a
+       stress point, the worst for each model, net and driver. Release 2 models are played back in
+       CI behind one driver at two corners. Each item has one budget, and all of them stand in one
+       table
+     - Not built yet, along with the four other drivers and the CI sample, in the
+       ``unbuilt:proof-driver:*`` rows
+   * - E4
+     - A diagonal CI sample missed where the errors sit. Of the 192 worst figures in the proof
+       report, 82 lie off the diagonal, most of them at the lightest load
+     - medium
+     - The CI sample takes the lightest-load interval at the first, middle and last slew interval,
+       and the fastest slew at the heaviest load. These points hold 173 of the 192
+     - Not built yet, along with the CI sample, in the ``unbuilt:proof-driver:*`` rows

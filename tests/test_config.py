@@ -73,6 +73,7 @@ def test_receiver_stress_and_reduce_settings():
     assert [(s.name, s.driver, s.case) for s in cfg.stress] == [("heavy_sinks", "sg13g2_buf_8", "tree_metal2_4sinks")]
     assert cfg.stress[0].sink_load == pytest.approx(1.85903e-12, rel=1e-6, abs=0)
     assert cfg.reduce["port_load_ff"] == 10.0
+    assert cfg.reduce["coupled_pi_max_share"] == 0.0
     assert [c.liberty is not None for c in cfg.corners] == [c.kit_tables for c in cfg.corners]
 
 
@@ -83,6 +84,10 @@ def test_receiver_stress_and_reduce_settings():
     ("slew_ns = 0.0423882", "slew_ns = 0", "needs a positive slew"),
     ("port_load_ff = 10.0", "port_load_ff = 0", "port_load_ff, a load above zero"),
     ("port_load_ff = 10.0", "port_load_ff = \"ten\"", "port_load_ff, a load above zero"),
+    ("coupled_pi_max_share = 0.0", "coupled_pi_max_share = -0.01", "coupled_pi_max_share, a coupling share"),
+    ("coupled_pi_max_share = 0.0", "coupled_pi_max_share = 1.01", "coupled_pi_max_share, a coupling share"),
+    ("coupled_pi_max_share = 0.0", "coupled_pi_max_share = true", "coupled_pi_max_share, a coupling share"),
+    ("coupled_pi_max_share = 0.0\n", "\n", "coupled_pi_max_share, a coupling share"),
     ('cell = "sg13g2_inv_1"', 'cell = "nokit_inv_1"', "receiver nokit_inv_1 has no [driver.nokit_inv_1] arc"),
     ("pin_time_points = 2000", "pin_time_points = 9", "10 or more time points"),
     ("pin_window_ns = 2.0", "pin_window_ns = 0.0", "positive slew and window"),

@@ -88,8 +88,10 @@ def test_a_coupling_listed_twice_must_agree(tmp_path):
     bad = tmp_path / "coupled.spef"
     bad.write_text("\n".join(lines))
     nets = read_spef(bad)
-    with pytest.raises(InputError, match=r"coupling agg:Z to drv:Z is 2\.5e-15 F here"):
+    with pytest.raises(InputError, match=r"coupling agg:Z to drv:Z is 2\.5 fF here and 2\.31531 fF in net "
+                                         r"coupled_metal2_1mm \(line \d+\)") as caught:
         join(nets[0], nets)
+    assert (caught.value.path, caught.value.line) == (str(bad), number + 1)
 
 
 def test_a_net_without_coupling_is_its_own():
@@ -261,13 +263,15 @@ def test_aggressor_pins_need_a_held_state():
 
 # avtrunc reduce
 
-def test_reduce_writes_no_pi_for_a_coupled_net(tmp_path, capsys):
+def test_reduce_passes_the_pair_through(tmp_path, capsys):
+    # the pair's pi misses in both held states, so the share limit of 0 keeps both nets detailed
     out = tmp_path / "pi.spef"
-    code = cli.main(["reduce", str(SPEF), "--out", str(out)])
-    err = capsys.readouterr().err
-    assert code != 0
-    assert f"{SPEF}:17: net coupled_metal2_1mm: is coupled to another net" in err
-    assert not out.exists()
+    assert cli.main(["reduce", str(SPEF), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "coupled_metal2_1mm: passed through as its *D_NET, coupling share 0.858 above 0"
+    assert "2 passed through (2 with coupling share above 0" in printed[-2]
+    assert [net.name for net in read_spef(out)] == ["coupled_metal2_1mm", "coupled_metal2_1mm_aggressor"]
+    assert "*R_NET" not in out.read_text()
 
 
 def test_reduce_prima_keeps_the_aggressor_pins(tmp_path, capsys):

@@ -304,3 +304,15 @@ def test_near_capacitance_past_round_off_is_refused(monkeypatch):
                         lambda net, loads: DriverMoments((1e-14, -1.00000001e-26, 1e-38), {}))
     with pytest.raises(InputError, match="no valid pi model"):
         fit_pi(ladder(5, 50.0, 5e-15), {})
+
+
+def test_sink_with_nothing_behind_it_has_no_delay():
+    # bare:A hangs off the driver by 50 ohm with no capacitance at or behind it, so no current
+    # flows in its resistor and every moment of its transfer is exactly 0
+    net = Net("split", "a:Z", ["bare:A", "far:A"],
+              resistors=[("a:Z", "bare:A", 50.0), ("a:Z", "far:A", 100.0)],
+              capacitors=[("far:A", 10e-15)], source=SOURCE)
+    assert driver_moments(net, {}).transfers["bare:A"][0] == 0.0
+    model = fit_pi(net, {})
+    assert model.elmore["bare:A"] == 0.0
+    assert model.elmore["far:A"] == pytest.approx(1e-12, rel=1e-12, abs=0)

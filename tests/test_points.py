@@ -2,7 +2,8 @@
 import pytest
 
 from avtrunc import config, liberty
-from avtrunc.proof.points import Point, extend, grid_points, middles, offset, stress_points
+from avtrunc.parasitics.network import Net
+from avtrunc.proof.points import Point, extend, grid_points, middles, offset, outside_grid, stress_points
 
 
 def test_middles_are_geometric():
@@ -65,7 +66,6 @@ def test_grid_points_refuse_a_point_near_the_grid(monkeypatch):
 
 def test_stress_points_of_one_driver_and_net():
     from avtrunc.config import StressPoint
-    from avtrunc.parasitics.network import Net
     net = Net("tree", "d:Z", ["a:A", "b:A", "c:A"])
     stress = [StressPoint("heavy", "sg13g2_buf_8", "tree", 4e-11, 1e-12),
               StressPoint("other", "sg13g2_inv_1", "tree", 4e-11, 1e-12),
@@ -73,3 +73,14 @@ def test_stress_points_of_one_driver_and_net():
     found = stress_points(stress, "sg13g2_buf_8", net)
     assert found == [Point(4e-11, 3e-12, "heavy")]
     assert found[0].sink_load(net) == pytest.approx(1e-12, rel=1e-6, abs=0)
+
+
+def test_whole_load_on_the_last_grid_load_lies_inside():
+    # wire 0.4 pF, receivers 1 pF and two pins of 50 fF sum to 1.5 pF without round-off
+    net = Net("pair", "d:Z", ["a:A", "b:A"])
+    slews, loads = [1e-11, 4e-8], [1e-15, 1.5e-12]
+    point = Point(2e-10, 1e-12)
+    assert 0.4e-12 + 1e-12 + 2 * 50e-15 == loads[-1]
+    assert outside_grid(net, 0.4e-12, point, 50e-15, [], slews, loads) == []
+    past = outside_grid(net, 0.401e-12, point, 50e-15, [], slews, loads)
+    assert len(past) == 1 and "whole load 1.501 pF" in past[0]

@@ -29,12 +29,18 @@ def test_every_net_written_with_its_pins(tmp_path, capsys):
     assert code == 0
     assert out.read_text().startswith("* PRIMA models written by avtrunc reduce")
     found = dict(subckts(out))
-    nets = read_spef(FLOPS)
-    assert len(found) == len(nets)
-    for net in nets:
-        pins = [pins for name, pins in found.items() if name == port_nodes([net.name])[0]]
-        assert pins == [" ".join(port_nodes(net.ports))]
+    nets = {net.name: net for net in read_spef(FLOPS)}
+
+    # count[3] couples to out, so out's pins follow count[3]'s in one model
+    assert len(found) == len(nets) - 1
+    for name, net in nets.items():
+        if name == "out":
+            continue
+        expected = net.ports + (nets["out"].ports if name == r"count\[3\]" else [])
+        assert found[port_nodes([name])[0]] == " ".join(port_nodes(expected))
     assert "dc_leak_ratio" in printed and "m=" not in out.read_text()
+    assert printed.splitlines()[-2] == ("summary: 6 nets reduced in 5 PRIMA models (1 of them as aggressors kept "
+                                        "with their victim), 0 couplings grounded")
 
 
 def test_blocks_option_sets_the_order(tmp_path, capsys):

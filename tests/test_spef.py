@@ -253,10 +253,14 @@ def test_rnet_cut_off(tmp_path):
     expect_error(path, 17, "net n1 has no *END", reader=read_rnet)
 
 
-def test_detailed_reader_refuses_reduced_net(tmp_path):
+def test_detailed_reader_passes_over_reduced_nets(tmp_path):
+    # avtrunc reduce writes pi nets and passed-through nets in one file, and each reader takes its own kind
     path = tmp_path / "pi.spef"
     write_rnet(path, NETS[:1])
-    expect_error(path, 17, "unknown keyword *R_NET")
+    expect_error(path, 24, "no *D_NET in the file")
+    cut = tmp_path / "cut.spef"
+    cut.write_text(path.read_text().replace("*END", ""))
+    expect_error(cut, 17, "has no *END")
 
 
 # OpenSTA Tcl

@@ -2,7 +2,10 @@ from dataclasses import dataclass, field
 
 import networkx
 
-from ..errors import net_error
+from ..errors import InputError, locate, net_error
+
+# relative agreement of a coupling listed by both of its nets
+COUPLING_MATCH = 1e-9
 
 
 @dataclass
@@ -27,6 +30,8 @@ class Net:
     pin_lines: dict = field(default_factory=dict)      # pin -> SPEF line of its *CONN entry
     quiet: dict = field(default_factory=dict)          # aggressor driver pin -> its sink pins
     held: object = None                                # Held state of the aggressors, where chosen
+    directions: dict = field(default_factory=dict)     # pin -> I, O or B from its *CONN entry
+    coupling_lines: list = field(default_factory=list)  # SPEF line of each coupling, where read
 
     @property
     def ports(self):
@@ -81,6 +86,11 @@ class Net:
     def total_resistance(self):
         return sum(value for _, _, value in self.resistors)
 
+    def coupling_share(self):
+        """Coupling over the net's own capacitance, pins' loads left out."""
+        total = self.total_capacitance()
+        return self.coupling_capacitance() / total if total > 0 else 0.0
+
 
 def base_name(name):
     """A net's own name, without the held state that a proof adds to it."""
@@ -91,7 +101,9 @@ def base_name(name):
 class Held:
     """A quiet aggressor state: each aggressor driver's cell holds its pin at one rail.
 
-    ohms gives the small-signal resistance from each aggressor driver pin to its rail.
+    ohms gives the small-signal resistance from each aggressor driver pin to its rail. The proof
+    holds every aggressor with one cell in one state. avtrunc reduce holds each aggressor with
+    its own cell in its own lower-resistance state, and names neither here.
     """
 
     state: str                                         # held_low or held_high
@@ -99,31 +111,65 @@ class Held:
     ohms: dict
 
 
+def owners(nets):
+    """The net that holds each node, pins included."""
+    found = {}
+    for net in nets:
+        for node in net.nodes():
+            found[node] = net
+    return found
+
+
+def aggressors(victim, owner):
+    """The nets that the victim couples to, in the order of its couplings."""
+    found = []
+    for _, other, _ in victim.couplings:
+        net = owner.get(other)
+        if net is not None and net.name != victim.name and net not in found:
+            found.append(net)
+    return found
+
+
+def _coupling_line(net, index):
+    return net.coupling_lines[index] if index < len(net.coupling_lines) else None
+
+
+def check_couplings(nets):
+    """A coupling listed by two nets must give the same value in both."""
+    listed = {}
+    for net in nets:
+        for index, (node, other, value) in enumerate(net.couplings):
+            key = frozenset((node, other))
+            if key not in listed:
+                listed[key] = (net, index, value)
+                continue
+            first, first_index, first_value = listed[key]
+            if abs(first_value - value) > COUPLING_MATCH * max(abs(first_value), abs(value)):
+                at = _coupling_line(first, first_index)
+                raise InputError(locate(net.source, net.name)[0], _coupling_line(net, index) or locate(net.source, net.name)[1],
+                                 f"net {net.name}: coupling {node} to {other} is {value * 1e15:.6g} fF here and "
+                                 f"{first_value * 1e15:.6g} fF in net {first.name}" + (f" (line {at})" if at else ""))
+
+
 def join(victim, others):
-    """The victim with every net it couples to joined in as a quiet aggressor.
+    """The victim with every net of others that it couples to joined in as a quiet aggressor,
+    one level deep. An aggressor's couplings to a third net stay listed, and the stamp takes
+    their far node as a rail.
 
     A coupling listed by both nets must give the same value in both; it is stamped once.
     """
-    by_name = {net.name: net for net in others if net.name != victim.name}
-    owner = {}
-    for net in by_name.values():
-        for node in net.nodes():
-            owner[node] = net.name
-    needed = []
-    for _, other, _ in victim.couplings:
-        if other in owner and owner[other] not in needed:
-            needed.append(owner[other])
+    needed = aggressors(victim, owners(net for net in others if net.name != victim.name))
     if not needed:
         return victim
 
     joined = Net(victim.name, victim.driver, list(victim.sinks), list(victim.resistors),
                  list(victim.capacitors), [], list(victim.inductors), victim.source,
-                 dict(victim.cells), dict(victim.pin_lines))
+                 dict(victim.cells), dict(victim.pin_lines), directions=dict(victim.directions))
+    check_couplings([victim, *needed])
     pairs = {}
     for node, other, value in victim.couplings:
         pairs[frozenset((node, other))] = (node, other, value)
-    for name in needed:
-        aggressor = by_name[name]
+    for aggressor in needed:
         if aggressor.quiet:
             raise net_error(aggressor, "is already joined to another net")
         joined.quiet[aggressor.driver] = list(aggressor.sinks)
@@ -132,17 +178,17 @@ def join(victim, others):
         joined.inductors += aggressor.inductors
         joined.cells.update(aggressor.cells)
         joined.pin_lines.update(aggressor.pin_lines)
+        joined.directions.update(aggressor.directions)
         for node, other, value in aggressor.couplings:
-            key = frozenset((node, other))
-            if key in pairs:
-                listed = pairs[key][2]
-                if abs(listed - value) > 1e-9 * max(abs(listed), abs(value)):
-                    raise net_error(aggressor, f"coupling {node} to {other} is {value:.6g} F here "
-                                               f"and {listed:.6g} F in net {victim.name}")
-            else:
-                pairs[key] = (node, other, value)
+            pairs.setdefault(frozenset((node, other)), (node, other, value))
     joined.couplings = list(pairs.values())
     return joined
+
+
+def grounded_couplings(net):
+    """Couplings of a net whose far node is not in it, which the stamp takes as a rail."""
+    nodes = set(net.nodes())
+    return sum(1 for _, other, _ in net.couplings if other not in nodes)
 
 
 def unescape(name):

@@ -55,6 +55,14 @@ def span(cfg, driver, past):
         raise InputError(cfg.path, None, f"the grid of {driver} does not span the cases (R13): " + "; ".join(past))
 
 
+def strongest_hold(units, holding):
+    """Of one net's held states, the one whose aggressors are held through the least resistance.
+
+    An uncoupled net has a single unit and no holding resistance.
+    """
+    return min(units, key=lambda net: holding.get(net.name, 0.0))
+
+
 def main(argv=None):
     args = arguments(argv)
 
@@ -182,7 +190,7 @@ def main(argv=None):
             states.setdefault(net.base, []).append(net)
         passed = [units for units in states.values() if all(summary.worst[net.name].passes for net in units)]
         if kind.refit_per_load:
-            chosen = [min(units, key=lambda net: holding.get(net.name, 0.0)) for units in passed]
+            chosen = [strongest_hold(units, holding) for units in passed]
             models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks + net.quiet_sinks}, args.driver)
                       for net in chosen]
             written = bench.check(kind, models, ["written"] * len(models))

@@ -1,11 +1,13 @@
 import contextlib
 import math
 import os
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from ..checks import LEAK_OHMS, ModelCheck, unstable_count
 from ..cli import Parser
 from ..errors import InputError, locate, net_error
-from ..parasitics.network import unescape
+from ..parasitics.network import Held, aggressors, check_couplings, grounded_couplings, join, owners, unescape
 from ..parasitics.spef import split_pin
 
 
@@ -118,32 +120,87 @@ def write_both(out, write_spef, write_tcl):
 
 
 def reduce_prima_nets(nets, settings, blocks):
-    """PRIMA model of every net, each checked for DC leakage and unstable poles."""
+    """PRIMA model of every net, each checked for DC leakage and unstable poles.
+
+    A coupled net is reduced once with the nets it couples to that no earlier model holds, and
+    their pins stay ports. Couplings to nets already written, to a third net and to a net that
+    the file does not hold are taken to ground.
+    """
     import numpy
 
-    from ..checks import LEAK_OHMS, ModelCheck, unstable_count
     from . import prima
 
-    from ..parasitics.network import join
-
-    models, report, joined = [], [], set()
-    for net in nets:
-        if net.name in joined:
-            continue
-        # a coupled net is reduced once with its aggressors, whose pins stay ports
-        net = join(net, nets)
-        joined.update(other.name for other in nets if other.driver in net.quiet)
+    models, report, grounded = [], [], 0
+    left = list(nets)
+    while left:
+        net = join(left[0], left)
+        taken = {net.name} | {other.name for other in left if other.driver in net.quiet}
+        left = [other for other in left if other.name not in taken]
+        grounded += grounded_couplings(net)
         model = prima.reduce_prima(net, blocks or settings.prima.blocks_for(net.name), settings.prima.deflation)
+
         # port current with every pin at 1 V, over that of a 1 GΩ leak at 1 V
         leak = float(numpy.max(numpy.abs(prima.admittance(model, 0.0) @ numpy.ones(len(model.ports))))) * LEAK_OHMS
         check = ModelCheck("prima", net.name, "", leak, unstable_count(prima.poles(model)))
         if not check.passes:
             raise net_error(net, f"the PRIMA model fails its checks ({check.reason()}) and is not written")
-        models.append(model)
+        models.append((model, len(taken)))
         report.append(f"{net.name}: PRIMA, {model.blocks} blocks, {model.states} reduced nodes, "
                       f"{model.deflated} columns deflated, dc_leak_ratio {leak:.3g}"
                       + (f", aggressor pins {' '.join(net.quiet_pins)} kept as ports" if net.quiet else ""))
-    return models, report
+    count = sum(size for _, size in models)
+    summary = (f"summary: {count} nets reduced in {len(models)} PRIMA models "
+               f"({count - len(models)} of them as aggressors kept with their victim), {grounded} couplings grounded")
+    return [model for model, _ in models], report, summary
+
+
+@dataclass
+class Plan:
+    """What reduce writes for one net: a pi, or the net itself with the reason."""
+
+    net: object
+    passed: str = ""                  # reason the net is passed through, or "" for a pi
+    aggressors: list = field(default_factory=list)
+
+
+def plan_nets(spef, nets, library, max_share):
+    """A pi for every uncoupled net and every coupled net held within the share limit.
+
+    Any other coupled net is passed through, as is a net with an aggressor driven by a top-level
+    port, since no cell holds that aggressor.
+    """
+    owner = owners(nets)
+    plans = []
+    for net in nets:
+        if not net.couplings:
+            plans.append(Plan(net))
+            continue
+        if net.coupling_share() > max_share:
+            plans.append(Plan(net, SHARE))
+            continue
+        found = aggressors(net, owner)
+        if any(driver_cell(spef, aggressor, library) is None for aggressor in found):
+            plans.append(Plan(net, PORT))
+            continue
+        plans.append(Plan(net, "", found))
+    return plans
+
+
+def held_net(spef, plan, nets, holds, library, sink_ff, port_ff):
+    """The victim joined with its aggressors, each held through its own cell's lower resistance."""
+    from ..liberty.holding import lower_hold
+
+    joined = join(plan.net, nets)
+    ohms = {aggressor.driver: lower_hold(holds[aggressor.cells[aggressor.driver], _cell_pin(aggressor.driver)]).ohms
+            for aggressor in plan.aggressors}
+    loads = {}
+    for aggressor in plan.aggressors:
+        loads.update(sink_loads(spef, aggressor, library, sink_ff, port_ff))
+    return replace(joined, held=Held("lower_resistance", "", ohms)), loads
+
+
+SHARE = "share"
+PORT = "port"
 
 
 def main(argv=None):
@@ -158,6 +215,7 @@ def main(argv=None):
     parser.add_argument("--sink-ff", type=float, help="load of every cell pin sink, fF, instead of its Liberty capacitance")
     parser.add_argument("--port-ff", type=float, help="load of every top-level output port, fF (default: [reduce] port_load_ff)")
     parser.add_argument("--config", help="configuration file (default: config/avtrunc.toml)")
+    parser.add_argument("--cache", default="build", help="folder whose cache/ holds the ngspice results (default: build)")
     args = parser.parse_args(argv)
     _positive(parser, "--sink-ff", args.sink_ff)
     _positive(parser, "--port-ff", args.port_ff)
@@ -176,43 +234,82 @@ def main(argv=None):
 
     settings = config.load(args.config)
     corner = settings.corner(args.corner) if args.corner else settings.corners[0]
+    nets = read_spef(args.spef)
+    check_couplings(nets)
 
     if args.method == "prima":
         from ..parasitics.network import spice_node
         from ..realize.subckt import prima_subckt
 
-        models, report = reduce_prima_nets(read_spef(args.spef), settings, args.blocks)
+        models, report, summary = reduce_prima_nets(nets, settings, args.blocks)
         text = f"* PRIMA models written by avtrunc reduce from {args.spef}\n" + "".join(
             prima_subckt(model, spice_node(model.net)) for model in models)
         write_files([(out, lambda path: path.write_text(text))])
         print("\n".join(report))
+        print(summary)
         print(f"wrote {out}")
         return 0
 
     port_ff = args.port_ff if args.port_ff is not None else settings.reduce["port_load_ff"]
+    max_share = settings.reduce["coupled_pi_max_share"]
     library = read_library(args.liberty or kit_liberty(corner))
+    plans = plan_nets(args.spef, nets, library, max_share)
+
+    # holding resistance of every aggressor's driver, measured once a cell pin
+    requests = sorted({(aggressor.cells[aggressor.driver], _cell_pin(aggressor.driver))
+                       for plan in plans for aggressor in plan.aggressors})
+    holds = {}
+    if requests:
+        from ..liberty.holding import measure_holds
+
+        holds = measure_holds(requests, corner, library, root=args.cache, seed=settings.seeds.get("ngspice", 1))
 
     # everything is read and fitted before the first file is written
-    reduced, report = [], []
-    for net in read_spef(args.spef):
-        if net.couplings:
-            # An ideal rail in place of the aggressor's holding cell can make the victim twice as slow.
-            raise net_error(net, "is coupled to another net, and avtrunc reduce does not measure the aggressor's "
-                                 "holding resistance that its pi needs; reduce it with --method prima")
+    reduced, detailed, report = [], [], []
+    grounded = 0
+    for plan in plans:
+        net = plan.net
+        if plan.passed:
+            detailed.append(net)
+            why = (f"coupling share {net.coupling_share():.3f} above {max_share:g}" if plan.passed == SHARE
+                   else "an aggressor is driven by a top-level port")
+            report.append(f"{net.name}: passed through as its *D_NET, {why}")
+            continue
         cell = driver_cell(args.spef, net, library)
         loads = sink_loads(args.spef, net, library, args.sink_ff, port_ff)
+        if plan.aggressors:
+            net, aggressor_loads = held_net(args.spef, plan, nets, holds, library, args.sink_ff, port_ff)
+            loads.update(aggressor_loads)
+            grounded += grounded_couplings(net)
         model = fit_pi(net, loads, cell=cell or net.driver)
         for value, what in ((model.c_near, "C2"), (model.r, "R1"), (model.c_far, "C1")):
             if not (math.isfinite(value) and value >= 0):
                 raise net_error(net, f"the fitted pi has {what} = {value:.6g}, which cannot be written")
         reduced.append(model.to_reduced())
         source = f"cell {cell}" if cell else f"port {net.driver}"
+        held = ""
+        if plan.aggressors:
+            held = ", held " + " ".join(f"{pin} {ohms:.1f} ohm" for pin, ohms in net.held.ohms.items())
         report.append(f"{net.name}: C2 {model.c_near * 1e15:.2f} fF, R1 {model.r:.1f} ohm, "
-                      f"C1 {model.c_far * 1e15:.2f} fF, {source}")
+                      f"C1 {model.c_far * 1e15:.2f} fF, {source}{held}")
 
-    notes = [f"from {args.spef}", f"corner {corner.name}, pin loads from {library.path}"]
-    tcl = write_both(out, lambda path: write_rnet(path, reduced, header_lines=notes),
+    held_pi = sum(1 for plan in plans if plan.aggressors)
+    held_aggressors = len({aggressor.name for plan in plans for aggressor in plan.aggressors})
+    by_share = sum(1 for plan in plans if plan.passed == SHARE)
+    by_port = sum(1 for plan in plans if plan.passed == PORT)
+    summary = (f"summary: {len(reduced)} nets reduced ({len(reduced) - held_pi} uncoupled, {held_pi} held), "
+               f"{len(detailed)} passed through ({by_share} with coupling share above {max_share:g}, {by_port} with a "
+               f"port-driven aggressor), {held_aggressors} aggressors held by a measured resistance, "
+               f"{grounded} couplings grounded")
+
+    notes = [f"from {args.spef}", f"corner {corner.name}, pin loads from {library.path}",
+             f"{len(detailed)} coupled nets passed through as *D_NET"]
+    tcl = write_both(out, lambda path: write_rnet(path, reduced, header_lines=notes, detailed=detailed),
                      lambda path: write_pi_tcl(path, reduced, library.header))
     print("\n".join(report))
+    if requests:
+        print(f"holding resistance of {len(requests)} cell pins at {corner.name}: "
+              f"{holds.simulated} ngspice runs, {holds.cached} from the cache")
+    print(summary)
     print(f"wrote {out} and {tcl}")
     return 0

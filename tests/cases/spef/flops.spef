@@ -68,7 +68,7 @@
 1 *8:1 0.004
 2 *8:2 0.006
 3 *8:3 0.003
-4 *8:2 0.001
+4 *8:2 *5:1 0.001
 *RES
 1 *7:Q *8:1 40
 2 *8:1 *8:2 120
@@ -83,7 +83,7 @@
 *P *5 O
 *CAP
 1 *5:1 0.005
-2 *5:1 0.001
+2 *8:2 *5:1 0.001
 *RES
 1 *9:Y *5:1 60
 2 *5:1 *5 45
