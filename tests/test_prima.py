@@ -121,6 +121,82 @@ def test_one_section_is_exact_with_one_block():
         assert prima.admittance(model, s)[0, 0] == pytest.approx(s * c / (1 + s * r * c), rel=1e-12, abs=0)
 
 
+# pins facing inner nodes
+
+def facing_lines(sections=30):
+    """A victim and a quiet aggressor side by side, each driver pin and the victim's far sink
+    over an inner node of the other line, and a stub sink tv:A that faces only a rail."""
+    victim = [f"v:{k}" for k in range(1, sections + 1)]
+    aggressor = [f"a:{k}" for k in range(1, sections + 1)]
+    resistors = [("v:7", "tv:A", 12.0)]
+    for driver, sink, inner, ohms in (("dv:Z", "sv:A", victim, 31.0), ("da:Z", "sa:A", aggressor, 47.0)):
+        chain = [driver, *inner, sink]
+        resistors += [(chain[k], chain[k + 1], ohms * (1 + 0.13 * k)) for k in range(len(chain) - 1)]
+    capacitors = [(node, (2 + 0.3 * k) * 1e-15) for k, node in enumerate(victim + aggressor)]
+    couplings = [(victim[k], aggressor[k], 1.5e-15) for k in range(2, sections - 2)]
+    couplings += [("dv:Z", "a:4", 0.8e-15), ("da:Z", "v:3", 0.6e-15), ("sv:A", f"a:{sections - 3}", 1.1e-15),
+                  ("tv:A", "rail:1", 0.4e-15)]
+    return Net("v", "dv:Z", ["sv:A", "tv:A"], resistors, capacitors, couplings, source=SOURCE,
+               quiet={"da:Z": ["sa:A"]})
+
+
+def hairpin(sections=24):
+    """One wire folded back on itself, both pins over inner nodes of the other leg."""
+    chain = ["d:Z", *[f"w:{k}" for k in range(1, sections + 1)], "s:A"]
+    resistors = [(chain[k], chain[k + 1], 20.0 + 3.0 * (k % 5)) for k in range(len(chain) - 1)]
+    capacitors = [(node, (1.5 + 0.2 * (k % 7)) * 1e-15) for k, node in enumerate(chain[1:-1])]
+    couplings = [(f"w:{k}", f"w:{sections + 1 - k}", 0.9e-15) for k in range(3, sections // 2 - 1)]
+    couplings += [("s:A", "w:3", 0.7e-15), ("d:Z", f"w:{sections - 2}", 0.5e-15)]
+    return Net("w", "d:Z", ["s:A"], resistors, capacitors, couplings, source=SOURCE)
+
+
+def moment_errors(net, model, count):
+    full = port_moments(stamp(net), count)
+    reduced = port_moments(prima.model_system(model), count)
+    return [numpy.abs(got - want).max() / numpy.abs(want).max() for got, want in zip(reduced, full)]
+
+
+@pytest.mark.parametrize("make", [facing_lines, hairpin])
+@pytest.mark.parametrize("blocks", [1, 2, 3])
+def test_pins_facing_inner_nodes_match_moments_0_to_2q_minus_1(make, blocks):
+    net = make()
+    _, _, _, _, _, _, C_ip, _ = stamp(net).split()
+    assert C_ip.nnz
+    model = prima.reduce_prima(net, blocks)
+    errors = moment_errors(net, model, 2 * blocks + 1)
+    assert max(errors[:-1]) <= 1e-9
+    # moment 2q lies beyond what q blocks can match
+    assert errors[-1] > 1e-7
+
+    for matrix in (model.G, model.C):
+        assert numpy.array_equal(matrix, matrix.T)
+        values = numpy.linalg.eigvalsh(matrix)
+        assert values.min() >= -1e-12 * values.max()
+    ones = numpy.ones(len(model.ports))
+    current = prima.admittance(model, 0.0) @ ones
+    assert numpy.abs(current).max() <= 1e-14 * numpy.abs(model.G).max()
+
+
+def test_each_pin_facing_an_inner_node_adds_one_column():
+    # dv:Z, sv:A and da:Z face inner nodes; tv:A faces a rail and sa:A nothing, so they add no
+    # column and none is deflated
+    net = facing_lines()
+    one = prima.reduce_prima(net, 1)
+    assert one.deflated == 0
+    assert one.states == len(net.pins) + 3
+    two = prima.reduce_prima(net, 2)
+    assert two.deflated == 0
+    assert two.states == 2 * (len(net.pins) + 3)
+
+
+@pytest.mark.parametrize("make", [facing_lines, hairpin])
+def test_reduced_nodes_still_follow_the_rail(make):
+    model = prima.reduce_prima(make(), 3)
+    assert numpy.abs(model.G @ numpy.ones(model.G.shape[0])).max() <= 1e-14 * numpy.abs(model.G).max()
+    text = prima_subckt(model, "facing_prima")
+    assert not re.search(r"^R\S* \S+ 0 ", text, re.M)
+
+
 # deflation
 
 def two_sinks_at_one_point():

@@ -158,7 +158,11 @@ def join(victim, others):
 
     A coupling listed by both nets must give the same value in both; it is stamped once.
     """
-    needed = aggressors(victim, owners(net for net in others if net.name != victim.name))
+    return join_aggressors(victim, aggressors(victim, owners(net for net in others if net.name != victim.name)))
+
+
+def join_aggressors(victim, needed):
+    """The victim with each net of needed joined in as a quiet aggressor."""
     if not needed:
         return victim
 

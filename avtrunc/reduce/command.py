@@ -7,7 +7,8 @@ from pathlib import Path
 from ..checks import LEAK_OHMS, ModelCheck, unstable_count
 from ..cli import Parser
 from ..errors import InputError, locate, net_error
-from ..parasitics.network import Held, aggressors, check_couplings, grounded_couplings, join, owners, unescape
+from ..parasitics.network import (Held, aggressors, check_couplings, grounded_couplings, join_aggressors, owners,
+                                  unescape)
 from ..parasitics.spef import split_pin
 
 
@@ -131,11 +132,14 @@ def reduce_prima_nets(nets, settings, blocks):
     from . import prima
 
     models, report, grounded = [], [], 0
-    left = list(nets)
-    while left:
-        net = join(left[0], left)
-        taken = {net.name} | {other.name for other in left if other.driver in net.quiet}
-        left = [other for other in left if other.name not in taken]
+    owner = owners(nets)
+    taken = set()
+    for victim in nets:
+        if victim.name in taken:
+            continue
+        found = [net for net in aggressors(victim, owner) if net.name not in taken]
+        net = join_aggressors(victim, found)
+        taken.update([victim.name, *(other.name for other in found)])
         grounded += grounded_couplings(net)
         model = prima.reduce_prima(net, blocks or settings.prima.blocks_for(net.name), settings.prima.deflation)
 
@@ -144,7 +148,7 @@ def reduce_prima_nets(nets, settings, blocks):
         check = ModelCheck("prima", net.name, "", leak, unstable_count(prima.poles(model)))
         if not check.passes:
             raise net_error(net, f"the PRIMA model fails its checks ({check.reason()}) and is not written")
-        models.append((model, len(taken)))
+        models.append((model, 1 + len(found)))
         report.append(f"{net.name}: PRIMA, {model.blocks} blocks, {model.states} reduced nodes, "
                       f"{model.deflated} columns deflated, dc_leak_ratio {leak:.3g}"
                       + (f", aggressor pins {' '.join(net.quiet_pins)} kept as ports" if net.quiet else ""))
@@ -186,11 +190,11 @@ def plan_nets(spef, nets, library, max_share):
     return plans
 
 
-def held_net(spef, plan, nets, holds, library, sink_ff, port_ff):
+def held_net(spef, plan, holds, library, sink_ff, port_ff):
     """The victim joined with its aggressors, each held through its own cell's lower resistance."""
     from ..liberty.holding import lower_hold
 
-    joined = join(plan.net, nets)
+    joined = join_aggressors(plan.net, plan.aggressors)
     ohms = {aggressor.driver: lower_hold(holds[aggressor.cells[aggressor.driver], _cell_pin(aggressor.driver)]).ohms
             for aggressor in plan.aggressors}
     loads = {}
@@ -278,7 +282,7 @@ def main(argv=None):
         cell = driver_cell(args.spef, net, library)
         loads = sink_loads(args.spef, net, library, args.sink_ff, port_ff)
         if plan.aggressors:
-            net, aggressor_loads = held_net(args.spef, plan, nets, holds, library, args.sink_ff, port_ff)
+            net, aggressor_loads = held_net(args.spef, plan, holds, library, args.sink_ff, port_ff)
             loads.update(aggressor_loads)
             grounded += grounded_couplings(net)
         model = fit_pi(net, loads, cell=cell or net.driver)

@@ -1,9 +1,14 @@
 """PRIMA with the ports kept as nodes, after the Wavelet-Based Passivity Preserving paper, Section 2.1.
 
 The ports are driven by voltage and only the internal nodes are projected: V = diag(I, V_i), with
-V_i an orthonormal basis of the block Krylov space of G_ii⁻¹C_ii started from G_ii⁻¹G_ip. The first
-block is the DC solution, so Y(0) is exact, and q blocks match 2q moments of Y(s) because G and C
-are symmetric. Congruence keeps G and C symmetric and positive semi-definite, so the model is passive.
+V_i an orthonormal basis of the block Krylov space of G_ii⁻¹C_ii started from G_ii⁻¹[G_ip C_ip].
+The inner voltages are x = −(G_ii + sC_ii)⁻¹(G_ip + sC_ip)v_p = Σ sᵏXₖ with X₀ = −G_ii⁻¹G_ip,
+X₁ = −G_ii⁻¹(C_ii X₀ + C_ip) and Xₖ = −G_ii⁻¹C_ii Xₖ₋₁ after that, so q blocks span X₀ .. X_(q−1).
+A pin with capacitance to an inner node needs its C_ip column in the start for X₁; a pin without
+adds nothing and is left out. The DC solution leads the first block, so Y(0) is exact, and q
+blocks match Y(s) moments 0 to 2q−1 because G and C are symmetric. Each block has one column per
+pin and one per pin with capacitance to an inner node, less any deflated. Congruence keeps G and C
+symmetric and positive semi-definite, so the model is passive.
 """
 
 from dataclasses import dataclass, field
@@ -33,7 +38,7 @@ class PrimaModel:
     sinks: list
     G: numpy.ndarray
     C: numpy.ndarray
-    blocks: int
+    blocks: int                                       # Krylov blocks asked for
     deflated: int = 0
     cell: str = ""
     source: str = ""
@@ -86,6 +91,25 @@ def block_arnoldi(solve, C_ii, start, blocks, tolerance=DEFLATION):
     return basis, deflated
 
 
+def starting_block(solve, G_ip, C_ip):
+    """G_ii⁻¹[G_ip C_ip] with solve(b) = G_ii⁻¹b, keeping only the columns of C_ip that are not zero.
+
+    The DC columns come first, so rail_basis finds the all-ones vector in the first block.
+    """
+    dc = solve(G_ip.toarray())
+    coupled = numpy.flatnonzero(numpy.asarray(abs(C_ip).sum(axis=0)).ravel())
+    if coupled.size == 0:
+        return dc
+    charge = solve(C_ip[:, coupled].toarray())
+    # Scale the C_ip part to the largest DC column. Its columns are in seconds against plain
+    # numbers, so deflation would otherwise drop every one of them.
+    largest_dc = numpy.linalg.norm(dc, axis=0).max()
+    largest_charge = numpy.linalg.norm(charge, axis=0).max()
+    if largest_dc > 0.0 and largest_charge > 0.0:
+        charge *= largest_dc / largest_charge
+    return numpy.hstack((dc, charge))
+
+
 def rail_basis(basis):
     """The same span with columns that sum to the all-ones vector, where it lies in the span.
 
@@ -127,16 +151,13 @@ def reduce_prima(net, blocks, tolerance=DEFLATION, cell=""):
         raise net_error(net, f"PRIMA needs a whole number of blocks of at least 1, not {blocks!r}")
     system = stamp(net)
     _, _, Gip, Gii, _, _, Cip, Cii = system.split()
-    if Cip.nnz:
-        # A pin coupled to an inner node would need G_ii⁻¹C_ip in the second block to keep
-        # 2q moments. Pins of our coupled cases face pins, so C_ip stays empty there.
-        raise net_error(net, "PRIMA here needs no capacitance between a pin and an inner node")
     if Gii.shape[0] == 0:
         basis, deflated = numpy.zeros((0, 0)), 0
     else:
         # one sparse factorisation of G_ii serves every block
         factors = scipy.sparse.linalg.splu(Gii.tocsc())
-        basis, deflated = block_arnoldi(factors.solve, Cii, factors.solve(Gip.toarray()), blocks, tolerance)
+        basis, deflated = block_arnoldi(factors.solve, Cii, starting_block(factors.solve, Gip, Cip),
+                                        blocks, tolerance)
     G, C = project(system, rail_basis(basis))
     return PrimaModel(net.name, net.driver, list(net.sinks), G, C, blocks, deflated, cell, net.source,
                       net.quiet_pins)

@@ -26,7 +26,7 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 |---|---|
 | `avtrunc cases` | writes the test nets into `tests/cases/` from kit metal data, as SPEF and SPICE |
 | `avtrunc cases --design NETLIST` | writes the detailed SPEF of a mapped netlist (`tests/cases/counter/`) |
-| `avtrunc reduce SPEF --out FILE` | writes each net's pi as `*R_NET` SPEF in FILE and as OpenSTA Tcl beside it |
+| `avtrunc reduce SPEF --out FILE` | writes each net's pi as `*R_NET` SPEF in FILE and as OpenSTA Tcl beside it, and each coupled net that gets no pi as its `*D_NET` |
 | `avtrunc reduce SPEF --out FILE --method prima` | writes each net's PRIMA model as an ngspice subcircuit in FILE (`--blocks N` sets the order) |
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
 | `avtrunc report` | writes `reports/proof.md` from the proof records |
@@ -39,8 +39,33 @@ output port takes `[reduce] port_load_ff` from `config/avtrunc.toml`. `--sink-ff
 override the loads. Pin names in the Tcl file are OpenSTA's own, and the values are in the units of
 the Liberty that gave the loads.
 
-The PRIMA order is a number of Krylov blocks, one column a pin in each block, so a net with p pins
-and q blocks has at most p·q reduced nodes. `[prima] blocks` in `config/avtrunc.toml` sets it for
+Every net of the file is written, and a routed design is coupled almost everywhere. A net without
+coupling gets its pi. A coupled net gets a held pi when its coupling share (coupling over the net's
+own capacitance) is at most `[reduce] coupled_pi_max_share`. For that pi the victim is joined with
+the nets it couples to, one level deep, and each aggressor's driver pin is tied to ground through
+the holding resistance of its own `*D` cell at the corner, in the state with the lower resistance.
+That resistance is measured with ngspice `tf` once per cell pin, state and corner, and cached under
+`--cache` (default `build`). A combinational cell is held by the first input vector, in binary
+order, that its Liberty function maps to the level, and a flop by the state that an operating point
+with every input at ground gives it. Couplings of an aggressor to a third net, and to a net that
+the file does not hold, go to ground. Every other coupled net, and every net with an aggressor
+driven by a top-level input port, is written unchanged as its `*D_NET`, so OpenSTA reduces it as it
+does the raw file. The limit is the share of the largest-share coupled case whose pi passes behind
+every proof driver at every corner. No coupled case passes yet, so it is 0 and every coupled net is
+passed through. The last lines give the count of holding runs and one summary line:
+
+    summary: 9 nets reduced (4 uncoupled, 5 held), 6 passed through (4 with coupling share above 0.3, 2 with a port-driven aggressor), 5 aggressors held by a measured resistance, 3 couplings grounded
+
+A coupling listed by both of its nets must give the same value in both, and a negative value or an
+aggressor cell that the Liberty does not hold is an error at its line.
+
+`--method prima` writes one subcircuit for each net that no earlier subcircuit holds, joined with the
+nets it couples to that no earlier subcircuit holds, whose pins stay ports. Couplings to any other
+net go to ground.
+
+The PRIMA order is a number of Krylov blocks. Each block has one column a pin, and one more for
+each pin with capacitance to an inner node of the net (common once coupled nets are joined), so a
+net with p pins, c of them such, and q blocks has at most (p + c)·q reduced nodes. `[prima] blocks` in `config/avtrunc.toml` sets it for
 every net, and `[prima.blocks_by_net]` for single nets. Two blocks pass every case behind both proof
 drivers at all four corners, and one block misses on the ladders behind sg13g2_buf_8
 (`benchmarks/least_blocks.py`).
@@ -77,7 +102,8 @@ pi is fitted with the aggressor's driver pin tied to ground through the holding 
 inv_1 in that state at that corner, measured in ngspice (`tf` at the held point), because an ideal
 rail there would make the victim up to twice as slow. PRIMA keeps all four pins of the pair, and its
 playback holds the aggressor with the same cell as the full net's run. `avtrunc reduce` writes
-PRIMA models of coupled nets this way, and refuses to write their pi.
+PRIMA models of coupled nets this way. The pair's pi misses in both held states, so no coupled
+case yet sets how far `avtrunc reduce` writes a held pi.
 
 `avtrunc cases --magic SCRATCH` runs `tests/cases/magic_metal3_wire/draw.tcl` in Magic
 (`magic -dnull -noconsole`) with the kit's technology file, and writes the layout, Magic's netlist,
