@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from avtrunc import cli, kit
+from avtrunc import cli, config, kit
 from avtrunc.cases import design
 from avtrunc.errors import InputError
 from avtrunc.parasitics.network import unescape
-from avtrunc.parasitics.spef import read_rnet, read_spef
+from avtrunc.parasitics.spef import read_rnet, read_spef, split_pin
 from avtrunc.sta import run as sta
 from test_cases import path_resistance
 
@@ -66,25 +66,141 @@ def wire_length(sinks):
     return design.TRUNK_UM + design.BRANCH_UM * sinks * (sinks + 1) / 2
 
 
+def owners(nets):
+    """The net of every node."""
+    return {node: net.name for net in nets for node in net.nodes()}
+
+
+def aggressors(nets):
+    """The nets each net couples to."""
+    owner = owners(nets)
+    return {net.name: {owner[other] for _, other, _ in net.couplings} for net in nets}
+
+
+def share(net):
+    return net.coupling_capacitance() / net.total_capacitance()
+
+
 def test_net_totals_follow_the_rule():
     ohm_per_um, farad_per_um = kit.wire_rc(design.LAYER, design.WIDTH_UM, 1.0)
+    _, ground_per_um, coupling_per_um = kit.coupled_rc(design.LAYER, design.WIDTH_UM, design.SPACING_UM, 1.0)
     nets = read_spef(SPEF)
     assert len(nets) == 15
+    tracks = [net.name for net in nets
+              if not any(split_pin(sink)[1] in design.SPACED_PINS for sink in net.sinks)]
+    assert [net.name for net in nets if net.name not in tracks] == ["clk", "_07_"]
+    found = aggressors(nets)
     for net in nets:
+        place = tracks.index(net.name) if net.name in tracks else None
+        beside = set()
+        if place is not None:
+            beside = {tracks[other] for other in (place - 1, place + 1) if 0 <= other < len(tracks)}
+        assert found[net.name] == beside, net.name
         length = wire_length(len(net.sinks))
+        coupled = design.TRUNK_UM / 2 * len(beside)
         assert net.total_resistance() == pytest.approx(length * ohm_per_um, rel=1e-9, abs=0), net.name
-        assert net.total_capacitance() == pytest.approx(length * farad_per_um, rel=1e-9, abs=0), net.name
+        assert net.ground_capacitance() == pytest.approx(
+            (length - coupled) * farad_per_um + coupled * ground_per_um, rel=1e-9, abs=0), net.name
+        assert net.coupling_capacitance() == pytest.approx(coupled * coupling_per_um, rel=1e-9, abs=0), net.name
 
 
 def test_net_totals_by_hand():
-    # _04_ has two sinks: 50 + 50 + 100 = 200 um of 0.2 um Metal2,
-    # 0.088 ohm/sq * 200 / 0.2 = 88 ohm and 200 * 73.232 aF = 14.6464 fF.
-    # count[0] has four pins and its port: 50 + 50 * 15 = 800 um, 352 ohm and 58.5856 fF.
+    # Alone, 0.2 um Metal2 takes 0.088 ohm/sq / 0.2 um = 0.44 ohm and 73.232 aF per um; beside a
+    # neighbour 38.434 aF to ground and 165.91498 aF of coupling per um (see the coupled pair below).
+    # clk reaches the flops' CLK pins and runs alone: 50 + 50 * 10 = 550 um, 242 ohm and 40.2776 fF.
+    # _04_ has two sinks, 50 + 50 + 100 = 200 um, 88 ohm; its trunk runs half beside _03_ and half
+    # beside _05_, so 150 um alone and 50 um beside: 10.9848 + 1.9217 + 8.295749 = 21.202249 fF.
+    # count[0] has four pins and its port, 50 + 50 * 15 = 800 um, 352 ohm; between count[1] and
+    # carry it takes 750 um alone and 50 um beside: 54.924 + 1.9217 + 8.295749 = 65.141449 fF.
     nets = {net.name: net for net in read_spef(SPEF)}
+    assert nets["clk"].total_resistance() == pytest.approx(242.0)
+    assert nets["clk"].total_capacitance() == pytest.approx(40.2776e-15, rel=1e-6, abs=0)
+    assert nets["clk"].couplings == []
     assert nets["_04_"].total_resistance() == pytest.approx(88.0)
-    assert nets["_04_"].total_capacitance() == pytest.approx(14.6464e-15, rel=1e-6, abs=0)
+    assert nets["_04_"].coupling_capacitance() == pytest.approx(8.295749e-15, rel=1e-6, abs=0)
+    assert nets["_04_"].total_capacitance() == pytest.approx(21.202249e-15, rel=1e-6, abs=0)
     assert nets["count[0]"].total_resistance() == pytest.approx(352.0)
-    assert nets["count[0]"].total_capacitance() == pytest.approx(58.5856e-15, rel=1e-6, abs=0)
+    assert nets["count[0]"].coupling_capacitance() == pytest.approx(8.295749e-15, rel=1e-6, abs=0)
+    assert nets["count[0]"].total_capacitance() == pytest.approx(65.141449e-15, rel=1e-6, abs=0)
+
+
+def test_coupled_pair_by_hand():
+    # The second half of count[0]'s trunk runs 25 um beside the first half of carry's, 0.28 um
+    # apart. The kit's Magic extraction rules give metal2 18.180 aF/um^2 of area, 34.798 aF/um of fringe
+    # per edge and a sidewall of 40.981 aF/um over (spacing - 0.033 um):
+    #   coupling 40.981 / (0.28 - 0.033) = 165.91498 aF/um, 25 um of it 4.1478745 fF, half of
+    #   that (2.0739373 fF) at each facing pair: count[0]:1 with carry's driver _10_:X, and
+    #   count[0]:2 with carry:1;
+    #   ground 18.180 * 0.2 + 34.798 = 38.434 aF/um with the facing fringe shielded, 25 um of it
+    #   0.96085 fF, half at either end, where the half trunk alone takes 25 * 73.232 aF = 1.8308 fF.
+    metal = kit.metal("Metal2")
+    assert metal.area_cap == pytest.approx(18.180e-6, rel=1e-9, abs=0)
+    assert metal.fringe_cap == pytest.approx(34.798e-12, rel=1e-9, abs=0)
+    assert metal.sidewall == pytest.approx(40.981e-18, rel=1e-9, abs=0)
+    assert metal.sidewall_offset == pytest.approx(-0.033e-6, rel=1e-9, abs=0)
+    assert kit.sidewall_cap("Metal2", 0.28, 25.0) == pytest.approx(4.1478745e-15, rel=1e-6, abs=0)
+
+    nets = {net.name: net for net in read_spef(SPEF)}
+    pair = [(own, other) for own, other, _ in nets["count[0]"].couplings if other in nets["carry"].nodes()]
+    assert pair == [("count[0]:1", "_10_:X"), ("count[0]:2", "carry:1")]
+    for own, other, value in nets["count[0]"].couplings + nets["carry"].couplings:
+        assert value == pytest.approx(2.0739373e-15, rel=1e-6, abs=0), (own, other)
+    ground = dict(nets["carry"].capacitors)
+    # _10_:X holds half of the first half's ground, carry:1 half of each half (the second beside _00_)
+    assert ground["_10_:X"] == pytest.approx(0.480425e-15, rel=1e-6, abs=0)
+    assert ground["carry:1"] == pytest.approx(0.96085e-15, rel=1e-6, abs=0)
+
+
+def cap_entries(text):
+    """Net name, *D_NET total text and the words of every *CAP entry, per net of a SPEF text."""
+    nets = []
+    section = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["*D_NET"]:
+            nets.append((words[1], words[2], []))
+        elif words[:1] and words[0].startswith("*"):
+            section = words[0]
+        elif words and section == "*CAP":
+            nets[-1][2].append(words[1:])
+    return nets
+
+
+def test_couplings_are_listed_by_both_nets():
+    nets = cap_entries(SPEF.read_text())
+    owner = owners(read_spef(SPEF))
+    listed = {}
+    for name, total, entries in nets:
+        assert float(total) == pytest.approx(sum(float(entry[-1]) for entry in entries), rel=1e-9, abs=0), name
+        for entry in entries:
+            if len(entry) == 3:
+                listed[name, entry[0], entry[1]] = entry[2]
+                assert owner[entry[0]] == name, entry
+    assert listed
+    for (name, own, other), value in listed.items():
+        assert listed[owner[other], other, own] == value, (name, own, other)
+
+
+def test_flop_and_port_drive_aggressors():
+    nets = read_spef(SPEF)
+    found = aggressors(nets)
+    drivers = {net.name: (net.driver, net.cells.get(net.driver)) for net in nets}
+    attacking = {other for others in found.values() for other in others}
+    flops = {name for name in attacking if drivers[name][1] == "sg13g2_dfrbpq_1"}
+    ports = {name for name in attacking if drivers[name][0] in ("en", "clk")}
+    assert flops == {"count[3]", "count[2]", "count[1]", "count[0]"}
+    assert ports == {"en"}
+    assert found["count[3]"] == {"en", "count[2]"}
+    assert found["en"] == {"count[3]"}
+
+
+def test_coupling_shares_spread():
+    shares = {net.name: share(net) for net in read_spef(SPEF)}
+    assert sorted(name for name, value in shares.items() if value == 0) == ["_07_", "clk"]
+    assert sum(0 < value < 0.25 for value in shares.values()) >= 3
+    assert sum(value > 0.35 for value in shares.values()) >= 3
+    assert 0.05 < min(value for value in shares.values() if value > 0)
+    assert max(shares.values()) < 0.6
 
 
 def test_sinks_sit_at_their_branch_lengths():
@@ -99,11 +215,26 @@ def test_sinks_sit_at_their_branch_lengths():
 def test_sections_of_a_three_sink_net():
     connections = [design.Connection("d", "X", "sg13g2_buf_1", "O", 1)]
     connections += [design.Connection(f"s{n}", "A", "sg13g2_inv_1", "I", 1) for n in range(3)]
-    resistors, capacitors = design.net_elements("n", connections)
+    resistors, capacitors, trunk = design.net_elements("n", connections)
     # 50 um trunk, then 50, 100 and 150 um branches in 50 um sections, 22 ohm each
     assert len(resistors) == 1 + 1 + 2 + 3
     assert all(value == pytest.approx(22.0) for *_, value in resistors)
     assert [node for node, _ in capacitors][:3] == ["d:X", "n:1", "s0:A"]
+    assert trunk == ["d:X", "n:1"]
+
+
+def test_halved_trunk_beside_a_neighbour():
+    connections = [design.Connection("d", "X", "sg13g2_buf_1", "O", 1),
+                   design.Connection("s", "A", "sg13g2_inv_1", "I", 1)]
+    resistors, capacitors, trunk = design.net_elements("n", connections, beside=(True, False))
+    # two 25 um halves of 11 ohm, the first beside a neighbour, then the 50 um branch
+    assert trunk == ["d:X", "n:1", "n:2"]
+    assert resistors == [("d:X", "n:1", pytest.approx(11.0)), ("n:1", "n:2", pytest.approx(11.0)),
+                         ("n:2", "s:A", pytest.approx(22.0))]
+    # 25 um at 38.434 aF/um beside it, 25 um at 73.232 aF/um alone, half at either end
+    ground = dict(capacitors)
+    assert ground["d:X"] == pytest.approx(0.480425e-15, rel=1e-6, abs=0)
+    assert ground["n:1"] == pytest.approx(0.480425e-15 + 0.9154e-15, rel=1e-6, abs=0)
 
 
 def netlist_pins(text):
@@ -338,19 +469,96 @@ def test_detailed_spef_reads_cleanly(tmp_path):
         assert detailed[pin]["rise"] > bare[pin]["rise"]
 
 
+# The acceptance of a reduced design at tt_1p20V_25C. The share limit of 0.3 writes held pi
+# models for en and count[0] to count[2], and passes count[3] (its aggressor en is a port), carry
+# and _00_ to _06_ through. clk and _07_ are uncoupled.
+HELD_SHARE = 0.3
+REDUCED = ["_07_", "clk", "count[0]", "count[1]", "count[2]", "en"]
+MODELS = COUNTER / "models.tcl"
+
+
 @pytest.fixture(scope="module")
 def reduced(tmp_path_factory):
-    out = tmp_path_factory.mktemp("reduced") / "counter_pi.spef"
-    assert cli.main(["reduce", str(SPEF), "--out", str(out)]) == 0
+    folder = tmp_path_factory.mktemp("reduced")
+    settings = folder / "avtrunc.toml"
+    text = config.DEFAULT.read_text()
+    assert text.count("coupled_pi_max_share = 0.0") == 1
+    settings.write_text(text.replace("coupled_pi_max_share = 0.0", f"coupled_pi_max_share = {HELD_SHARE}"))
+    out = folder / "counter_pi.spef"
+    code = cli.main(["reduce", str(SPEF), "--out", str(out), "--config", str(settings), "--cache", str(folder / "build")])
+    assert code == 0
     return out, out.with_suffix(".tcl")
+
+
+def test_reduce_summary(reduced, tmp_path, capsys):
+    spef, _ = reduced
+    assert sorted(net.name for net in read_rnet(spef)) == REDUCED
+    assert len(read_spef(spef)) == 15 - len(REDUCED)
+
+    # again from the same cache, so the holds are read and not simulated
+    folder = spef.parent
+    capsys.readouterr()
+    assert cli.main(["reduce", str(SPEF), "--out", str(tmp_path / "again.spef"), "--config",
+                     str(folder / "avtrunc.toml"), "--cache", str(folder / "build")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-3] == "holding resistance of 2 cell pins at tt_1p20V_25C: 0 ngspice runs, 6 from the cache"
+    assert lines[-2] == ("summary: 6 nets reduced (2 uncoupled, 4 held), 9 passed through (8 with coupling share "
+                         "above 0.3, 1 with a port-driven aggressor), 5 aggressors held by a measured resistance, "
+                         "14 couplings grounded")
+    assert (tmp_path / "again.spef").read_text() == spef.read_text()
 
 
 def test_reduced_files_read_cleanly(reduced, tmp_path):
     spef, tcl = reduced
     result, _ = timing(tmp_path, "spef", spef=[spef])
     assert result.warnings == []
-    result, _ = timing(tmp_path, "tcl", tcl=[tcl])
+    assert sta.unannotated(result) == (0, 0)
+    result, _ = timing(tmp_path, "both", spef=[spef], tcl=[tcl])
     assert result.warnings == []
+    assert sta.unannotated(result) == (0, 0)
+
+
+def held_models(reduced, tmp_path):
+    """{net: {(edge, analysis): [c2, r1, c1] or []}} as OpenSTA holds them before any report."""
+    spef, tcl = reduced
+    result = sta.run(MODELS, {"liberty": str(kit.kit_file(kit.TYPICAL_LIBERTY)), "netlist": str(NETLIST.resolve()),
+                              "top": "counter", "spef": str(spef), "tcl": str(tcl)},
+                     tmp_path, expect=["^models checked$"])
+    assert result.warnings == []
+    assert sta.unannotated(result) == (0, 0)
+    found = {}
+    for line in result.lines:
+        fields = line.split("|")
+        if fields[0] == "pi":
+            found.setdefault(fields[1], {})[fields[3], fields[4]] = [float(value) for value in fields[5].split()]
+    return found
+
+
+def test_every_driver_sees_our_pi_or_its_detailed_net(reduced, tmp_path):
+    spef, _ = reduced
+    found = held_models(reduced, tmp_path)
+    assert len(found) == 15
+    written = {unescape(net.name): net for net in read_rnet(spef)}
+    for net, models in found.items():
+        assert len(models) == 4, net
+        for key, values in models.items():
+            if net in written:
+                pi = written[net]
+                assert values == pytest.approx([pi.c_near, pi.r, pi.c_far], rel=1e-6, abs=0), (net, key)
+            else:
+                # a detailed net carries no reduced model until OpenSTA reduces it for a report
+                assert values == [], (net, key)
+
+
+def test_passed_through_flop_net_times_as_the_detailed_file(reduced, tmp_path):
+    # count[3] is passed through, and its flop follows the ideal clock, so its arrival depends on
+    # its own detailed net alone
+    spef, tcl = reduced
+    pin = FLOPS[3]
+    _, original = timing(tmp_path, "original", [pin], spef=[SPEF])
+    _, ours = timing(tmp_path, "ours", [pin], spef=[spef], tcl=[tcl])
+    for edge in ("rise", "fall"):
+        assert abs(original[pin][edge] - ours[pin][edge]) <= REPORT_STEP, edge
 
 
 def pi_of(spef, flop):
@@ -359,37 +567,34 @@ def pi_of(spef, flop):
     return net, models[net]
 
 
-@pytest.mark.parametrize("flop", [FLOPS[0], FLOPS[3]])
+@pytest.mark.parametrize("flop", [FLOPS[0], FLOPS[2]])
 def test_falling_flop_output_sees_the_pi(reduced, tmp_path, flop):
     # OpenSTA's effective capacitance of a pi lies between C2 and C2 + C1, and the pi holds
     # the pin capacitance inside it. So the falling clock-to-Q delay with the pi lies between
-    # the delays with a whole lumped load of C2 and of C2 + C1. It is also at least the delay
-    # with C2 added to the pins: the pins sit in C1 behind R1, and R1 (tens of ohms) hides
-    # almost none of C1 from a flop whose output resistance is kilohms. The clock is ideal,
-    # so the arrival at Q depends on the Q net alone.
+    # the delays with a whole lumped load of C2 and of C2 + C1. The clock is ideal, so the
+    # arrival at Q depends on the Q net alone.
     spef, tcl = reduced
     net, pi = pi_of(spef, flop)
     pins = [flop]
     _, bare = timing(tmp_path, "bare", pins)
-    _, with_pi = timing(tmp_path, "pi", pins, tcl=[tcl])
+    _, with_pi = timing(tmp_path, "pi", pins, spef=[spef], tcl=[tcl])
     _, near = timing(tmp_path, "near", pins, whole={net: pi.c_near})
     _, total = timing(tmp_path, "total", pins, whole={net: pi.c_near + pi.c_far})
-    _, added = timing(tmp_path, "added", pins, added={net: pi.c_near})
     fall = with_pi[flop]["fall"]
-    assert near[flop]["fall"] <= fall <= total[flop]["fall"]
-    assert fall >= added[flop]["fall"] > bare[flop]["fall"]
+    assert bare[flop]["fall"] < near[flop]["fall"] <= fall <= total[flop]["fall"]
 
 
 def test_rising_outputs_agree_between_spef_and_tcl(reduced, tmp_path):
     # Flop outputs follow the ideal clock, and the and gates _09_ and _10_ are positive unate
     # with flops and ports at their inputs, so their rising arrivals see rising pi models only.
+    # The Tcl file is sourced after the SPEF, so its numbers replace the SPEF's.
     spef, tcl = reduced
     pins = FLOPS + ["_09_/X", "_10_/X"]
     _, from_spef = timing(tmp_path, "spef", pins, spef=[spef])
-    _, from_tcl = timing(tmp_path, "tcl", pins, tcl=[tcl])
+    _, from_tcl = timing(tmp_path, "tcl", pins, spef=[spef], tcl=[tcl])
     for pin in pins:
         assert abs(from_spef[pin]["rise"] - from_tcl[pin]["rise"]) <= REPORT_STEP, pin
-    for flop in FLOPS:
+    for flop in FLOPS[:3]:
         net, pi = pi_of(spef, flop)
         _, near = timing(tmp_path, "near", [flop], whole={net: pi.c_near})
         _, total = timing(tmp_path, "total", [flop], whole={net: pi.c_near + pi.c_far})

@@ -85,3 +85,17 @@ def test_leaking_model_is_refused(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(prima, "reduce_prima", leaky)
     code, _, err = reduce(capsys, FLOPS, "--out", tmp_path / "x.sp", "--method", "prima")
     assert code == 1 and "dc_leak_ratio 1.1" in err
+
+
+def test_every_net_of_the_coupled_counter(tmp_path, capsys):
+    # The counter's trunks face the next net's driver pin, so its joined nets carry capacitance
+    # between a pin and an inner node, and every pin must stand in exactly one model.
+    spef = CASES / "counter" / "counter.spef"
+    out = tmp_path / "counter_prima.sp"
+    code, printed, err = reduce(capsys, spef, "--out", out, "--method", "prima")
+    assert (code, err) == (0, "")
+    nets = read_spef(spef)
+    pins = [node for name, ports in subckts(out) for node in ports.split()]
+    assert sorted(pins) == sorted(port_nodes([pin for net in nets for pin in net.ports]))
+    assert printed.splitlines()[-2] == ("summary: 15 nets reduced in 9 PRIMA models (6 of them as aggressors kept "
+                                        "with their victim), 24 couplings grounded")

@@ -16,11 +16,21 @@ from .generate import Sections
 # a net of n sinks carries TRUNK_UM + BRANCH_UM * n (n + 1) / 2 of wire in all.
 # Sinks are counted in netlist order: instances as the file lists them, each instance's
 # pins as it lists them, and the top-level output port last.
+# Nets take neighbouring Metal2 tracks in SPEF order, SPACING_UM apart, and each trunk starts
+# half a trunk further along than the one before. So the first half of a trunk runs beside
+# the previous net's trunk and its second half beside the next net's, and two neighbours
+# couple over half a trunk. A net that reaches a flop's clock or reset pin (SPACED_PINS) is
+# routed on its own, as clock and reset trees are, and takes no track in that order.
+# A half trunk beside a neighbour takes coupled_rc's ground capacitance, and its coupling is
+# split between the two pairs of facing nodes, like its ground capacitance.
 LAYER = "Metal2"
 WIDTH_UM = 0.2
 TRUNK_UM = 50.0
 BRANCH_UM = 50.0
 SECTION_UM = 50.0
+# the Metal2 pitch of 0.48 um in the kit's sg13g2_tech.lef, less the width
+SPACING_UM = 0.28
+SPACED_PINS = ("CLK", "RESET_B")
 
 DIRECTION = {"input": "I", "output": "O", "inout": "B"}
 
@@ -331,16 +341,79 @@ def branch_lengths(sinks):
     return TRUNK_UM, [BRANCH_UM * place for place in range(1, sinks + 1)]
 
 
-def net_elements(net, connections, layer=LAYER, width_um=WIDTH_UM):
-    """Resistors (a, b, ohm) and ground capacitors (node, farad) of one net's tree."""
+class Wire(Sections):
+    """Sections of one net, some of which may run beside a neighbour's wire."""
+
+    def run_beside(self, start, length_um, spacing_um):
+        """One section from start to a new inner node with a neighbour at spacing_um; gives the node."""
+        resistance, ground, _ = kit.coupled_rc(self.layer, self.width_um, spacing_um, length_um)
+        self.counter += 1
+        far = f"{self.name}:{self.counter}"
+        self.resistors.append((start, far, resistance))
+        for node in (start, far):
+            self.capacitors[node] = self.capacitors.get(node, 0.0) + ground / 2
+        return far
+
+
+def net_elements(net, connections, beside=(False, False), layer=LAYER, width_um=WIDTH_UM):
+    """Resistors (a, b, ohm), ground capacitors (node, farad) and trunk nodes of one net's tree.
+
+    beside says whether the first and the second half of the trunk run beside a neighbour. The
+    trunk nodes are the driver, the middle of a halved trunk and the branch point.
+    """
     name = escape_net(net)
     driver, *sinks = [spef_pin(c) for c in connections]
     trunk, branches = branch_lengths(len(sinks))
-    wire = Sections(name, layer, width_um, SECTION_UM)
-    branch_point = wire.run(driver, None, trunk)
+    wire = Wire(name, layer, width_um, SECTION_UM)
+    if any(beside):
+        trunk_nodes = [driver]
+        for coupled in beside:
+            start = trunk_nodes[-1]
+            if coupled:
+                trunk_nodes.append(wire.run_beside(start, trunk / 2, SPACING_UM))
+            else:
+                trunk_nodes.append(wire.run(start, None, trunk / 2))
+    else:
+        trunk_nodes = [driver, wire.run(driver, None, trunk)]
     for sink, length in zip(sinks, branches):
-        wire.run(branch_point, sink, length)
-    return wire.resistors, list(wire.capacitors.items())
+        wire.run(trunk_nodes[-1], sink, length)
+    return wire.resistors, list(wire.capacitors.items()), trunk_nodes
+
+
+def neighbours(design):
+    """Previous and next net on the tracks of every net, None where there is none."""
+    tracks = [net for net, connections in design.nets.items()
+              if not any(not c.is_port and c.pin in SPACED_PINS for c in connections)]
+    found = dict.fromkeys(design.nets, (None, None))
+    for place, net in enumerate(tracks):
+        before = tracks[place - 1] if place > 0 else None
+        after = tracks[place + 1] if place + 1 < len(tracks) else None
+        found[net] = (before, after)
+    return found
+
+
+def facing_couplings(first, second, layer=LAYER, width_um=WIDTH_UM):
+    """Couplings (node of first, node of second, farad) of two trunks, given as their trunk nodes,
+    where the second half of the first faces the first half of the second."""
+    _, _, coupling = kit.coupled_rc(layer, width_um, SPACING_UM, TRUNK_UM / 2)
+    return [(first[1], second[0], coupling / 2), (first[2], second[1], coupling / 2)]
+
+
+def design_elements(design):
+    """Resistors, ground capacitors and couplings (own node, other node, farad) of every net."""
+    sides = neighbours(design)
+    trees = {net: net_elements(net, connections, [other is not None for other in sides[net]])
+             for net, connections in design.nets.items()}
+    couplings = {net: [] for net in design.nets}
+    for net, (_, after) in sides.items():
+        if after is None:
+            continue
+        _, _, trunk = trees[net]
+        _, _, next_trunk = trees[after]
+        for own, other, value in facing_couplings(trunk, next_trunk):
+            couplings[net].append((own, other, value))
+            couplings[after].append((other, own, value))
+    return {net: (resistors, capacitors, couplings[net]) for net, (resistors, capacitors, _) in trees.items()}
 
 
 def _relative(path):
@@ -364,9 +437,10 @@ def write_design_spef(netlist, folder=None, liberty=None):
         "*PORTS",
     ]
     lines += [f"{escape_net(bit)} {direction}" for bit, direction in _port_bits(design)]
+    elements = design_elements(design)
     for net, connections in design.nets.items():
-        resistors, capacitors = net_elements(net, connections)
-        total = sum(value for _, value in capacitors)
+        resistors, capacitors, couplings = elements[net]
+        total = sum(value for _, value in capacitors) + sum(value for *_, value in couplings)
         lines += ["", f"*D_NET {escape_net(net)} {total * 1e15:.10g}", "*CONN"]
         for connection in connections:
             if connection.is_port:
@@ -374,7 +448,9 @@ def write_design_spef(netlist, folder=None, liberty=None):
             else:
                 lines.append(f"*I {spef_pin(connection)} {connection.direction} *D {connection.cell}")
         lines.append("*CAP")
-        lines += [f"{n} {node} {value * 1e15:.10g}" for n, (node, value) in enumerate(capacitors, 1)]
+        entries = [f"{node} {value * 1e15:.10g}" for node, value in capacitors]
+        entries += [f"{own} {other} {value * 1e15:.10g}" for own, other, value in couplings]
+        lines += [f"{n} {entry}" for n, entry in enumerate(entries, 1)]
         lines.append("*RES")
         lines += [f"{n} {a} {b} {value:.10g}" for n, (a, b, value) in enumerate(resistors, 1)]
         lines.append("*END")
