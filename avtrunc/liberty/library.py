@@ -6,11 +6,17 @@ from pathlib import Path
 
 from .. import kit
 from ..errors import InputError
+from .function import parse_function
 from .reader import Header, _strip_comments, read_header
 
 LIBERTY_DIR = "libs.ref/sg13g2_stdcell/lib"
 
 DIRECTIONS = ("input", "output", "inout", "internal")
+
+SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+# pin attributes that hold a Boolean function
+FUNCTIONS = ("function", "three_state", "state_function")
 
 TOKEN = re.compile(r"""
     (?P<space>\s+|\\[ \t]*\n)
@@ -36,6 +42,10 @@ class Pin:
     direction: str
     capacitance: float        # farad, None where the pin gives none
     line: int
+    function: str = None
+    three_state: str = None
+    state_function: str = None
+    lines: dict = field(default_factory=dict, compare=False)      # function attribute -> line
 
 
 @dataclass(frozen=True)
@@ -43,6 +53,8 @@ class Cell:
     name: str
     line: int
     pins: dict
+    sequential: bool = False
+    states: tuple = ()        # state variables of its ff, latch or statetable groups
 
 
 @dataclass(frozen=True)
@@ -67,6 +79,18 @@ class Library:
         if found.capacitance is None:
             raise InputError(self.path, found.line, f"pin {pin} of cell {cell} gives no capacitance")
         return found.capacitance
+
+    def function(self, cell, pin, attribute="function"):
+        """The parsed function, three_state or state_function of a pin; None where the pin gives none."""
+        if attribute not in FUNCTIONS:
+            raise ValueError(f"{attribute!r} is not a function attribute (they are {', '.join(FUNCTIONS)})")
+        found = self.pin(cell, pin)
+        text = getattr(found, attribute)
+        if text is None:
+            return None
+        owner = self.cells[cell]
+        return parse_function(text, [*owner.pins, *owner.states], self.path,
+                              found.lines.get(attribute, found.line), f"cell {cell} pin {pin} {attribute}")
 
 
 def _tokens(path, text):
@@ -181,11 +205,27 @@ def _pins(path, header, cell):
             if not capacitance >= 0 or capacitance == float("inf"):
                 raise InputError(path, line, f"capacitance of pin {' '.join(group.names)} of "
                                              f"{cell.names[0]} cannot be read: {text}")
+        texts, lines = {}, {}
+        for attribute in FUNCTIONS:
+            if attribute in group.attributes:
+                text, lines[attribute] = group.attributes[attribute]
+                texts[attribute] = _unquote(text)
         for name in group.names:
             if name in pins:
                 raise InputError(path, group.line, f"cell {cell.names[0]} has pin {name} twice")
-            pins[name] = Pin(name, direction, capacitance, group.line)
+            pins[name] = Pin(name, direction, capacitance, group.line, lines=dict(lines), **texts)
     return pins
+
+
+def _states(cell):
+    """State variables of a cell's storage groups: ff (IQ, IQN), ff_bank (IQ, IQN, 4), statetable's nodes."""
+    names = []
+    for group in cell.groups:
+        if group.kind == "statetable":
+            names += " ".join(group.names[1:2]).split()
+        elif group.kind in SEQUENTIAL:
+            names += group.names[:2]
+    return tuple(dict.fromkeys(names))
 
 
 _CACHE = {}
@@ -219,7 +259,8 @@ def read_library(path):
         name = group.names[0]
         if name in cells:
             raise InputError(path, group.line, f"cell {name} is defined twice (first at line {cells[name].line})")
-        cells[name] = Cell(name, group.line, _pins(path, header, group))
+        cells[name] = Cell(name, group.line, _pins(path, header, group),
+                           any(child.kind in SEQUENTIAL for child in group.groups), _states(group))
     if not cells:
         raise InputError(path, libraries[0].line, "the library has no cells")
 

@@ -2,17 +2,10 @@
 
 import math
 
-import numpy
-
 from ..errors import SimulationError
+from ..liberty.holding import IMPEDANCE, LEVEL, LEVEL_MARGIN, single_value
 from ..spice import engine
 from .decks import STATES, TEMPLATES, cell_line, holder_arc, input_level
-
-# the held output may sit this fraction of the supply away from its rail
-LEVEL_MARGIN = 0.01
-
-IMPEDANCE = "output_impedance_at_v(out)"
-LEVEL = "v(out)"
 
 
 def holding_deck(cfg, cell, state, header, netlist, vdd):
@@ -22,15 +15,6 @@ def holding_deck(cfg, cell, state, header, netlist, vdd):
     return (TEMPLATES / "hold.sp").read_text().format(
         cell=cell, state=state, pin=arc.input, rail=rail, header=header, netlist=netlist,
         vdd=f"{vdd:.6g}", cell_line=line)
-
-
-def _single(result, name, where):
-    if name not in result.vectors:
-        raise SimulationError(f"{where}: ngspice gave no vector {name}")
-    values = numpy.asarray(result.vectors[name], dtype=float).ravel()
-    if values.size != 1 or not math.isfinite(values[0]):
-        raise SimulationError(f"{where}: {name} is not one finite value ({values.tolist()})")
-    return float(values[0])
 
 
 def measure_holding(cfg, cell, vdd, header, netlist, simulate, states=STATES):
@@ -59,12 +43,12 @@ def measure_holding(cfg, cell, vdd, header, netlist, simulate, states=STATES):
 
         # A wrong sense or side input leaves the output off its rail, and that must not pass as a value.
         rail = vdd if state == "held_high" else 0.0
-        output = _single(level, LEVEL, where)
+        output = single_value(level, LEVEL, where)
         if not abs(output - rail) <= LEVEL_MARGIN * vdd:
             raise SimulationError(f"{where}: the output sits at {output:.6g} V, not at its rail {rail:.6g} V "
                                   f"(check the arc's sense and side inputs)")
 
-        ohms = _single(impedance, IMPEDANCE, where)
+        ohms = single_value(impedance, IMPEDANCE, where)
         if not ohms > 0:
             raise SimulationError(f"{where}: {IMPEDANCE} is {ohms:.6g} ohm, not positive")
         found[state] = ohms
