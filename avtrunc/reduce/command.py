@@ -158,6 +158,11 @@ def reduce_prima_nets(nets, settings, blocks):
     return [model for model, _ in models], report, summary
 
 
+# reasons to pass a coupled net through
+SHARE = "share"
+PORT = "port"
+
+
 @dataclass
 class Plan:
     """What reduce writes for one net: a pi, or the net itself with the reason."""
@@ -201,10 +206,6 @@ def held_net(spef, plan, holds, library, sink_ff, port_ff):
     for aggressor in plan.aggressors:
         loads.update(sink_loads(spef, aggressor, library, sink_ff, port_ff))
     return replace(joined, held=Held("lower_resistance", "", ohms)), loads
-
-
-SHARE = "share"
-PORT = "port"
 
 
 def main(argv=None):

@@ -52,9 +52,12 @@ the file does not hold, go to ground. Every other coupled net, and every net wit
 driven by a top-level input port, is written unchanged as its `*D_NET`, so OpenSTA reduces it as it
 does the raw file. The limit is the share of the largest-share coupled case whose pi passes behind
 every proof driver at every corner. No coupled case passes yet, so it is 0 and every coupled net is
-passed through. The last lines give the count of holding runs and one summary line:
+passed through. The last lines give the count of holding runs and one summary line. On the counter
+design (`tests/cases/counter/counter.spef`) at tt_1p20V_25C, with the limit raised to 0.3 as
+`tests/test_design.py` sets it, a run with an empty cache prints:
 
-    summary: 9 nets reduced (4 uncoupled, 5 held), 6 passed through (4 with coupling share above 0.3, 2 with a port-driven aggressor), 5 aggressors held by a measured resistance, 3 couplings grounded
+    holding resistance of 2 cell pins at tt_1p20V_25C: 6 ngspice runs, 0 from the cache
+    summary: 6 nets reduced (2 uncoupled, 4 held), 9 passed through (8 with coupling share above 0.3, 1 with a port-driven aggressor), 5 aggressors held by a measured resistance, 14 couplings grounded
 
 A coupling listed by both of its nets must give the same value in both, and a negative value or an
 aggressor cell that the Liberty does not hold is an error at its line.
