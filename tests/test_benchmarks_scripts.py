@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from avtrunc.cases.design import read_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -16,6 +18,7 @@ def load(name):
 
 least_blocks = load("least_blocks")
 proof_cost = load("proof_cost")
+reduce_design = load("reduce_design")
 
 BENCH_OUTPUT = """\
 model  net or stress point                 worst delay   worst slew  listed
@@ -53,3 +56,23 @@ def test_run_count_line():
     found = proof_cost.RUNS.search("proof behind x\nngspice runs: 36 simulated, 1 from the cache\n")
     assert found.groups() == ("36", "1")
     assert proof_cost.RUNS.search("ngspice runs: 36 simulated\n") is None
+
+
+def test_generated_design_reads_back_with_coupled_nets(tmp_path):
+    netlist, spef = reduce_design.write_design(tmp_path, 12, 1)
+    assert reduce_design.netlist_text(12, 1) == netlist.read_text()
+    parsed = read_netlist(netlist)
+    cells = [cell for cell, _ in parsed.cells.values()]
+    assert len(cells) == 12
+    assert reduce_design.FLOP in cells
+    assert set(cells) <= set(reduce_design.GATES) | {reduce_design.FLOP}
+    nets, coupled = reduce_design.count_nets(spef)
+    assert nets == len(parsed.nets) == 12 + 4
+    assert coupled == nets - 2
+
+
+def test_configuration_copy_sets_the_share_limit():
+    text = (ROOT / "config" / "avtrunc.toml").read_text()
+    assert tomllib.loads(reduce_design.configuration(text, 1.0))["reduce"]["coupled_pi_max_share"] == 1.0
+    with pytest.raises(reduce_design.BenchmarkError, match="could not set"):
+        reduce_design.configuration(text.replace("coupled_pi_max_share", "share"), 1.0)

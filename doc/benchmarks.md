@@ -59,3 +59,33 @@ five cases there were 2001 runs in 701 s, so a driver costs about 5.8 minutes of
 coupled pair counts twice, once for each held state of its aggressor, and takes 69 to 111 runs a
 driver and corner against 33 to 55 for a ladder. Four more drivers would add about 23 minutes to a
 2-core CI run. The clean-clone CI run at 8db3c57 took 635 s on two cores.
+
+## avtrunc reduce on a generated design
+
+`benchmarks/reduce_design.py --cores 6 7 --repeats 5 --profile`, run on 2026-12-22 on the tree
+committed as b60fc91. Each `avtrunc reduce` ran as a fresh process pinned to cores 6 and 7
+(`taskset -c 6,7`), with one BLAS thread and `AVTRUNC_JOBS=2`, while other work ran on the
+remaining cores at a load of about 2.4. The design is a chain of 500 cells drawn with seed 1 from sg13g2_inv_1,
+sg13g2_buf_1, sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_xor2_1, with five sg13g2_dfrbpq_1 flops on a
+clock and a reset port, and its SPEF comes from `write_design_spef`. All nets but the clock and
+reset are coupled. A time is wall seconds from process start to exit, the median of 5 repeats, and
+the spread is the slowest repeat less the fastest. The share limit 1 runs use a configuration copy
+with `coupled_pi_max_share = 1.0`, and the cold run empties the cache before each repeat.
+
+| nets | coupled nets | run | median (s) | spread (s) | ngspice runs |
+|---|---|---|---|---|---|
+| 504 | 502 | pi, share limit 0 | 0.982 | 0.152 | none |
+| 504 | 502 | pi, share limit 1, cold cache | 3.410 | 0.846 | 22 simulated, 0 from the cache |
+| 504 | 502 | pi, share limit 1, warm cache | 1.832 | 0.583 | 0 simulated, 22 from the cache |
+| 504 | 502 | prima | 1.759 | 0.736 | none |
+
+At share limit 0, reduce writes a pi for the clock and reset nets and passes the other 502 through.
+At share limit 1, it writes 499 held pi models and passes through the two data-port nets and the
+output net, each of which couples to a port-driven net. The six aggressor driver pins take 22
+ngspice runs, which cost about 1.6 s cold and come from the cache when warm. PRIMA writes 253 models for the 504 nets, with 251 aggressors kept
+with their victims.
+
+The warm held-pi median of 1.83 s meets the 2 s goal, but one repeat took 2.21 s. Profiled once with
+cProfile, the run took 2.69 s. Below `reduce.command.main` (2.37 s), the top three functions by
+cumulative time are `pi.fit_pi` (1.10 s for 501 nets), `moments.driver_moments` (1.09 s) and
+`moments.system_moments` (0.72 s). Imports take another 0.64 s.
