@@ -493,7 +493,7 @@ def reduced(tmp_path_factory):
 def test_reduce_summary(reduced, tmp_path, capsys):
     spef, _ = reduced
     assert sorted(net.name for net in read_rnet(spef)) == REDUCED
-    assert len(read_spef(spef)) == 15 - len(REDUCED)
+    assert len(read_spef(spef, reduced=True)) == 15 - len(REDUCED)
 
     # again from the same cache, so the holds are read and not simulated
     folder = spef.parent

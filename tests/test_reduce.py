@@ -99,7 +99,7 @@ def test_good_run_loads_from_kit_liberty(tmp_path, capsys):
     assert lines[-1] == f"wrote {out} and {out.with_suffix('.tcl')}"
 
     # the coupled nets are written as they were read
-    passed = {net.name: net for net in read_spef(out)}
+    passed = {net.name: net for net in read_spef(out, reduced=True)}
     assert sorted(passed) == sorted(COUPLED)
     for net in read_spef(FLOPS):
         if net.name not in passed:

@@ -72,7 +72,7 @@ def test_share_limit_just_past_count(tmp_path, capsys, monkeypatch, factor, held
     out = tmp_path / "flops.spef"
     code, lines, err = reduce(capsys, tmp_path, FLOPS, "--out", out, share=COUNT_SHARE * factor)
     assert (code, err) == (0, "")
-    detailed = [net.name for net in read_spef(out)]
+    detailed = [net.name for net in read_spef(out, reduced=True)]
     reduced = [net.name for net in read_rnet(out)]
     assert "out" in detailed and "out" not in reduced
     assert (COUNT in reduced, COUNT in detailed) == (held, not held)
@@ -270,3 +270,12 @@ def test_flop_and_inverter_aggressors_measured(tmp_path, capsys):
     # a second run is answered from the cache
     code, lines, _ = reduce(capsys, tmp_path, FLOPS, "--out", out, share=1.0)
     assert lines[-3].endswith("0 ngspice runs, 6 from the cache")
+
+
+def test_a_reduced_file_is_not_reduced_again(tmp_path, capsys):
+    # the pi nets of a file of ours would be lost without a word
+    first = tmp_path / "first.spef"
+    assert reduce(capsys, tmp_path, FLOPS, "--out", first)[0] == 0
+    message = refused(capsys, tmp_path, first)
+    assert message == (f"avtrunc reduce: {first}:{line_of(first, '*R_NET clk')}: reduced net clk (*R_NET) "
+                       "where only detailed nets are read")

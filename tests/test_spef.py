@@ -253,14 +253,22 @@ def test_rnet_cut_off(tmp_path):
     expect_error(path, 17, "net n1 has no *END", reader=read_rnet)
 
 
-def test_detailed_reader_passes_over_reduced_nets(tmp_path):
-    # avtrunc reduce writes pi nets and passed-through nets in one file, and each reader takes its own kind
+def test_detailed_reader_refuses_reduced_net(tmp_path):
     path = tmp_path / "pi.spef"
     write_rnet(path, NETS[:1])
-    expect_error(path, 24, "no *D_NET in the file")
+    expect_error(path, 17, "reduced net n1 (*R_NET) where only detailed nets are read")
+
+
+def test_detailed_reader_passes_over_reduced_nets(tmp_path):
+    # avtrunc reduce writes pi nets and passed-through nets in one file
+    path = tmp_path / "pi.spef"
+    write_rnet(path, NETS[:1])
+    with pytest.raises(InputError, match=f"{path}:24: no \\*D_NET in the file"):
+        read_spef(path, reduced=True)
     cut = tmp_path / "cut.spef"
     cut.write_text(path.read_text().replace("*END", ""))
-    expect_error(cut, 17, "has no *END")
+    with pytest.raises(InputError, match=f"{cut}:17: net n1 has no \\*END"):
+        read_spef(cut, reduced=True)
 
 
 # OpenSTA Tcl

@@ -383,12 +383,21 @@ def _read_conn(reader, connections):
         connections.append((reader.line, pin, kind, entry[2], cell))
 
 
-def read_spef(path):
-    """Detailed nets (*D_NET) of a SPEF file, in SI units."""
+def read_spef(path, reduced=False):
+    """Detailed nets (*D_NET) of a SPEF file, in SI units.
+
+    A reduced net (*R_NET) is an error, since a file of ours read back into avtrunc reduce would
+    lose its pi nets without a word. With reduced, such nets are passed over.
+    """
     reader = _Reader(path)
     nets = []
     seen = {}
-    for _, tokens in reader.read({"*D_NET"}):
+    for keyword, tokens in reader.read({"*D_NET", "*R_NET"}):
+        if keyword == "*R_NET":
+            if not reduced:
+                reader.fail(f"reduced net {' '.join(tokens[1:2])} (*R_NET) where only detailed nets are read")
+            reader.pass_over(tokens)
+            continue
         nets.append(_read_d_net(reader, tokens, seen))
     if not nets:
         raise InputError(path, reader.last_line, "no *D_NET in the file")
