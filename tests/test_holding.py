@@ -6,7 +6,8 @@ import pytest
 from avtrunc import config, kit
 from avtrunc.config import Arc
 from avtrunc.errors import InputError, SimulationError
-from avtrunc.proof.holding import IMPEDANCE, LEVEL, STATES, holding_deck, input_level, measure_holding
+from avtrunc.liberty.holding import IMPEDANCE, LEVEL
+from avtrunc.proof.holding import STATES, holding_deck, input_level, measure_holding
 from avtrunc.spice import engine
 
 CELL = "sg13g2_inv_1"

@@ -188,15 +188,28 @@ def single_value(result, name, where):
     return float(values[0])
 
 
-def _hold(deck, answers, corner):
-    label = deck.state or "at its operating point"
-    where = f"holding resistance of {deck.cell} pin {deck.pin} {label} at {corner.name}"
+def answered(answers, where):
+    """The tf and op results of one holding deck, each run present and ok."""
     if len(answers) != len(RUNS):
         raise SimulationError(f"{where}: {len(answers)} results for {len(RUNS)} runs")
     for result in answers:
         if not result.ok:
             raise SimulationError(f"{where}: the run failed: {result.error}")
-    impedance, level = answers
+    return answers
+
+
+def resistance(impedance, where):
+    """The output impedance that tf gave, one positive value."""
+    ohms = single_value(impedance, IMPEDANCE, where)
+    if not ohms > 0:
+        raise SimulationError(f"{where}: {IMPEDANCE} is {ohms:.6g} ohm, not positive")
+    return ohms
+
+
+def _hold(deck, answers, corner):
+    label = deck.state or "at its operating point"
+    where = f"holding resistance of {deck.cell} pin {deck.pin} {label} at {corner.name}"
+    impedance, level = answered(answers, where)
 
     output = single_value(level, LEVEL, where)
     margin = LEVEL_MARGIN * corner.vdd
@@ -213,10 +226,7 @@ def _hold(deck, answers, corner):
         if not abs(output - rail) <= margin:
             raise SimulationError(f"{where}: the output sits at {output:.6g} V, not at its rail {rail:.6g} V")
 
-    ohms = single_value(impedance, IMPEDANCE, where)
-    if not ohms > 0:
-        raise SimulationError(f"{where}: {IMPEDANCE} is {ohms:.6g} ohm, not positive")
-    return Hold(deck.cell, deck.pin, state, ohms, dict(deck.inputs))
+    return Hold(deck.cell, deck.pin, state, resistance(impedance, where), dict(deck.inputs))
 
 
 def measure_holds(requests, corner, library, root="build", seed=1, jobs=None):

@@ -3,7 +3,7 @@
 import math
 
 from ..errors import SimulationError
-from ..liberty.holding import IMPEDANCE, LEVEL, LEVEL_MARGIN, single_value
+from ..liberty.holding import LEVEL, LEVEL_MARGIN, RUNS, answered, resistance, single_value
 from ..spice import engine
 from .decks import STATES, TEMPLATES, cell_line, holder_arc, input_level
 
@@ -24,7 +24,7 @@ def measure_holding(cfg, cell, vdd, header, netlist, simulate, states=STATES):
     if not (math.isfinite(vdd) and vdd > 0):
         raise SimulationError(f"holding resistance of {cell}: supply {vdd} V is not positive")
 
-    runs = [engine.Run([], "tf v(out) itest", [IMPEDANCE]), engine.Run([], "op", [LEVEL])]
+    runs = list(RUNS)
     tasks = [engine.Task(holding_deck(cfg, cell, state, header, netlist, vdd), runs) for state in states]
     results = list(simulate(tasks))
     if len(results) != len(tasks):
@@ -34,12 +34,7 @@ def measure_holding(cfg, cell, vdd, header, netlist, simulate, states=STATES):
     found = {}
     for state, answers in zip(states, results):
         where = f"holding resistance of {cell} {state} at {vdd:.6g} V"
-        if len(answers) != len(runs):
-            raise SimulationError(f"{where}: {len(answers)} results for {len(runs)} runs")
-        for result in answers:
-            if not result.ok:
-                raise SimulationError(f"{where}: the run failed: {result.error}")
-        impedance, level = answers
+        impedance, level = answered(answers, where)
 
         # A wrong sense or side input leaves the output off its rail, and that must not pass as a value.
         rail = vdd if state == "held_high" else 0.0
@@ -48,8 +43,5 @@ def measure_holding(cfg, cell, vdd, header, netlist, simulate, states=STATES):
             raise SimulationError(f"{where}: the output sits at {output:.6g} V, not at its rail {rail:.6g} V "
                                   f"(check the arc's sense and side inputs)")
 
-        ohms = single_value(impedance, IMPEDANCE, where)
-        if not ohms > 0:
-            raise SimulationError(f"{where}: {IMPEDANCE} is {ohms:.6g} ohm, not positive")
-        found[state] = ohms
+        found[state] = resistance(impedance, where)
     return found
