@@ -6,7 +6,7 @@ PY := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: install demo test report clean
+.PHONY: install demo test report proof clean
 
 install: $(VENV)/installed
 
@@ -36,6 +36,21 @@ test: install
 
 report: install
 	$(PY) -m avtrunc report --out reports/proof.md
+
+# Every proof driver at every corner on the nine points of [proof] intervals, PROOF_JOBS runs
+# side by side with one ngspice thread each, then reports/proof.md from their records.
+PROOF_JOBS ?= 2
+PROOF_DIR := build/proof_nine
+proof: install
+	rm -rf $(PROOF_DIR)
+	mkdir -p $(PROOF_DIR)/logs
+	$(PY) -c 'from avtrunc import config; cfg = config.load(); \
+		[print(driver, corner.name) for driver in cfg.proof["drivers"] for corner in cfg.corners]' \
+		| xargs -P $(PROOF_JOBS) -L 1 sh -c 'AVTRUNC_JOBS=1 $(PY) -m avtrunc prove --points nine \
+			--driver $$0 --corner $$1 --dir $(PROOF_DIR)/runs/$$1/$$0 --records $(PROOF_DIR)/records \
+			> $(PROOF_DIR)/logs/$$1_$$0.txt 2>&1 || { tail -n 5 $(PROOF_DIR)/logs/$$1_$$0.txt; exit 255; }'
+	$(PY) -m avtrunc report --records $(PROOF_DIR)/records --out reports/proof.md \
+		--run "\`make proof\` on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -104,7 +104,7 @@ class Config:
     corners: list
     drivers: dict
     proof: dict
-    slew_extra_ns: list
+    slew_extra_ns: dict
     load_extra_pf: dict
     cases: list
     receiver: Receiver = None
@@ -135,6 +135,10 @@ def _need(table, key, path, where, kind=None):
     if kind is not None and not isinstance(value, kind):
         raise InputError(path, line_of(path, key), f"{where}.{key} has the wrong type ({type(value).__name__})")
     return value
+
+
+def _interval(value):
+    return value == "middle" or (isinstance(value, int) and not isinstance(value, bool))
 
 
 def load(path=None):
@@ -172,6 +176,8 @@ def load(path=None):
     drivers = {}
     for cell, entry in _need(data, "driver", path, "[driver]", dict).items():
         where = f"driver.{cell}"
+        if not isinstance(entry.get("side", {}), dict):
+            raise InputError(path, line_of(path, f"[{where}]"), f"[{where}] side must be a table of pin = level")
         drivers[cell] = Arc(cell,
                             _need(entry, "input", path, where, str),
                             _need(entry, "output", path, where, str),
@@ -184,7 +190,26 @@ def load(path=None):
             raise InputError(path, line_of(path, "drivers ="), f"proof driver {cell} has no [driver.{cell}] arc")
 
     grid = _need(data, "grid", path, "[grid]", dict)
-    load_extra = _need(grid, "load_extra_pf", path, "[grid]", dict)
+    extras = {}
+    for key in ("slew_extra_ns", "load_extra_pf"):
+        table = _need(grid, key, path, "[grid]", dict)
+        for cell in proof["drivers"]:
+            if cell not in table:
+                raise InputError(path, line_of(path, f"[grid.{key}]"), f"[grid.{key}] gives nothing for proof driver {cell}")
+        for cell, values in table.items():
+            if not isinstance(values, list) or not all(isinstance(x, number) and not isinstance(x, bool) and x > 0
+                                                       for x in values):
+                raise InputError(path, line_of(path, f"{cell} = ") or line_of(path, f"[grid.{key}]"),
+                                 f"[grid.{key}] {cell} must be a list of positive numbers")
+        extras[key] = {cell: [float(x) for x in values] for cell, values in table.items()}
+
+    for key, shape in (("intervals", "a list of intervals"), ("sample", "a list of [slew interval, load interval] pairs")):
+        value = _need(proof, key, path, "[proof]", list)
+        entries = [value] if key == "intervals" else value
+        if not value or not all(isinstance(entry, list) and entry and all(_interval(x) for x in entry)
+                                and (key == "intervals" or len(entry) == 2) for entry in entries):
+            raise InputError(path, line_of(path, f"{key} ="), f"[proof] {key} must be {shape}, each a whole number "
+                                                              f"or \"middle\"")
 
     cases = []
     for entry in _need(data, "case", path, "[[case]]", list):
@@ -288,6 +313,5 @@ def load(path=None):
     return Config(path, float(_need(supplies, "nominal", path, "[supplies]", number)),
                   float(_need(supplies, "low", path, "[supplies]", number)),
                   corners, drivers, proof,
-                  [float(x) for x in _need(grid, "slew_extra_ns", path, "[grid]", list)],
-                  {cell: [float(x) for x in values] for cell, values in load_extra.items()},
+                  extras["slew_extra_ns"], extras["load_extra_pf"],
                   cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima)

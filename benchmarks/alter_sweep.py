@@ -16,7 +16,7 @@ from avtrunc.errors import InputError, SimulationError
 from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.bench import Bench, first_window
 from avtrunc.proof.decks import Decks
-from avtrunc.proof.points import extend, grid_points
+from avtrunc.proof.points import driver_grid, grid_points
 from avtrunc.spice import engine
 from avtrunc.spice.measure import Edge, Thresholds
 
@@ -89,9 +89,7 @@ def build(folder, count):
         raise InputError(header.path, None, "input and output delay thresholds differ; the bench takes one")
     thresholds = Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
 
-    slews_index, loads_index = liberty.index_grid(DRIVER)
-    slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
-    loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(DRIVER, [])])
+    slews, loads = driver_grid(cfg, DRIVER)
     intervals = cfg.proof["intervals"]
     try:
         points = grid_points(slews, loads, intervals, intervals)

@@ -102,16 +102,17 @@ its first coupled net.
    * - R12
      - Proof points 1 % off the grid hide interpolation error
      - medium
-     - Points sit at the geometric middle of grid intervals 0, 3 and the last, in both axes, and the
-       bench refuses a point within a quarter interval of the grid
+     - Points sit at the geometric middle of grid intervals, the first, the middle and the last in
+       both axes, and the bench refuses a point within a quarter interval of the grid
      - ``tests/test_points.py``
    * - R13
      - Test loads exceed the kit's index range
      - medium
-     - Grids gain points (slews to 40 ns, inv_1 loads to 1.5 pF), and the bench refuses a grid
-       point whose whole load or output slew lies past its driver's grid
+     - Grids gain points (slews to 40 ns, and to 160 ns behind the four stacked cells, loads to
+       1.5 pF behind every driver but buf_8), and the bench refuses a grid point whose whole load
+       or output slew lies past its driver's grid
      - ``tests/test_proof_runs.py`` (whole load of every case at the heaviest point, and the output
-       slews of every case at ss_0p675V_125C behind inv_1 and buf_8)
+       slews of every case at ss_0p675V_125C, behind each of the six drivers)
    * - C1
      - OpenSTA's sink slew is never compared with SPICE
      - high
@@ -260,12 +261,16 @@ its first coupled net.
        stress point, the worst for each model, net and driver. Release 2 models are played back in
        CI behind one driver at two corners. Each item has one budget, and all of them stand in one
        table
-     - Not built yet, along with the four other drivers and the CI sample, in the
-       ``unbuilt:proof-driver:*`` rows
+     - The CI time printed by ``.ci/run`` on a clean clone pinned to two cores, and the
+       count-and-cost table in ``doc/proof_cost.md`` (six drivers, the CI sample and ``make proof``).
+       ``make proof`` lists its stress point candidates in ``reports/proof.md``
+       (``tests/test_report.py``)
    * - E4
      - A diagonal CI sample missed where the errors sit. Of the 192 worst figures in the proof
        report, 82 lie off the diagonal, most of them at the lightest load
      - medium
      - The CI sample takes the lightest-load interval at the first, middle and last slew interval,
        and the fastest slew at the heaviest load. These points hold 173 of the 192
-     - Not built yet, along with the CI sample, in the ``unbuilt:proof-driver:*`` rows
+     - ``[proof] sample`` in ``config/avtrunc.toml``, run by every bench in
+       ``signoff/nets.toml``. ``tests/test_points.py`` checks that it is those four points, on a
+       10 by 7 grid, and that a stress point joins it

@@ -92,6 +92,16 @@ def test_receiver_stress_and_reduce_settings():
     ("pin_time_points = 2000", "pin_time_points = 9", "10 or more time points"),
     ("pin_window_ns = 2.0", "pin_window_ns = 0.0", "positive slew and window"),
     ('liberty = "sg13g2_stdcell_typ_1p20V_25C.lib"', "liberty = 1", "liberty must be a file name"),
+    ("side = {B = 0}", "side = 3", "[driver.sg13g2_xnor2_1] side must be a table"),
+    ("sg13g2_nand3_1 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0]\n", "\n",
+     "[grid.slew_extra_ns] gives nothing for proof driver sg13g2_nand3_1"),
+    ("sg13g2_mux2_2 = [0.6, 1.5]", "sg13g2_mux2_2 = [0.6, -1.5]", "[grid.load_extra_pf] sg13g2_mux2_2 must be a list"),
+    ("sg13g2_mux2_2 = [0.6, 1.5]", 'sg13g2_mux2_2 = "0.6"', "[grid.load_extra_pf] sg13g2_mux2_2 must be a list"),
+    ('intervals = [0, "middle", -1]', 'intervals = [0, "centre", -1]', "[proof] intervals must be a list of intervals"),
+    ('intervals = [0, "middle", -1]', "intervals = []", "[proof] intervals must be a list of intervals"),
+    ('sample = [[0, 0], ["middle", 0], [-1, 0], [0, -1]]', 'sample = [[0, 0], [0]]', "[proof] sample must be"),
+    ('sample = [[0, 0], ["middle", 0], [-1, 0], [0, -1]]', 'sample = [[0, 0.5]]', "[proof] sample must be"),
+    ('sample = [[0, 0], ["middle", 0], [-1, 0], [0, -1]]\n', "\n", "[proof]: missing key 'sample'"),
 ])
 def test_garbled_settings_fail(tmp_path, old, new, needle):
     text = open(config.DEFAULT).read()

@@ -15,7 +15,7 @@ from avtrunc import config, kit, liberty
 from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.bench import Bench, first_window
 from avtrunc.proof.decks import Decks
-from avtrunc.proof.points import extend, grid_points
+from avtrunc.proof.points import driver_grid, grid_points
 from avtrunc.spice import engine
 from avtrunc.spice.measure import Edge, Thresholds
 
@@ -54,9 +54,7 @@ def setup(tmp_path_factory):
     bench = Bench(cfg, corner, DRIVER, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment(), root=folder)
 
     # slew and load at the middles of interval 3, as in the second-simulation test
-    slews_index, loads_index = liberty.index_grid(DRIVER)
-    slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
-    loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(DRIVER, [])])
+    slews, loads = driver_grid(cfg, DRIVER)
     [point] = grid_points(slews, loads, [3], [3])
     [net] = [net for net in read_spef(CASES / f"{CASE}.spef") if net.name == CASE]
     window = first_window(net, point, decks.ramp(point.slew), cfg.proof["window_factor"])

@@ -1,9 +1,14 @@
+from pathlib import Path
 
 import pytest
 
 from avtrunc import config, liberty
 from avtrunc.parasitics.network import Net
-from avtrunc.proof.points import Point, extend, grid_points, middles, offset, outside_grid, stress_points
+from avtrunc.parasitics.spef import read_spef
+from avtrunc.proof.points import (Point, driver_grid, extend, grid_points, interval, middles, offset, outside_grid,
+                                  sample_points, stress_points)
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_middles_are_geometric():
@@ -36,12 +41,10 @@ def test_offset_just_past_a_quarter():
         offset(16.0, grid)
 
 
-@pytest.mark.parametrize("driver", ["sg13g2_inv_1", "sg13g2_buf_8"])
+@pytest.mark.parametrize("driver", config.load().proof["drivers"])
 def test_r12_points_sit_a_quarter_interval_from_the_grid(driver):
     cfg = config.load()
-    slews_index, loads_index = liberty.index_grid(driver)
-    slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
-    loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf[driver]])
+    slews, loads = driver_grid(cfg, driver)
     intervals = cfg.proof["intervals"]
     for grid in (slews, loads):
         points = middles(grid, intervals)
@@ -84,3 +87,53 @@ def test_whole_load_on_the_last_grid_load_lies_inside():
     assert outside_grid(net, 0.4e-12, point, 50e-15, [], slews, loads) == []
     past = outside_grid(net, 0.401e-12, point, 50e-15, [], slews, loads)
     assert len(past) == 1 and "whole load 1.501 pF" in past[0]
+
+
+# the CI sample (E4)
+
+def test_the_committed_sample_is_the_four_points():
+    cfg = config.load()
+    assert cfg.proof["sample"] == [[0, 0], ["middle", 0], [-1, 0], [0, -1]]
+    assert cfg.proof["intervals"] == [0, "middle", -1]
+
+
+def test_interval_numbers_and_their_limits():
+    assert [interval(number, 9) for number in (0, "middle", -1, 8, -9)] == [0, 4, 8, 8, 0]
+    assert interval("middle", 6) == 3 and interval("middle", 1) == 0
+    for bad in (9, -10, "centre", 1.0, True):
+        with pytest.raises(ValueError):
+            interval(bad, 9)
+
+
+def test_sample_of_a_10x7_grid():
+    # slews 1, 2, 4, ... 512 (nine intervals), loads 1, 3, 9, ... 729 (six intervals)
+    slews = [2.0 ** k for k in range(10)]
+    loads = [3.0 ** k for k in range(7)]
+    cfg = config.load()
+    points = sample_points(slews, loads, cfg.proof["sample"])
+    root2, root3 = 2 ** 0.5, 3 ** 0.5
+    expected = [(root2, root3), (16 * root2, root3), (256 * root2, root3), (root2, 243 * root3)]
+    assert [(p.slew, p.load) for p in points] == [pytest.approx(pair) for pair in expected]
+    assert all(not p.stress for p in points)
+    # the sample is part of the nine points of make proof
+    nine = grid_points(slews, loads, cfg.proof["intervals"], cfg.proof["intervals"])
+    assert len(nine) == 9 and set(points) <= set(nine)
+
+
+def test_sample_takes_a_repeated_pair_once():
+    points = sample_points([1.0, 4.0], [1.0, 9.0], [[0, 0], [-1, -1], ["middle", 0]])
+    assert [(p.slew, p.load) for p in points] == [(2.0, 3.0)]
+
+
+def test_a_stress_point_joins_the_sample():
+    cfg = config.load()
+    slews, loads = driver_grid(cfg, "sg13g2_buf_8")
+    [net] = [net for net in read_spef(CASES / "tree_metal2_4sinks.spef") if net.name == "tree_metal2_4sinks"]
+    sample = sample_points(slews, loads, cfg.proof["sample"])
+    joined = sample + stress_points(cfg.stress, "sg13g2_buf_8", net)
+    assert len(joined) == 5
+    [extra] = joined[4:]
+    assert extra.stress == "heavy_sinks" and extra.slew == pytest.approx(0.0423882e-9)
+    assert extra.sink_load(net) == pytest.approx(1.85903e-12)
+    # another driver or case gains nothing
+    assert stress_points(cfg.stress, "sg13g2_inv_1", net) == []

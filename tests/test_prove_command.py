@@ -19,7 +19,9 @@ def run(capsys, *words):
     (["--corner", "tt_1p20V_25C", "--driver", "nokit_inv_1"], "nokit_inv_1 is not a proof driver (the proof drivers are"),
     (["--corner", "tt_1p20V_25C", "--case", "ladder_metal2_2mm", "--spef", "nokit.spef"], "nokit.spef: cannot read SPEF"),
     (["--corner", "tt_1p20V_25C", "--header", "nokit_header.sp"], "nokit_header.sp: missing file"),
-    (["--corner", "tt_1p20V_25C", "--slew-intervals", "40"], "interval 40 is outside a grid of"),
+    (["--corner", "tt_1p20V_25C", "--slew-intervals", "40", "--load-intervals", "0"], "interval 40 is outside a grid of"),
+    (["--corner", "tt_1p20V_25C", "--slew-intervals", "0"], "give --slew-intervals and --load-intervals together"),
+    (["--corner", "tt_1p20V_25C", "--points", "all"], "argument --points: invalid choice"),
     (["--corner", "tt_1p20V_25C", "--case", "ladder_metal2_2mm", "--spef", "a.spef", "--spef", "b.spef"],
      "give one --spef for each --case"),
     ([], "no corner: give --corner"),
@@ -57,3 +59,20 @@ def test_bad_corner_from_a_shell_prints_no_traceback(tmp_path):
     assert done.stderr.startswith("avtrunc prove: ") and "Traceback" not in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "run").exists()
+
+
+def test_a_wrong_arc_stops_the_proof_before_any_run(tmp_path, capsys, monkeypatch):
+    from avtrunc import config
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    text = open(config.DEFAULT).read()
+    declared = 'output = "Y"\nsense = "negative_unate"\nside = {B = 0}'
+    assert text.count(declared) == 1
+    bad = tmp_path / "swapped.toml"
+    bad.write_text(text.replace(declared, declared.replace("negative_unate", "positive_unate")))
+    folder = tmp_path / "run"
+    code, out, err = run(capsys, "prove", "--driver", "sg13g2_xnor2_1", "--corner", "ss_0p675V_125C",
+                         "--config", str(bad), "--dir", str(folder), "--records", str(tmp_path / "records"))
+    assert code == 1 and out == ""
+    assert f"{bad}:" in err and "driver sg13g2_xnor2_1: pin A to Y is declared positive_unate" in err
+    assert "is negative_unate" in err
+    assert not folder.exists() and not (tmp_path / "records").exists()

@@ -37,6 +37,15 @@ class Group:
 
 
 @dataclass(frozen=True)
+class Timing:
+    related: tuple            # related_pin, which may name several pins
+    sense: str                # timing_sense; None where the group gives none
+    kind: str                 # timing_type; None where the group gives none
+    when: str                 # None for an unconditional arc
+    line: int
+
+
+@dataclass(frozen=True)
 class Pin:
     name: str
     direction: str
@@ -46,6 +55,7 @@ class Pin:
     three_state: str = None
     state_function: str = None
     lines: dict = field(default_factory=dict, compare=False)      # function attribute -> line
+    timing: tuple = field(default=(), compare=False)
 
 
 @dataclass(frozen=True)
@@ -210,11 +220,22 @@ def _pins(path, header, cell):
             if attribute in group.attributes:
                 text, lines[attribute] = group.attributes[attribute]
                 texts[attribute] = _unquote(text)
+        timing = tuple(_timing(child) for child in group.groups if child.kind == "timing")
         for name in group.names:
             if name in pins:
                 raise InputError(path, group.line, f"cell {cell.names[0]} has pin {name} twice")
-            pins[name] = Pin(name, direction, capacitance, group.line, lines=dict(lines), **texts)
+            pins[name] = Pin(name, direction, capacitance, group.line, lines=dict(lines), timing=timing, **texts)
     return pins
+
+
+def _timing(group):
+    def attribute(name):
+        text = group.attributes.get(name)
+        return _unquote(text[0]) if text else None
+
+    related = attribute("related_pin")
+    return Timing(tuple(related.split()) if related else (), attribute("timing_sense"),
+                  attribute("timing_type"), attribute("when"), group.line)
 
 
 def _states(cell):

@@ -38,6 +38,7 @@ class Outcome:
     full_delay: float
     full_slew: float
     comparison: Comparison
+    stress: str = ""
 
     @property
     def delay_ratio(self):
@@ -231,10 +232,10 @@ class Bench:
             for (pin, rising), reference in references[key].items():
                 outcomes.append(Outcome(kind.name, point.label(net), net.base, point.slew, point.load, pin, rising,
                                         reference.delay, reference.slew,
-                                        compare(reference, edges[pin, rising], percent, floor)))
+                                        compare(reference, edges[pin, rising], percent, floor), point.stress))
         for net, point, check in refused:
             for (pin, rising), reference in references[net.name, point].items():
                 outcomes.append(Outcome(kind.name, point.label(net), net.base, point.slew, point.load, pin, rising,
                                         reference.delay, reference.slew,
-                                        Comparison(REFUSED_RATIO, REFUSED_RATIO, refused=check.reason())))
+                                        Comparison(REFUSED_RATIO, REFUSED_RATIO, refused=check.reason()), point.stress))
         return outcomes, checks

@@ -13,12 +13,13 @@ from ..parasitics.network import Held, join
 from ..parasitics.spef import read_spef
 from ..spice.measure import Thresholds
 from . import pending as pending_list
+from .arcs import check_arcs
 from .bench import Bench
 from .decks import Decks
 from .holding import measure_holding
 from ..checks import figures
 from .models import NAMES, kinds as model_kinds
-from .points import extend, grid_points, outside_grid, stress_points
+from .points import driver_grid, grid_points, outside_grid, sample_points, stress_points
 from .records import summarise, table, write_csv
 
 
@@ -36,7 +37,9 @@ def arguments(argv):
     parser.add_argument("--config", default=None)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--records", default="build/proof", help="folder of the records that avtrunc report reads")
-    parser.add_argument("--slew-intervals", type=int, nargs="+")
+    parser.add_argument("--points", choices=("sample", "nine"), default="sample",
+                        help="the configuration's CI sample (default), or the nine points of its intervals")
+    parser.add_argument("--slew-intervals", type=int, nargs="+", help="with --load-intervals, every pairing of these")
     parser.add_argument("--load-intervals", type=int, nargs="+")
     parser.add_argument("--no-stress", action="store_true", help="leave the configuration's stress points out")
     parser.add_argument("--cache", default="build", help="folder whose cache/ holds the ngspice results")
@@ -47,12 +50,15 @@ def arguments(argv):
         parser.error("no corner: give --corner or run under signoff (SIGNOFF_CORNER)")
     if args.spef and len(args.spef) != len(args.case or []):
         parser.error("give one --spef for each --case")
+    if bool(args.slew_intervals) != bool(args.load_intervals):
+        parser.error("give --slew-intervals and --load-intervals together")
     return args
 
 
 def span(cfg, driver, past):
     if past:
-        raise InputError(cfg.path, None, f"the grid of {driver} does not span the cases (R13): " + "; ".join(past))
+        raise InputError(cfg.path, None, f"the grid of {driver} does not span the cases (R13): "
+                                         + "; ".join(dict.fromkeys(past)))
 
 
 def strongest_hold(units, holding):
@@ -61,6 +67,12 @@ def strongest_hold(units, holding):
     An uncoupled net has a single unit and no holding resistance.
     """
     return min(units, key=lambda net: holding.get(net.name, 0.0))
+
+
+def unit_passes(summary, net):
+    """Whether a net, or one held state of it, passes at its grid points and its own stress points."""
+    own = [worst for label, worst in summary.worst.items() if label == net.name or label.startswith(f"{net.name}@")]
+    return bool(own) and all(worst.passes for worst in own)
 
 
 def main(argv=None):
@@ -79,6 +91,8 @@ def main(argv=None):
     if unknown:
         raise InputError(cfg.path, None, f"unknown proof model {', '.join(unknown)} (the models are {', '.join(NAMES)})")
     kinds = model_kinds(cfg, cfg.proof["models"])
+    holders = [cfg.case(name).holder for name in names if cfg.case(name).coupled]
+    check_arcs(cfg, [args.driver, cfg.receiver.cell, *holders])
     for given in (args.header, args.netlist):
         if given and not Path(given).is_file():
             raise InputError(given, None, "missing file")
@@ -107,12 +121,15 @@ def main(argv=None):
         raise InputError(header.path, None, "input and output delay thresholds differ; the bench takes one")
     thresholds = Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
 
-    slews_index, loads_index = liberty.index_grid(args.driver)
-    slews = extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns])
-    loads = extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(args.driver, [])])
+    slews, loads = driver_grid(cfg, args.driver)
     intervals = cfg.proof["intervals"]
     try:
-        grid = grid_points(slews, loads, args.slew_intervals or intervals, args.load_intervals or intervals)
+        if args.slew_intervals:
+            grid = grid_points(slews, loads, args.slew_intervals, args.load_intervals)
+        elif args.points == "nine":
+            grid = grid_points(slews, loads, intervals, intervals)
+        else:
+            grid = sample_points(slews, loads, cfg.proof["sample"])
     except ValueError as error:
         raise InputError(cfg.path, None, f"proof points of {args.driver}: {error}") from None
     excluded = pending_list.exclusions(args.pending, NAMES)
@@ -173,14 +190,16 @@ def main(argv=None):
         found, checked = bench.model(kind, nets, points_of, receiver_pin, window, references)
         outcomes += found
         checks += checked
-    write_csv(folder / "proof.csv", outcomes)
-    write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes)
+    sample = {(point.slew, point.load) for point in sample_points(slews, loads, cfg.proof["sample"])}
+    sinks = {net.base: len(net.sinks) for net in nets}
+    write_csv(folder / "proof.csv", outcomes, sample, sinks)
+    write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes, sample, sinks)
     summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded, set(names))
                  for kind in kinds]
 
-    # A net's model is written where its grid points pass and the written model itself passes its
-    # checks. The pi is fitted again for the receivers' pins alone, while a model that serves every
-    # load is written as it was played back. Stress points are judged apart. A coupled net is
+    # A net's model is written where every point of it passes, stress points included, and the
+    # written model itself passes its checks. The pi is fitted again for the receivers' pins alone,
+    # while a model that serves every load is written as it was played back. A coupled net is
     # written only where it passes in every held state, and its pi is the one fitted for the
     # strongest hold, which keeps the victim slowest.
     out = Path(args.models) if args.models else folder / "models"
@@ -188,7 +207,7 @@ def main(argv=None):
         states = {}
         for net in nets:
             states.setdefault(net.base, []).append(net)
-        passed = [units for units in states.values() if all(summary.worst[net.name].passes for net in units)]
+        passed = [units for units in states.values() if all(unit_passes(summary, net) for net in units)]
         if kind.refit_per_load:
             chosen = [strongest_hold(units, holding) for units in passed]
             models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks + net.quiet_sinks}, args.driver)

@@ -28,15 +28,33 @@ def extend(index, extra):
     return values
 
 
+def interval(number, count):
+    """Interval number from 0 of a grid of count intervals; -1 is the last and "middle" is count // 2."""
+    if number == "middle":
+        return count // 2
+    if isinstance(number, bool) or not isinstance(number, int) or not -count <= number < count:
+        raise ValueError(f"interval {number!r} is outside a grid of {count} intervals")
+    return number % count
+
+
+def middle(grid, number):
+    chosen = interval(number, len(grid) - 1)
+    return math.sqrt(grid[chosen] * grid[chosen + 1])
+
+
 def middles(grid, intervals):
-    """Geometric middle of each chosen interval; -1 is the last, as in Python."""
+    """Geometric middle of each chosen interval, in grid order and each once."""
     count = len(grid) - 1
-    chosen = []
-    for number in intervals:
-        if not -count <= number < count:
-            raise ValueError(f"interval {number} is outside a grid of {count} intervals")
-        chosen.append(number % count)
-    return [math.sqrt(grid[k] * grid[k + 1]) for k in sorted(set(chosen))]
+    chosen = sorted({interval(number, count) for number in intervals})
+    return [math.sqrt(grid[k] * grid[k + 1]) for k in chosen]
+
+
+def driver_grid(cfg, driver, liberty_path=None):
+    """Slew and load axes of a driver: its kit index values and the configuration's extra points."""
+    from ..liberty import index_grid
+    slews_index, loads_index = index_grid(driver, liberty_path)
+    return (extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns.get(driver, [])]),
+            extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(driver, [])]))
 
 
 def offset(value, grid):
@@ -62,6 +80,16 @@ def grid_points(slews, loads, slew_intervals, load_intervals):
                 if offset(value, grid) < 0.25:
                     raise ValueError(f"{axis} point {value:.4g} lies within a quarter interval of the grid")
             points.append(Point(slew, load))
+    return points
+
+
+def sample_points(slews, loads, pairs):
+    """The points of (slew interval, load interval) pairs, each once, in the order given."""
+    points = []
+    for slew_number, load_number in pairs:
+        point = Point(middle(slews, slew_number), middle(loads, load_number))
+        if point not in points:
+            points.append(point)
     return points
 
 

@@ -57,10 +57,22 @@ def summarise(outcomes, model, corner, driver, excluded, nets=None):
 
 
 COLUMNS = ["model", "label", "net", "slew_ns", "load_pf", "sink", "edge", "full_delay_ns", "model_delay_ns",
-           "full_slew_ns", "model_slew_ns", "delay_ratio", "slew_ratio", "lower_bound", "refused"]
+           "full_slew_ns", "model_slew_ns", "delay_ratio", "slew_ratio", "lower_bound", "refused", "point", "sinks"]
+
+# what the point column holds: a point of the CI sample, another grid point, or a stress point
+POINT_KINDS = ("sample", "grid", "stress")
 
 
-def write_csv(path, outcomes):
+def point_kind(outcome, sample):
+    if outcome.stress:
+        return "stress"
+    return "sample" if (outcome.slew, outcome.load) in sample else "grid"
+
+
+def write_csv(path, outcomes, sample=(), sinks=None):
+    """The records of a bench. sample holds the (slew, load) of the CI sample's points, and sinks
+    the sink count of each net."""
+    sample = set(sample)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -70,7 +82,8 @@ def write_csv(path, outcomes):
             writer.writerow([o.model, o.label, o.net, f"{o.slew * 1e9:.6g}", f"{o.load * 1e12:.6g}", o.sink,
                              "rise" if o.rising else "fall", f"{o.full_delay * 1e9:.6g}", f"{c.model_delay * 1e9:.6g}",
                              f"{o.full_slew * 1e9:.6g}", f"{c.model_slew * 1e9:.6g}",
-                             f"{c.delay_ratio:.6g}", f"{c.slew_ratio:.6g}", int(c.bound), c.refused])
+                             f"{c.delay_ratio:.6g}", f"{c.slew_ratio:.6g}", int(c.bound), c.refused,
+                             point_kind(o, sample), (sinks or {}).get(o.net, "")])
 
 
 def table(outcomes, percent, floor_ps):

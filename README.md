@@ -10,6 +10,7 @@ ngspice subcircuit of resistors and capacitors (some of them negative).
 
     make demo    # installs, then proves ladder_metal2_2mm behind sg13g2_inv_1 at tt_1p20V_25C
     make test    # installs, runs the tests and the demo, then the sign-off
+    make proof   # every driver at every corner on nine points, then reports/proof.md
 
 The project needs the ihp-sg13g2 kit in `$PDK_ROOT`, ngspice 45 with libngspice, OpenSTA (`sta`),
 Yosys, Magic 8.3, and the sign-off command `signoff`. `make test` runs `signoff run signoff/nets.toml`, and
@@ -73,9 +74,41 @@ every net, and `[prima.blocks_by_net]` for single nets. Two blocks pass every ca
 drivers at all four corners, and one block misses on the ladders behind sg13g2_buf_8
 (`benchmarks/least_blocks.py`).
 
+## Proof
+
 `avtrunc prove` runs inside `signoff` as one command bench a driver, and can be run alone with
 `--case` to pick nets, `--slew-intervals` and `--load-intervals` to pick grid intervals, and
-`--table` for the per-point table. Every verb takes `--help`.
+`--table` for the per-point table. Every verb takes `--help`. Each driver reaches the net through
+the arc declared in `config/avtrunc.toml`, with its other inputs tied to the levels given there:
+
+| driver | arc | side inputs | sense |
+|---|---|---|---|
+| sg13g2_inv_1 | A to Y | | negative_unate |
+| sg13g2_buf_8 | A to X | | positive_unate |
+| sg13g2_nand3_1 | A to Y | B = 1, C = 1 | negative_unate |
+| sg13g2_a221oi_1 | A1 to Y | A2 = 1, B1 = 0, B2 = 0, C1 = 0 | negative_unate |
+| sg13g2_mux2_2 | A0 to X | A1 = 0, S = 0 | positive_unate |
+| sg13g2_xnor2_1 | A to Y | B = 0 | negative_unate |
+
+Before anything runs, the arc of the driver, of the receiver and of each holder is held against
+the kit's typical Liberty. The pins must exist, every other input must have a level, the declared
+sense must equal the `timing_sense` of the kit's timing group whose `when` holds under the side
+levels (or of the group without `when`), and the pin's function must switch with the input in that
+sense. xnor2_1 with B = 0 takes the kit's `when : "!B"` group, which is negative_unate.
+
+A driver's grid is its kit index values and the extra points of `[grid]`, so that every case's
+whole load and output slew lie inside it. The stacked cells reach output slews near 100 ns on
+ladder_metal1_5mm at ss_0p675V_125C, so their slew axes run to 160 ns. Proof points sit at the
+geometric middle of grid intervals.
+
+The benches in CI run a fixed sample, `[proof] sample`: the lightest-load interval at the first,
+middle and last slew interval, and the fastest slew at the heaviest load. Every `[[stress]]` point
+of the driver joins it. `make proof` runs every driver at every corner on the nine points of
+`[proof] intervals` (first, middle and last in each axis, `PROOF_JOBS` runs side by side) and
+writes `reports/proof.md`, which names the run. Where a model that the sample passes misses at one
+of the other points, the report gives the worst such point for each model, net and driver as a
+`[[stress]]` entry to add. A model is written at a corner only where every point of its net passes,
+stress points included.
 
 Every model that a bench plays back or writes is checked first. `dc_leak_ratio` is its largest DC
 pin current in an ngspice operating point, with its pins held at the supply, over the current of a
