@@ -70,9 +70,10 @@ net go to ground.
 The PRIMA order is a number of Krylov blocks. Each block has one column a pin, and one more for
 each pin with capacitance to an inner node of the net (common once coupled nets are joined), so a
 net with p pins, c of them such, and q blocks has at most (p + c)·q reduced nodes. `[prima] blocks` in `config/avtrunc.toml` sets it for
-every net, and `[prima.blocks_by_net]` for single nets. Two blocks pass every case behind both proof
-drivers at all four corners, and one block misses on the ladders behind sg13g2_buf_8
-(`benchmarks/least_blocks.py`).
+every net, and `[prima.blocks_by_net]` for single nets. Two blocks pass every case behind all six
+proof drivers at all four corners, with a worst ratio of 0.0138 (buf_8 on ladder_metal1_5mm at
+tt_1p20V_25C) over the nine points of `make proof` in `reports/proof.md`. One block misses on the
+ladders behind sg13g2_buf_8 (`benchmarks/least_blocks.py`, run behind inv_1 and buf_8 only).
 
 ## Proof
 
@@ -138,8 +139,11 @@ pi is fitted with the aggressor's driver pin tied to ground through the holding 
 inv_1 in that state at that corner, measured in ngspice (`tf` at the held point), because an ideal
 rail there would make the victim up to twice as slow. PRIMA keeps all four pins of the pair, and its
 playback holds the aggressor with the same cell as the full net's run. `avtrunc reduce` writes
-PRIMA models of coupled nets this way. The pair's pi misses in both held states, so no coupled
-case yet sets how far `avtrunc reduce` writes a held pi.
+PRIMA models of coupled nets this way. The pair's pi misses behind every driver at the two
+1.2 V-class corners, and behind inv_1, buf_8, nand3_1 and mux2_2 at the low-supply corners too.
+It passes in both held states only behind a221oi_1 and xnor2_1 at tt_0p75V_25C and
+ss_0p675V_125C (`reports/proof.md`). So no coupled case yet sets how far `avtrunc reduce` writes a
+held pi.
 
 `avtrunc cases --magic SCRATCH` runs `tests/cases/magic_metal3_wire/draw.tcl` in Magic
 (`magic -dnull -noconsole`) with the kit's technology file, and writes the layout, Magic's netlist,
