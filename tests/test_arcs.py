@@ -44,7 +44,7 @@ def extended(tmp_path, cell, side, sense):
 
 
 def kit_timing_line(cell, when):
-    """Line of the timing group of cell whose when is given, read from the kit file by hand."""
+    """Line of the timing group of cell whose when is given, found by a plain text scan of the kit file."""
     lines = kit.kit_file(kit.TYPICAL_LIBERTY).read_text().splitlines()
     start = next(n for n, text in enumerate(lines) if text.strip() == f"cell ({cell}) {{")
     at = next(n for n in range(start, len(lines)) if lines[n].strip() == f'when : "{when}";')

@@ -1,4 +1,4 @@
-/* small cells with faulty or unusual timing groups, written by hand for the driver arc tests */
+/* small cells with faulty or unusual timing groups, for the driver arc tests */
 library (arcs) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

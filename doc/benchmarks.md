@@ -53,12 +53,31 @@ ladder_metal1_5mm behind buf_8 at tt_1p20V_25C), so `[prima] blocks = 2`.
 
 ## Proof cost
 
-`doc/proof_cost.md` holds the ngspice runs and seconds of each driver, case and corner on two
-pinned cores, from `benchmarks/proof_cost.py` at commit 8db3c57. Over two drivers, four corners and
-five cases there were 2001 runs in 701 s, so a driver costs about 5.8 minutes of two cores. The
-coupled pair counts twice, once for each held state of its aggressor, and takes 69 to 111 runs a
-driver and corner against 33 to 55 for a ladder. Four more drivers would add about 23 minutes to a
-2-core CI run. The clean-clone CI run at 8db3c57 took 635 s on two cores.
+`doc/proof_cost.md` holds the ngspice runs and seconds of the CI sample for each driver, case and
+corner, from `benchmarks/proof_cost.py --points sample` on cores 6 and 7 of the 8-core machine.
+It ran on the tree of commit dc2d4e3 before that commit was made, while other proof runs used
+the other six cores. Each case is proven alone with a cold cache, so the pin and holding runs are
+paid once a case rather than once a bench.
+
+| item | count | cost | measured by |
+|---|---|---|---|
+| CI sample, inv_1 | 548 ngspice runs over 4 corners and 5 cases | 238 s of 2 cores | `proof_cost.py` |
+| CI sample, buf_8 (the heavy_sinks stress point included) | 467 | 221 s | `proof_cost.py` |
+| CI sample, nand3_1 | 599 | 315 s | `proof_cost.py` |
+| CI sample, a221oi_1 | 620 | 402 s | `proof_cost.py` |
+| CI sample, mux2_2 | 495 | 333 s | `proof_cost.py` |
+| CI sample, xnor2_1 | 606 | 374 s | `proof_cost.py` |
+| CI sample, six drivers | 3335 | 1882 s of 2 cores, each case alone | `proof_cost.py` |
+| the six benches inside `signoff run` | the same sample, corners side by side | 1014 s | clean-clone `.ci/run` at dc2d4e3, pinned to 2 cores |
+| `make proof`, nine points | 6682 decks over six drivers and four corners | 14.9 min on 6 jobs (77 min of CPU) | run on the uncommitted tree of dc2d4e3, unpinned on 8 cores |
+| whole CI | pytest (857 tests, 150 s), demo, sign-off with its fault run (65 s) | 1266 s | clean-clone `.ci/run` at dc2d4e3, pinned to 2 cores |
+
+The stacked cells cost more than inv_1 and buf_8, at 0.53 s to 0.67 s a run against 0.43 s to
+0.47 s, because their slew axes run to 160 ns and their edges at the low supply are slower. The
+sample costs about 0.6 of the nine points rather than 4/9, since the pin, holding and window
+runs do not shrink with the point count. `make proof` at 77 min of CPU comes to about 39 min on
+two cores, over the 35 min that the plan gives it. At 1266 s the whole CI run is inside its
+45 min budget.
 
 ## avtrunc reduce on a generated design
 
