@@ -189,6 +189,10 @@ def load(path=None):
         if cell not in drivers:
             raise InputError(path, line_of(path, "drivers ="), f"proof driver {cell} has no [driver.{cell}] arc")
 
+    settle = _need(proof, "settle_pct", path, "[proof]", number)
+    if isinstance(settle, bool) or not 0 < settle < 50:
+        raise InputError(path, line_of(path, "settle_pct ="), "[proof] settle_pct must lie between 0 and 50")
+
     grid = _need(data, "grid", path, "[grid]", dict)
     extras = {}
     for key in ("slew_extra_ns", "load_extra_pf"):

@@ -13,7 +13,7 @@ The R rows come from the first reading of the plan and the C rows from the secon
 were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, by using the
 command line as a new user would, and in the proof runs of the same issue. The E rows come from
 the third reading of the plan, after a routed design showed that ``avtrunc reduce`` stopped at
-its first coupled net.
+its first coupled net. The F rows were found in the proof runs behind the four stacked drivers.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,8 @@ its first coupled net.
        CI behind one driver at two corners. Each item has one budget, and all of them stand in one
        table
      - The CI time printed by ``.ci/run`` on a clean clone pinned to two cores, and the
-       count-and-cost table in ``doc/proof_cost.md`` (six drivers, the CI sample and ``make proof``).
+       count-and-cost table under Proof cost in ``doc/benchmarks.md`` (six drivers, the CI sample
+       and ``make proof``), with each case's runs in ``doc/proof_cost.md``.
        ``make proof`` lists its stress point candidates in ``reports/proof.md``
        (``tests/test_report.py``)
    * - E4
@@ -274,3 +275,14 @@ its first coupled net.
      - ``[proof] sample`` in ``config/avtrunc.toml``, run by every bench in
        ``signoff/nets.toml``. ``tests/test_points.py`` checks that it is those four points, on a
        10 by 7 grid, and that a stress point joins it
+   * - F1
+     - A full net's window of five times its slowest 50 % delay could end with a sink still on the
+       tail of its edge. A coupled victim sat up to 2.1 % of the supply off its rail when the input
+       turned (behind mux2_2 at tt_0p75V_25C, aggressor held low), so the second edge started from
+       the first one's tail. Behind buf_8 at ss_0p675V_125C, held low, the pi's worst delay ratio
+       read 1.80 with that tail and 1.09 once the window was long enough
+     - medium
+     - Every sink of the full net must sit within ``[proof] settle_pct`` (0.5 %) of the supply of
+       its rail when the input turns and at the end of the run, or the window doubles
+     - ``tests/test_settle.py``, and the settle check of the batch second simulation in
+       ``tests/test_second_simulation.py``

@@ -102,6 +102,9 @@ def test_receiver_stress_and_reduce_settings():
     ('sample = [[0, 0], ["middle", 0], [-1, 0], [0, -1]]', 'sample = [[0, 0], [0]]', "[proof] sample must be"),
     ('sample = [[0, 0], ["middle", 0], [-1, 0], [0, -1]]', 'sample = [[0, 0.5]]', "[proof] sample must be"),
     ('sample = [[0, 0], ["middle", 0], [-1, 0], [0, -1]]\n', "\n", "[proof]: missing key 'sample'"),
+    ("settle_pct = 0.5", "settle_pct = 0", "[proof] settle_pct must lie between 0 and 50"),
+    ("settle_pct = 0.5", "settle_pct = 50", "[proof] settle_pct must lie between 0 and 50"),
+    ("settle_pct = 0.5", 'settle_pct = "half"', "[proof].settle_pct has the wrong type"),
 ])
 def test_garbled_settings_fail(tmp_path, old, new, needle):
     text = open(config.DEFAULT).read()

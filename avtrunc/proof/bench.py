@@ -56,6 +56,16 @@ def first_window(net, point, ramp, factor):
     return ramp + factor * (guess + CELL_GUESS)
 
 
+def off_rail(time, vout, vdd, turn, first_rising):
+    """How far a sink sits from the rail it should have reached, over the supply: the larger of the
+    offset when the input turns and at the end of the run."""
+    before = numpy.nonzero(time <= turn)[0]
+    if before.size == 0:
+        raise ValueError(f"the run holds no sample before the input turns at {turn:.4g} s")
+    first, last = (1.0, 0.0) if first_rising else (0.0, 1.0)
+    return max(abs(vout[before[-1]] / vdd - first), abs(vout[-1] / vdd - last))
+
+
 def next_window(window, needed):
     """Window of the next try: doubled, or what the slowest edge needs if that is more."""
     return max(2 * window, needed)
@@ -125,6 +135,15 @@ class Bench:
                     raise SimulationError(f"{net.name}: the driver input never crossed ({error})") from None
         return found
 
+    def settled(self, net, result, point, window):
+        """Every sink within [proof] settle_pct of the supply of its rail when the input turns and at
+        the end, so that neither edge starts from the tail of the one before."""
+        arc = self.cfg.drivers[self.driver]
+        turn = self.decks.ramp(point.slew) + window
+        limit = self.cfg.proof["settle_pct"] / 100.0
+        return all(off_rail(result.vectors["time"], result.vectors[f"v({node})"], self.vdd, turn, not arc.inverting)
+                   <= limit for node in port_nodes(net.ports)[1:])
+
     def pin_capacitance(self):
         """Receiver input capacitance by charge over swing, the mean of both edges."""
         settings = self.cfg.receiver
@@ -178,7 +197,7 @@ class Bench:
                 measured = [edge for edge in edges.values() if isinstance(edge, Edge)]
                 slowest = max((edge.delay for edge in measured), default=math.inf)
                 needed = self.decks.ramp(point.slew) + factor * slowest
-                if len(measured) == len(edges) and window[key] >= needed:
+                if len(measured) == len(edges) and window[key] >= needed and self.settled(net, result, point, window[key]):
                     references[key] = edges
                 else:
                     window[key] = next_window(window[key], needed if math.isfinite(needed) else 0.0)

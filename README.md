@@ -100,7 +100,9 @@ sense. xnor2_1 with B = 0 takes the kit's `when : "!B"` group, which is negative
 A driver's grid is its kit index values and the extra points of `[grid]`, so that every case's
 whole load and output slew lie inside it. The stacked cells reach output slews near 100 ns on
 ladder_metal1_5mm at ss_0p675V_125C, so their slew axes run to 160 ns. Proof points sit at the
-geometric middle of grid intervals.
+geometric middle of grid intervals. Each point's window is at least five times the full net's
+slowest 50 % delay, and is doubled until every sink of the full net sits within 0.5 % of the
+supply of its rail when the input turns and at the end (`[proof] settle_pct`).
 
 The benches in CI run a fixed sample, `[proof] sample`: the lightest-load interval at the first,
 middle and last slew interval, and the fastest slew at the heaviest load. Every `[[stress]]` point
