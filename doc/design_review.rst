@@ -49,10 +49,11 @@ its first coupled net. The F rows were found in the proof runs behind the four s
      - The quiet aggressor is held by its own sg13g2_inv_1, input at a rail, in the full net's run
        and in every playback, in both held states. PRIMA keeps all four pins of the pair as ports,
        so the aggressor's cell and receiver terminate it in playback as in the full net. The pi,
-       fitted with the measured holding resistance, misses on one edge in each state at every
-       corner behind both drivers, and stands in the list by name
+       fitted with the measured holding resistance, misses behind every driver at the 1.2 V-class
+       corners and behind inv_1, buf_8, nand3_1 and mux2_2 at all four, and stands in the list by
+       name
      - ``tests/test_coupled.py``; rows ``prima_delay_*`` and ``prima_slew_*``, which take
-       ``coupled_metal2_1mm@held_low`` and ``@held_high``; the 16 rows
+       ``coupled_metal2_1mm@held_low`` and ``@held_high``; the 36 rows
        ``excluded:pi:coupled_metal2_1mm@...`` with their measured errors
    * - R5
      - Plain block Arnoldi loses the port nodes

@@ -88,6 +88,13 @@ def test_r13_whole_load_of_every_case_inside_the_grid(driver):
         wire = netlist_capacitance(CASES / f"{case.name}.sp")
         assert outside_grid(net, wire, heaviest, 5e-15, [], slews, loads) == []
 
+        # the same case with its wire grown to just past the driver's last load, and a slew just
+        # past its last slew, is caught
+        room = loads[-1] - (wire + heaviest.load + len(net.sinks) * 5e-15)
+        assert len(outside_grid(net, wire + room * 1.001 + 1e-18, heaviest, 5e-15, [slews[-1] * 1.001], slews,
+                                loads)) == 2
+        assert outside_grid(net, wire + room * 0.999, heaviest, 5e-15, [slews[-1] * 0.999], slews, loads) == []
+
 
 @pytest.mark.parametrize("driver", DRIVERS)
 def test_r13_output_slews_inside_the_grid(tmp_path, capsys, driver):
