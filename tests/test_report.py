@@ -63,8 +63,10 @@ def test_missing_and_garbled_records(tmp_path):
         collect(tmp_path)
 
 
-def test_summary_counts_the_worst_label_not_excluded(tmp_path):
-    record(tmp_path, "tt_1p20V_25C", "sg13g2_inv_1", [("line", "rise", 0.3, 0.9), ("pair@held_low", "fall", 4.0, 0.2)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_counts_the_worst_label_not_excluded(tmp_path, order):
+    record(tmp_path, "tt_1p20V_25C", "sg13g2_inv_1",
+           [("tree", "rise", 0.6, 0.1), ("line", "rise", 0.3, 0.9), ("pair@held_low", "fall", 4.0, 0.2)][::order])
     text = render(collect(tmp_path), "a test run", {("pi", "pair@held_low", "tt_1p20V_25C", "sg13g2_inv_1")})
     assert "| sg13g2_inv_1 | pi | 0.9000 (line), 1 excluded |" in text
     # without the exclusion the coupled net is the worst

@@ -107,10 +107,10 @@ supply of its rail when the input turns and at the end (`[proof] settle_pct`).
 The benches in CI run a fixed sample, `[proof] sample`: the lightest-load interval at the first,
 middle and last slew interval, and the fastest slew at the heaviest load. Every `[[stress]]` point
 of the driver joins it. `make proof` runs every driver at every corner on the nine points of
-`[proof] intervals` (first, middle and last in each axis, `PROOF_JOBS` runs side by side) and
-writes `reports/proof.md`, which names the run. Where a model that the sample passes misses at one
-of the other points, the report gives the worst such point for each model, net and driver as a
-`[[stress]]` entry to add. A model is written at a corner only where every point of its net passes,
+`[proof] intervals` (first, middle and last in each axis, `avtrunc prove --points nine`, with
+`PROOF_JOBS` runs side by side) and writes `reports/proof.md`, which names the run. Where a model
+that the sample passes misses at one of the other points, the report gives the worst such point
+for each model, net and driver as a `[[stress]]` entry to add. A model is written at a corner only where every point of its net passes,
 stress points included.
 
 Every model that a bench plays back or writes is checked first. `dc_leak_ratio` is its largest DC

@@ -68,16 +68,19 @@ paid once a case rather than once a bench.
 | CI sample, mux2_2 | 495 | 333 s | `proof_cost.py` |
 | CI sample, xnor2_1 | 606 | 374 s | `proof_cost.py` |
 | CI sample, six drivers | 3335 | 1882 s of 2 cores, each case alone | `proof_cost.py` |
-| the six benches inside `signoff run` | the same sample, corners side by side | 1014 s | clean-clone `.ci/run` at dc2d4e3, pinned to 2 cores |
+| the six benches inside `signoff run` | the same sample, corners side by side | 1018 s | clean-clone `.ci/run` at 9046a33, pinned to 2 cores |
 | `make proof`, nine points | 6682 decks over six drivers and four corners | 14.9 min on 6 jobs (77 min of CPU) | run on the uncommitted tree of dc2d4e3, unpinned on 8 cores |
-| whole CI | pytest (857 tests, 150 s), demo, sign-off with its fault run (65 s) | 1266 s | clean-clone `.ci/run` at dc2d4e3, pinned to 2 cores |
+| whole CI | pytest (867 tests, 145 s), demo, sign-off with its fault run (60 s) | 1253 s | clean-clone `.ci/run` at 9046a33, pinned to 2 cores |
 
-The stacked cells cost more than inv_1 and buf_8, at 0.53 s to 0.67 s a run against 0.43 s to
-0.47 s, because their slew axes run to 160 ns and their edges at the low supply are slower. The
-sample costs about 0.6 of the nine points rather than 4/9, since the pin, holding and window
-runs do not shrink with the point count. `make proof` at 77 min of CPU comes to about 39 min on
-two cores, over the 35 min that the plan gives it. At 1266 s the whole CI run is inside its
-45 min budget.
+The stacked cells take 0.53 s to 0.67 s a run against 0.43 s to 0.47 s for inv_1 and buf_8. Behind
+inv_1 and buf_8 the sample takes 1015 runs and 458 s, against 2001 runs and 701 s for their nine
+points in the earlier table at commit 8db3c57. That is about half the runs and two thirds of the
+time, not 4/9, because the pin, holding and window runs of a case do not shrink with its point
+count. `make proof` at 77 min of CPU comes to about 39 min on
+two cores, over the 35 min that the plan gives it. At 1253 s the whole CI run is inside its
+45 min budget. The window settle check added at 5cc2a3d cost `make proof` 113 new ngspice runs
+(the longer windows of some full nets and the playback of their models), under 2 % of its 6694
+decks.
 
 ## avtrunc reduce on a generated design
 
