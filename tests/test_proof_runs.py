@@ -1,4 +1,3 @@
-import csv
 import re
 from pathlib import Path
 
@@ -9,27 +8,10 @@ from avtrunc.cases.generate import netlist_capacitance
 from avtrunc.parasitics.network import Net
 from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.points import Point, driver_grid, middles, outside_grid
+from proving import figure, prove
 
 CASES = Path(__file__).parent / "cases"
 DRIVERS = config.load().proof["drivers"]
-
-
-def prove(tmp_path, capsys, *options):
-    """avtrunc prove in its own folder; (exit code, stdout, records of the run)."""
-    folder = tmp_path / "run"
-    code = cli.main(["prove", *options, "--dir", str(folder), "--records", str(tmp_path / "records")])
-    out = capsys.readouterr().out
-    records = []
-    if (folder / "proof.csv").is_file():
-        with open(folder / "proof.csv", newline="") as handle:
-            records = list(csv.DictReader(handle))
-    return code, out, records
-
-
-def figure(out, name):
-    found = re.search(rf"^{name} = (\S+)$", out, re.M)
-    assert found, f"{name} missing from the bench output"
-    return float(found.group(1))
 
 
 # R6: every capacitance read 1000 times too large

@@ -1,4 +1,3 @@
-import csv
 import math
 import os
 import re
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from avtrunc import cli, config, kit, liberty
+from proving import figure, prove, records_of
 
 CASES = Path(__file__).parent / "cases"
 
@@ -20,27 +20,6 @@ TOLERANCE = 0.005
 # starts off the rail comes early, and the two simulations would then differ without any error.
 HOLD_FACTOR = 5.0
 REST = 1e-3
-
-
-def records_of(folder):
-    if not (folder / "proof.csv").is_file():
-        return []
-    with open(folder / "proof.csv", newline="") as handle:
-        return list(csv.DictReader(handle))
-
-
-def prove(tmp_path, capsys, *options):
-    """avtrunc prove in its own folder; (exit code, stdout, records of the run)."""
-    folder = tmp_path / "run"
-    code = cli.main(["prove", *options, "--dir", str(folder), "--records", str(tmp_path / "records")])
-    out = capsys.readouterr().out
-    return code, out, records_of(folder)
-
-
-def figure(out, name):
-    found = re.search(rf"^{name} = (\S+)$", out, re.M)
-    assert found, f"{name} missing from the bench output"
-    return float(found.group(1))
 
 
 def point_of(rows):

@@ -124,12 +124,13 @@ def main(argv=None):
     slews, loads = driver_grid(cfg, args.driver)
     intervals = cfg.proof["intervals"]
     try:
+        sample = sample_points(slews, loads, cfg.proof["sample"])
         if args.slew_intervals:
             grid = grid_points(slews, loads, args.slew_intervals, args.load_intervals)
         elif args.points == "nine":
             grid = grid_points(slews, loads, intervals, intervals)
         else:
-            grid = sample_points(slews, loads, cfg.proof["sample"])
+            grid = sample
     except ValueError as error:
         raise InputError(cfg.path, None, f"proof points of {args.driver}: {error}") from None
     excluded = pending_list.exclusions(args.pending, NAMES)
@@ -190,10 +191,10 @@ def main(argv=None):
         found, checked = bench.model(kind, nets, points_of, receiver_pin, window, references)
         outcomes += found
         checks += checked
-    sample = {(point.slew, point.load) for point in sample_points(slews, loads, cfg.proof["sample"])}
+    marks = {(point.slew, point.load) for point in sample}
     sinks = {net.base: len(net.sinks) for net in nets}
-    write_csv(folder / "proof.csv", outcomes, sample, sinks)
-    write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes, sample, sinks)
+    write_csv(folder / "proof.csv", outcomes, marks, sinks)
+    write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes, marks, sinks)
     summaries = [summarise(outcomes, kind.name, corner.name, args.driver, excluded, set(names))
                  for kind in kinds]
 
