@@ -6,7 +6,7 @@ PY := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: install demo test report proof clean
+.PHONY: install demo test report proof library library-sample clean
 
 install: $(VENV)/installed
 
@@ -28,10 +28,13 @@ test: install
 	$(MAKE) --no-print-directory demo
 	$(PY) -m avtrunc pending signoff/pending
 	mkdir -p build
+	$(MAKE) --no-print-directory library-sample
+	signoff run signoff/drivers.toml 2>&1 | tee build/signoff_drivers.txt
 	signoff run signoff/nets.toml 2>&1 | tee build/signoff_nets.txt
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PY) -m avtrunc report --out build/proof.md
+	@! tail -n 1 build/signoff_drivers.txt | grep -q "SIGNOFF FAIL"
 	@! tail -n 1 build/signoff_nets.txt | grep -q "SIGNOFF FAIL"
 
 report: install
@@ -51,6 +54,27 @@ proof: install
 			> $(PROOF_DIR)/logs/$$1_$$0.txt 2>&1 || { tail -n 5 $(PROOF_DIR)/logs/$$1_$$0.txt; exit 255; }'
 	$(PY) -m avtrunc report --records $(PROOF_DIR)/records --out reports/proof.md \
 		--run "\`make proof\` on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
+
+CORNERS = $(PY) -c 'from avtrunc import config; [print(corner.name) for corner in config.load().corners]'
+
+# Driver Liberty: the grids refined over every corner into config/library_grids.toml, then one
+# file a corner in liberty/, LIBRARY_JOBS corners side by side.
+LIBRARY_JOBS ?= 2
+LIBRARY_RUN = make library on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)
+library: install
+	mkdir -p build/library
+	rm -rf build/cells
+	$(PY) -m avtrunc characterize --refine --run "$(LIBRARY_RUN)"
+	$(CORNERS) | xargs -P $(LIBRARY_JOBS) -I CORNER sh -c 'AVTRUNC_JOBS=1 $(PY) -m avtrunc characterize \
+		--corner CORNER --run "$(LIBRARY_RUN)" > build/library/CORNER.txt 2>&1 \
+		|| { tail -n 5 build/library/CORNER.txt; exit 255; }'
+	cat build/library/*.txt
+
+# CI: the [library] sample cells rebuilt at every corner, beside the committed files cut to the
+# same cells, for signoff's [[rebuilt]]
+library-sample: install
+	rm -rf build/liberty
+	$(CORNERS) | while read corner; do $(PY) -m avtrunc characterize --sample --corner $$corner; done
 
 clean:
 	rm -rf build

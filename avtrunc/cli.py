@@ -9,6 +9,8 @@ VERBS = {
     "cases": ("avtrunc.cases.command", "write the test nets from kit metal data, as SPEF and SPICE"),
     "reduce": ("avtrunc.reduce.command", "reduce each net of a SPEF file to a pi model, as SPEF and OpenSTA Tcl"),
     "prove": ("avtrunc.proof.command", "prove the reduced models of every case net behind one driver cell"),
+    "characterize": ("avtrunc.characterize.command", "write the driver Liberty of one corner from ngspice runs"),
+    "liberty-report": ("avtrunc.characterize.report", "write the driver Liberty report from signoff's output"),
     "report": ("avtrunc.proof.report", "write the proof report from the bench records"),
     "pending": ("avtrunc.proof.pending", "check signoff/pending"),
 }
@@ -27,7 +29,8 @@ class Parser(argparse.ArgumentParser):
 
 def usage():
     lines = ["usage: avtrunc VERB [options]   (avtrunc VERB --help for each verb's options)", "", "verbs:"]
-    lines += [f"  {verb:8} {about}" for verb, (_, about) in VERBS.items()]
+    width = max(len(verb) for verb in VERBS)
+    lines += [f"  {verb:{width}} {about}" for verb, (_, about) in VERBS.items()]
     return "\n".join(lines)
 
 

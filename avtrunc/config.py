@@ -112,6 +112,7 @@ class Config:
     reduce: dict = field(default_factory=dict)
     seeds: dict = field(default_factory=dict)
     prima: Prima = None
+    library: dict = field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners:
@@ -314,8 +315,32 @@ def load(path=None):
         raise InputError(path, line_of(path, "deflation =") or where, "[prima] deflation must lie between 0 and 1")
     prima = Prima(blocks, float(deflation), dict(by_net))
 
+    library = _need(data, "library", path, "[library]", dict)
+    where = line_of(path, "[library]")
+    unknown = sorted(set(library) - {"cells", "sample", "grids", "window_factor", "refine_passes", "time_points"})
+    if unknown:
+        raise InputError(path, where, f"[library] has the unknown key {', '.join(unknown)}")
+    for key in ("cells", "sample"):
+        cells = _need(library, key, path, "[library]", list)
+        if not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells):
+            raise InputError(path, line_of(path, f"{key} =") or where, f"[library] {key} must be a list of cell names, each once")
+    outside = [cell for cell in library["sample"] if cell not in library["cells"]]
+    if outside:
+        raise InputError(path, line_of(path, "sample =") or where,
+                         f"[library] sample names {', '.join(outside)}, which is not among its cells")
+    _need(library, "grids", path, "[library]", str)
+    factor = _need(library, "window_factor", path, "[library]", number)
+    if isinstance(factor, bool) or not factor >= 1:
+        raise InputError(path, line_of(path, "window_factor =") or where, "[library] window_factor must be 1 or more")
+    points = _need(library, "time_points", path, "[library]", int)
+    if isinstance(points, bool) or points < 100:
+        raise InputError(path, line_of(path, "time_points =") or where, "[library] time_points must be 100 or more")
+    passes = _need(library, "refine_passes", path, "[library]", int)
+    if isinstance(passes, bool) or not 0 <= passes <= 10:
+        raise InputError(path, line_of(path, "refine_passes =") or where, "[library] refine_passes must be 0 to 10")
+
     return Config(path, float(_need(supplies, "nominal", path, "[supplies]", number)),
                   float(_need(supplies, "low", path, "[supplies]", number)),
                   corners, drivers, proof,
                   extras["slew_extra_ns"], extras["load_extra_pf"],
-                  cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima)
+                  cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima, dict(library))

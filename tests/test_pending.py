@@ -26,6 +26,16 @@ def test_accuracy_row_on_the_list_fails(tmp_path):
     assert check(write(tmp_path, "unbuilt:opensta:path_ratio  later\n"))
 
 
+@pytest.mark.parametrize("key", ["drivers:arcs", "drivers:arcs:sg13g2_inv_1/tt_1p20V_25C/delay/A-Y/rise/between",
+                                 "drivers:reference:tt_1p20V_25C/plain", "drivers:goals:kit_median_error_tt_pct"])
+def test_liberty_accuracy_row_fails(tmp_path, key):
+    assert check(write(tmp_path, f"{key}  later\n"))
+
+
+def test_missing_cell_row_is_no_accuracy_row(tmp_path):
+    assert check(write(tmp_path, "drivers:liberty:sg13g2_mux2_2/tt_1p20V_25C/present  issue 18\n")) == []
+
+
 def test_exclusion_rows(tmp_path):
     path = write(tmp_path, "excluded:pi:ladder_metal1_5mm:tt_1p20V_25C:sg13g2_buf_8  delay ratio 1.2\n")
     assert exclusions(path) == {("pi", "ladder_metal1_5mm", "tt_1p20V_25C", "sg13g2_buf_8")}

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from ..errors import InputError
 
-ACCURACY = re.compile(r"\b(pi|prima)_(delay|slew)_ratio\b|\bpath(_slew)?_ratio\b")
+ACCURACY = re.compile(r"\b(pi|prima)_(delay|slew)_ratio\b|\bpath(_slew)?_ratio\b|^[^:]+:(arcs|reference)\b"
+                      r"|\bkit_median_error")
 NUMBER = re.compile(r"\d")
 
 

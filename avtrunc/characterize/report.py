@@ -1,0 +1,232 @@
+"""Report of the driver Liberty, tabulated from what signoff wrote for signoff/drivers.toml."""
+
+import csv
+import json
+import math
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import InputError, line_of
+
+HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+ALLOWANCE_PCT = 5.0
+ALLOWANCE_PS = 2.0
+
+
+@dataclass
+class Arc:
+    name: str
+    table_ps: float
+    ngspice_ps: float
+
+    @property
+    def error_pct(self):
+        return abs(self.table_ps - self.ngspice_ps) / self.ngspice_ps * 100
+
+    @property
+    def ratio(self):
+        return abs(self.table_ps - self.ngspice_ps) / allowance(self.ngspice_ps)
+
+
+@dataclass
+class Row:
+    cell: str
+    corner: str
+    arcs: list = field(default_factory=list)
+    failed: int = 0
+
+
+def allowance(ngspice_ps):
+    return max(ALLOWANCE_PCT / 100 * ngspice_ps, ALLOWANCE_PS)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def worst(arcs):
+    return max(arcs, key=lambda arc: arc.error_pct, default=None)
+
+
+def median_error(entries):
+    """Median of |own - kit| / kit in %, the figure signoff gives a corner."""
+    return statistics.median(abs(own - kit) / kit * 100 for own, kit in entries)
+
+
+# signoff report
+
+def read_report(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the signoff report ({error.strerror}); run signoff first") from None
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise InputError(path, error.lineno, f"not JSON ({error.msg} at column {error.colno})") from None
+    except UnicodeDecodeError:
+        raise InputError(path, None, "not JSON (not UTF-8 text)") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise InputError(path, None, "the signoff report has no checks")
+    for name in ("arcs", "reference"):
+        check = report["checks"].get(name)
+        if not isinstance(check, dict) or not isinstance(check.get("items"), list):
+            raise InputError(path, None, f"the signoff report has no {name} check")
+        for item in check["items"]:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+                raise InputError(path, None, f"an item of the {name} check has no name")
+    return report
+
+
+def ngspice_value(item):
+    # The runs in ngspice_ps normally agree. When they do not, we take the one furthest from
+    # the table, so that a miss is never hidden behind the closer run.
+    return max(item["ngspice_ps"], key=lambda value: abs(item["table_ps"] - value))
+
+
+def read_arcs(path, report):
+    """A Row for each cell and corner named in the arcs check, in the order signoff lists them."""
+    rows = {}
+    for item in report["checks"]["arcs"]["items"]:
+        name = item["name"]
+        parts = name.split("/")
+        if len(parts) < 3 or not all(parts[:2]):
+            raise InputError(path, line_of(path, f'"{name}"'), f"arcs item {name} is not named CELL/CORNER/...")
+        row = rows.setdefault((parts[0], parts[1]), Row(parts[0], parts[1]))
+        row.failed += item.get("status") == "fail"
+        if not item.get("gate"):
+            continue
+
+        spice = item.get("ngspice_ps")
+        if not is_number(item.get("table_ps")):
+            raise InputError(path, line_of(path, f'"{name}"'), f"arcs item {name} has no numeric table_ps")
+        if not isinstance(spice, list) or not spice or not all(is_number(value) and value > 0 for value in spice):
+            raise InputError(path, line_of(path, f'"{name}"'),
+                             f"arcs item {name} has no ngspice_ps list of positive numbers")
+        row.arcs.append(Arc(name, item["table_ps"], ngspice_value(item)))
+    if not rows:
+        raise InputError(path, None, "the arcs check names no cells")
+    return list(rows.values())
+
+
+def reference_corners(report):
+    return list(dict.fromkeys(item["name"].split("/")[0] for item in report["checks"]["reference"]["items"]))
+
+
+# kit comparison
+
+def read_reference(path):
+    """{cell: [(own_ps, kit_ps)]} from one corner's reference CSV."""
+    path = Path(path)
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the kit comparison ({error.strerror})") from None
+    entries = {}
+    with handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != HEADER:
+            raise InputError(path, 1, f"the header must be {','.join(HEADER)}")
+        for fields in reader:
+            if not fields:
+                continue
+            if len(fields) != len(HEADER):
+                raise InputError(path, reader.line_num, f"{len(fields)} fields where {len(HEADER)} are expected")
+            row = dict(zip(HEADER, fields))
+            values = []
+            for column in ("own_ps", "kit_ps"):
+                try:
+                    values.append(float(row[column]))
+                except ValueError:
+                    raise InputError(path, reader.line_num, f"{column} {row[column]!r} is not a number") from None
+            own, kit = values
+            if not (math.isfinite(own) and math.isfinite(kit) and kit > 0):
+                raise InputError(path, reader.line_num, "own_ps and kit_ps must be finite and kit_ps positive")
+            entries.setdefault(row["cell"], []).append((own, kit))
+    return entries
+
+
+def kit_tables(models, corners):
+    return {corner: read_reference(Path(models) / f"reference.{corner}.csv") for corner in corners}
+
+
+# report
+
+def figure_of(report, corner):
+    figures = report.get("figures")
+    value = figures.get(f"kit_median_error_{corner}_plain_pct") if isinstance(figures, dict) else None
+    return value if is_number(value) else None
+
+
+def table_lines(rows, kit):
+    lines = ["| cell | corner | kit median error | worst arc error | ratio | worst arc | failed items |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row.corner not in kit:
+            median = "no kit table"
+        elif row.cell not in kit[row.corner]:
+            median = "not in the kit table"
+        else:
+            median = f"{median_error(kit[row.corner][row.cell]):.2f} %"
+        top = worst(row.arcs)
+        if top:
+            arc = top.name.split("/", 2)[2]
+            cells = [f"{top.error_pct:.2f} %", f"{top.ratio:.2f}", arc]
+        else:
+            cells = ["none", "", ""]
+        lines.append(f"| {row.cell} | {row.corner} | {median} | " + " | ".join(cells) + f" | {row.failed} |")
+    return lines
+
+
+def render(report, rows, kit, run, source):
+    corners = list(dict.fromkeys(row.corner for row in rows))
+    lines = [
+        f"<!-- generated by `avtrunc liberty-report` for {run}; do not edit -->",
+        "# Driver Liberty",
+        "",
+        f"Signoff {report.get('version', '(no version)')} gave the verdict {report.get('verdict', 'none')} "
+        f"in `{source}`.",
+        "",
+        "The kit median error is the median of |own - kit| / kit over the table entries of the cell that",
+        "signoff compared with the kit's Liberty. The worst arc error is |table - ngspice| / ngspice of the",
+        "delay or slew item of the arcs check with the largest error. Its ratio is the error over the allowance",
+        f"of {ALLOWANCE_PCT:g} % or {ALLOWANCE_PS:g} ps, whichever is larger, and passes at 1 or less. The failed items are",
+        "counted over the whole arcs check, so leakage, capacitance and energy are included.",
+        "",
+        *table_lines(sorted(rows, key=lambda row: (row.cell, corners.index(row.corner))), kit),
+        "",
+        "## Median kit error of each corner",
+        "",
+    ]
+    for corner in corners:
+        figure = figure_of(report, corner)
+        if figure is None:
+            lines.append(f"- {corner}: signoff gives no figure.")
+        else:
+            lines.append(f"- {corner}: {figure:.4f} % (kit_median_error_{corner}_plain_pct)")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    from ..cli import Parser
+    parser = Parser(prog="avtrunc liberty-report", description="write the driver Liberty report from signoff's output")
+    parser.add_argument("--signoff-report", default="build/signoff/drivers/report.json")
+    parser.add_argument("--models", default=None,
+                        help="folder of the reference.CORNER.csv files (default: models beside the signoff report)")
+    parser.add_argument("--out", default="reports/liberty.md")
+    parser.add_argument("--run", required=True, help="words naming the run that made the signoff report")
+    args = parser.parse_args(argv)
+
+    source = Path(args.signoff_report)
+    report = read_report(source)
+    rows = read_arcs(source, report)
+    kit = kit_tables(args.models or source.parent / "models", reference_corners(report))
+    text = render(report, rows, kit, args.run, source)
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+    return 0

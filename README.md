@@ -11,10 +11,11 @@ ngspice subcircuit of resistors and capacitors (some of them negative).
     make demo    # installs, then proves ladder_metal2_2mm behind sg13g2_inv_1 at tt_1p20V_25C
     make test    # installs, runs the tests and the demo, then the sign-off
     make proof   # every driver at every corner on nine points, then reports/proof.md
+    make library # refines the table grids, then writes the driver Liberty of every corner
 
 The project needs the ihp-sg13g2 kit in `$PDK_ROOT`, ngspice 45 with libngspice, OpenSTA (`sta`),
-Yosys, Magic 8.3, and the sign-off command `signoff`. `make test` runs `signoff run signoff/nets.toml`, and
-only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+Yosys, Magic 8.3, and the sign-off command `signoff`. `make test` runs `signoff run signoff/drivers.toml`
+and `signoff run signoff/nets.toml`, and only the last line `SIGNOFF PASS` of each is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which `make test` prints.
 
 The demo prints, for every proof point, sink and edge, the full net's and the pi's delay and slew
@@ -31,6 +32,9 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc reduce SPEF --out FILE --method prima` | writes each net's PRIMA model as an ngspice subcircuit in FILE (`--blocks N` sets the order) |
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
 | `avtrunc report` | writes `reports/proof.md` from the proof records |
+| `avtrunc characterize --corner NAME` | writes `liberty/avtrunc_sg13g2_NAME.lib` from ngspice runs of the library cells (`--cell` picks cells) |
+| `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml` |
+| `avtrunc liberty-report --run TEXT` | writes `reports/liberty.md` from signoff's report of `signoff/drivers.toml` |
 | `avtrunc pending` | fails when an accuracy row stands on `signoff/pending` |
 
 `avtrunc reduce` takes each net's driver cell from the `*D` entry of its driver pin and each sink's
