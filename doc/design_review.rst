@@ -13,7 +13,8 @@ The R rows come from the first reading of the plan and the C rows from the secon
 were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, by using the
 command line as a new user would, and in the proof runs of the same issue. The E rows come from
 the third reading of the plan, after a routed design showed that ``avtrunc reduce`` stopped at
-its first coupled net. The F rows were found in the proof runs behind the four stacked drivers.
+its first coupled net. The F rows were found in the proof runs behind the four stacked drivers, and the G rows while the
+driver Liberty was built.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +88,12 @@ its first coupled net. The F rows were found in the proof runs behind the four s
    * - R9
      - The doubled-length fault cannot fail ``reference``
      - medium
-     - Not built yet
-     - ``unbuilt:fault:doubled-length``
+     - The fault is judged by ``arcs``, which simulates the kit's own netlist against tables
+       characterised from the damaged copy. XN0 of inv_1 at 260 nm for 130 nm moves the fall slew
+       by 8.9 % to 29.9 % at the 1.2 V-class corners and the fall delay by 18.3 % to 20.7 %
+       (faster) at the low-supply ones, at the first, the middle and the last grid point
+       (``benchmarks/doubled_length.py``, in ``doc/benchmarks.md``)
+     - ``[[fault]]`` doubled_length in ``signoff/drivers.toml``
    * - R10
      - CI over budget
      - high
@@ -287,3 +292,34 @@ its first coupled net. The F rows were found in the proof runs behind the four s
        its rail when the input turns and at the end of the run, or the window doubles
      - ``tests/test_settle.py``, and the settle check of the batch second simulation in
        ``tests/test_second_simulation.py``
+   * - G1
+     - With a slow input the stacked cells' output crosses 50 % close to the input, so the delay
+       passes through zero and the 2 ps floor is the whole allowance. Behind nand3_1 at
+       tt_1p20V_25C and a 25 ns slew the delay runs from -378 ps at 1 fF to 235 ps at 12.2 fF, and
+       linear interpolation at 6.6 fF missed by 30 ps
+     - high
+     - Each arc and corner gets its own grid, refined where an interval's midpoint or a grid cell's
+       centre misses by more than 2.5 % or 1 ps. After four passes nand3_1 at tt_1p20V_25C holds
+       40 by 36 points on pin A, and 14 grids still missed in the last pass by up to 7.8 times the
+       refinement bound (``config/library_grids.toml`` lists them)
+     - the ``arcs`` check of ``signoff/drivers.toml``, which takes one point between grid points in
+       each table
+   * - G2
+     - A 0 V source in series with the load, put there to integrate the load's charge, stopped
+       ngspice with "Timestep too small" on node vload#branch behind nand3_1 at one point
+     - high
+     - The load's charge is its capacitance times the output's voltage step over the window
+     - ``tests/test_characterize_spice.py`` works out the energy of one edge by hand
+   * - G3
+     - ``[[rebuilt]]`` compares whole files, and the CI sample holds two of the three cells
+     - medium
+     - The committed file is cut to the sample's cells (``avtrunc/liberty/cut.py``) beside the
+       rebuilt one
+     - ``tests/test_cut.py``, and the ``rebuilt`` check
+   * - G4
+     - Yosys's ABC maps only onto a library with a two-input AND, NAND, OR or NOR, and our cells
+       have none, so ``abc -liberty`` stopped on an assertion
+     - medium
+     - The mapping run adds a pseudo-cell, nand3_1 with two inputs joined, in its own folder, and
+       a techmap turns it back into nand3_1 before the cell check and the equivalence proof
+     - ``tests/test_mapping.py``

@@ -17,6 +17,7 @@ def load(name):
 
 
 least_blocks = load("least_blocks")
+doubled_length = load("doubled_length")
 proof_cost = load("proof_cost")
 reduce_design = load("reduce_design")
 
@@ -76,3 +77,12 @@ def test_configuration_copy_sets_the_share_limit():
     assert tomllib.loads(reduce_design.configuration(text, 1.0))["reduce"]["coupled_pi_max_share"] == 1.0
     with pytest.raises(reduce_design.BenchmarkError, match="could not set"):
         reduce_design.configuration(text.replace("coupled_pi_max_share", "share"), 1.0)
+
+
+def test_doubled_length_changes_xn0_alone():
+    text = "XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\nXP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"
+    changed = doubled_length.doubled(text).splitlines()
+    assert changed[0] == "XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=260.00n ng=1"
+    assert changed[1] == text.splitlines()[1]
+    with pytest.raises(SystemExit, match="not found once"):
+        doubled_length.doubled(text.replace("XN0", "XN1"))

@@ -96,7 +96,7 @@ def characterise(cfg, runs, cells, grids):
     tables = []
     for cell in cells:
         arcs = []
-        for (owner, arc, _, pilot, _), points in zip(jobs, measured):
+        for (owner, arc, *_), points in zip(jobs, measured):
             if owner is cell:
                 slews, loads = library_grid(cfg, arc, runs.corner, grids)
                 arcs.append(ArcTables(arc, slews, loads, points))

@@ -11,8 +11,8 @@ from .. import kit
 from ..errors import SimulationError
 from ..proof.bench import off_rail
 from ..spice import engine
-from .cells import Arc
 from ..spice.measure import NotCrossed, last_crossing, measure_edge
+from .cells import Arc
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "spice" / "decks"
 CHUNK = 16
@@ -306,7 +306,6 @@ class Runs:
                 raise SimulationError(f"{cell.name} leakage with {state}: no finite supply current")
             found[vector] = current * self.vdd
         return found
-
 
 
 def arc_leakage(cell, arc, leakage, vdd):

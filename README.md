@@ -124,6 +124,51 @@ pin current in an ngspice operating point, with its pins held at the supply, ove
 1000, and it is not written. `avtrunc reduce --method prima` makes the same two checks on the
 model's matrices and refuses to write a model that fails.
 
+## Driver library
+
+`avtrunc characterize --corner NAME` writes `liberty/avtrunc_sg13g2_NAME.lib` for the cells of
+`[library] cells` in `config/avtrunc.toml` (sg13g2_inv_1, sg13g2_buf_8 and sg13g2_nand3_1 so far),
+from our own ngspice runs. Each cell's netlist is copied from the kit into `build/cells/` first and
+characterised from the copy, while `signoff` simulates the kit's own netlist. The function comes
+from the kit's typical Liberty and must agree with the kit's Verilog model on every input vector.
+The area comes from the kit's LEF, and the units and thresholds from the kit's Liberty header. No
+number of a kit table goes into the file.
+
+Every input pin is an arc for each state of the other inputs in which the output follows it. For
+nand3_1 that is A with B = C = 1, B with A = C = 1 and C with A = B = 1, each negative unate. A
+side level that keeps the output from switching is an error. One deck is loaded for each arc and
+corner, and each grid point alters its slew, load and window, as in the proof. The input is a
+straight ramp, one pulse gives both output edges, and the window of each point is doubled until the
+output sits within `[proof] settle_pct` of its rail when the input turns and at the end.
+
+| figure | how it is measured |
+|---|---|
+| `cell_rise`, `cell_fall` | 50 % of the input to 50 % of the output |
+| `rise_transition`, `fall_transition` | 20 % to 80 % of the output |
+| `rise_power`, `fall_power` | supply charge over the edge's window times the supply, less the load capacitor's charge where the output rises, less the static leakage of the state before and after the input's 50 % crossing |
+| `rise_capacitance`, `fall_capacitance` | charge over swing on the input, 0.1 ns ramp, output unloaded; `capacitance` is their mean |
+| `leakage_power` | supply current times supply in an operating point, for every input state; `cell_leakage_power` is their mean |
+
+A falling output's internal energy can be negative at fast input slews. The input's rise couples
+charge into the supply through the PMOS gate, and that charge comes back on the other edge.
+
+Each arc has its own grid at each corner. It starts from the cell's proof grid (the kit's index
+values and the `[grid]` extras), and `make library` refines it with `avtrunc characterize --refine`.
+Each pass simulates the midpoint of every interval along both axes and the centre of every grid
+cell, and adds a midpoint where linear interpolation of the ends misses ngspice by more than half
+of the allowance (2.5 % or 1 ps). After `[library] refine_passes` passes (4) the grids are written
+to `config/library_grids.toml`, which lists the grids that still missed in the last pass.
+
+CI rebuilds the cells of `[library] sample` (inv_1 and nand3_1) at the four corners
+(`make library-sample`), and `signoff run signoff/drivers.toml` compares them with the committed
+files (`[[rebuilt]]`, 1 % or 0.5 ps). The check compares whole files, so the committed files are
+cut to the same cells first. The same run re-simulates every table of the committed files and
+compares the two kit corners with the kit's tables. `avtrunc liberty-report` writes
+`reports/liberty.md` from its report. `tests/test_mapping.py` maps a small design
+(`tests/cases/mapping/parity_vote.v`) with Yosys onto each of our Liberty files and proves the
+netlist equal to the RTL. ABC needs a two-input gate that our cells lack, so the run folder gets a
+pseudo-cell (nand3_1 with two inputs joined) that a techmap turns back into nand3_1.
+
 ## Test cases
 
 `avtrunc cases` writes each case of `config/avtrunc.toml` twice, as SPEF for avtrunc to read and as

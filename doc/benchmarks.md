@@ -82,6 +82,33 @@ two cores, over the 35 min that the plan gives it. At 1253 s the whole CI run is
 (the longer windows of some full nets and the playback of their models), under 2 % of its 6694
 decks.
 
+## Doubled-length fault
+
+`benchmarks/doubled_length.py`, run on 2026-12-23 on the tree of commit 01e2d12 with the script
+added, characterises sg13g2_inv_1 from the kit's netlist and from a copy whose NMOS XN0 is 260 nm
+long for 130 nm, at the first, the middle and the last point of each corner's refined grid. The
+table gives how far the damaged copy moves each figure.
+
+| corner | point | fall delay | fall slew | rise delay | rise slew |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.0186 ns, 0.001 pF | +8.1 % | +21.1 % | +4.3 % | -1.9 % |
+| tt_1p20V_25C | 1.263 ns, 0.0648 pF | -11.0 % | +11.6 % | +2.0 % | -2.5 % |
+| tt_1p20V_25C | 40 ns, 1.5 pF | -15.1 % | +8.9 % | +3.1 % | -3.2 % |
+| ss_1p08V_125C | 0.0186 ns, 0.001 pF | +14.7 % | +29.9 % | +5.7 % | -0.0 % |
+| ss_1p08V_125C | 1.263 ns, 0.0648 pF | -3.9 % | +18.6 % | +0.8 % | -1.3 % |
+| ss_1p08V_125C | 40 ns, 1.5 pF | -7.6 % | +16.1 % | +1.2 % | -1.8 % |
+| tt_0p75V_25C | 0.0186 ns, 0.001 pF | -18.3 % | -22.7 % | +3.1 % | -0.0 % |
+| tt_0p75V_25C | 1.885 ns, 0.0648 pF | -18.6 % | -7.1 % | +0.0 % | -0.0 % |
+| tt_0p75V_25C | 40 ns, 1.5 pF | -18.5 % | -8.6 % | +0.0 % | -0.0 % |
+| ss_0p675V_125C | 0.0186 ns, 0.001 pF | -20.1 % | -23.9 % | +4.4 % | -0.0 % |
+| ss_0p675V_125C | 1.885 ns, 0.0648 pF | -20.4 % | -21.5 % | +0.1 % | -0.0 % |
+| ss_0p675V_125C | 40 ns, 1.5 pF | -20.7 % | -22.2 % | +0.0 % | -0.0 % |
+
+The fall slew moves by more than 5 % at every point of the 1.2 V-class corners and the fall delay
+by more than 18 % at every point of the low-supply ones, where the longer NMOS switches faster.
+The fault's `[[fault]]` entry in `signoff/drivers.toml` names the fall delay item at
+ss_0p675V_125C.
+
 ## avtrunc reduce on a generated design
 
 `benchmarks/reduce_design.py --cores 6 7 --repeats 5 --profile`, run on 2026-12-22 on the tree
