@@ -82,6 +82,42 @@ two cores, over the 35 min that the plan gives it. At 1253 s the whole CI run is
 (the longer windows of some full nets and the playback of their models), under 2 % of its 6694
 decks.
 
+## Driver library grids
+
+`benchmarks/grid_misses.py`, run on 2026-12-23 at commit 370b764, simulates the centre of every
+grid cell of every arc on the committed grids (`config/library_grids.toml`, three refinement
+passes) and compares each of the four timing tables' bilinear interpolation there with ngspice.
+The runs came from the cache of `make library`, whose refinement had probed the same centres.
+
+| corner | arc | grid cells | over the allowance | over half of it | worst |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | sg13g2_inv_1 A->Y | 240 | 1 (0.4 %) | 11 | 1.17 |
+| tt_1p20V_25C | sg13g2_buf_8 A->X | 90 | 0 (0.0 %) | 0 | 0.45 |
+| tt_1p20V_25C | sg13g2_nand3_1 A->Y (B=1 C=1) | 816 | 9 (1.1 %) | 24 | 1.84 |
+| tt_1p20V_25C | sg13g2_nand3_1 B->Y (A=1 C=1) | 736 | 11 (1.5 %) | 18 | 1.82 |
+| tt_1p20V_25C | sg13g2_nand3_1 C->Y (A=1 B=1) | 532 | 3 (0.6 %) | 8 | 1.52 |
+| ss_1p08V_125C | sg13g2_inv_1 A->Y | 240 | 0 (0.0 %) | 8 | 0.61 |
+| ss_1p08V_125C | sg13g2_buf_8 A->X | 90 | 0 (0.0 %) | 0 | 0.48 |
+| ss_1p08V_125C | sg13g2_nand3_1 A->Y (B=1 C=1) | 609 | 7 (1.1 %) | 17 | 2.99 |
+| ss_1p08V_125C | sg13g2_nand3_1 B->Y (A=1 C=1) | 425 | 7 (1.6 %) | 12 | 3.35 |
+| ss_1p08V_125C | sg13g2_nand3_1 C->Y (A=1 B=1) | 345 | 4 (1.2 %) | 7 | 3.89 |
+| tt_0p75V_25C | sg13g2_inv_1 A->Y | 234 | 0 (0.0 %) | 8 | 0.72 |
+| tt_0p75V_25C | sg13g2_buf_8 A->X | 99 | 0 (0.0 %) | 2 | 0.55 |
+| tt_0p75V_25C | sg13g2_nand3_1 A->Y (B=1 C=1) | 273 | 0 (0.0 %) | 3 | 0.69 |
+| tt_0p75V_25C | sg13g2_nand3_1 B->Y (A=1 C=1) | 264 | 0 (0.0 %) | 0 | 0.48 |
+| tt_0p75V_25C | sg13g2_nand3_1 C->Y (A=1 B=1) | 264 | 0 (0.0 %) | 0 | 0.47 |
+| ss_0p675V_125C | sg13g2_inv_1 A->Y | 252 | 0 (0.0 %) | 7 | 0.71 |
+| ss_0p675V_125C | sg13g2_buf_8 A->X | 99 | 0 (0.0 %) | 2 | 0.59 |
+| ss_0p675V_125C | sg13g2_nand3_1 A->Y (B=1 C=1) | 286 | 0 (0.0 %) | 2 | 0.59 |
+| ss_0p675V_125C | sg13g2_nand3_1 B->Y (A=1 C=1) | 273 | 0 (0.0 %) | 0 | 0.47 |
+| ss_0p675V_125C | sg13g2_nand3_1 C->Y (A=1 B=1) | 273 | 0 (0.0 %) | 0 | 0.42 |
+
+The misses lie at input slews of 11 ns to 150 ns and loads of 2.4 fF to 62 fF, along the line
+where the rising delay of nand3_1 passes through zero (or, for inv_1, comes near it) and the 2 ps
+floor is the whole allowance. The slower the input, the heavier the load at which the delay
+crosses zero. The low-supply corners have none. A fourth pass left 14 grids missing the refinement bound, by up to
+7.8 times, and made the CI sample about 5 minutes longer, so `[library] refine_passes` is 3.
+
 ## Doubled-length fault
 
 `benchmarks/doubled_length.py`, run on 2026-12-23 on the tree of commit 01e2d12 with the script
