@@ -22,7 +22,10 @@ class Arc:
 
     @property
     def error_pct(self):
-        return abs(self.table_ps - self.ngspice_ps) / self.ngspice_ps * 100
+        # a stacked cell's delay can be negative, or zero, under a slow input
+        if self.ngspice_ps == 0:
+            return math.inf
+        return abs(self.table_ps - self.ngspice_ps) / abs(self.ngspice_ps) * 100
 
     @property
     def ratio(self):
@@ -38,7 +41,7 @@ class Row:
 
 
 def allowance(ngspice_ps):
-    return max(ALLOWANCE_PCT / 100 * ngspice_ps, ALLOWANCE_PS)
+    return max(ALLOWANCE_PCT / 100 * abs(ngspice_ps), ALLOWANCE_PS)
 
 
 def is_number(value):
@@ -46,7 +49,8 @@ def is_number(value):
 
 
 def worst(arcs):
-    return max(arcs, key=lambda arc: arc.error_pct, default=None)
+    """The arc furthest over its allowance, so that a miss near a zero delay is not ranked by percent."""
+    return max(arcs, key=lambda arc: arc.ratio, default=None)
 
 
 def median_error(entries):
@@ -102,9 +106,8 @@ def read_arcs(path, report):
         spice = item.get("ngspice_ps")
         if not is_number(item.get("table_ps")):
             raise InputError(path, line_of(path, f'"{name}"'), f"arcs item {name} has no numeric table_ps")
-        if not isinstance(spice, list) or not spice or not all(is_number(value) and value > 0 for value in spice):
-            raise InputError(path, line_of(path, f'"{name}"'),
-                             f"arcs item {name} has no ngspice_ps list of positive numbers")
+        if not isinstance(spice, list) or not spice or not all(is_number(value) for value in spice):
+            raise InputError(path, line_of(path, f'"{name}"'), f"arcs item {name} has no ngspice_ps list of numbers")
         row.arcs.append(Arc(name, item["table_ps"], ngspice_value(item)))
     if not rows:
         raise InputError(path, None, "the arcs check names no cells")
@@ -173,7 +176,8 @@ def table_lines(rows, kit):
         top = worst(row.arcs)
         if top:
             arc = top.name.split("/", 2)[2]
-            cells = [f"{top.error_pct:.2f} %", f"{top.ratio:.2f}", arc]
+            error = abs(top.table_ps - top.ngspice_ps)
+            cells = [f"{error:.3g} ps ({top.error_pct:.2f} %)", f"{top.ratio:.2f}", arc]
         else:
             cells = ["none", "", ""]
         lines.append(f"| {row.cell} | {row.corner} | {median} | " + " | ".join(cells) + f" | {row.failed} |")
@@ -190,10 +194,11 @@ def render(report, rows, kit, run, source):
         f"in `{source}`.",
         "",
         "The kit median error is the median of |own - kit| / kit over the table entries of the cell that",
-        "signoff compared with the kit's Liberty. The worst arc error is |table - ngspice| / ngspice of the",
-        "delay or slew item of the arcs check with the largest error. Its ratio is the error over the allowance",
-        f"of {ALLOWANCE_PCT:g} % or {ALLOWANCE_PS:g} ps, whichever is larger, and passes at 1 or less. The failed items are",
-        "counted over the whole arcs check, so leakage, capacitance and energy are included.",
+        "signoff compared with the kit's Liberty. The worst arc is the delay or slew item of the arcs check",
+        "whose error |table - ngspice| is the largest share of its allowance, "
+        f"{ALLOWANCE_PCT:g} % or {ALLOWANCE_PS:g} ps, whichever is larger.",
+        "Its ratio passes at 1 or less. The failed items are counted over the whole arcs check, so",
+        "leakage, capacitance and energy are included.",
         "",
         *table_lines(sorted(rows, key=lambda row: (row.cell, corners.index(row.corner))), kit),
         "",

@@ -139,7 +139,8 @@ nand3_1 that is A with B = C = 1, B with A = C = 1 and C with A = B = 1, each ne
 side level that keeps the output from switching is an error. One deck is loaded for each arc and
 corner, and each grid point alters its slew, load and window, as in the proof. The input is a
 straight ramp, one pulse gives both output edges, and the window of each point is doubled until the
-output sits within `[proof] settle_pct` of its rail when the input turns and at the end.
+output sits within `[proof] settle_pct` of its rail when the input turns and at the end. A run that
+fails, or a window that never settles, stops the corner, and its file is left as it was.
 
 | figure | how it is measured |
 |---|---|
@@ -156,8 +157,11 @@ Each arc has its own grid at each corner. It starts from the cell's proof grid (
 values and the `[grid]` extras), and `make library` refines it with `avtrunc characterize --refine`.
 Each pass simulates the midpoint of every interval along both axes and the centre of every grid
 cell, and adds a midpoint where linear interpolation of the ends misses ngspice by more than half
-of the allowance (2.5 % or 1 ps). After `[library] refine_passes` passes (4) the grids are written
-to `config/library_grids.toml`, which lists the grids that still missed in the last pass.
+of the allowance (2.5 % or 1 ps). After `[library] refine_passes` passes (3) the grids are written
+to `config/library_grids.toml`, which lists the grids that still missed in the last pass. Every
+refinement starts again from the proof grids, so a second `make library` with a warm cache gives
+the same grids. The refinement uses every core (`AVTRUNC_JOBS`), and the corner files are then
+written `LIBRARY_JOBS` at a time.
 
 CI rebuilds the cells of `[library] sample` (inv_1 and nand3_1) at the four corners
 (`make library-sample`), and `signoff run signoff/drivers.toml` compares them with the committed
