@@ -30,6 +30,7 @@ test: install
 	mkdir -p build
 	$(MAKE) --no-print-directory library-sample
 	signoff run signoff/drivers.toml 2>&1 | tee build/signoff_drivers.txt
+	$(PY) -m avtrunc liberty-report --run "make test" --out build/liberty.md
 	signoff run signoff/nets.toml 2>&1 | tee build/signoff_nets.txt
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -299,9 +299,10 @@ driver Liberty was built.
        linear interpolation at 6.6 fF missed by 30 ps
      - high
      - Each arc and corner gets its own grid, refined where an interval's midpoint or a grid cell's
-       centre misses by more than 2.5 % or 1 ps. After four passes nand3_1 at tt_1p20V_25C holds
-       40 by 36 points on pin A, and 14 grids still missed in the last pass by up to 7.8 times the
-       refinement bound (``config/library_grids.toml`` lists them)
+       centre misses by more than 2.5 % or 1 ps. After three passes nand3_1 at tt_1p20V_25C holds
+       35 by 25 points on pin A. 41 grid cells of nand3_1 and one of inv_1, all at the 1.2 V-class
+       corners, still miss 5 % or 2 ps at their centre, by up to 3.9 times
+       (``benchmarks/grid_misses.py`` in ``doc/benchmarks.md``). This miss is open
      - the ``arcs`` check of ``signoff/drivers.toml``, which takes one point between grid points in
        each table
    * - G2
@@ -323,3 +324,11 @@ driver Liberty was built.
      - The mapping run adds a pseudo-cell, nand3_1 with two inputs joined, in its own folder, and
        a techmap turns it back into nand3_1 before the cell check and the equivalence proof
      - ``tests/test_mapping.py``
+   * - G5
+     - The CI sample of the driver Liberty outgrew its budget. With four refinement passes the
+       nand3_1 grids at the 1.2 V-class corners held up to 1440 points an arc, the sample took
+       1200 s of two cores against the plan's 5 min, and the whole CI 2697 s against 45 min
+     - high
+     - Three refinement passes, 1000 time steps a window, and the fault run writes inv_1 alone.
+       The sample now takes 800 s, still over its plan, and the grids keep the misses of G1
+     - the time printed by ``.ci/run``; the Driver library cost table in ``doc/benchmarks.md``

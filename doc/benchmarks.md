@@ -82,6 +82,25 @@ two cores, over the 35 min that the plan gives it. At 1253 s the whole CI run is
 (the longer windows of some full nets and the playback of their models), under 2 % of its 6694
 decks.
 
+## Driver library cost
+
+The CI figures come from a clean-clone `.ci/run` at commit 2f62851, pinned to cores 0 and 1 of
+the 8-core machine with the other cores idle, on 2026-12-23. `make library` ran unpinned.
+
+| item | count | cost | plan |
+|---|---|---|---|
+| CI sample, inv_1 and nand3_1 at four corners, cold cache | 6873 ngspice runs (2558, 1826, 1217 and 1272 from tt_1p20V_25C to ss_0p675V_125C) | 800 s of 2 cores (323, 218, 123 and 135 s) | 5 min |
+| `signoff run signoff/drivers.toml`, its fault run included | 232 arcs items, the fault rebuilds inv_1 at four corners | 96 s, of which the fault run 86 s | 5 min, and 4 min for the fault |
+| `make library`, refinement from the proof grids, cold cache | 20,684 ngspice runs in three passes (27,322 in four) | four passes took 14.3 min on 7 jobs and 86 min of CPU, so three take about 65 min of CPU by run count, 8 min of 2 cores a corner | 10 min of 2 cores a corner |
+| `make library` again with a warm cache | 0 simulated, every run from the cache | about 1 min | |
+| whole CI | pytest (990 tests, 172 s), demo, CI sample, both sign-off runs | WHOLE_CI s | 45 min |
+
+A nand3_1 run takes about 0.25 s of one core and an inv_1 run about 0.1 s, both at 1000 time
+steps a window (`[library] time_points`). The sample is nearly three times its plan, because the
+refined nand3_1 grids at the 1.2 V-class corners hold 384 to 875 points an arc and corner against
+the plan's 8 by 8. With four refinement passes the sample took 1200 s and the whole CI 2697 s
+(clean clone at 01e2d12), so the grids stop at three passes.
+
 ## Driver library grids
 
 `benchmarks/grid_misses.py`, run on 2026-12-23 at commit 370b764, simulates the centre of every
