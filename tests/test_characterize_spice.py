@@ -1,8 +1,3 @@
-import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy
@@ -14,6 +9,7 @@ from avtrunc.characterize.command import thresholds
 from avtrunc.characterize.grid import library_grid
 from avtrunc.characterize.runs import Runs, arc_leakage
 from avtrunc.spice import engine
+from proving import batch_meas
 
 CELL = "sg13g2_inv_1"
 CORNER = "ss_0p675V_125C"
@@ -56,7 +52,6 @@ def batch_edges(folder, corner, slew, load, hold):
     header = liberty.read_header()
     vdd = corner.vdd
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.kit_root() / kit.SPICEINIT, folder / ".spiceinit")
     (folder / "models.sp").write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
     (folder / "cell.sp").write_text(kit.cell_subckt(CELL))
     ramp = slew / (header.slew_upper_rise - header.slew_lower_rise)
@@ -80,20 +75,8 @@ def batch_edges(folder, corner, slew, load, hold):
         f".meas tran rise_slew TRIG v(y) VAL={low} RISE=1 TARG v(y) VAL={high} RISE=1",
         ".end",
     ]
-    (folder / "batch.sp").write_text("\n".join(lines) + "\n")
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "the ngspice command is not installed"
-    done = subprocess.run([ngspice, "-b", "batch.sp"], cwd=folder, env=dict(os.environ, **kit.environment()),
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    failed = re.findall(r"^\s*\.meas\S* tran (\S+) .* failed!", done.stderr, re.M | re.I)
-    assert not failed, f"unresolved .meas {', '.join(failed)}:\n{done.stderr}"
-    found = {}
-    for name in ("fall_delay", "rise_delay", "fall_slew", "rise_slew"):
-        values = re.findall(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M)
-        assert len(values) == 1, f".meas {name} not found once:\n{done.stdout}"
-        found[name] = float(values[0])
-        assert math.isfinite(found[name]) and found[name] > 0
+    found = batch_meas(folder, "batch.sp", lines, ["fall_delay", "rise_delay", "fall_slew", "rise_slew"])
+    assert all(value > 0 for value in found.values())
     return found
 
 

@@ -357,3 +357,9 @@ def test_workers_follow_the_usable_cores(monkeypatch, cores):
     assert engine._jobs(None) == len(cores)
     monkeypatch.setenv("AVTRUNC_JOBS", "3")
     assert engine._jobs(None) == 3
+
+
+def test_tally_counts_simulated_and_cached_runs():
+    results = [[engine.Result(True, "", cached=True), engine.Result(False, "boom")], [engine.Result(True, "")]]
+    assert engine.tally(results) == (2, 1)
+    assert engine.tally([]) == (0, 0)

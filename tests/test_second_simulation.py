@@ -1,14 +1,10 @@
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from avtrunc import cli, config, kit, liberty
-from proving import figure, prove, records_of
+from proving import batch_meas, figure, prove, records_of
 
 CASES = Path(__file__).parent / "cases"
 
@@ -52,7 +48,6 @@ def second_simulation(tmp_path, driver, corner_name, case, slew, load, hold, net
     vdd = corner.vdd
     folder = tmp_path / f"batch_{netlist.stem}"
     folder.mkdir(parents=True)
-    shutil.copyfile(kit.kit_root() / kit.SPICEINIT, folder / ".spiceinit")
     (folder / "models.sp").write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
     (folder / "cells.sp").write_text(kit.cell_subckt(driver) + kit.cell_subckt("sg13g2_inv_1"))
 
@@ -104,23 +99,7 @@ def second_simulation(tmp_path, driver, corner_name, case, slew, load, hold, net
         f".meas tran rest_second FIND v({sink}) AT={end:.6e}",
         ".end",
     ]
-    (folder / "second.sp").write_text("\n".join(lines) + "\n")
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "the ngspice command is not installed"
-    env = dict(os.environ, **kit.environment())
-    done = subprocess.run([ngspice, "-b", "second.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-
-    # Batch ngspice ends with 0 when a .meas fails, leaving only a "failed!" line on stderr.
-    failed = re.findall(r"^\s*\.meas\S* tran (\S+) .* failed!", done.stderr, re.M | re.I)
-    assert not failed, f"unresolved .meas {', '.join(failed)} in {folder / 'second.sp'}:\n{done.stderr}"
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M)
-        assert len(values) == 1, f".meas {name} not found once in the batch output:\n{done.stdout}\n{done.stderr}"
-        found[name] = float(values[0])
-        assert math.isfinite(found[name]), f".meas {name} = {values[0]}"
+    found = batch_meas(folder, "second.sp", lines, names)
 
     rising_first = not arc.inverting
     for name, rising in (("rest_first", rising_first), ("rest_second", not rising_first)):

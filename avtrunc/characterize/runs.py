@@ -62,16 +62,11 @@ class Runs:
     def simulate(self, tasks, label=None):
         results = engine.run_tasks(tasks, root=self.root, spiceinit=kit.kit_root() / kit.SPICEINIT,
                                    env=kit.environment(), runs=self.folder.resolve() / "run")
-        count = 0
-        for answers in results:
-            for result in answers:
-                count += 1
-                if result.cached:
-                    self.cached += 1
-                else:
-                    self.simulated += 1
+        simulated, cached = engine.tally(results)
+        self.simulated += simulated
+        self.cached += cached
         if label is not None:
-            self.by_arc[label] = self.by_arc.get(label, 0) + count
+            self.by_arc[label] = self.by_arc.get(label, 0) + simulated + cached
         return results
 
     # decks

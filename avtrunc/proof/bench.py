@@ -95,12 +95,9 @@ class Bench:
     def simulate(self, tasks):
         results = engine.run_tasks(tasks, root=self.root, spiceinit=self.spiceinit, env=self.env,
                                    runs=self.folder.resolve() / "run")
-        for runs in results:
-            for result in runs:
-                if result.cached:
-                    self.cached += 1
-                else:
-                    self.simulated += 1
+        simulated, cached = engine.tally(results)
+        self.simulated += simulated
+        self.cached += cached
         return results
 
     def transient(self, point, window):

@@ -439,6 +439,13 @@ def _simulate(queue, jobs, runs, spiceinit, env, library, on_result):
             slot.process.join()
 
 
+def tally(results):
+    """(simulated, from the cache) counts of run_tasks results."""
+    flat = [result for runs in results for result in runs]
+    cached = sum(1 for result in flat if result.cached)
+    return len(flat) - cached, cached
+
+
 def run_tasks(tasks, jobs=None, root="build", spiceinit=None, env=None, base=None, runs=None):
     """Results of every run of every task, in task order, from the cache where it has them.
 
