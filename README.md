@@ -168,8 +168,8 @@ CI rebuilds the cells of `[library] sample` (inv_1 and nand3_1) at the four corn
 files (`[[rebuilt]]`, 1 % or 0.5 ps). The check compares whole files, so the committed files are
 cut to the same cells first. The same run re-simulates every table of the committed files and
 compares the two kit corners with the kit's tables. `avtrunc liberty-report` writes
-`reports/liberty.md` from its report. On the files of commit 370b764 every table met 5 % or
-2 ps at signoff's grid point and at its point between grid points, and the median error against
+`reports/liberty.md` from its report. In the clean-clone CI run at commit 2f62851 every table met
+5 % or 2 ps at signoff's grid point and at its point between grid points, and the median error against
 the kit's tables was 3.59 % at tt_1p20V_25C and 3.41 % at ss_1p08V_125C (bound 25 % for a plain
 netlist). Our own check of every grid cell's centre (`benchmarks/grid_misses.py`, in
 `doc/benchmarks.md`) still finds 41 grid cells of nand3_1 and one of inv_1 at the two 1.2 V-class
@@ -178,8 +178,8 @@ the rising delay passes through zero.
 
 The planted fault `doubled_length` (`tests/faults/doubled_length.sh`) doubles the length of the
 NMOS of the inv_1 copy and writes every corner's file again, with inv_1 alone, from it. signoff's
-`arcs` must then fail at inv_1, and it does on the fall delay at ss_0p675V_125C (434 ps in the table against
-538 ps in ngspice at one grid point).
+`arcs` must then fail at inv_1. In the same CI run it failed on the fall delay at ss_0p675V_125C,
+434 ps in the table against 538 ps in ngspice at one grid point.
 
 `tests/test_mapping.py` maps a small design
 (`tests/cases/mapping/parity_vote.v`) with Yosys onto each of our Liberty files and proves the
