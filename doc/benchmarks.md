@@ -93,7 +93,7 @@ the 8-core machine with the other cores idle, on 2026-12-23. `make library` ran 
 | `signoff run signoff/drivers.toml`, its fault run included | 232 arcs items, the fault rebuilds inv_1 at four corners | 96 s, of which the fault run 86 s | 5 min, and 4 min for the fault |
 | `make library`, refinement from the proof grids, cold cache | 20,684 ngspice runs in three passes (27,322 in four) | four passes took 14.3 min on 7 jobs and 86 min of CPU, so three take about 65 min of CPU by run count, 8 min of 2 cores a corner | 10 min of 2 cores a corner |
 | `make library` again with a warm cache | 0 simulated, every run from the cache | about 1 min | |
-| whole CI | pytest (990 tests, 172 s), demo, CI sample, both sign-off runs | WHOLE_CI s | 45 min |
+| whole CI | pytest (990 tests, 172 s), demo, CI sample, both sign-off runs (the nets benches 1074 s) | 2242 s | 45 min |
 
 A nand3_1 run takes about 0.25 s of one core and an inv_1 run about 0.1 s, both at 1000 time
 steps a window (`[library] time_points`). The sample is nearly three times its plan, because the
