@@ -377,3 +377,18 @@ def test_kit_liberty_of_configured_corners():
 def test_corner_without_kit_liberty():
     with pytest.raises(InputError, match="ships no Liberty for corner ss_0p675V_125C; give --liberty"):
         liberty.kit_liberty(SS_LOW)
+
+
+def test_cell_area_is_kept():
+    library = liberty.read_library(PINS)
+    assert library.cells["two_in"].area == 5.4
+    assert library.cells["quoted"].area is None
+
+
+@pytest.mark.parametrize("value", ["wide", "-1", "inf"])
+def test_garbled_area_names_its_line(tmp_path, value):
+    path = tmp_path / "area.lib"
+    path.write_text(PINS.read_text().replace("area : 5.4;", f"area : {value};"))
+    with pytest.raises(InputError, match="area of cell two_in cannot be read") as error:
+        liberty.read_library(path)
+    assert error.value.line == line_number(PINS, "area : 5.4;")

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from avtrunc.spice.measure import (NotCrossed, Thresholds, allowance, crossings, last_crossing,
+from avtrunc.spice.measure import (NotCrossed, Thresholds, allowance, charge_over_swing, crossings, last_crossing,
                                    measure_edge)
 
 LIBERTY = Thresholds(0.5, 0.2, 0.8)
@@ -76,3 +76,21 @@ def test_allowance_limits():
     assert allowance(40e-12, 5, 2e-12) == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert allowance(40.1e-12, 5, 2e-12) > 2e-12
     assert allowance(20e-12, 5, 2e-12) == 2e-12
+
+
+def test_charge_over_swing_of_each_edge():
+    # 3 fF charged over 1 V on the rise, 2 fF given back on the fall, as a source current
+    time = numpy.linspace(0, 4e-9, 4001)
+    current = numpy.where(time < 1e-9, -3e-15 / 1e-9, 0.0) + numpy.where((time > 2e-9) & (time < 3e-9), 2e-15 / 1e-9, 0.0)
+    rise, fall = charge_over_swing(time, current, 2e-9, 1.0)
+    assert rise == pytest.approx(3e-15, rel=2e-3) and fall == pytest.approx(2e-15, rel=2e-3)
+    # unequal edges in the other order, and a swing of 2 V halves both
+    assert charge_over_swing(time, current[::-1], 2e-9, 2.0) == pytest.approx((1e-15, 1.5e-15), rel=2e-3)
+
+
+def test_charge_over_swing_needs_the_turn_inside_the_run():
+    time = numpy.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="both sides of the turn"):
+        charge_over_swing(time, numpy.zeros(11), 2e-9, 1.0)
+    with pytest.raises(ValueError):
+        charge_over_swing(time, numpy.zeros(10), 0.5e-9, 1.0)

@@ -11,7 +11,7 @@ from .. import kit
 from ..errors import SimulationError
 from ..proof.bench import off_rail
 from ..spice import engine
-from ..spice.measure import NotCrossed, last_crossing, measure_edge
+from ..spice.measure import NotCrossed, charge_over_swing, last_crossing, measure_edge
 from .cells import Arc
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "spice" / "decks"
@@ -258,14 +258,7 @@ class Runs:
         if not self.settled(arc, result, settings.pin_slew, window):
             raise SimulationError(f"{arc.label}: the unloaded output did not settle in the pin window "
                                   f"of {window:.4g} s ([receiver] pin_window_ns)")
-        time = result.vectors["time"]
-        current = result.vectors["vin#branch"]
-        middle = ramp + window
-        charges = []
-        for low, high in ((0.0, middle), (middle, time[-1])):
-            keep = (time >= low) & (time <= high)
-            charges.append(abs(float(numpy.trapezoid(current[keep], time[keep]))) / self.vdd)
-        return charges[0], charges[1]
+        return charge_over_swing(result.vectors["time"], result.vectors["vin#branch"], ramp + window, self.vdd)
 
     # leakage
 

@@ -65,6 +65,7 @@ class Cell:
     pins: dict
     sequential: bool = False
     states: tuple = ()        # state variables of its ff, latch or statetable groups
+    area: float = None        # in the library's own area unit; None where the cell gives none
 
 
 @dataclass(frozen=True)
@@ -249,6 +250,19 @@ def _states(cell):
     return tuple(dict.fromkeys(names))
 
 
+def _area(path, cell):
+    if "area" not in cell.attributes:
+        return None
+    text, line = cell.attributes["area"]
+    try:
+        area = float(_unquote(text))
+    except ValueError:
+        area = -1.0
+    if not 0 <= area < float("inf"):
+        raise InputError(path, line, f"area of cell {cell.names[0]} cannot be read: {text}")
+    return area
+
+
 _CACHE = {}
 
 
@@ -281,7 +295,8 @@ def read_library(path):
         if name in cells:
             raise InputError(path, group.line, f"cell {name} is defined twice (first at line {cells[name].line})")
         cells[name] = Cell(name, group.line, _pins(path, header, group),
-                           any(child.kind in SEQUENTIAL for child in group.groups), _states(group))
+                           any(child.kind in SEQUENTIAL for child in group.groups), _states(group),
+                           _area(path, group))
     if not cells:
         raise InputError(path, libraries[0].line, "the library has no cells")
 

@@ -8,13 +8,10 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from .. import kit
 from ..errors import InputError, SimulationError, line_of
-from .library import _parse, _tokens, read_library
-from .reader import _strip_comments
+from .library import read_library
 
 HANG_GUARD_S = 300
-PROOF_LIMIT_S = 60
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -88,23 +85,6 @@ def buffer_cell(library):
     return None
 
 
-def cell_areas(path):
-    """Area of every cell of a Liberty file, in its own units."""
-    text = "\n".join(_strip_comments(kit.read_lines(path)))
-    root = _parse(path, _tokens(path, text))
-    areas = {}
-    for library in root.groups:
-        for group in library.groups:
-            if group.kind != "cell" or "area" not in group.attributes:
-                continue
-            value, line = group.attributes["area"]
-            try:
-                areas[group.names[0]] = float(value.strip('"'))
-            except ValueError:
-                raise InputError(path, line, f"area of cell {group.names[0]} cannot be read: {value}") from None
-    return areas
-
-
 def tied_cell(library):
     """The smallest cell that can stand in for a two-input gate; None when the library has such a gate.
 
@@ -131,12 +111,11 @@ def tied_cell(library):
                     candidates.append((len(inputs), name, output, tuple(zip(inputs, sides)), text))
     if not candidates:
         return None
-    areas = cell_areas(library.path)
-    missing = [candidate[1] for candidate in candidates if candidate[1] not in areas]
+    missing = [candidate[1] for candidate in candidates if library.cells[candidate[1]].area is None]
     if missing:
         raise InputError(library.path, library.cells[missing[0]].line, f"cell {missing[0]} gives no area")
-    _, _, name, output, joins, text = min((areas[candidate[1]], *candidate) for candidate in candidates)
-    return TiedCell(name, output, joins, text, areas[name])
+    _, _, name, output, joins, text = min((library.cells[candidate[1]].area, *candidate) for candidate in candidates)
+    return TiedCell(name, output, joins, text, library.cells[name].area)
 
 
 def _tied_liberty(tied):
@@ -410,7 +389,7 @@ def prove_equivalent(liberty, verilog, netlist, top, folder):
         "design -copy-from gate -as gate gate",
         "miter -equiv -flatten -make_assert gold gate miter",
         "hierarchy -top miter",
-        f"sat -verify -prove-asserts -show-inputs -show-outputs -timeout {PROOF_LIMIT_S} miter",
+        "sat -verify -prove-asserts -show-inputs -show-outputs miter",
     ]
     try:
         run = _run(folder, "equiv", lines, sources=[verilog, netlist, liberty])
@@ -420,9 +399,6 @@ def prove_equivalent(liberty, verilog, netlist, top, folder):
         if "SAT proof finished - model found: FAIL!" in text:
             raise MappingError(f"{netlist}: the netlist is not equivalent to {verilog} "
                                f"(counterexample in {log})") from None
-        if "proof did time out" in text:
-            raise MappingError(f"{netlist}: the equivalence proof did not finish within {PROOF_LIMIT_S} s "
-                               f"(log {log})") from None
         raise
 
     # exactly one assertion of the miter, proven

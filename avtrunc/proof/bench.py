@@ -15,7 +15,7 @@ import numpy
 from ..errors import SimulationError
 from ..parasitics.network import port_nodes, spice_node
 from ..spice import engine
-from ..spice.measure import Edge, NotCrossed
+from ..spice.measure import Edge, NotCrossed, charge_over_swing
 from ..checks import REFUSED_RATIO, check_models
 from .measurement import Comparison, compare, measure
 from .points import by_load
@@ -151,14 +151,9 @@ class Bench:
         result = self.simulate([engine.Task(self.decks.pin(), [run])])[0][0]
         if not result.ok:
             raise SimulationError(f"receiver pin capacitance run failed: {result.error}")
-        time = result.vectors["time"]
-        current = result.vectors["vin#branch"]
-        middle = ramp + settings.pin_window
-        charges = []
-        for low, high in ((0.0, middle), (middle, stop)):
-            keep = (time >= low) & (time <= high)
-            charges.append(abs(numpy.trapezoid(current[keep], time[keep])))
-        return sum(charges) / len(charges) / self.vdd
+        rise, fall = charge_over_swing(result.vectors["time"], result.vectors["vin#branch"],
+                                       ramp + settings.pin_window, self.vdd)
+        return (rise + fall) / 2
 
     def full(self, nets, points_of, subckts):
         """Windows and measured edges of the full nets, each window doubled until every sink settles."""

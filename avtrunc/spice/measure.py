@@ -69,3 +69,16 @@ def measure_edge(time, vin, vout, vdd, thresholds, input_rising, output_rising, 
 def allowance(full_value, percent, floor):
     """Allowed error: percent of the full net's value or the floor, whichever is larger."""
     return max(abs(full_value) * percent / 100.0, floor)
+
+
+def charge_over_swing(time, current, turn, swing):
+    """Input capacitance of a pulse's first and second edge: the charge of its source current
+    before and after the turn, over the swing."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.shape != current.shape or not time[0] < turn < time[-1]:
+        raise ValueError("the run must hold samples on both sides of the turn")
+    found = []
+    for keep in (time <= turn, time >= turn):
+        found.append(abs(float(numpy.trapezoid(current[keep], time[keep]))) / swing)
+    return tuple(found)
