@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
+export TIMEFORMAT := time: %R s wall, %U s user, %S s system
 
 VENV := .venv
 PY := $(CURDIR)/$(VENV)/bin/python
@@ -23,15 +24,16 @@ demo: install
 	@echo
 	@cat build/demo/models/pi.spef
 
+# Each step prints its wall time, for the CI cost table
 test: install
-	$(PY) -m pytest -q
-	$(MAKE) --no-print-directory demo
+	time $(PY) -m pytest -q
+	time $(MAKE) --no-print-directory demo
 	$(PY) -m avtrunc pending signoff/pending
 	mkdir -p build
-	$(MAKE) --no-print-directory library-sample
-	signoff run signoff/drivers.toml 2>&1 | tee build/signoff_drivers.txt
+	time $(MAKE) --no-print-directory library-sample
+	time signoff run signoff/drivers.toml 2>&1 | tee build/signoff_drivers.txt
 	$(PY) -m avtrunc liberty-report --run "make test" --out build/liberty.md
-	signoff run signoff/nets.toml 2>&1 | tee build/signoff_nets.txt
+	time signoff run signoff/nets.toml 2>&1 | tee build/signoff_nets.txt
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PY) -m avtrunc report --out build/proof.md

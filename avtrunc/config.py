@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import InputError, line_of
+from .spice import steps
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "config" / "avtrunc.toml"
@@ -142,6 +143,20 @@ def _interval(value):
     return value == "middle" or (isinstance(value, int) and not isinstance(value, bool))
 
 
+def _time_points(table, path, where):
+    lines = Path(path).read_text().splitlines()
+    header = next((number for number, line in enumerate(lines, 1) if line.strip() == where), None)
+    if "time_points" not in table:
+        raise InputError(path, header, f"{where}: missing key 'time_points'")
+    try:
+        return steps.parse(table["time_points"])
+    except ValueError as error:
+        # both sections hold the key, so take the first one after this section's header
+        found = next((number for number, line in enumerate(lines, 1)
+                      if number > (header or 0) and line.strip().startswith("time_points")), header)
+        raise InputError(path, found, f"{where} {error}") from None
+
+
 def load(path=None):
     path = Path(path or DEFAULT)
     try:
@@ -189,6 +204,8 @@ def load(path=None):
     for cell in _need(proof, "drivers", path, "[proof]", list):
         if cell not in drivers:
             raise InputError(path, line_of(path, "drivers ="), f"proof driver {cell} has no [driver.{cell}] arc")
+
+    proof["time_points"] = _time_points(proof, path, "[proof]")
 
     settle = _need(proof, "settle_pct", path, "[proof]", number)
     if isinstance(settle, bool) or not 0 < settle < 50:
@@ -332,9 +349,7 @@ def load(path=None):
     factor = _need(library, "window_factor", path, "[library]", number)
     if isinstance(factor, bool) or not factor >= 1:
         raise InputError(path, line_of(path, "window_factor =") or where, "[library] window_factor must be 1 or more")
-    points = _need(library, "time_points", path, "[library]", int)
-    if isinstance(points, bool) or points < 100:
-        raise InputError(path, line_of(path, "time_points =") or where, "[library] time_points must be 100 or more")
+    library["time_points"] = _time_points(library, path, "[library]")
     passes = _need(library, "refine_passes", path, "[library]", int)
     if isinstance(passes, bool) or not 0 <= passes <= 10:
         raise InputError(path, line_of(path, "refine_passes =") or where, "[library] refine_passes must be 0 to 10")

@@ -30,7 +30,7 @@ def edges(delay, fall=2e-10):
 
 # smoke run on two points
 
-def test_two_points_give_equal_runs_and_a_speedup(tmp_path, capsys):
+def test_two_points_give_equal_runs_and_a_speedup(tmp_path, capsys, fake_engine):
     code, out, err = run(capsys, "--points", "2", "--repeats", "1", "--dir", str(tmp_path / "bench"))
     assert code == 0, err
     rows = {}

@@ -229,8 +229,8 @@ def test_bad_liberty_function(corner, edited_liberty, tmp_path, new, words, at):
     assert (error.value.path, error.value.line) == (library.path, expected)
 
 
-def test_failed_run_is_an_error(corner, library, tmp_path, monkeypatch):
-    # a netlist without the cell, so ngspice cannot load the deck
+def test_failed_run_is_an_error(corner, library, tmp_path, monkeypatch, fake_engine):
+    # a netlist without the cell, so the deck cannot load
     monkeypatch.setattr(holding.kit, "cell_subckt", lambda cell: "* no cells here\n")
     with pytest.raises(SimulationError, match="sg13g2_nand2_1 pin Y held_low at tt_1p20V_25C: the run failed"):
         measure_holds([NAND], corner, library, root=tmp_path, jobs=1)

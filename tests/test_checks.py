@@ -116,7 +116,7 @@ def test_prima_leak_in_ngspice_is_round_off_and_a_planted_leak_is_seen(tmp_path)
     assert measure_leaks(kind, [model], 1.2, run)[0] == pytest.approx(0.5, rel=1e-4, abs=0)
 
 
-def test_a_failed_leak_run_is_an_error(tmp_path):
+def test_a_failed_leak_run_is_an_error(tmp_path, fake_engine):
     class Broken(PiKind):
         def subckt(self, model, name):
             return f".subckt {name} d_Z s_A\nRbad d_Z\n.ends {name}\n"

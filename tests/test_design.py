@@ -9,7 +9,9 @@ from avtrunc.cases import design
 from avtrunc.errors import InputError
 from avtrunc.parasitics.network import unescape
 from avtrunc.parasitics.spef import read_rnet, read_spef, split_pin
+from avtrunc.spice import engine
 from avtrunc.sta import run as sta
+from fake_spice import FakeEngine
 from test_cases import path_resistance
 
 COUNTER = Path(__file__).parent / "cases" / "counter"
@@ -478,24 +480,34 @@ MODELS = COUNTER / "models.tcl"
 
 
 @pytest.fixture(scope="module")
-def reduced(tmp_path_factory):
+def holding_engine():
+    # one fake for the module, so that a second reduce finds the holds in its cache
+    return FakeEngine()
+
+
+@pytest.fixture(scope="module")
+def reduced(tmp_path_factory, holding_engine):
     folder = tmp_path_factory.mktemp("reduced")
     settings = folder / "avtrunc.toml"
     text = config.DEFAULT.read_text()
     assert text.count("coupled_pi_max_share = 0.0") == 1
     settings.write_text(text.replace("coupled_pi_max_share = 0.0", f"coupled_pi_max_share = {HELD_SHARE}"))
     out = folder / "counter_pi.spef"
-    code = cli.main(["reduce", str(SPEF), "--out", str(out), "--config", str(settings), "--cache", str(folder / "build")])
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(engine, "run_tasks", holding_engine)
+        code = cli.main(["reduce", str(SPEF), "--out", str(out), "--config", str(settings),
+                         "--cache", str(folder / "build")])
     assert code == 0
     return out, out.with_suffix(".tcl")
 
 
-def test_reduce_summary(reduced, tmp_path, capsys):
+def test_reduce_summary(reduced, holding_engine, tmp_path, capsys, monkeypatch):
     spef, _ = reduced
     assert sorted(net.name for net in read_rnet(spef)) == REDUCED
     assert len(read_spef(spef, reduced=True)) == 15 - len(REDUCED)
 
     # again from the same cache, so the holds are read and not simulated
+    monkeypatch.setattr(engine, "run_tasks", holding_engine)
     folder = spef.parent
     capsys.readouterr()
     assert cli.main(["reduce", str(SPEF), "--out", str(tmp_path / "again.spef"), "--config",

@@ -92,7 +92,7 @@ def test_states_differ_and_rise_at_the_lower_supply(measured):
 
 # failures
 
-def test_a_netlist_without_the_cell_fails(cfg, tmp_path):
+def test_a_netlist_without_the_cell_fails(cfg, tmp_path, fake_engine):
     corner = cfg.corner("tt_1p20V_25C")
     header, _ = kit_files(tmp_path, corner)
     empty = tmp_path / "empty.sp"

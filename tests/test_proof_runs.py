@@ -16,9 +16,11 @@ DRIVERS = config.load().proof["drivers"]
 
 # R6: every capacitance read 1000 times too large
 
-def test_r6_scaled_capacitance_fails_by_value(tmp_path, capsys):
+def test_r6_scaled_capacitance_fails_by_value(tmp_path, capsys, fake_engine):
     # The SPEF says pF where the case has fF, so the pi carries 424 pF against the full net's
-    # 0.424 pF. inv_1 at 0.675 V cannot swing that inside a window sized from the full net.
+    # 0.424 pF. inv_1 at 0.675 V cannot swing that inside a window sized from the full net. The
+    # fake engine's driver is given 50 kOhm, so that it cannot either.
+    fake_engine.drive_ohms = 50e3
     text = (CASES / "ladder_metal1_5mm.spef").read_text()
     assert "*C_UNIT 1 FF" in text
     scaled = tmp_path / "ladder_metal1_5mm.spef"
@@ -78,10 +80,17 @@ def test_r13_whole_load_of_every_case_inside_the_grid(driver):
         assert outside_grid(net, wire + room * 0.999, heaviest, 5e-15, [slews[-1] * 0.999], slews, loads) == []
 
 
+def full_net_or_pin(task):
+    title = task.deck.splitlines()[0]
+    return title.endswith("through the full model") or title.startswith("* avtrunc receiver pin capacitance")
+
+
 @pytest.mark.parametrize("driver", DRIVERS)
-def test_r13_output_slews_inside_the_grid(tmp_path, capsys, driver):
+def test_r13_output_slews_inside_the_grid(tmp_path, capsys, fake_engine, driver):
     # The heaviest point at the slow low-supply corner gives the longest output slews. The bench
-    # itself refuses a point whose slews leave the grid, so it must end normally here.
+    # itself refuses a point whose slews leave the grid, so it must end normally here. The slews
+    # come from the full nets and the receiver pin, so only those run in ngspice.
+    fake_engine.real = full_net_or_pin
     slews, _ = grids(driver)
     code, out, records = prove(tmp_path, capsys, "--driver", driver, "--corner", "ss_0p675V_125C", "--no-stress",
                                "--slew-intervals", "-1", "--load-intervals", "-1")
@@ -91,7 +100,7 @@ def test_r13_output_slews_inside_the_grid(tmp_path, capsys, driver):
     assert 0 < worst <= slews[-1]
 
 
-def test_bench_refuses_a_grid_that_does_not_span_a_case(tmp_path, capsys):
+def test_bench_refuses_a_grid_that_does_not_span_a_case(tmp_path, capsys, fake_engine):
     # Without the 1.5 pF point, inv_1's last load middle is 0.424 pF, and ladder_metal1_5mm's
     # 0.424 pF of wire on top of it passes the grid's 0.6 pF.
     text = open(config.DEFAULT).read()

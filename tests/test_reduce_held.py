@@ -243,11 +243,13 @@ def test_two_held_aggressors_against_the_series():
     assert driver_moments(swapped, loads).admittance[1] != pytest.approx(y2, rel=1e-3, abs=0)
 
 
-# the measured holds, through ngspice
+# the measured holds and their cache
 
-def test_flop_and_inverter_aggressors_measured(tmp_path, capsys):
+def test_flop_and_inverter_aggressors_measured(tmp_path, capsys, fake_engine):
     from avtrunc.liberty import kit_liberty, read_library
 
+    # the flop holds through more than the inverter, so a hold printed on the wrong net shows
+    fake_engine.holds["sg13g2_dfrbp_1", "held_low"] = 1500.0
     out = tmp_path / "flops.spef"
     code, lines, err = reduce(capsys, tmp_path, FLOPS, "--out", out, share=1.0)
     assert (code, err) == (0, "")

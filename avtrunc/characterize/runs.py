@@ -10,7 +10,7 @@ import numpy
 from .. import kit
 from ..errors import SimulationError
 from ..proof.bench import off_rail
-from ..spice import engine
+from ..spice import engine, steps
 from ..spice.measure import NotCrossed, charge_over_swing, last_crossing, measure_edge
 from .cells import Arc
 
@@ -96,9 +96,7 @@ class Runs:
             cell_line=self.cell_line(cell, arc, {arc.pin: "in", arc.output: "out"}))
 
     def transient(self, slew, window):
-        ramp = self.ramp(slew)
-        step = window / self.cfg.library["time_points"]
-        return f"tran {step:.6g} {2 * ramp + 2 * window:.6g} 0 {step:.6g}"
+        return steps.transient(window, 2 * self.ramp(slew) + 2 * window, self.cfg.library["time_points"])
 
     def point_run(self, slew, load, window):
         alters = [f"alterparam slew={slew:.6g}", f"alterparam cload={load:.6g}", f"alterparam wnd={window:.6g}",

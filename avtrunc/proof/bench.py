@@ -14,7 +14,7 @@ import numpy
 
 from ..errors import SimulationError
 from ..parasitics.network import port_nodes, spice_node
-from ..spice import engine
+from ..spice import engine, steps
 from ..spice.measure import Edge, NotCrossed, charge_over_swing
 from ..checks import REFUSED_RATIO, check_models
 from .measurement import Comparison, compare, measure
@@ -101,10 +101,8 @@ class Bench:
         return results
 
     def transient(self, point, window):
-        ramp = self.decks.ramp(point.slew)
-        stop = 2 * ramp + 2 * window
-        step = window / self.cfg.proof["time_points"]
-        return f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
+        stop = 2 * self.decks.ramp(point.slew) + 2 * window
+        return steps.transient(window, stop, self.cfg.proof["time_points"])
 
     def run(self, net, point, window):
         """One point on a loaded deck: its slew, sink load and window altered, then the transient."""
