@@ -66,8 +66,12 @@ def configuration(text, section, setting):
 
 # running
 
+class Failed(Exception):
+    """A command of one setting that failed: the setting fails, and the study goes on."""
+
+
 def run(command, env, log):
-    """(CPU seconds of the command and its waited-for workers, wall seconds, stdout); a failure stops the study."""
+    """(CPU seconds of the command and its waited-for workers, wall seconds, stdout)."""
     start = time.perf_counter()
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=stream, text=True)
@@ -77,7 +81,8 @@ def run(command, env, log):
     wall = time.perf_counter() - start
     Path(log).with_suffix(".out").write_text(out)
     if process.returncode != 0:
-        raise SystemExit(f"time_step: {' '.join(command)} failed (exit {process.returncode}), see {log}")
+        last = [line for line in Path(log).read_text().splitlines() if line.strip()][-1:] or ["no message"]
+        raise Failed(f"exit {process.returncode}: {last[0]}")
     return usage.ru_utime + usage.ru_stime, wall, out
 
 
@@ -122,8 +127,14 @@ def launch(kind, folder, settings, work, parallel):
     done = []
     with ThreadPoolExecutor(parallel) as pool:
         futures = [pool.submit(*job) for job in work]
-        for future in futures:
-            done.append(future.result())
+        for job, future in zip(work, futures):
+            try:
+                done.append(future.result())
+            except Failed as error:
+                # a failed reference leaves nothing to compare with
+                if job[2] == REFERENCE:
+                    raise SystemExit(f"time_step: a reference run failed, {error}") from None
+                done.append({"setting": job[2], "item": list(job[3:-1]), "failed": str(error)})
             print(json.dumps(done[-1]), flush=True)
     (folder / f"{kind}.json").write_text(json.dumps(done, indent=1))
 
@@ -247,9 +258,20 @@ def results(folder, kind):
     return json.loads(path.read_text())
 
 
+def failures(done):
+    """{setting: (count, first reason)} of the settings with a failed command."""
+    found = {}
+    for entry in done:
+        if "failed" in entry:
+            count, reason = found.get(entry["setting"], (0, entry["failed"]))
+            found[entry["setting"]] = (count + 1, reason)
+    return found
+
+
 def proof_table(folder):
     done = results(folder, "proof")
-    settings = list(dict.fromkeys(entry["setting"] for entry in done))
+    failed = failures(done)
+    settings = [setting for setting in dict.fromkeys(entry["setting"] for entry in done) if setting not in failed]
     reference = {(entry["driver"], entry["corner"]): entry for entry in done if entry["setting"] == REFERENCE}
     benches = list(reference)
     rows, changes, costs = [], {}, {}
@@ -272,12 +294,13 @@ def proof_table(folder):
         simulated = sum(entry["simulated"] for entry in mine.values())
         changes[setting], costs[setting] = worst[0], cpu
         rows.append((setting, simulated, cpu, worst, figure))
-    return rows, changes, costs
+    return rows, changes, costs, failed
 
 
 def library_table(folder):
     done = results(folder, "library")
-    settings = list(dict.fromkeys(entry["setting"] for entry in done))
+    failed = failures(done)
+    settings = [setting for setting in dict.fromkeys(entry["setting"] for entry in done) if setting not in failed]
     items = [(entry["corner"], entry["cell"]) for entry in done if entry["setting"] == REFERENCE]
     rows, changes, costs = [], {}, {}
     for setting in settings:
@@ -296,13 +319,13 @@ def library_table(folder):
         simulated = sum(entry["simulated"] for entry in mine)
         changes[setting], costs[setting] = worst[0], cpu
         rows.append((setting, simulated, cpu, worst))
-    return rows, changes, costs
+    return rows, changes, costs, failed
 
 
 def table(folder, run):
     lines = []
     if (folder / "proof.json").is_file():
-        rows, changes, costs = proof_table(folder)
+        rows, changes, costs, failed = proof_table(folder)
         chosen = pick({s: c for s, c in changes.items() if s != REFERENCE}, costs, PROOF_BOUND)
         lines += [f"Proof, CI sample of the six benches at four corners ({run})", "",
                   "| time_points | ngspice runs | CPU s | CPU against 8000 | largest ratio change | where | largest change of a bench figure |",
@@ -312,9 +335,11 @@ def table(folder, run):
             moved = f"{figure[0]:.4f} ({figure[1][0]} {figure[1][1]} {figure[1][2]})" if figure[1] else ""
             lines.append(f"| {setting} | {simulated} | {cpu:.0f} | {cpu / costs[REFERENCE]:.2f} | {worst[0]:.4f} | "
                          f"{where} | {moved} |")
+        lines += [f"| {setting} | failed | | | | {count} commands failed, first: {reason} | |"
+                  for setting, (count, reason) in failed.items()]
         lines += ["", f"pick: {chosen} (the cheapest with every ratio within {PROOF_BOUND} of 8000 points)", ""]
     if (folder / "library.json").is_file():
-        rows, changes, costs = library_table(folder)
+        rows, changes, costs, failed = library_table(folder)
         chosen = pick({s: c for s, c in changes.items() if s != REFERENCE}, costs, 1.0)
         lines += [f"Characterisation, CI sample cells at four corners ({run})", "",
                   "| time_points | ngspice runs | CPU s | CPU against 8000 | largest change over its bound | where |",
@@ -322,6 +347,8 @@ def table(folder, run):
         for setting, simulated, cpu, worst in rows:
             where = " ".join(str(part) for part in worst[1] if part is not None) if worst[1] else ""
             lines.append(f"| {setting} | {simulated} | {cpu:.0f} | {cpu / costs[REFERENCE]:.2f} | {worst[0]:.3f} | {where} |")
+        lines += [f"| {setting} | failed | | | | {count} commands failed, first: {reason} |"
+                  for setting, (count, reason) in failed.items()]
         lines += ["", f"pick: {chosen} (the cheapest with every table value within {LIBRARY_PERCENT} % or "
                       f"{LIBRARY_PS} ps of 8000 points)"]
     if not lines:

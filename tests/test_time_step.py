@@ -160,3 +160,11 @@ def test_a_garbled_or_different_library_stops_the_study(tmp_path):
     other.pop(next(iter(other)))
     with pytest.raises(SystemExit, match="entries differ"):
         study.library_change(reference, other, "test")
+
+
+def test_a_setting_whose_command_failed_is_counted_and_left_out():
+    done = [{"setting": 8000, "cpu_s": 9.0}, {"setting": 500, "item": ["sg13g2_inv_1", "tt_1p20V_25C"], "failed": "exit 1: a"},
+            {"setting": 500, "item": ["sg13g2_buf_8", "tt_1p20V_25C"], "failed": "exit 1: b"},
+            {"setting": 1000, "cpu_s": 3.0}]
+    assert study.failures(done) == {500: (2, "exit 1: a")}
+    assert study.failures(done[:1] + done[3:]) == {}
