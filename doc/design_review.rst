@@ -14,7 +14,7 @@ were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, 
 command line as a new user would, and in the proof runs of the same issue. The E rows come from
 the third reading of the plan, after a routed design showed that ``avtrunc reduce`` stopped at
 its first coupled net. The F rows were found in the proof runs behind the four stacked drivers, and the G rows while the
-driver Liberty was built.
+driver Liberty was built, and G6 in the time-step study.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,15 @@ driver Liberty was built.
      - Three refinement passes, 1000 time steps a window, and the fault run writes inv_1 alone.
        The sample now takes 800 s, still over its plan, and the grids keep the misses of G1
      - the time printed by ``.ci/run``; the Driver library cost table in ``doc/benchmarks.md``
+   * - G6
+     - The step of a window over its time points is set by the window, and at a slow input the
+       window is mostly the ramp. At 113 ns the proof's step is about 0.1 ns against the 2 ps
+       floor of the allowance, and against 8000 points the proof at 2000 moved 11 records by up to
+       0.057 of their allowance. Characterisation at 1000 moved a nand3_1 delay at tt_1p20V_25C
+       from -6.77 ps to -11.33 ps, 2.28 times the allowance
+     - high
+     - No cheaper setting passes, so the proof stays at 2000 and characterisation at 1000 points a
+       window. The nand3_1 misses stand on ``signoff/pending``. A step sized from the output edge
+       is open
+     - ``benchmarks/time_step.py``, the Time step section of ``doc/benchmarks.md``;
+       ``tests/test_steps.py`` and ``tests/test_time_step.py``

@@ -106,7 +106,10 @@ whole load and output slew lie inside it. The stacked cells reach output slews n
 ladder_metal1_5mm at ss_0p675V_125C, so their slew axes run to 160 ns. Proof points sit at the
 geometric middle of grid intervals. Each point's window is at least five times the full net's
 slowest 50 % delay, and is doubled until every sink of the full net sits within 0.5 % of the
-supply of its rail when the input turns and at the end (`[proof] settle_pct`).
+supply of its rail when the input turns and at the end (`[proof] settle_pct`). The largest time
+step is the window over `[proof] time_points` (2000), or over `[library] time_points` (1000) in
+characterisation. `"ngspice"` there leaves the step to ngspice, which the time-step study in
+`doc/benchmarks.md` found unusable.
 
 The benches in CI run a fixed sample, `[proof] sample`: the lightest-load interval at the first,
 middle and last slew interval, and the fastest slew at the heaviest load. Every `[[stress]]` point
@@ -233,4 +236,5 @@ served for Python 3.11 use syntax that needs Python 3.12.
 | `alter_sweep.py` | a proof sweep with `alter` in one loaded deck against reloading the deck for every point |
 | `least_blocks.py` | the least PRIMA block count at which each case passes, behind each driver at each corner |
 | `proof_cost.py` | ngspice runs and seconds for each driver, case and corner, on pinned cores with a cold cache |
+| `time_step.py` | the CI sample's figures and cost at several transient step settings against 8000 points a window |
 | `reduce_design.py` | `avtrunc reduce` on a generated design of 500 cells, pi and PRIMA, with a cold and a warm holding cache |

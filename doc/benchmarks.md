@@ -82,6 +82,57 @@ two cores, over the 35 min that the plan gives it. At 1253 s the whole CI run is
 (the longer windows of some full nets and the playback of their models), under 2 % of its 6694
 decks.
 
+## Time step
+
+Most of CI's cost is the transient step, so `benchmarks/time_step.py` runs the CI sample at
+several step settings against a run at 8000 time points a window. The proof side runs all six
+benches at the four corners (3520 records of delay and slew ratios), and the characterisation
+side runs inv_1 and nand3_1 at the four corners on the committed grids. Each setting has its own
+cold cache, and its cost is the CPU time of its commands and their ngspice workers. The study ran
+on 2026-12-23 at commit afcbff7, unpinned on the 8-core machine with up to eight commands side by
+side (`time_step.py proof --parallel 5` and `time_step.py library --parallel 3` at the same time).
+
+A setting passes when every proof ratio moves by at most 0.02 (2 % of its allowance) and every
+table value by at most 0.1 % or 0.05 ps, a tenth of the `[[rebuilt]]` tolerance. Energy tables
+have no time floor, so an energy entry is held to 0.1 % of its table's largest value.
+
+| proof `time_points` | ngspice runs | CPU s | runs a second and core | largest ratio change | largest change of a bench figure |
+|---|---|---|---|---|---|
+| 8000 | 2891 | 9545 | 0.30 | | |
+| 2000 (the setting in use) | 2882 | 3589 | 0.80 | 0.057 (mux2_2, tt_1p20V_25C, slew 113 ns) | 0.011 |
+| 1500 | 2886 | 2550 | 1.13 | 0.088 (mux2_2, tt_1p20V_25C, slew 113 ns) | 0.014 |
+| 1000 | 2877 | 1917 | 1.50 | 0.071 (mux2_2, tt_0p75V_25C, slew 113 ns) | 0.044 |
+| 500 | 2852 | 1294 | 2.20 | 0.30 (buf_8, ss_1p08V_125C, slew 28 ns) | 0.20 |
+| 250 | 2857 | 1149 | 2.49 | 1.49 (buf_8, tt_1p20V_25C, slew 28 ns) | 1.20 |
+| ngspice's own control | | | | inv_1 at ss_0p675V_125C never settled in 6 doublings | |
+
+| library `time_points` | ngspice runs | CPU s | runs a second and core | largest change over its bound | largest change over the 5 % or 2 ps allowance |
+|---|---|---|---|---|---|
+| 8000 | 6873 | 12199 | 0.56 | | |
+| 2000 | 6873 | 3991 | 1.72 | 29 (inv_1 rise_power, ss_0p675V_125C) | 0.51 |
+| 1000 (the setting in use) | 6873 | 2691 | 2.55 | 91 (nand3_1 C->Y cell_rise, tt_1p20V_25C) | 2.28 |
+| 500 | 6873 | 2125 | 3.23 | 188 | 4.70 |
+| 250 | 6873 | 1708 | 4.02 | 1089 | 27.2 |
+| ngspice's own control | | | | nand3_1 at tt_1p20V_25C stopped the corner | |
+
+No setting up to 2000 passes on either side, so the study picks none and both settings stay as
+they were. The cost falls with the step as expected (1000 points cost 0.53 of 2000 in the proof),
+but the figures do not hold. The proof's misses at 2000 all sit at the slowest slew interval
+(113 ns), where the window is mostly the input ramp and the delay allowance is the 2 ps floor, so
+a step of a window over 2000 is about 0.1 ns against an allowance of 2 ps. At 1000 points the fast
+slews move too (17 records at 42 ps). With ngspice's own step control the step over the flat parts
+grows so large that windows never settle, and where they did settle the ratios came out up to
+5000 off. A step sized from the output's edge rather than the window is the next thing to try.
+
+The study is also the benchmark of simulation speed. A proof run at 2000 points takes 1.25 s of a
+core on average, a characterisation run at 1000 points 0.39 s.
+
+On the characterisation side the setting in use misses the arcs allowance itself. Against 8000
+points, 4 of 8988 timing entries of nand3_1 at tt_1p20V_25C and 1 of 6048 at ss_1p08V_125C move by
+more than 5 % or 2 ps, all where a slow input drives a light load and the rising delay passes
+through zero. inv_1 and the two low-supply corners stay within 0.11 of the allowance. The two
+misses stand on `signoff/pending` until a cell that misses can be left out of its corner's file.
+
 ## Driver library cost
 
 The CI figures come from a clean-clone `.ci/run` at commit 2f62851, pinned to cores 0 and 1 of
