@@ -133,6 +133,28 @@ more than 5 % or 2 ps, all where a slow input drives a light load and the rising
 through zero. inv_1 and the two low-supply corners stay within 0.11 of the allowance. The two
 misses stand on `signoff/pending` until a cell that misses can be left out of its corner's file.
 
+## CI cost
+
+Each step of `make test` prints its wall time. The figures below come from a clean-clone
+`CI=true taskset -c 0,1 bash .ci/run` at commit 1387a6c on 2026-12-23, two cores of the 8-core
+machine with no other heavy work on it for its first 40 minutes.
+
+| item | ngspice runs | wall time on 2 cores | CPU time |
+|---|---|---|---|
+| install, pending check and proof report | | 32 s | |
+| pytest (1039 tests) | | 162 s | 259 s |
+| demo | 17, and 3 from the cache | 10 s | 12 s |
+| CI characterisation sample, inv_1 and nand3_1 at four corners | 6863, and 10 from the cache | 1041 s | 2043 s |
+| `signoff run signoff/drivers.toml`, its fault run included | | 118 s, of which the fault 106 s | 197 s |
+| `signoff run signoff/nets.toml`, six benches at four corners | 2882 | spec 1434 s | |
+| the same, the pF fault at one corner | 360 | 91 s | |
+| `signoff run signoff/nets.toml` whole | 3242 | 1526 s | 2907 s |
+| whole CI | | 2888 s | |
+
+The same sample took 800 s and the nets benches 1074 s in the clean-clone run at 2f62851 with the
+same run counts, so this host ran about 1.3 to 1.4 times slower that day. The whole run is over
+its 30 min budget on either figure.
+
 ## Driver library cost
 
 The CI figures come from a clean-clone `.ci/run` at commit 2f62851, pinned to cores 0 and 1 of
