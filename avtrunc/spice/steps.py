@@ -1,7 +1,7 @@
 """The transient's time step: a fixed count of points a window, or ngspice's own step control."""
 
-# With ngspice's own control the maximum step is the whole run, and the print step is the window
-# over this count, which only sets ngspice's first step and the breakpoint spacing.
+# With ngspice's own control the maximum step is the whole run, and the print step, which ngspice
+# also takes for its first step, is the window over this count.
 NGSPICE = "ngspice"
 PRINT_POINTS = 1000
 
