@@ -268,10 +268,15 @@ def failures(done):
     return found
 
 
+def settled(done):
+    """(the settings whose every command ran, in run order; failures of the others)."""
+    failed = failures(done)
+    return [setting for setting in dict.fromkeys(entry["setting"] for entry in done) if setting not in failed], failed
+
+
 def proof_table(folder):
     done = results(folder, "proof")
-    failed = failures(done)
-    settings = [setting for setting in dict.fromkeys(entry["setting"] for entry in done) if setting not in failed]
+    settings, failed = settled(done)
     reference = {(entry["driver"], entry["corner"]): entry for entry in done if entry["setting"] == REFERENCE}
     benches = list(reference)
     rows, changes, costs = [], {}, {}
@@ -299,8 +304,7 @@ def proof_table(folder):
 
 def library_table(folder):
     done = results(folder, "library")
-    failed = failures(done)
-    settings = [setting for setting in dict.fromkeys(entry["setting"] for entry in done) if setting not in failed]
+    settings, failed = settled(done)
     items = [(entry["corner"], entry["cell"]) for entry in done if entry["setting"] == REFERENCE]
     rows, changes, costs = [], {}, {}
     for setting in settings:
