@@ -11,6 +11,7 @@ VERBS = {
     "prove": ("avtrunc.proof.command", "prove the reduced models of every case net behind one driver cell"),
     "characterize": ("avtrunc.characterize.command", "write the driver Liberty of one corner from ngspice runs"),
     "liberty-report": ("avtrunc.characterize.report", "write the driver Liberty report from signoff's output"),
+    "axes": ("avtrunc.proof.axes", "measure the largest sink slew of each corner and the heaviest net, for [grid]"),
     "report": ("avtrunc.proof.report", "write the proof report from the bench records"),
     "pending": ("avtrunc.proof.pending", "check signoff/pending"),
 }

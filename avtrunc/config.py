@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import InputError, line_of
+from .errors import InputError, line_in, line_of
 from .spice import steps
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,8 +105,8 @@ class Config:
     corners: list
     drivers: dict
     proof: dict
-    slew_extra_ns: dict
-    load_extra_pf: dict
+    slew_extra_ns: list             # extra slew points of every driver, ns
+    load_extra_pf: dict             # extra load points of each driver, pF
     cases: list
     receiver: Receiver = None
     stress: list = field(default_factory=list)
@@ -114,6 +114,8 @@ class Config:
     seeds: dict = field(default_factory=dict)
     prima: Prima = None
     library: dict = field(default_factory=dict)
+    sink_slew_ns: dict = field(default_factory=dict)     # largest sink slew of the proof at each corner
+    heaviest_net_pf: float = 0.0                          # wire and receiver pins of the heaviest case
 
     def corner(self, name):
         for corner in self.corners:
@@ -212,18 +214,49 @@ def load(path=None):
         raise InputError(path, line_of(path, "settle_pct ="), "[proof] settle_pct must lie between 0 and 50")
 
     grid = _need(data, "grid", path, "[grid]", dict)
-    extras = {}
-    for key in ("slew_extra_ns", "load_extra_pf"):
-        table = _need(grid, key, path, "[grid]", dict)
-        for cell in proof["drivers"]:
-            if cell not in table:
-                raise InputError(path, line_of(path, f"[grid.{key}]"), f"[grid.{key}] gives nothing for proof driver {cell}")
-        for cell, values in table.items():
-            if not isinstance(values, list) or not all(isinstance(x, number) and not isinstance(x, bool) and x > 0
-                                                       for x in values):
-                raise InputError(path, line_of(path, f"{cell} = ") or line_of(path, f"[grid.{key}]"),
-                                 f"[grid.{key}] {cell} must be a list of positive numbers")
-        extras[key] = {cell: [float(x) for x in values] for cell, values in table.items()}
+    where = line_of(path, "[grid]")
+    unknown = sorted(set(grid) - {"slew_extra_ns", "heaviest_net_pf", "sink_slew_ns", "load_extra_pf"})
+    if unknown:
+        raise InputError(path, where, f"[grid] has the unknown key {', '.join(unknown)}")
+
+    def positive(value):
+        return isinstance(value, number) and not isinstance(value, bool) and value > 0
+
+    slew_extra = _need(grid, "slew_extra_ns", path, "[grid]", list)
+    if not all(positive(x) for x in slew_extra):
+        raise InputError(path, line_of(path, "slew_extra_ns =") or where,
+                         "[grid] slew_extra_ns must be a list of positive numbers")
+    heaviest = _need(grid, "heaviest_net_pf", path, "[grid]", number)
+    if not positive(heaviest):
+        raise InputError(path, line_of(path, "heaviest_net_pf =") or where,
+                         "[grid] heaviest_net_pf must be a positive number")
+    sink_slews = _need(grid, "sink_slew_ns", path, "[grid]", dict)
+    for corner in corners:
+        if corner.name not in sink_slews:
+            raise InputError(path, line_of(path, "[grid.sink_slew_ns]"),
+                             f"[grid.sink_slew_ns] gives nothing for corner {corner.name}")
+    for name, value in sink_slews.items():
+        if name not in {corner.name for corner in corners}:
+            raise InputError(path, line_in(path, "[grid.sink_slew_ns]", f"{name} = ")
+                             or line_of(path, "[grid.sink_slew_ns]"),
+                             f"[grid.sink_slew_ns] names {name}, which is no corner")
+        if not positive(value):
+            raise InputError(path, line_in(path, "[grid.sink_slew_ns]", f"{name} = ")
+                             or line_of(path, "[grid.sink_slew_ns]"),
+                             f"[grid.sink_slew_ns] {name} must be a positive number")
+    loads = _need(grid, "load_extra_pf", path, "[grid]", dict)
+    for cell in proof["drivers"]:
+        if cell not in loads:
+            raise InputError(path, line_of(path, "[grid.load_extra_pf]"),
+                             f"[grid.load_extra_pf] gives nothing for proof driver {cell}")
+    for cell, values in loads.items():
+        if not isinstance(values, list) or not all(positive(x) for x in values):
+            raise InputError(path, line_in(path, "[grid.load_extra_pf]", f"{cell} = ")
+                             or line_of(path, "[grid.load_extra_pf]"),
+                             f"[grid.load_extra_pf] {cell} must be a list of positive numbers")
+    axes = {"slew_extra_ns": [float(x) for x in slew_extra], "heaviest_net_pf": float(heaviest),
+            "sink_slew_ns": {name: float(value) for name, value in sink_slews.items()},
+            "load_extra_pf": {cell: [float(x) for x in values] for cell, values in loads.items()}}
 
     for key, shape in (("intervals", "a list of intervals"), ("sample", "a list of [slew interval, load interval] pairs")):
         value = _need(proof, key, path, "[proof]", list)
@@ -334,28 +367,43 @@ def load(path=None):
 
     library = _need(data, "library", path, "[library]", dict)
     where = line_of(path, "[library]")
-    unknown = sorted(set(library) - {"cells", "sample", "grids", "window_factor", "refine_passes", "time_points"})
+    unknown = sorted(set(library) - {"cells", "sample", "grids", "probe", "window_factor", "refine_passes",
+                                     "refine_most_points", "time_points"})
     if unknown:
         raise InputError(path, where, f"[library] has the unknown key {', '.join(unknown)}")
-    for key in ("cells", "sample"):
-        cells = _need(library, key, path, "[library]", list)
-        if not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells):
-            raise InputError(path, line_of(path, f"{key} =") or where, f"[library] {key} must be a list of cell names, each once")
-    outside = [cell for cell in library["sample"] if cell not in library["cells"]]
-    if outside:
-        raise InputError(path, line_of(path, "sample =") or where,
-                         f"[library] sample names {', '.join(outside)}, which is not among its cells")
+    cells = _need(library, "cells", path, "[library]", list)
+    if not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells):
+        raise InputError(path, line_of(path, "cells =") or where, "[library] cells must be a list of cell names, each once")
+    sample = _need(library, "sample", path, "[library]", dict)
+    sample_where = line_of(path, "[library.sample]") or where
+    for corner in corners:
+        if corner.name not in sample:
+            raise InputError(path, sample_where, f"[library.sample] gives no cells for corner {corner.name}")
+    for name, listed in sample.items():
+        at = line_in(path, "[library.sample]", f"{name} = ") or sample_where
+        if name not in {corner.name for corner in corners}:
+            raise InputError(path, at, f"[library.sample] names {name}, which is no corner")
+        if not isinstance(listed, list) or not all(isinstance(cell, str) for cell in listed) \
+                or len(set(listed)) != len(listed):
+            raise InputError(path, at, f"[library.sample] {name} must be a list of cell names, each once")
+        outside = [cell for cell in listed if cell not in cells]
+        if outside:
+            raise InputError(path, at, f"[library.sample] {name} names {', '.join(outside)}, which is not among "
+                                       f"[library] cells")
+    _need(library, "probe", path, "[library]", str)
     _need(library, "grids", path, "[library]", str)
     factor = _need(library, "window_factor", path, "[library]", number)
     if isinstance(factor, bool) or not factor >= 1:
         raise InputError(path, line_of(path, "window_factor =") or where, "[library] window_factor must be 1 or more")
     library["time_points"] = _time_points(library, path, "[library]")
-    passes = _need(library, "refine_passes", path, "[library]", int)
-    if isinstance(passes, bool) or not 0 <= passes <= 10:
-        raise InputError(path, line_of(path, "refine_passes =") or where, "[library] refine_passes must be 0 to 10")
+    for key, least, most in (("refine_passes", 0, 20), ("refine_most_points", 2, 200)):
+        count = _need(library, key, path, "[library]", int)
+        if isinstance(count, bool) or not least <= count <= most:
+            raise InputError(path, line_of(path, f"{key} =") or where, f"[library] {key} must be {least} to {most}")
 
     return Config(path, float(_need(supplies, "nominal", path, "[supplies]", number)),
                   float(_need(supplies, "low", path, "[supplies]", number)),
                   corners, drivers, proof,
-                  extras["slew_extra_ns"], extras["load_extra_pf"],
-                  cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima, dict(library))
+                  axes["slew_extra_ns"], axes["load_extra_pf"],
+                  cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima, dict(library),
+                  axes["sink_slew_ns"], axes["heaviest_net_pf"])

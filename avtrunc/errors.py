@@ -27,6 +27,22 @@ def line_of(path, needle):
     return None
 
 
+def line_in(path, header, needle):
+    """First line holding needle inside the TOML table that starts at the line header; None when absent."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        return None
+    inside = False
+    for number, text in enumerate(lines, 1):
+        stripped = text.strip()
+        if stripped.startswith("["):
+            inside = stripped == header
+        elif inside and needle in text:
+            return number
+    return None
+
+
 def locate(source, name):
     """Path and line of a FILE:LINE source string, for InputError."""
     path, _, line = source.rpartition(":")

@@ -16,7 +16,8 @@ from avtrunc.errors import InputError, SimulationError
 from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.bench import Bench, first_window
 from avtrunc.proof.decks import Decks
-from avtrunc.proof.points import driver_grid, grid_points
+from avtrunc.liberty.axes import driver_grid  # noqa: E402
+from avtrunc.proof.points import grid_points
 from avtrunc.spice import engine
 from avtrunc.spice.measure import Edge, Thresholds
 
@@ -89,7 +90,7 @@ def build(folder, count):
         raise InputError(header.path, None, "input and output delay thresholds differ; the bench takes one")
     thresholds = Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
 
-    slews, loads = driver_grid(cfg, DRIVER)
+    slews, loads = driver_grid(cfg, DRIVER, corner)
     intervals = cfg.proof["intervals"]
     try:
         points = grid_points(slews, loads, intervals, intervals)

@@ -11,7 +11,8 @@ from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.bench import Bench
 from avtrunc.proof.decks import Decks
 from avtrunc.proof.models import kinds as model_kinds
-from avtrunc.proof.points import driver_grid, sample_points
+from avtrunc.liberty.axes import driver_grid
+from avtrunc.proof.points import sample_points
 from avtrunc.spice import engine
 from avtrunc.spice.measure import Thresholds
 
@@ -86,7 +87,7 @@ def the_net():
 def test_the_full_net_runs_once_a_point_for_two_models(pool, tmp_path):
     cfg = config.load()
     net, subckts = the_net()
-    points = sample_points(*driver_grid(cfg, DRIVER), cfg.proof["sample"])
+    points = sample_points(*driver_grid(cfg, DRIVER, "tt_1p20V_25C"), cfg.proof["sample"])
     points_of = {net.name: points}
     bench = bench_of(cfg, tmp_path, "first")
 
@@ -113,7 +114,7 @@ def test_the_full_net_runs_once_a_point_for_two_models(pool, tmp_path):
 def test_a_second_bench_takes_the_full_net_from_the_cache(pool, tmp_path):
     cfg = config.load()
     net, subckts = the_net()
-    points = sample_points(*driver_grid(cfg, DRIVER), cfg.proof["sample"])
+    points = sample_points(*driver_grid(cfg, DRIVER, "tt_1p20V_25C"), cfg.proof["sample"])
     first = bench_of(cfg, tmp_path, "first")
     window, references = first.full([net], {net.name: points}, subckts)
     simulated = len(pool)

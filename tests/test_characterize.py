@@ -11,7 +11,7 @@ from avtrunc.characterize import command
 from avtrunc.characterize.cells import cell_area, load_cell
 from avtrunc.characterize.command import ArcTables, Tables
 from avtrunc.characterize.grid import interpolate, library_grid, read_grids, write_grids
-from avtrunc.proof.points import driver_grid
+from avtrunc.liberty.axes import driver_grid
 from avtrunc.characterize.refine import additions, probes
 from avtrunc.characterize.runs import Measured, Transition
 from avtrunc.errors import InputError
@@ -181,7 +181,7 @@ def test_an_arc_without_a_refined_grid_takes_the_proof_grid(tmp_path):
     refined = ([0.05e-9, 0.2e-9], [0.002e-12, 0.6e-12])
     assert library_grid(cfg, arc, corner, {("sg13g2_inv_1", "A", "", "tt_1p20V_25C"): refined}) == refined
     assert library_grid(cfg, arc, corner, {("sg13g2_inv_1", "A", "", "ss_1p08V_125C"): refined}) == \
-        tuple(driver_grid(cfg, "sg13g2_inv_1"))
+        tuple(driver_grid(cfg, "sg13g2_inv_1", corner))
 
 
 # side states

@@ -93,8 +93,6 @@ def test_receiver_stress_and_reduce_settings():
     ("pin_window_ns = 2.0", "pin_window_ns = 0.0", "positive slew and window"),
     ('liberty = "sg13g2_stdcell_typ_1p20V_25C.lib"', "liberty = 1", "liberty must be a file name"),
     ("side = {B = 0}", "side = 3", "[driver.sg13g2_xnor2_1] side must be a table"),
-    ("sg13g2_nand3_1 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0]\n", "\n",
-     "[grid.slew_extra_ns] gives nothing for proof driver sg13g2_nand3_1"),
     ("sg13g2_mux2_2 = [0.6, 1.5]", "sg13g2_mux2_2 = [0.6, -1.5]", "[grid.load_extra_pf] sg13g2_mux2_2 must be a list"),
     ("sg13g2_mux2_2 = [0.6, 1.5]", 'sg13g2_mux2_2 = "0.6"', "[grid.load_extra_pf] sg13g2_mux2_2 must be a list"),
     ('intervals = [0, "middle", -1]', 'intervals = [0, "centre", -1]', "[proof] intervals must be a list of intervals"),
@@ -131,3 +129,56 @@ def test_the_pin_run_just_inside_its_limits(tmp_path):
     path = tmp_path / "edge.toml"
     path.write_text(text)
     assert config.load(path).receiver.pin_time_points == 10
+
+
+def line_replaced(text, table, key, new):
+    """text with the line of key inside [table] replaced by new (a line, or "" to drop it)."""
+    lines, inside, done = text.splitlines(), False, False
+    for number, line in enumerate(lines):
+        if line.startswith("["):
+            inside = line.strip() == f"[{table}]"
+        elif inside and line.split("=")[0].strip() == key and not done:
+            lines[number] = new
+            done = True
+    assert done, f"no {key} in [{table}]"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("table, key, new, needle", [
+    ("grid", "slew_extra_ns", "slew_extra_ns = [5.0, -10.0]", "[grid] slew_extra_ns must be a list of positive numbers"),
+    ("grid", "slew_extra_ns", "", "[grid]: missing key 'slew_extra_ns'"),
+    ("grid", "heaviest_net_pf", "heaviest_net_pf = 0", "[grid] heaviest_net_pf must be a positive number"),
+    ("grid", "heaviest_net_pf", "heaviest_net_pf = true", "[grid] heaviest_net_pf must be a positive number"),
+    ("grid.sink_slew_ns", "ss_1p08V_125C", "", "[grid.sink_slew_ns] gives nothing for corner ss_1p08V_125C"),
+    ("grid.sink_slew_ns", "ss_1p08V_125C", "ss_1p08V_125C = 20.0\nnokit_corner = 5.0",
+     "[grid.sink_slew_ns] names nokit_corner, which is no corner"),
+    ("grid.sink_slew_ns", "tt_0p75V_25C", "tt_0p75V_25C = -1.0", "[grid.sink_slew_ns] tt_0p75V_25C must be a positive"),
+    ("grid.load_extra_pf", "sg13g2_nand3_1", "", "[grid.load_extra_pf] gives nothing for proof driver sg13g2_nand3_1"),
+    ("library", "probe", "", "[library]: missing key 'probe'"),
+    ("library", "refine_passes", "refine_passes = 21", "[library] refine_passes must be 0 to 20"),
+    ("library", "refine_passes", "refine_passes = -1", "[library] refine_passes must be 0 to 20"),
+    ("library", "refine_most_points", "refine_most_points = 1", "[library] refine_most_points must be 2 to 200"),
+    ("library", "refine_most_points", "refine_most_points = 201", "[library] refine_most_points must be 2 to 200"),
+    ("library.sample", "tt_0p75V_25C", "", "[library.sample] gives no cells for corner tt_0p75V_25C"),
+    ("library.sample", "tt_0p75V_25C", 'tt_0p75V_25C = ["sg13g2_xnor2_1"]',
+     "[library.sample] tt_0p75V_25C names sg13g2_xnor2_1, which is not among [library] cells"),
+    ("library.sample", "tt_0p75V_25C", 'tt_0p75V_25C = ["sg13g2_inv_1", "sg13g2_inv_1"]',
+     "[library.sample] tt_0p75V_25C must be a list of cell names, each once"),
+])
+def test_garbled_axis_and_library_settings_fail(tmp_path, table, key, new, needle):
+    path = tmp_path / "bad.toml"
+    path.write_text(line_replaced(open(config.DEFAULT).read(), table, key, new))
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
+
+
+def test_a_bad_sample_line_is_named_in_its_own_table(tmp_path):
+    """The corner's line under [library.sample], not its namesake under [grid.sink_slew_ns]."""
+    path = tmp_path / "bad.toml"
+    path.write_text(line_replaced(open(config.DEFAULT).read(), "library.sample", "tt_0p75V_25C",
+                                  'tt_0p75V_25C = ["sg13g2_xnor2_1"]'))
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    number = int(str(caught.value).split(":")[1])
+    assert path.read_text().splitlines()[number - 1].startswith('tt_0p75V_25C = ["sg13g2_xnor2_1"]')

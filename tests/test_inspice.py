@@ -15,7 +15,8 @@ from avtrunc import config, kit, liberty
 from avtrunc.parasitics.spef import read_spef
 from avtrunc.proof.bench import Bench, first_window
 from avtrunc.proof.decks import Decks
-from avtrunc.proof.points import driver_grid, grid_points
+from avtrunc.liberty.axes import driver_grid
+from avtrunc.proof.points import grid_points
 from avtrunc.spice import engine
 from avtrunc.spice.measure import Edge, Thresholds
 
@@ -54,7 +55,7 @@ def setup(tmp_path_factory):
     bench = Bench(cfg, corner, DRIVER, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment(), root=folder)
 
     # slew and load at the middles of interval 3, as in the second-simulation test
-    slews, loads = driver_grid(cfg, DRIVER)
+    slews, loads = driver_grid(cfg, DRIVER, corner)
     [point] = grid_points(slews, loads, [3], [3])
     [net] = [net for net in read_spef(CASES / f"{CASE}.spef") if net.name == CASE]
     window = first_window(net, point, decks.ramp(point.slew), cfg.proof["window_factor"])

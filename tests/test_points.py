@@ -5,8 +5,9 @@ import pytest
 from avtrunc import config, liberty
 from avtrunc.parasitics.network import Net
 from avtrunc.parasitics.spef import read_spef
-from avtrunc.proof.points import (Point, driver_grid, extend, grid_points, interval, middles, offset, outside_grid,
-                                  sample_points, stress_points)
+from avtrunc.liberty.axes import driver_grid, extend
+from avtrunc.proof.points import (Point, grid_points, interval, middles, offset, outside_grid, sample_points,
+                                  stress_points)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,10 +42,11 @@ def test_offset_just_past_a_quarter():
         offset(16.0, grid)
 
 
+@pytest.mark.parametrize("corner", [corner.name for corner in config.load().corners])
 @pytest.mark.parametrize("driver", config.load().proof["drivers"])
-def test_r12_points_sit_a_quarter_interval_from_the_grid(driver):
+def test_r12_points_sit_a_quarter_interval_from_the_grid(driver, corner):
     cfg = config.load()
-    slews, loads = driver_grid(cfg, driver)
+    slews, loads = driver_grid(cfg, driver, corner)
     intervals = cfg.proof["intervals"]
     for grid in (slews, loads):
         points = middles(grid, intervals)
@@ -127,7 +129,7 @@ def test_sample_takes_a_repeated_pair_once():
 
 def test_a_stress_point_joins_the_sample():
     cfg = config.load()
-    slews, loads = driver_grid(cfg, "sg13g2_buf_8")
+    slews, loads = driver_grid(cfg, "sg13g2_buf_8", "tt_1p20V_25C")
     [net] = [net for net in read_spef(CASES / "tree_metal2_4sinks.spef") if net.name == "tree_metal2_4sinks"]
     sample = sample_points(slews, loads, cfg.proof["sample"])
     joined = sample + stress_points(cfg.stress, "sg13g2_buf_8", net)

@@ -269,3 +269,32 @@ def test_reduced_nodes_keep_clear_of_a_pin_named_like_them():
     assert ".subckt p_prima d_Z q1\n" in text
     nodes = {word for line in text.splitlines() if line[0] in "RC" for word in line.split()[1:3]}
     assert "q1_" in nodes
+
+
+def tilted_basis(size, tilt):
+    """Two orthonormal columns whose span misses the all-ones vector by |ones|·tilt."""
+    ones = numpy.ones(size) / numpy.sqrt(size)
+    other = numpy.zeros(size)
+    other[0], other[1] = 1.0, -1.0
+    other /= numpy.linalg.norm(other)
+    away = numpy.zeros(size)
+    away[2], away[3] = 1.0, -1.0
+    away /= numpy.linalg.norm(away)
+    first = ones * numpy.sqrt(1.0 - tilt ** 2) + away * tilt
+    return numpy.column_stack((first, other))
+
+
+@pytest.mark.parametrize("tilt, kept", [(1e-10, False), (1e-8, True)])
+def test_rail_basis_tolerance_grows_with_the_node_count(tilt, kept):
+    # 100 nodes: |ones| = 10, so the tolerance is 1e-9 * 10 = 1e-8 on the residual. A tilt of
+    # 1e-10 leaves a residual of about 1e-9, inside it, and the columns are made to sum to ones;
+    # a tilt of 1e-8 leaves about 1e-7, past it, and the basis comes back as it was.
+    basis = tilted_basis(100, tilt)
+    residual = numpy.linalg.norm(basis @ (basis.T @ numpy.ones(100)) - numpy.ones(100))
+    assert 1e-10 < residual < 1e-8 if not kept else residual > 1e-8
+    found = prima.rail_basis(basis)
+    if kept:
+        assert found is basis
+    else:
+        assert found is not basis
+        assert numpy.allclose(found.sum(axis=1), numpy.ones(100), atol=1e-8)

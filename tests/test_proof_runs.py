@@ -7,7 +7,8 @@ from avtrunc import cli, config
 from avtrunc.cases.generate import netlist_capacitance
 from avtrunc.parasitics.network import Net
 from avtrunc.parasitics.spef import read_spef
-from avtrunc.proof.points import Point, driver_grid, middles, outside_grid
+from avtrunc.liberty.axes import driver_grid
+from avtrunc.proof.points import Point, middles, outside_grid
 from proving import figure, prove
 
 CASES = Path(__file__).parent / "cases"
@@ -37,8 +38,8 @@ def test_r6_scaled_capacitance_fails_by_value(tmp_path, capsys, fake_engine):
 
 # R13: the driver's whole load and every output slew lie inside its grid
 
-def grids(driver):
-    return driver_grid(config.load(), driver)
+def grids(driver, corner):
+    return driver_grid(config.load(), driver, corner)
 
 
 def two_sinks():
@@ -58,11 +59,12 @@ def test_outside_grid_just_past_each_edge():
     assert len(outside_grid(two_sinks(), 0.0, point, 0.0, [1e-9, 4.01e-8], slews, loads)) == 1
 
 
+@pytest.mark.parametrize("corner", [corner.name for corner in config.load().corners])
 @pytest.mark.parametrize("driver", DRIVERS)
-def test_r13_whole_load_of_every_case_inside_the_grid(driver):
+def test_r13_whole_load_of_every_case_inside_the_grid(driver, corner):
     # wire from the case's own netlist, the heaviest point's receiver load, and inv_1 pins of
     # at most 5 fF (3.3 fF to 3.7 fF measured by the bench at the four corners)
-    slews, loads = grids(driver)
+    slews, loads = grids(driver, corner)
     heaviest = Point(middles(slews, [-1])[0], middles(loads, [-1])[0])
     for case in config.load().cases:
         # sinks of the victim from its SPEF; the wire from the full netlist, a coupled pair's
@@ -91,7 +93,7 @@ def test_r13_output_slews_inside_the_grid(tmp_path, capsys, fake_engine, driver)
     # itself refuses a point whose slews leave the grid, so it must end normally here. The slews
     # come from the full nets and the receiver pin, so only those run in ngspice.
     fake_engine.real = full_net_or_pin
-    slews, _ = grids(driver)
+    slews, _ = grids(driver, "ss_0p675V_125C")
     code, out, records = prove(tmp_path, capsys, "--driver", driver, "--corner", "ss_0p675V_125C", "--no-stress",
                                "--slew-intervals", "-1", "--load-intervals", "-1")
     assert code == 0
@@ -102,14 +104,23 @@ def test_r13_output_slews_inside_the_grid(tmp_path, capsys, fake_engine, driver)
 
 def test_bench_refuses_a_grid_that_does_not_span_a_case(tmp_path, capsys, fake_engine):
     # Without the 1.5 pF point, inv_1's last load middle is 0.424 pF, and ladder_metal1_5mm's
-    # 0.424 pF of wire on top of it passes the grid's 0.6 pF.
+    # 0.424 pF of wire on top of it passes the grid's 0.6 pF. The axis rule refuses that grid
+    # with the configured heaviest net; with a heaviest net understated to 0.1 pF it takes it,
+    # and the bench, which weighs the case's own netlist, refuses it.
     text = open(config.DEFAULT).read()
     assert "sg13g2_inv_1 = [0.6, 1.5]" in text
     short = tmp_path / "short.toml"
-    short.write_text(text.replace("sg13g2_inv_1 = [0.6, 1.5]", "sg13g2_inv_1 = [0.6]"))
-    code = cli.main(["prove", "--driver", "sg13g2_inv_1", "--corner", "tt_1p20V_25C", "--config", str(short),
-                     "--case", "ladder_metal1_5mm", "--no-stress", "--slew-intervals", "0", "--load-intervals", "-1",
-                     "--dir", str(tmp_path / "run"), "--records", str(tmp_path / "records")])
+    words = ["prove", "--driver", "sg13g2_inv_1", "--corner", "tt_1p20V_25C", "--config", str(short),
+             "--case", "ladder_metal1_5mm", "--no-stress", "--slew-intervals", "0", "--load-intervals", "-1",
+             "--dir", str(tmp_path / "run"), "--records", str(tmp_path / "records")]
+    text = text.replace("sg13g2_inv_1 = [0.6, 1.5]", "sg13g2_inv_1 = [0.6]")
+    short.write_text(text)
+    assert cli.main(words) == 1
+    assert "sg13g2_inv_1: no load index or extra point holds the heaviest whole load" in capsys.readouterr().err
+
+    lines = [("heaviest_net_pf = 0.1" if line.startswith("heaviest_net_pf =") else line) for line in text.splitlines()]
+    short.write_text("\n".join(lines) + "\n")
+    code = cli.main(words)
     err = capsys.readouterr().err
     assert code == 1
     assert "does not span the cases (R13): ladder_metal1_5mm: whole load 0.85" in err

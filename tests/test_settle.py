@@ -9,7 +9,8 @@ import pytest
 
 from avtrunc import config
 from avtrunc.parasitics.network import Net
-from avtrunc.proof.bench import Bench, off_rail
+from avtrunc.proof.bench import Bench
+from avtrunc.spice.measure import off_rail
 from avtrunc.proof.points import Point
 from avtrunc.spice import engine
 from avtrunc.spice.measure import Thresholds

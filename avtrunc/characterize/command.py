@@ -8,12 +8,14 @@ from .. import config as configuration
 from .. import kit, liberty
 from ..cli import Parser
 from ..errors import InputError, SimulationError
+from ..liberty.axes import driver_grid
 from ..liberty.cut import keep_cells
 from ..liberty.writer import Writer, kit_header
 from ..spice.measure import Thresholds
+from . import probe
 from .cells import load_cell
 from .grid import grid_key, library_grid, read_grids, write_grids
-from .refine import additions, probes
+from .refine import final_probe, refine_grids
 from .runs import Runs, arc_leakage
 
 
@@ -43,8 +45,10 @@ def arguments(argv):
                         help="refine the grids of the cells at every corner and write the grids file instead")
     parser.add_argument("--cell", action="append", help="cell to characterise (default: [library] cells)")
     parser.add_argument("--sample", action="store_true",
-                        help="the CI sample: the cells of [library] sample into OUT/sample, and the committed "
-                             "file cut to the same cells into OUT/committed")
+                        help="the CI sample: the corner's cells of [library.sample] into OUT/sample, and the "
+                             "committed file cut to the same cells into OUT/committed")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="pending list that --refine keeps the rows of left-out cells in")
     parser.add_argument("--out", default=None, help="folder of the Liberty file (default liberty, "
                                                     "build/liberty with --sample)")
     parser.add_argument("--cells-dir", default="build/cells", help="folder of the netlist copies")
@@ -113,58 +117,90 @@ def characterise(cfg, runs, cells, grids):
     return tables
 
 
-def rounded(value):
-    """A grid value as the grids file keeps it, to six significant digits."""
-    return float(f"{value:.6g}")
-
-
-def refine(cfg, cells, grids, args, levels):
-    """Grids with every interval midpoint that misses added, arc by arc and corner by corner, pass
-    after pass. Returns the grids, the worst miss left of each arc and corner, and whether every
-    grid settled within the passes."""
-    percent = cfg.proof["allowance_pct"] / 2
-    floor = cfg.proof["allowance_ps"] * 1e-12 / 2
-    # Every run starts from the proof grids, so that make library gives the same grids each time.
-    grids = dict(grids)
-    for corner in cfg.corners:
-        for cell in cells:
-            for arc in cell.arcs():
-                grids[grid_key(arc, corner)] = library_grid(cfg, arc, corner, {})
-    open_grids = set(grids)
-    left = {}
-
+def measurer(cfg, cells, corners, args, levels):
+    """measure(grids, extra) for refine_grids and final_probe: each grid's arc simulated at its grid
+    points and at extra(slews, loads), corner by corner, in one run folder a corner."""
+    arcs = {grid_key(arc, corner): (cell, arc) for corner in corners for cell in cells for arc in cell.arcs()}
     runs_of = {}
-    for corner in cfg.corners:
+    for corner in corners:
         folder = Path(args.dir or "build/characterize") / "refine" / corner.name
         folder.mkdir(parents=True, exist_ok=True)
         models = folder / "header.sp"
         models.write_text(kit.model_header(corner, cfg.seeds.get("ngspice", 1)))
         runs_of[corner.name] = Runs(cfg, corner, models.resolve(), levels, folder, root=Path(args.cache))
 
-    for number in range(1, cfg.library["refine_passes"] + 1):
-        for corner in cfg.corners:
+    def measure(grids, extra):
+        found = {}
+        for corner in corners:
             runs = runs_of[corner.name]
-            leakage = {cell.name: runs.leakage(cell) for cell in cells}
-            jobs = [job for job in jobs_of(cfg, runs, cells, grids, leakage, probes)
-                    if grid_key(job[1], corner) in open_grids]
-            for job, measured in zip(jobs, runs.arcs(jobs) if jobs else []):
-                key = grid_key(job[1], corner)
+            mine = [key for key in grids if key[3] == corner.name]
+            if not mine:
+                continue
+            before = runs.simulated, runs.cached
+            leakage, jobs = {}, []
+            for key in mine:
+                cell, arc = arcs[key]
+                if cell.name not in leakage:
+                    leakage[cell.name] = runs.leakage(cell)
                 slews, loads = grids[key]
-                label = f"{job[1].label} at {corner.name}"
-                more_slews, more_loads, miss = additions([(label, measured)], slews, loads, percent, floor)
-                left[key] = miss
-                if more_slews or more_loads:
-                    grids[key] = (sorted(set(slews) | {rounded(x) for x in more_slews}),
-                                  sorted(set(loads) | {rounded(x) for x in more_loads}))
-                    print(f"pass {number} {label}: {len(more_slews)} slews and {len(more_loads)} loads added, "
-                          f"worst {miss.ratio:.2f} of the bound ({miss.where})", flush=True)
-                else:
-                    open_grids.discard(key)
-            print(f"pass {number} {corner.name}: {runs.simulated} simulated, {runs.cached} from the cache",
+                points = [(slew, load) for slew in slews for load in loads] + extra(slews, loads)
+                jobs.append((cell, arc, points, (slews[0], loads[-1]),
+                             arc_leakage(cell, arc, leakage[cell.name], runs.vdd)))
+            found.update(zip(mine, runs.arcs(jobs)))
+            print(f"{corner.name}: {runs.simulated - before[0]} simulated, {runs.cached - before[1]} from the cache",
                   flush=True)
-        if not open_grids:
-            return grids, left, True
-    return grids, {key: left[key] for key in open_grids}, False
+        return found
+
+    return measure, arcs
+
+
+def refine(cfg, cells, args, levels):
+    """Refined grids of every arc and corner, from the proof grids, and their final probe."""
+    corners = list(cfg.corners)
+    measure, arcs = measurer(cfg, cells, corners, args, levels)
+    # Every run starts from the proof grids, so that make library gives the same grids each time.
+    grids = {key: driver_grid(cfg, cell.name, key[3]) for key, (cell, _) in arcs.items()}
+    percent, floor = cfg.proof["allowance_pct"], cfg.proof["allowance_ps"] * 1e-12
+    refined = refine_grids(grids, measure, cfg.library["refine_passes"], cfg.library["refine_most_points"],
+                           percent / 2, floor / 2, label=lambda key: f"{arcs[key][1].label} at {key[3]}")
+    print(f"final probe of every grid cell's centre after {refined.passes} passes", flush=True)
+    results = final_probe(refined.grids, measure, lambda key: key[3], lambda key: arcs[key][1], percent, floor)
+    return refined, results
+
+
+def keep_rows(path, cells, corners, rows):
+    """The pending list with its rows drivers:liberty:CELL/CORNER/present of the given cells and
+    corners replaced by rows; every other line stays as it was."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the pending list ({error.strerror})") from None
+    ours = {probe.pending_key(cell, corner) for cell in cells for corner in corners}
+    kept, at = [], None
+    for line in lines:
+        words = line.split(None, 1)
+        if words and words[0] in ours:
+            at = len(kept) if at is None else at
+            continue
+        kept.append(line)
+    at = len(kept) if at is None else at
+    text = "\n".join(kept[:at] + list(rows) + kept[at:]) + "\n"
+    write_atomic(path, text)
+
+
+def left_out_here(cfg, names, corner):
+    """{cell: worst Result} of the named cells that the committed final probe leaves out at corner."""
+    where = configuration.ROOT / cfg.library["probe"]
+    return probe.left_out(probe.read_results(where), names, corner.name, where)
+
+
+def sample_cells(cfg, corner, results):
+    """The cells that the CI sample rebuilds at a corner: its [library.sample] cells less those
+    that the final probe's results leave out there."""
+    listed = cfg.library["sample"][corner.name]
+    out = probe.left_out(results, listed, corner.name, cfg.library["probe"])
+    return [cell for cell in listed if cell not in out]
 
 
 def write_atomic(path, text):
@@ -180,29 +216,54 @@ def main(argv=None):
     # every input read before any run
     cfg = configuration.load(args.config)
     corner = cfg.corner(args.corner) if args.corner else None
-    names = args.cell or list(cfg.library["sample" if args.sample else "cells"])
+    if args.sample:
+        names = list(cfg.library["sample"][corner.name])
+    else:
+        names = args.cell or list(cfg.library["cells"])
     if len(set(names)) != len(names):
         raise InputError(cfg.path, None, f"a cell is named twice in {', '.join(names)}")
     header, levels = thresholds()
     copied = kit_header()
     cells = [load_cell(name, args.cells_dir) for name in names]
     grids = read_grids(cfg.library["grids"])
-    if args.sample:
-        committed = keep_cells(Path("liberty") / f"{library_name(corner)}.lib", [cell.name for cell in cells])
 
     if args.refine:
-        grids, left, settled = refine(cfg, cells, grids, args, levels)
-        notes = [f"{' '.join(part for part in key if part)}: {left[key].ratio:.2f} of the refinement bound in the "
-                 f"last pass, {left[key].where}" for key in sorted(left)]
-        write_grids(configuration.ROOT / cfg.library["grids"], grids, args.run or "no run named", notes)
-        for key in sorted(grids):
-            slews, loads = grids[key]
-            miss = left.get(key)
-            state = f", still {miss.ratio:.2f} of the bound ({miss.where})" if miss else ""
+        refined, results = refine(cfg, cells, args, levels)
+        run = args.run or "no run named"
+        notes = [f"{' '.join(part for part in key if part)}: {refined.why[key]}"
+                 + (f"; {refined.left[key].ratio:.2f} of the refinement bound at its last probe, "
+                    f"{refined.left[key].where}" if key in refined.left else "") for key in sorted(refined.why)]
+        write_grids(configuration.ROOT / cfg.library["grids"], refined.grids, run, notes)
+        probe.write_results(configuration.ROOT / cfg.library["probe"], results, run)
+        for key in sorted(refined.grids):
+            slews, loads = refined.grids[key]
+            state = f", {refined.why[key]}" if key in refined.why else ", settled"
             print(f"{' '.join(part for part in key if part)}: {len(slews)}x{len(loads)} grid{state}")
-        if not settled:
-            print(f"{len(left)} grids still missed in the last of {cfg.library['refine_passes']} passes")
+        rows, missed = [], []
+        for corner_of in cfg.corners:
+            for cell, worst in probe.left_out(results, names, corner_of.name).items():
+                rows.append(probe.pending_row(worst))
+                missed.append(cell)
+                print(f"left out: {cell} at {corner_of.name}, {worst.ratio:.2f} of the allowance, {worst.where()}")
+        for result in results:
+            print(f"final probe {result.cell} {result.pin}{' when ' + result.when if result.when else ''} "
+                  f"{result.corner} {result.table}: {result.ratio:.3f}")
+        keep_rows(args.pending, names, [corner_of.name for corner_of in cfg.corners], rows)
+        if cfg.receiver.cell in missed:
+            raise SimulationError(f"the final probe of {cfg.receiver.cell}, the receiver and holder of every proof, "
+                                  f"misses, and it may not be left out; see {args.pending}")
         return 0
+
+    left = left_out_here(cfg, names, corner)
+    if cfg.receiver.cell in left:
+        raise InputError(configuration.ROOT / cfg.library["probe"], None,
+                         f"the final probe of {cfg.receiver.cell} misses at {corner.name}, and it may not be left out")
+    for cell, worst in left.items():
+        print(f"left out: {cell} at {corner.name}, {worst.ratio:.2f} of the allowance in the final probe")
+    names = [name for name in names if name not in left]
+    cells = [cell for cell in cells if cell.name not in left]
+    if args.sample:
+        committed = keep_cells(Path("liberty") / f"{library_name(corner)}.lib", names)
 
     folder = Path(args.dir or f"build/characterize/{corner.name}")
     folder.mkdir(parents=True, exist_ok=True)

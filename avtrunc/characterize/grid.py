@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import config as configuration
 from ..errors import InputError, line_of
-from ..proof.points import driver_grid
+from ..liberty.axes import driver_grid
 
 
 KEYS = {"cell", "pin", "when", "corner", "slew_ns", "load_pf"}
@@ -59,13 +59,13 @@ def grid_key(arc, corner):
 
 def library_grid(cfg, arc, corner, grids=None):
     """Slews and loads of one arc's tables at a corner: the grid make library refined, else the
-    proof grid of the cell."""
+    proof grid of the cell at that corner."""
     if grids is None:
         grids = read_grids(cfg.library["grids"])
     refined = grids.get(grid_key(arc, corner))
     if refined:
         return refined
-    return driver_grid(cfg, arc.cell)
+    return driver_grid(cfg, arc.cell, corner)
 
 
 def write_grids(path, grids, run, notes=()):

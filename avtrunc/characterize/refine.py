@@ -1,10 +1,10 @@
-"""make library: grid points added where linear interpolation between grid points misses ngspice."""
+"""make library: grid points added where linear interpolation between grid points misses ngspice,
+pass after pass up to the configured counts, then the final probe of every grid cell's centre."""
 
 from dataclasses import dataclass
 
 from .grid import interpolate, midpoints
-
-TABLES = (("rise", "delay"), ("rise", "slew"), ("fall", "delay"), ("fall", "slew"))
+from .probe import TABLES, centres, ratio, worst_cells
 
 
 @dataclass
@@ -22,10 +22,6 @@ def probes(slews, loads):
     points += [(slew, load) for slew in slews for load in load_mids]
     points += [(slew, load) for slew in slew_mids for load in load_mids]
     return points
-
-
-def ratio(simulated, interpolated, percent, floor):
-    return abs(interpolated - simulated) / max(abs(simulated) * percent / 100.0, floor)
 
 
 def worst(measured, slews, loads, point, percent, floor, label):
@@ -80,3 +76,74 @@ def additions(results, slews, loads, percent, floor):
     found = [miss for table in (edge_slew, edge_load, centre) for miss in table.values() if miss.ratio > 1]
     return ([slew_mids[i] for i in sorted(add_slews)], [load_mids[j] for j in sorted(add_loads)],
             max(found, key=lambda miss: miss.ratio, default=None))
+
+
+def rounded(value):
+    """A grid value as the grids file keeps it, to six significant digits."""
+    return float(f"{value:.6g}")
+
+
+@dataclass
+class Refined:
+    grids: dict             # {key: (slews, loads)}
+    left: dict              # {key: Miss} of the grids that missed the bound when refinement ended
+    why: dict               # {key: why refinement ended for that grid before it settled}
+    passes: int             # passes run
+
+
+def refine_grids(grids, measure, passes, most, percent, floor, label=str, say=print):
+    """Grids with every probed interval midpoint and cell centre that misses percent or floor added,
+    pass after pass, until every grid settles, passes run out or an axis would pass most points.
+
+    measure(grids, extra) simulates each grid of {key: (slews, loads)} at its grid points and at
+    extra(slews, loads), returning {key: {(slew, load): Measured}}. A grid that would grow past most points on
+    an axis keeps the points it has and stops, with its miss.
+    """
+    grids = dict(grids)
+    open_keys = sorted(grids)
+    left, why = {}, {}
+    number = 0
+    for number in range(1, passes + 1):
+        if not open_keys:
+            number -= 1
+            break
+        measured = measure({key: grids[key] for key in open_keys}, probes)
+        still = []
+        for key in open_keys:
+            slews, loads = grids[key]
+            more_slews, more_loads, miss = additions([(label(key), measured[key])], slews, loads, percent, floor)
+            if not (more_slews or more_loads):
+                left.pop(key, None)
+                continue
+            left[key] = miss
+            grown = (sorted(set(slews) | {rounded(x) for x in more_slews}),
+                     sorted(set(loads) | {rounded(x) for x in more_loads}))
+            if max(len(grown[0]), len(grown[1])) > most:
+                why[key] = (f"pass {number} would take its grid to {len(grown[0])}x{len(grown[1])}, past "
+                            f"{most} points on an axis")
+                say(f"pass {number} {label(key)}: stopped, {why[key]}; worst {miss.ratio:.2f} of the bound "
+                    f"({miss.where})")
+                continue
+            grids[key] = grown
+            still.append(key)
+            say(f"pass {number} {label(key)}: {len(more_slews)} slews and {len(more_loads)} loads added, "
+                f"worst {miss.ratio:.2f} of the bound ({miss.where})")
+        open_keys = still
+    for key in open_keys:
+        why[key] = (f"the points that pass {number} added were not probed again" if number
+                    else "no refinement pass ran")
+    return Refined(grids, {key: left[key] for key in why if key in left}, why, number)
+
+
+def final_probe(grids, measure, corner_of, arc_of, percent, floor):
+    """[probe.Result] of every table of every grid: its worst cell centre against the allowance.
+
+    measure is as for refine_grids; corner_of(key) and arc_of(key) name the corner and the arc.
+    """
+    keys = sorted(grids)
+    measured = measure(grids, centres)
+    results = []
+    for key in keys:
+        slews, loads = grids[key]
+        results += worst_cells(arc_of(key), corner_of(key), measured[key], slews, loads, percent, floor)
+    return results

@@ -9,9 +9,8 @@ import numpy
 
 from .. import kit
 from ..errors import SimulationError
-from ..proof.bench import off_rail
 from ..spice import engine, steps
-from ..spice.measure import NotCrossed, charge_over_swing, last_crossing, measure_edge
+from ..spice.measure import NotCrossed, charge_over_swing, last_crossing, measure_edge, off_rail
 from .cells import Arc
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "spice" / "decks"

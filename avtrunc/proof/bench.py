@@ -15,7 +15,7 @@ import numpy
 from ..errors import SimulationError
 from ..parasitics.network import port_nodes, spice_node
 from ..spice import engine, steps
-from ..spice.measure import Edge, NotCrossed, charge_over_swing
+from ..spice.measure import Edge, NotCrossed, charge_over_swing, off_rail
 from ..checks import REFUSED_RATIO, check_models
 from .measurement import Comparison, compare, measure
 from .points import by_load
@@ -54,16 +54,6 @@ def first_window(net, point, ramp, factor):
     load plus a nanosecond for the cell."""
     guess = net.total_resistance() * (net.total_capacitance() + point.load)
     return ramp + factor * (guess + CELL_GUESS)
-
-
-def off_rail(time, vout, vdd, turn, first_rising):
-    """How far a sink sits from the rail it should have reached, over the supply: the larger of the
-    offset when the input turns and at the end of the run."""
-    before = numpy.nonzero(time <= turn)[0]
-    if before.size == 0:
-        raise ValueError(f"the run holds no sample before the input turns at {turn:.4g} s")
-    first, last = (1.0, 0.0) if first_rising else (0.0, 1.0)
-    return max(abs(vout[before[-1]] / vdd - first), abs(vout[-1] / vdd - last))
 
 
 def next_window(window, needed):

@@ -19,7 +19,8 @@ from .decks import Decks
 from .holding import measure_holding
 from ..checks import figures
 from .models import NAMES, kinds as model_kinds
-from .points import driver_grid, grid_points, outside_grid, sample_points, stress_points
+from ..liberty.axes import driver_grid
+from .points import grid_points, outside_grid, sample_points, stress_points
 from .records import summarise, table, write_csv
 
 
@@ -121,7 +122,7 @@ def main(argv=None):
         raise InputError(header.path, None, "input and output delay thresholds differ; the bench takes one")
     thresholds = Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
 
-    slews, loads = driver_grid(cfg, args.driver)
+    slews, loads = driver_grid(cfg, args.driver, corner)
     intervals = cfg.proof["intervals"]
     try:
         sample = sample_points(slews, loads, cfg.proof["sample"])

@@ -20,14 +20,6 @@ class Point:
         return f"{net.name}@{self.stress}" if self.stress else net.name
 
 
-def extend(index, extra):
-    """Grid points: the kit's index values and our own added points, sorted and unique."""
-    values = sorted(set(float(x) for x in list(index) + list(extra)))
-    if len(values) < 2 or values[0] <= 0:
-        raise ValueError(f"a grid needs two or more positive points, got {values}")
-    return values
-
-
 def interval(number, count):
     """Interval number from 0 of a grid of count intervals; -1 is the last and "middle" is count // 2."""
     if number == "middle":
@@ -47,14 +39,6 @@ def middles(grid, intervals):
     count = len(grid) - 1
     chosen = sorted({interval(number, count) for number in intervals})
     return [math.sqrt(grid[k] * grid[k + 1]) for k in chosen]
-
-
-def driver_grid(cfg, driver, liberty_path=None):
-    """Slew and load axes of a driver: its kit index values and the configuration's extra points."""
-    from ..liberty import index_grid
-    slews_index, loads_index = index_grid(driver, liberty_path)
-    return (extend(slews_index, [x * 1e-9 for x in cfg.slew_extra_ns.get(driver, [])]),
-            extend(loads_index, [x * 1e-12 for x in cfg.load_extra_pf.get(driver, [])]))
 
 
 def offset(value, grid):

@@ -82,3 +82,13 @@ def charge_over_swing(time, current, turn, swing):
     for keep in (time <= turn, time >= turn):
         found.append(abs(float(numpy.trapezoid(current[keep], time[keep]))) / swing)
     return tuple(found)
+
+
+def off_rail(time, vout, vdd, turn, first_rising):
+    """How far a sink sits from the rail it should have reached, over the supply: the larger of the
+    offset when the input turns and at the end of the run."""
+    before = numpy.nonzero(time <= turn)[0]
+    if before.size == 0:
+        raise ValueError(f"the run holds no sample before the input turns at {turn:.4g} s")
+    first, last = (1.0, 0.0) if first_rising else (0.0, 1.0)
+    return max(abs(vout[before[-1]] / vdd - first), abs(vout[-1] / vdd - last))
