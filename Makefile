@@ -60,8 +60,10 @@ proof: install
 
 CORNERS = $(PY) -c 'from avtrunc import config; [print(corner.name) for corner in config.load().corners]'
 
-# Driver Liberty: the grids refined over every corner into config/library_grids.toml, then one
-# file a corner in liberty/, LIBRARY_JOBS corners side by side.
+# Driver Liberty: the grids refined over every corner into config/library_grids.toml and the final
+# probe of every grid cell into config/library_probe.toml, with a signoff/pending row for each cell
+# that it leaves out, then one file a corner in liberty/ without those cells, LIBRARY_JOBS corners
+# side by side.
 LIBRARY_JOBS ?= 2
 LIBRARY_RUN = make library on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)
 library: install
@@ -73,8 +75,8 @@ library: install
 		|| { tail -n 5 build/library/CORNER.txt; exit 255; }'
 	cat build/library/*.txt
 
-# CI: the [library] sample cells rebuilt at every corner, beside the committed files cut to the
-# same cells, for signoff's [[rebuilt]]
+# CI: the cells of [library.sample] rebuilt at each corner, less those the committed final probe
+# leaves out, beside the committed files cut to the same cells, for signoff's [[rebuilt]]
 library-sample: install
 	rm -rf build/liberty
 	$(CORNERS) | while read corner; do $(PY) -m avtrunc characterize --sample --corner $$corner; done

@@ -12,13 +12,9 @@ sys.path.insert(0, str(ROOT))
 from avtrunc import config, kit  # noqa: E402
 from avtrunc.characterize.cells import load_cell  # noqa: E402
 from avtrunc.characterize.command import jobs_of, thresholds  # noqa: E402
-from avtrunc.characterize.grid import interpolate, library_grid, midpoints, read_grids  # noqa: E402
-from avtrunc.characterize.refine import TABLES, ratio  # noqa: E402
+from avtrunc.characterize.grid import interpolate, library_grid, read_grids  # noqa: E402
+from avtrunc.characterize.probe import TABLES, centres, left_out, ratio, read_results  # noqa: E402
 from avtrunc.characterize.runs import Runs  # noqa: E402
-
-
-def centres(slews, loads):
-    return [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
 
 
 def worst_at(measured, slews, loads, point, percent, floor):
@@ -41,8 +37,9 @@ def main():
     percent, floor = cfg.proof["allowance_pct"], cfg.proof["allowance_ps"] * 1e-12
     grids = read_grids(cfg.library["grids"])
     cells = [load_cell(name) for name in cfg.library["cells"]]
-    print("| corner | arc | grid cells | over the allowance | over half of it | worst |")
-    print("|---|---|---|---|---|---|")
+    results = read_results(cfg.library["probe"])
+    print("| corner | arc | written | grid cells | over the allowance | over half of it | worst |")
+    print("|---|---|---|---|---|---|---|")
     for corner in cfg.corners:
         folder = Path(args.dir) / corner.name
         folder.mkdir(parents=True, exist_ok=True)
@@ -51,13 +48,15 @@ def main():
         runs = Runs(cfg, corner, header.resolve(), levels, folder)
         leakage = {cell.name: runs.leakage(cell) for cell in cells}
         jobs = jobs_of(cfg, runs, cells, grids, leakage, centres)
+        out = left_out(results, [cell.name for cell in cells], corner.name)
         for job, measured in zip(jobs, runs.arcs(jobs)):
             slews, loads = library_grid(cfg, job[1], corner, grids)
             ratios = [worst_at(measured, slews, loads, point, percent, floor) for point in centres(slews, loads)]
             over = sum(value > 1 for value in ratios)
             half = sum(value > 0.5 for value in ratios)
-            print(f"| {corner.name} | {job[1].label} | {len(ratios)} | {over} ({100 * over / len(ratios):.1f} %) | "
-                  f"{half} | {max(ratios):.2f} |")
+            written = "left out" if job[0].name in out else "yes"
+            print(f"| {corner.name} | {job[1].label} | {written} | {len(ratios)} | {over} "
+                  f"({100 * over / len(ratios):.1f} %) | {half} | {max(ratios):.2f} |")
         print(f"<!-- {corner.name}: {runs.simulated} ngspice runs simulated, {runs.cached} from the cache -->")
 
 

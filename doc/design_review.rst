@@ -14,7 +14,9 @@ were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, 
 command line as a new user would, and in the proof runs of the same issue. The E rows come from
 the third reading of the plan, after a routed design showed that ``avtrunc reduce`` stopped at
 its first coupled net. The F rows were found in the proof runs behind the four stacked drivers, and the G rows while the
-driver Liberty was built, and G6 in the time-step study.
+driver Liberty was built, and G6 in the time-step study. The H rows come from the fourth reading
+of the plan, after a probe of every grid cell found misses between grid points at the 1.2 V
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -344,3 +346,52 @@ driver Liberty was built, and G6 in the time-step study.
        is open
      - ``benchmarks/time_step.py``, the Time step section of ``doc/benchmarks.md``;
        ``tests/test_steps.py`` and ``tests/test_time_step.py``
+   * - H1
+     - A pin capacitance matched to a stage's delay would fail sign-off. inv_1 A at ss_0p675V_125C
+       matches at 2.05 fF to 2.24 fF depending on the stage, while ``signoff`` measures 3.318 fF
+       by charge over swing and accepts down to 2.46 fF
+     - high
+     - The pin capacitance stays charge over swing, the measure ``signoff`` uses, and no
+       delay-matched measure is built
+     - the ``arcs`` check of ``signoff/drivers.toml`` (pin capacitance within a factor of 1.35);
+       the table of our capacitance beside the kit's in ``reports/liberty.md`` comes with issue 27
+   * - H2
+     - No single lumped capacitance holds a real receiver on a short net. Behind nand3_1 at
+       tt_1p20V_25C with four inv_1 receivers, the capacitance that matches the fall delay gives a
+       driver-output slew about a third short of the real receivers'
+     - high
+     - No gate on a lumped match. The short net becomes a case of the path proof, where delay is
+       held to 10 % and a slew miss is listed with its figure
+     - issue 28 (``short_metal2_4sinks`` and the path rows); until then the rows
+       ``unbuilt:opensta:paths`` and ``unbuilt:opensta:path-slew`` of ``signoff/pending``
+   * - H3
+     - Per-corner axes as first written broke the proof's point rule: ending inv_1's load axis at
+       ladder_metal1_5mm with its receiver (0.427 pF) puts the heaviest point's whole load at
+       0.785 pF, past the axis. OpenSTA also times past a table's last index without a warning
+     - high
+     - The load axis of each driver ends at the first index that holds the heaviest net plus the
+       heaviest point's receiver load, the same at every corner. The slew axis of every driver
+       ends per corner at the first index at or above the largest sink slew of the proof's grid
+       points (``avtrunc axes``). The last indices are written as ``max_transition`` and
+       ``max_capacitance``
+     - ``tests/test_axes.py`` (both rules, the records reader, the configured figures against
+       ``reports/proof.md``); the R13 tests in ``tests/test_proof_runs.py``; the bench's own R13
+       refusal in every proof run. The OpenSTA check of ``max_slew`` and ``max_capacitance`` comes
+       with issue 28
+   * - H4
+     - The CI budget did not add up: the rows summed to 60 min before installation and the demo
+     - medium
+     - Each row carries its measured cost. The CI characterisation sample becomes inv_1 at four
+       corners and nand3_1 at ss_0p675V_125C, and the doubled-length fault writes the one corner
+       its ``fails`` names
+     - the whole CI time pinned to two cores, in the CI cost section of ``doc/benchmarks.md``
+   * - H5
+     - A cell left out at one corner would break the parts that need it: the CI sample would write
+       the cell that the committed file lacks, so ``[[rebuilt]]`` would fail
+     - medium
+     - The CI sample reads the committed final-probe results and leaves out the same cells.
+       sg13g2_inv_1, the receiver and holder of every proof, may not be left out, and ``make
+       library`` fails if its final probe misses. The path rows of a left-out cell wait for
+       issue 28
+     - ``tests/test_refine_probe.py`` (the sample's cell list and the written cells against the
+       probe results, every written cell within the allowance)

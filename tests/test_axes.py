@@ -11,9 +11,9 @@ from avtrunc import config
 from avtrunc.liberty import index_grid
 from avtrunc.errors import InputError
 from avtrunc.liberty.axes import driver_grid, heaviest_point, load_axis, slew_axis
-from avtrunc.proof.axes import heaviest_net, largest_sink_slew
+from avtrunc.proof.axes import heaviest_net
 from avtrunc.proof.records import COLUMNS
-from avtrunc.proof.report import read_records
+from avtrunc.proof.report import largest_sink_slew, read_records
 
 CASES = Path(__file__).parent / "cases"
 NS, PF = 1e-9, 1e-12
@@ -149,3 +149,16 @@ def test_every_corner_s_slew_axis_ends_at_its_largest_sink_slew(driver):
         # the load axis is the same at every corner
         assert loads is None or these == loads
         loads = these
+
+
+def test_the_configured_largest_sink_slews_are_those_of_the_committed_proof_report():
+    """[grid.sink_slew_ns] holds what reports/proof.md, written by make proof, measured."""
+    text = (Path(__file__).resolve().parent.parent / "reports" / "proof.md").read_text()
+    section = text.split("## Largest sink slew", 1)[1].split("\n## ", 1)[0]
+    found = {}
+    for line in section.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 7 and cells[0] not in ("corner", "---"):
+            found[cells[0]] = float(cells[1])
+    cfg = config.load()
+    assert found == pytest.approx(cfg.sink_slew_ns, rel=1e-3)

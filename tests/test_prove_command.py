@@ -49,7 +49,7 @@ def test_help_lists_the_verbs(capsys):
 def test_unknown_verb(capsys):
     code, _, err = run(capsys, "nokit")
     assert code == 2 and err.strip() == "avtrunc: unknown verb 'nokit'; the verbs are cases, reduce, prove, " \
-                                       "characterize, liberty-report, report, pending (see avtrunc --help)"
+                                       "characterize, liberty-report, axes, report, pending (see avtrunc --help)"
 
 
 def test_bad_corner_from_a_shell_prints_no_traceback(tmp_path):

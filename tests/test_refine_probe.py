@@ -1,6 +1,7 @@
 """Refinement to its count limits, the final probe, its results file, and the cells it leaves out."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ from avtrunc.characterize.grid import read_grids
 from avtrunc.characterize.refine import additions, final_probe, probes, refine_grids
 from avtrunc.characterize.runs import Measured, Transition
 from avtrunc.errors import InputError
+from avtrunc.liberty.axes import driver_grid
 from avtrunc.liberty.library import read_library
 
 PS, FF, NS = 1e-12, 1e-15, 1e-9
@@ -257,3 +259,24 @@ def test_the_committed_grids_and_results_cover_the_same_arcs():
     held = {(r.cell, r.pin, r.when, r.corner) for r in results}
     assert held == set(grids)
     assert all(math.isfinite(r.ratio) for r in results)
+
+
+def test_max_transition_and_max_capacitance_are_each_corner_s_last_indices():
+    cfg = config.load()
+    for corner in cfg.corners:
+        text = (ROOT / "liberty" / f"avtrunc_sg13g2_{corner.name}.lib").read_text()
+        cells = re.split(r"^  cell \(", text, flags=re.M)[1:]
+        assert cells
+        for block in cells:
+            name = block.split(")", 1)[0]
+            slews, loads = driver_grid(cfg, name, corner)
+            pins = re.findall(r"^    pin \((\w+)\) \{(.*?)^    \}", block, flags=re.M | re.S)
+            inputs = [body for _, body in pins if "direction : input" in body]
+            outputs = [body for _, body in pins if "direction : output" in body]
+            assert inputs and outputs, name
+            for body in inputs:
+                assert float(re.search(r"max_transition : ([\d.e+-]+);", body).group(1)) == \
+                    pytest.approx(slews[-1] / 1e-9, rel=1e-6), (name, corner.name)
+            for body in outputs:
+                assert float(re.search(r"max_capacitance : ([\d.e+-]+);", body).group(1)) == \
+                    pytest.approx(loads[-1] / 1e-12, rel=1e-6), (name, corner.name)

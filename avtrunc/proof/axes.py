@@ -19,27 +19,7 @@ from ..parasitics.spef import read_spef
 from ..spice.measure import Thresholds
 from .bench import Bench
 from .decks import Decks
-from .report import read_records
-
-GRID_POINTS = ("sample", "grid")
-
-
-def largest_sink_slew(rows, corner, folder="the proof records"):
-    """The row of the largest full-net sink slew over the grid points of a corner, behind every
-    driver. Stress points lie off the grid and do not count."""
-    mine = [row for row in rows if row["corner"] == corner and row["point"] in GRID_POINTS]
-    if not mine:
-        raise InputError(folder, None, f"no proof records of grid points at {corner}")
-    worst = None
-    for row in mine:
-        try:
-            slew = float(row["full_slew_ns"])
-        except (TypeError, ValueError):
-            raise InputError(row.get("where", folder), None, "garbled full_slew_ns") from None
-        if worst is None or slew > float(worst["full_slew_ns"]):
-            worst = row
-    return worst
-
+from .report import largest_sink_slew, read_records
 
 def heaviest_net(cases, pins, cases_dir="tests/cases"):
     """(farads, case, corner) of the largest wire plus receiver pins of any case at any corner.

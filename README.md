@@ -33,7 +33,8 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
 | `avtrunc report` | writes `reports/proof.md` from the proof records |
 | `avtrunc characterize --corner NAME` | writes `liberty/avtrunc_sg13g2_NAME.lib` from ngspice runs of the library cells (`--cell` picks cells) |
-| `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml` |
+| `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml`, then probes every grid cell's centre into `config/library_probe.toml` and lists each cell it leaves out in `signoff/pending` |
+| `avtrunc axes` | reads the largest sink slew of each corner from the records of `make proof`, and measures the heaviest net, for `[grid]` |
 | `avtrunc liberty-report --run TEXT` | writes `reports/liberty.md` from signoff's report of `signoff/drivers.toml` |
 | `avtrunc pending` | fails when an accuracy row stands on `signoff/pending` |
 
@@ -101,15 +102,20 @@ sense must equal the `timing_sense` of the kit's timing group whose `when` holds
 levels (or of the group without `when`), and the pin's function must switch with the input in that
 sense. xnor2_1 with B = 0 takes the kit's `when : "!B"` group, which is negative_unate.
 
-A driver's grid is its kit index values and the extra points of `[grid]`, so that every case's
-whole load and output slew lie inside it. The stacked cells reach output slews near 100 ns on
-ladder_metal1_5mm at ss_0p675V_125C, so their slew axes run to 160 ns. Proof points sit at the
-geometric middle of grid intervals. Each point's window is at least five times the full net's
-slowest 50 % delay, and is doubled until every sink of the full net sits within 0.5 % of the
-supply of its rail when the input turns and at the end (`[proof] settle_pct`). The largest time
-step is the window over `[proof] time_points` (2000), or over `[library] time_points` (1000) in
-characterisation. `"ngspice"` there leaves the step to ngspice, which the time-step study in
-`doc/benchmarks.md` found unusable.
+A driver's grid is its kit index values and the extra points of `[grid]`, up to where the proof
+needs them (`avtrunc/liberty/axes.py`). The slew axis is set per corner, the same for every
+driver, and ends at the first point at or above the largest sink slew that the proof's grid
+points produce at that corner behind any driver (`[grid.sink_slew_ns]`), since the next cell is
+timed with that slew. `avtrunc axes` reads those slews from the records of `make proof` and
+`reports/proof.md` lists them. The load axis of a driver is the same at every corner and ends at
+the first point that holds the heaviest net (wire and receiver pins, `heaviest_net_pf`) plus the
+receiver load of the heaviest proof point, so that every case's whole load lies inside it (R13).
+Proof points sit at the geometric middle of grid intervals. Each point's window is at least five
+times the full net's slowest 50 % delay, and is doubled until every sink of the full net sits
+within 0.5 % of the supply of its rail when the input turns and at the end (`[proof]
+settle_pct`). The largest time step is the window over `[proof] time_points` (2000), or over
+`[library] time_points` (1000) in characterisation. `"ngspice"` there leaves the step to
+ngspice, which the time-step study in `doc/benchmarks.md` found unusable.
 
 The benches in CI run a fixed sample, `[proof] sample`: the lightest-load interval at the first,
 middle and last slew interval, and the fastest slew at the heaviest load. Every `[[stress]]` point
