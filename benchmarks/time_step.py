@@ -3,6 +3,7 @@
     python benchmarks/time_step.py proof     # every proof bench of the CI sample, each setting
     python benchmarks/time_step.py library   # the CI characterisation sample, each setting
     python benchmarks/time_step.py table     # the study's tables and picks from what ran
+    python benchmarks/time_step.py committed # every cell of the committed files at 8000 points
 
 Each setting runs from its own cold cache and run folder, with a copy of the configuration that
 differs in [proof] or [library] time_points alone. The cost of a run is the CPU time of its
@@ -238,6 +239,44 @@ def library_change(reference, other, where):
     return worst
 
 
+def allowance_change(reference, other, where):
+    """(largest change of a time table over the 5 % or 2 ps allowance, the entry that holds it, and
+    the count of entries over it) between a reference and another file's entries of the same keys."""
+    missing = [key for key in reference if key not in other]
+    if missing:
+        raise SystemExit(f"time_step: {where}: {len(missing)} reference entries are not in the other file")
+    worst, over = (-1.0, None), 0
+    for key, value in reference.items():
+        if key[4] not in TIME_TABLES:
+            continue
+        ratio = abs(other[key] - value) / max(0.05 * abs(value), 2e-3)
+        over += ratio > 1
+        if ratio > worst[0]:
+            worst = (ratio, (*key, value, other[key]))
+    return worst[0], worst[1], over
+
+
+def committed_table(folder, corners, cells, run):
+    """Each committed cell and corner against its run at 8000 points a window."""
+    lines = [f"Committed Liberty against {REFERENCE} points a window ({run}).", "",
+             "| corner | cell | time entries | over 0.1 % or 0.05 ps | over the allowance | worst over the allowance | where |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        committed = liberty_tables(ROOT / "liberty" / f"avtrunc_sg13g2_{corner}.lib")
+        for cell in cells:
+            reference = liberty_tables(folder / "library" / name_of(REFERENCE) / "liberty" / cell /
+                                       f"avtrunc_sg13g2_{corner}.lib")
+            reference = {key: value for key, value in reference.items() if key[0] == cell}
+            times = {key: value for key, value in reference.items() if key[4] in TIME_TABLES}
+            study = sum(abs(committed[key] - value) > max(LIBRARY_PERCENT / 100 * abs(value), LIBRARY_PS * 1e-3)
+                        for key, value in times.items())
+            ratio, entry, over = allowance_change(reference, committed, f"{corner} {cell}")
+            where = (f"{entry[1]}<-{entry[2]} {entry[4]} row {entry[5]} column {entry[6]}: "
+                     f"{entry[8] * 1e3:.2f} ps in the file, {entry[7] * 1e3:.2f} ps at {REFERENCE}")
+            lines.append(f"| {corner} | {cell} | {len(times)} | {study} | {over} | {ratio:.2f} | {where} |")
+    return "\n".join(lines)
+
+
 def pick(changes, costs, bound):
     """The cheapest setting whose change is at most bound, or None.
 
@@ -362,7 +401,7 @@ def table(folder, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=("proof", "library", "table"))
+    parser.add_argument("kind", choices=("proof", "library", "table", "committed"))
     parser.add_argument("--settings", nargs="+", type=parse_setting, default=SETTINGS)
     parser.add_argument("--parallel", type=int, default=os.cpu_count(), help="commands side by side")
     parser.add_argument("--reference-jobs", type=int, default=1, help="AVTRUNC_JOBS of each reference command")
@@ -380,8 +419,14 @@ def main(argv=None):
         launch("proof", folder, settings, work, args.parallel)
     elif args.kind == "library":
         work = [(library_job, folder, setting, corner, cell, args.reference_jobs if setting == REFERENCE else 1)
-                for setting in settings for corner in corners for cell in cfg["library"]["sample"]]
+                for setting in settings for corner in corners for cell in cfg["library"]["sample"][corner]]
         launch("library", folder, settings, work, args.parallel)
+    elif args.kind == "committed":
+        work = [(library_job, folder, REFERENCE, corner, cell, 1)
+                for corner in corners for cell in cfg["library"]["cells"]]
+        launch("library", folder, [REFERENCE], work, args.parallel)
+        print(committed_table(folder, corners, cfg["library"]["cells"], args.run))
+        return 0
     print(table(folder, args.run))
     return 0
 

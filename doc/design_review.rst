@@ -301,12 +301,14 @@ corners.
        linear interpolation at 6.6 fF missed by 30 ps
      - high
      - Each arc and corner gets its own grid, refined where an interval's midpoint or a grid cell's
-       centre misses by more than 2.5 % or 1 ps. After three passes nand3_1 at tt_1p20V_25C holds
-       35 by 25 points on pin A. 41 grid cells of nand3_1 and one of inv_1, all at the 1.2 V-class
-       corners, still miss 5 % or 2 ps at their centre, by up to 3.9 times
-       (``benchmarks/grid_misses.py`` in ``doc/benchmarks.md``). This miss is open
-     - the ``arcs`` check of ``signoff/drivers.toml``, which takes one point between grid points in
-       each table
+       centre misses by more than 2.5 % or 1 ps, until every grid settles. The slew axes end per
+       corner at the largest sink slew of the proof (20 ns and 40 ns at the 1.2 V-class corners,
+       where they ran to 160 ns). In ``make library`` at f7b9801 every grid settled within 7
+       passes, and the final probe of every grid cell's centre found no cell over 0.50 of the
+       allowance. A cell whose final probe misses is left out of its corner's file and listed
+     - the final probe (``config/library_probe.toml``) and ``tests/test_refine_probe.py``, which
+       fails on a written cell without a result or with one over 1; ``benchmarks/grid_misses.py``
+       in ``doc/benchmarks.md``; the ``arcs`` check of ``signoff/drivers.toml``
    * - G2
      - A 0 V source in series with the load, put there to integrate the load's charge, stopped
        ngspice with "Timestep too small" on node vload#branch behind nand3_1 at one point
@@ -331,8 +333,9 @@ corners.
        nand3_1 grids at the 1.2 V-class corners held up to 1440 points an arc, the sample took
        1200 s of two cores against the plan's 5 min, and the whole CI 2697 s against 45 min
      - high
-     - Three refinement passes, 1000 time steps a window, and the fault run writes inv_1 alone.
-       The sample now takes 800 s, still over its plan, and the grids keep the misses of G1
+     - 1000 time steps a window, and the fault run writes inv_1 alone. With the per-corner grids
+       of H3 the sample became inv_1 at four corners and nand3_1 at ss_0p675V_125C: 2418 runs and
+       261 s of two cores in the clean-clone run at aee148e, still 21 s over its 4 min plan
      - the time printed by ``.ci/run``; the Driver library cost table in ``doc/benchmarks.md``
    * - G6
      - The step of a window over its time points is set by the window, and at a slow input the

@@ -168,3 +168,36 @@ def test_a_setting_whose_command_failed_is_counted_and_left_out():
             {"setting": 1000, "cpu_s": 3.0}]
     assert study.failures(done) == {500: (2, "exit 1: a")}
     assert study.failures(done[:1] + done[3:]) == {}
+
+
+# the committed files against 8000 points
+
+def entry(table, row, value):
+    return ("sg13g2_inv_1", "Y", "A", None, table, row, 0), value
+
+
+@pytest.mark.parametrize("rise, fall", [(1.5, 1.2), (1.2, 1.5)])
+def test_the_largest_change_over_the_allowance_in_either_order(rise, fall):
+    # values in ns: 0.1 ns has a 5 ps allowance, 0.01 ns the 2 ps floor
+    reference = dict([entry("cell_rise", 0, 0.1), entry("cell_fall", 1, 0.01)])
+    other = dict([entry("cell_rise", 0, 0.1 + rise * 0.005), entry("cell_fall", 1, 0.01 - fall * 0.002)])
+    ratio, where, over = study.allowance_change(reference, other, "test")
+    assert ratio == pytest.approx(1.5) and over == 2
+    assert where[4] == ("cell_rise" if rise > fall else "cell_fall")
+
+
+def test_a_change_just_past_the_allowance_counts():
+    reference = dict([entry("rise_transition", 0, 0.01)])
+    assert study.allowance_change(reference, dict([entry("rise_transition", 0, 0.01 + 0.002001)]), "t")[2] == 1
+    assert study.allowance_change(reference, dict([entry("rise_transition", 0, 0.01 + 0.001999)]), "t")[2] == 0
+
+
+def test_energy_tables_do_not_count_against_the_time_allowance():
+    reference = dict([entry("rise_power", 0, 0.01)])
+    assert study.allowance_change(reference, dict([entry("rise_power", 0, 5.0)]), "t")[2] == 0
+
+
+def test_a_reference_entry_missing_from_the_other_file_stops():
+    reference = dict([entry("cell_rise", 0, 0.1), entry("cell_rise", 1, 0.2)])
+    with pytest.raises(SystemExit, match="1 reference entries are not in the other file"):
+        study.allowance_change(reference, dict([entry("cell_rise", 0, 0.1)]), "test")

@@ -162,31 +162,36 @@ fails, or a window that never settles, stops the corner, and its file is left as
 A falling output's internal energy can be negative at fast input slews. The input's rise couples
 charge into the supply through the PMOS gate, and that charge comes back on the other edge.
 
-Each arc has its own grid at each corner. It starts from the cell's proof grid (the kit's index
-values and the `[grid]` extras), and `make library` refines it with `avtrunc characterize --refine`.
-Each pass simulates the midpoint of every interval along both axes and the centre of every grid
-cell, and adds a midpoint where linear interpolation of the ends misses ngspice by more than half
-of the allowance (2.5 % or 1 ps). After `[library] refine_passes` passes (3) the grids are written
-to `config/library_grids.toml`, which lists the grids that still missed in the last pass. Every
-refinement starts again from the proof grids, so a second `make library` with a warm cache gives
-the same grids. The refinement uses every core (`AVTRUNC_JOBS`), and the corner files are then
-written `LIBRARY_JOBS` at a time.
+Each arc has its own grid at each corner. It starts from the cell's proof grid at that corner,
+and `make library` refines it with `avtrunc characterize --refine`. Each pass simulates the
+midpoint of every interval along both axes and the centre of every grid cell, and adds a midpoint
+where linear interpolation of the ends misses ngspice by more than half of the allowance (2.5 %
+or 1 ps). Refinement stops when every grid settles, after `[library] refine_passes` passes (8), or
+where a pass would take an axis past `[library] refine_most_points` points (40). Then every grid
+cell's centre is simulated once more, the final probe, and its worst ratio over the 5 % or 2 ps
+allowance for each arc, corner and table goes into `config/library_probe.toml` with the grid cell
+that holds it. A cell with an arc whose final probe misses anywhere is left out of that corner's
+file and listed in `signoff/pending` as `drivers:liberty:CELL/CORNER/present` with its worst
+ratio, table and grid cell. sg13g2_inv_1, the receiver and holder of every proof, may not be left
+out: `make library` fails if its final probe misses. Every refinement starts again from the proof
+grids, so a second `make library` with a warm cache gives the same grids. The refinement uses
+every core (`AVTRUNC_JOBS`), and the corner files are then written `LIBRARY_JOBS` at a time. In
+`make library` at commit f7b9801 every grid settled by its seventh pass and the worst final-probe
+ratio was 0.50, so no cell is left out (`doc/benchmarks.md`, Driver library grids).
 
-CI rebuilds the cells of `[library] sample` (inv_1 and nand3_1) at the four corners
-(`make library-sample`), and `signoff run signoff/drivers.toml` compares them with the committed
-files (`[[rebuilt]]`, 1 % or 0.5 ps). The check compares whole files, so the committed files are
-cut to the same cells first. The same run re-simulates every table of the committed files and
-compares the two kit corners with the kit's tables. `avtrunc liberty-report` writes
-`reports/liberty.md` from its report. In the clean-clone CI run at commit 2f62851 every table met
-5 % or 2 ps at signoff's grid point and at its point between grid points, and the median error against
-the kit's tables was 3.59 % at tt_1p20V_25C and 3.41 % at ss_1p08V_125C (bound 25 % for a plain
-netlist). Our own check of every grid cell's centre (`benchmarks/grid_misses.py`, in
-`doc/benchmarks.md`) still finds 41 grid cells of nand3_1 and one of inv_1 at the two 1.2 V-class
-corners that miss, by up to 3.9 times the allowance, where a slow input drives a light load and
-the rising delay passes through zero.
+CI rebuilds the cells of `[library.sample]` (inv_1 at the four corners and nand3_1 at
+ss_0p675V_125C), less those that the committed final probe leaves out (`make library-sample`), and
+`signoff run signoff/drivers.toml` compares them with the committed files (`[[rebuilt]]`, 1 % or
+0.5 ps). The check compares whole files, so the committed files are cut to the same cells first.
+The same run re-simulates every table of the committed files and compares the two kit corners with
+the kit's tables. `avtrunc liberty-report` writes `reports/liberty.md` from its report. In the
+clean-clone CI run at commit aee148e every table met 5 % or 2 ps at signoff's grid point and at its
+point between grid points, by at most 0.48 of the allowance, and the median error against the
+kit's tables was 5.16 % at tt_1p20V_25C and 4.39 % at ss_1p08V_125C (bound 25 % for a plain
+netlist).
 
 The planted fault `doubled_length` (`tests/faults/doubled_length.sh`) doubles the length of the
-NMOS of the inv_1 copy and writes every corner's file again, with inv_1 alone, from it. signoff's
+NMOS of the inv_1 copy and writes the file of ss_0p675V_125C again, with inv_1 alone, from it. signoff's
 `arcs` must then fail at inv_1. In the same CI run it failed on the fall delay at ss_0p675V_125C,
 434 ps in the table against 538 ps in ngspice at one grid point.
 

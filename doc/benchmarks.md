@@ -136,79 +136,97 @@ misses stand on `signoff/pending` until a cell that misses can be left out of it
 ## CI cost
 
 Each step of `make test` prints its wall time. The figures below come from a clean-clone
-`CI=true taskset -c 0,1 bash .ci/run` at commit 1387a6c on 2026-12-23, two cores of the 8-core
-machine with no other heavy work on it for its first 40 minutes.
+`CI=true taskset -c 0,1 bash .ci/run` at commit aee148e on 2026-12-23, two cores of the 8-core
+machine, while `time_step.py committed` ran four ngspice jobs on cores 4 to 7.
 
 | item | ngspice runs | wall time on 2 cores | CPU time |
 |---|---|---|---|
 | install, pending check and proof report | | 32 s | |
-| pytest (1039 tests) | | 162 s | 259 s |
-| demo | 17, and 3 from the cache | 10 s | 12 s |
-| CI characterisation sample, inv_1 and nand3_1 at four corners | 6863, and 10 from the cache | 1041 s | 2043 s |
-| `signoff run signoff/drivers.toml`, its fault run included | | 118 s, of which the fault 106 s | 197 s |
-| `signoff run signoff/nets.toml`, six benches at four corners | 2882 | spec 1434 s | |
-| the same, the pF fault at one corner | 360 | 91 s | |
-| `signoff run signoff/nets.toml` whole | 3242 | 1526 s | 2907 s |
-| whole CI | | 2888 s | |
+| pytest (1148 tests) | | 164 s | 258 s |
+| demo | 16, and 3 from the cache | 8 s | 9 s |
+| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 2418, and 10 from the cache | 261 s | 494 s |
+| `signoff run signoff/drivers.toml`, its fault run included | | 50 s, of which the fault 40 s | 86 s |
+| `signoff run signoff/nets.toml`, six benches at four corners | 2876 | spec 1641 s | |
+| the same, the pF fault at one corner | 360 | 106 s | |
+| `signoff run signoff/nets.toml` whole | 3236 | 1747 s | 3327 s |
+| whole CI | | 2262 s | |
 
-The same sample took 800 s and the nets benches 1074 s in the clean-clone run at 2f62851 with the
-same run counts, so this host ran about 1.3 to 1.4 times slower that day. The whole run is over
-its 30 min budget on either figure.
+The characterisation sample fell from 1041 s (clean clone at 1387a6c, inv_1 and nand3_1 at four
+corners, 6863 runs) to 261 s, and the drivers sign-off from 118 s to 50 s, since the fault now
+writes one corner. The nets benches took 1641 s against 1434 s at 1387a6c with about the same run
+count: their sample now drives the slowest-slew points of inv_1 and buf_8 at ss_0p675V_125C with a
+113 ns ramp where it drove 28 ns, and the other study shared the machine. The whole run is over
+its 30 min budget by about 8 min, and the sample over its 4 min by 21 s.
 
 ## Driver library cost
 
-The CI figures come from a clean-clone `.ci/run` at commit 2f62851, pinned to cores 0 and 1 of
-the 8-core machine with the other cores idle, on 2026-12-23. `make library` ran unpinned.
+`make library`'s steps ran on 2026-12-23 at commit f7b9801 on the 8-core machine: the refinement
+with 5 workers while `make proof` ran 3 jobs beside it, then the four corner files side by side.
+The CI figures come from the clean-clone `CI=true taskset -c 0,1 bash .ci/run` at commit aee148e
+on the same day, pinned to cores 0 and 1 while another study ran on cores 4 to 7.
 
 | item | count | cost | plan |
 |---|---|---|---|
-| CI sample, inv_1 and nand3_1 at four corners, cold cache | 6873 ngspice runs (2558, 1826, 1217 and 1272 from tt_1p20V_25C to ss_0p675V_125C) | 800 s of 2 cores (323, 218, 123 and 135 s) | 5 min |
-| `signoff run signoff/drivers.toml`, its fault run included | 232 arcs items, the fault rebuilds inv_1 at four corners | 96 s, of which the fault run 86 s | 5 min, and 4 min for the fault |
-| `make library`, refinement from the proof grids, cold cache | 20,684 ngspice runs in three passes (27,322 in four) | four passes took 14.3 min on 7 jobs and 86 min of CPU, so three take about 65 min of CPU by run count, 8 min of 2 cores a corner | 10 min of 2 cores a corner |
-| `make library` again with a warm cache | 0 simulated, every run from the cache | about 1 min | |
-| whole CI | pytest (990 tests, 172 s), demo, CI sample, both sign-off runs (the nets benches 1074 s) | 2242 s | 45 min |
+| CI sample: inv_1 at four corners, nand3_1 at ss_0p675V_125C, cold cache | 2418 ngspice runs (275, 303 and 340 for inv_1 at tt_1p20V_25C, ss_1p08V_125C and tt_0p75V_25C; 1500 for both cells at ss_0p675V_125C) | 261 s of 2 cores, 481 s of CPU | 4 min |
+| `signoff run signoff/drivers.toml`, its fault run included | 232 arcs items; the fault rebuilds inv_1 at ss_0p675V_125C alone | 50 s, of which the fault run 40 s | 1 min, and the fault within the 3 min of all faults |
+| `make library`, refinement and final probe from the proof grids, cold cache | 21,337 ngspice runs in 7 passes (4741, 5295, 5046 and 6255 from tt_1p20V_25C to ss_0p675V_125C); the final probe and the corner files took every grid point and centre from the cache | 27 min on 5 workers | 10 min of 2 cores a corner |
 
-A nand3_1 run takes about 0.25 s of one core and an inv_1 run about 0.1 s, both at 1000 time
-steps a window (`[library] time_points`). The sample is nearly three times its plan, because the
-refined nand3_1 grids at the 1.2 V-class corners hold 384 to 875 points an arc and corner against
-the plan's 8 by 8. With four refinement passes the sample took 1200 s and the whole CI 2697 s
-(clean clone at 01e2d12), so the grids stop at three passes.
+The sample is 21 s over its plan. Its grids are what the refinement needed to settle: inv_1
+holds 19 by 14 to 25 by 20 points and nand3_1 at ss_0p675V_125C 22 by 14 to 23 by 15 points an
+arc. `make library` was not run pinned to two cores; by run count it is about 5,300 runs a corner,
+against the CI sample's 9 runs a second on two cores about 10 min of two cores a corner.
 
 ## Driver library grids
 
-`benchmarks/grid_misses.py`, run on 2026-12-23 at commit 370b764, simulates the centre of every
-grid cell of every arc on the committed grids (`config/library_grids.toml`, three refinement
-passes) and compares each of the four timing tables' bilinear interpolation there with ngspice.
-The runs came from the cache of `make library`, whose refinement had probed the same centres.
+Each arc's grid at each corner starts from the proof grid of its driver at that corner (the slew
+axis to 20, 40, 80 and 160 ns from tt_1p20V_25C to ss_0p675V_125C, the load axis to 1.5 pF, 2.4
+pF for buf_8) and is refined until every interval midpoint and grid cell centre lies within 2.5 %
+or 1 ps of ngspice, with at most `[library] refine_passes` (8) passes and `refine_most_points`
+(40) points an axis. In `make library` at f7b9801 every grid settled: the buf_8 grids after 3 to 4
+passes, the last nand3_1 grid after 7.
+
+| arc | tt_1p20V_25C | ss_1p08V_125C | tt_0p75V_25C | ss_0p675V_125C |
+|---|---|---|---|---|
+| sg13g2_inv_1 A->Y, grid before and after | 10x9, 19x14 | 11x9, 21x14 | 12x9, 22x15 | 13x9, 25x20 |
+| sg13g2_buf_8 A->X | 10x7, 10x10 | 11x7, 11x10 | 12x7, 16x10 | 13x7, 18x10 |
+| sg13g2_nand3_1 A->Y (B=1 C=1) | 10x9, 20x19 | 11x9, 24x19 | 12x9, 21x14 | 13x9, 23x15 |
+| sg13g2_nand3_1 B->Y (A=1 C=1) | 10x9, 19x15 | 11x9, 20x15 | 12x9, 21x13 | 13x9, 22x14 |
+| sg13g2_nand3_1 C->Y (A=1 B=1) | 10x9, 17x13 | 11x9, 18x13 | 12x9, 21x13 | 13x9, 22x14 |
+
+The final probe, every grid cell's centre simulated once more, is committed in
+`config/library_probe.toml`. Its worst ratio over the 5 % or 2 ps allowance is 0.50 (inv_1
+fall_transition at ss_1p08V_125C), so no cell is left out at any corner.
+
+`benchmarks/grid_misses.py`, run on the same grids on 2026-12-23 at commit aee148e with every run
+from the cache, gives the same picture table by table:
 
 | corner | arc | grid cells | over the allowance | over half of it | worst |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | sg13g2_inv_1 A->Y | 240 | 1 (0.4 %) | 11 | 1.17 |
-| tt_1p20V_25C | sg13g2_buf_8 A->X | 90 | 0 (0.0 %) | 0 | 0.45 |
-| tt_1p20V_25C | sg13g2_nand3_1 A->Y (B=1 C=1) | 816 | 9 (1.1 %) | 24 | 1.84 |
-| tt_1p20V_25C | sg13g2_nand3_1 B->Y (A=1 C=1) | 736 | 11 (1.5 %) | 18 | 1.82 |
-| tt_1p20V_25C | sg13g2_nand3_1 C->Y (A=1 B=1) | 532 | 3 (0.6 %) | 8 | 1.52 |
-| ss_1p08V_125C | sg13g2_inv_1 A->Y | 240 | 0 (0.0 %) | 8 | 0.61 |
+| tt_1p20V_25C | sg13g2_inv_1 A->Y | 234 | 0 (0.0 %) | 0 | 0.48 |
+| tt_1p20V_25C | sg13g2_buf_8 A->X | 81 | 0 (0.0 %) | 0 | 0.45 |
+| tt_1p20V_25C | sg13g2_nand3_1 A->Y (B=1 C=1) | 342 | 0 (0.0 %) | 0 | 0.48 |
+| tt_1p20V_25C | sg13g2_nand3_1 B->Y (A=1 C=1) | 252 | 0 (0.0 %) | 0 | 0.48 |
+| tt_1p20V_25C | sg13g2_nand3_1 C->Y (A=1 B=1) | 192 | 0 (0.0 %) | 0 | 0.49 |
+| ss_1p08V_125C | sg13g2_inv_1 A->Y | 260 | 0 (0.0 %) | 0 | 0.50 |
 | ss_1p08V_125C | sg13g2_buf_8 A->X | 90 | 0 (0.0 %) | 0 | 0.48 |
-| ss_1p08V_125C | sg13g2_nand3_1 A->Y (B=1 C=1) | 609 | 7 (1.1 %) | 17 | 2.99 |
-| ss_1p08V_125C | sg13g2_nand3_1 B->Y (A=1 C=1) | 425 | 7 (1.6 %) | 12 | 3.35 |
-| ss_1p08V_125C | sg13g2_nand3_1 C->Y (A=1 B=1) | 345 | 4 (1.2 %) | 7 | 3.89 |
-| tt_0p75V_25C | sg13g2_inv_1 A->Y | 234 | 0 (0.0 %) | 8 | 0.72 |
-| tt_0p75V_25C | sg13g2_buf_8 A->X | 99 | 0 (0.0 %) | 2 | 0.55 |
-| tt_0p75V_25C | sg13g2_nand3_1 A->Y (B=1 C=1) | 273 | 0 (0.0 %) | 3 | 0.69 |
-| tt_0p75V_25C | sg13g2_nand3_1 B->Y (A=1 C=1) | 264 | 0 (0.0 %) | 0 | 0.48 |
-| tt_0p75V_25C | sg13g2_nand3_1 C->Y (A=1 B=1) | 264 | 0 (0.0 %) | 0 | 0.47 |
-| ss_0p675V_125C | sg13g2_inv_1 A->Y | 252 | 0 (0.0 %) | 7 | 0.71 |
-| ss_0p675V_125C | sg13g2_buf_8 A->X | 99 | 0 (0.0 %) | 2 | 0.59 |
-| ss_0p675V_125C | sg13g2_nand3_1 A->Y (B=1 C=1) | 286 | 0 (0.0 %) | 2 | 0.59 |
+| ss_1p08V_125C | sg13g2_nand3_1 A->Y (B=1 C=1) | 414 | 0 (0.0 %) | 0 | 0.49 |
+| ss_1p08V_125C | sg13g2_nand3_1 B->Y (A=1 C=1) | 266 | 0 (0.0 %) | 0 | 0.49 |
+| ss_1p08V_125C | sg13g2_nand3_1 C->Y (A=1 B=1) | 204 | 0 (0.0 %) | 0 | 0.48 |
+| tt_0p75V_25C | sg13g2_inv_1 A->Y | 294 | 0 (0.0 %) | 0 | 0.49 |
+| tt_0p75V_25C | sg13g2_buf_8 A->X | 135 | 0 (0.0 %) | 0 | 0.48 |
+| tt_0p75V_25C | sg13g2_nand3_1 A->Y (B=1 C=1) | 260 | 0 (0.0 %) | 0 | 0.48 |
+| tt_0p75V_25C | sg13g2_nand3_1 B->Y (A=1 C=1) | 240 | 0 (0.0 %) | 0 | 0.48 |
+| tt_0p75V_25C | sg13g2_nand3_1 C->Y (A=1 B=1) | 240 | 0 (0.0 %) | 0 | 0.47 |
+| ss_0p675V_125C | sg13g2_inv_1 A->Y | 456 | 0 (0.0 %) | 0 | 0.47 |
+| ss_0p675V_125C | sg13g2_buf_8 A->X | 153 | 0 (0.0 %) | 0 | 0.48 |
+| ss_0p675V_125C | sg13g2_nand3_1 A->Y (B=1 C=1) | 308 | 0 (0.0 %) | 0 | 0.49 |
 | ss_0p675V_125C | sg13g2_nand3_1 B->Y (A=1 C=1) | 273 | 0 (0.0 %) | 0 | 0.47 |
 | ss_0p675V_125C | sg13g2_nand3_1 C->Y (A=1 B=1) | 273 | 0 (0.0 %) | 0 | 0.42 |
 
-The misses lie at input slews of 11 ns to 150 ns and loads of 2.4 fF to 62 fF, along the line
-where the rising delay of nand3_1 passes through zero (or, for inv_1, comes near it) and the 2 ps
-floor is the whole allowance. The slower the input, the heavier the load at which the delay
-crosses zero. The low-supply corners have none. A fourth pass left 14 grids missing the refinement bound, by up to
-7.8 times, and made the CI sample about 5 minutes longer, so `[library] refine_passes` is 3.
+On the grids of the previous run (commit 370b764, one slew axis to 160 ns at every corner and
+three passes), 41 grid cells of nand3_1 and one of inv_1 at the two 1.2 V-class corners missed by
+up to 3.89 times, where a slow input met a light load and the rising delay passed through zero.
+The 1.2 V-class slew axes now end at 20 ns and 40 ns, and refinement goes on until it settles.
 
 ## Doubled-length fault
 
