@@ -303,7 +303,7 @@ corners.
      - Each arc and corner gets its own grid, refined where an interval's midpoint or a grid cell's
        centre misses by more than 2.5 % or 1 ps, until every grid settles. The slew axes end per
        corner at the largest sink slew of the proof (20 ns and 40 ns at the 1.2 V-class corners,
-       where they ran to 160 ns). In ``make library`` at f7b9801 every grid settled within 7
+       where they ran to 160 ns). In ``make library`` at f7b9801 every grid settled within 8
        passes, and the final probe of every grid cell's centre found no cell over 0.50 of the
        allowance. A cell whose final probe misses is left out of its corner's file and listed
      - the final probe (``config/library_probe.toml``) and ``tests/test_refine_probe.py``, which

@@ -176,7 +176,8 @@ ratio, table and grid cell. sg13g2_inv_1, the receiver and holder of every proof
 out: `make library` fails if its final probe misses. Every refinement starts again from the proof
 grids, so a second `make library` with a warm cache gives the same grids. The refinement uses
 every core (`AVTRUNC_JOBS`), and the corner files are then written `LIBRARY_JOBS` at a time. In
-`make library` at commit f7b9801 every grid settled by its seventh pass and the worst final-probe
+`make library` at commit f7b9801 the last points were added in pass 7, pass 8 found every grid
+settled, and the worst final-probe
 ratio was 0.50, so no cell is left out (`doc/benchmarks.md`, Driver library grids).
 
 CI rebuilds the cells of `[library.sample]` (inv_1 at the four corners and nand3_1 at

@@ -169,7 +169,7 @@ on the same day, pinned to cores 0 and 1 while another study ran on cores 4 to 7
 |---|---|---|---|
 | CI sample: inv_1 at four corners, nand3_1 at ss_0p675V_125C, cold cache | 2418 ngspice runs (275, 303 and 340 for inv_1 at tt_1p20V_25C, ss_1p08V_125C and tt_0p75V_25C; 1500 for both cells at ss_0p675V_125C) | 261 s of 2 cores, 481 s of CPU | 4 min |
 | `signoff run signoff/drivers.toml`, its fault run included | 232 arcs items; the fault rebuilds inv_1 at ss_0p675V_125C alone | 50 s, of which the fault run 40 s | 1 min, and the fault within the 3 min of all faults |
-| `make library`, refinement and final probe from the proof grids, cold cache | 21,337 ngspice runs in 7 passes (4741, 5295, 5046 and 6255 from tt_1p20V_25C to ss_0p675V_125C); the final probe and the corner files took every grid point and centre from the cache | 27 min on 5 workers | 10 min of 2 cores a corner |
+| `make library`, refinement and final probe from the proof grids, cold cache | 21,337 ngspice runs in 8 passes (4741, 5295, 5046 and 6255 from tt_1p20V_25C to ss_0p675V_125C); the final probe and the corner files took every grid point and centre from the cache | 27 min on 5 workers | 10 min of 2 cores a corner |
 
 The sample is 21 s over its plan. Its grids are what the refinement needed to settle: inv_1
 holds 19 by 14 to 25 by 20 points and nand3_1 at ss_0p675V_125C 22 by 14 to 23 by 15 points an
@@ -182,8 +182,9 @@ Each arc's grid at each corner starts from the proof grid of its driver at that 
 axis to 20, 40, 80 and 160 ns from tt_1p20V_25C to ss_0p675V_125C, the load axis to 1.5 pF, 2.4
 pF for buf_8) and is refined until every interval midpoint and grid cell centre lies within 2.5 %
 or 1 ps of ngspice, with at most `[library] refine_passes` (8) passes and `refine_most_points`
-(40) points an axis. In `make library` at f7b9801 every grid settled: the buf_8 grids after 3 to 4
-passes, the last nand3_1 grid after 7.
+(40) points an axis. In `make library` at f7b9801 every grid settled. The buf_8 grids gained their
+last points in pass 3 or 4, the nand3_1 grids in pass 3 to 6, and inv_1 at ss_0p675V_125C in
+pass 7, one load a pass from pass 5 on; pass 8 found it settled.
 
 | arc | tt_1p20V_25C | ss_1p08V_125C | tt_0p75V_25C | ss_0p675V_125C |
 |---|---|---|---|---|
