@@ -189,17 +189,11 @@ def keep_rows(path, cells, corners, rows):
     write_atomic(path, text)
 
 
-def left_out_here(cfg, names, corner):
-    """{cell: worst Result} of the named cells that the committed final probe leaves out at corner."""
-    where = configuration.ROOT / cfg.library["probe"]
-    return probe.left_out(probe.read_results(where), names, corner.name, where)
-
-
 def sample_cells(cfg, corner, results):
     """The cells that the CI sample rebuilds at a corner: its [library.sample] cells less those
     that the final probe's results leave out there."""
     listed = cfg.library["sample"][corner.name]
-    out = probe.left_out(results, listed, corner.name, cfg.library["probe"])
+    out = probe.left_out(results, listed, corner.name, configuration.ROOT / cfg.library["probe"])
     return [cell for cell in listed if cell not in out]
 
 
@@ -254,13 +248,15 @@ def main(argv=None):
                                   f"misses, and it may not be left out; see {args.pending}")
         return 0
 
-    left = left_out_here(cfg, names, corner)
+    where = configuration.ROOT / cfg.library["probe"]
+    results = probe.read_results(where)
+    left = probe.left_out(results, names, corner.name, where)
     if cfg.receiver.cell in left:
-        raise InputError(configuration.ROOT / cfg.library["probe"], None,
-                         f"the final probe of {cfg.receiver.cell} misses at {corner.name}, and it may not be left out")
+        raise InputError(where, None, f"the final probe of {cfg.receiver.cell} misses at {corner.name}, "
+                                      f"and it may not be left out")
     for cell, worst in left.items():
         print(f"left out: {cell} at {corner.name}, {worst.ratio:.2f} of the allowance in the final probe")
-    names = [name for name in names if name not in left]
+    names = sample_cells(cfg, corner, results) if args.sample else [name for name in names if name not in left]
     cells = [cell for cell in cells if cell.name not in left]
     if args.sample:
         committed = keep_cells(Path("liberty") / f"{library_name(corner)}.lib", names)
