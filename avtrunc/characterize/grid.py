@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from .. import config as configuration
-from ..errors import InputError, line_of
+from ..errors import InputError
 from ..liberty.axes import driver_grid
 
 
