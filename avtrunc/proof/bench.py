@@ -10,7 +10,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-
 from ..errors import SimulationError
 from ..parasitics.network import port_nodes, spice_node
 from ..spice import engine, steps
