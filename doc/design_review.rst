@@ -345,10 +345,11 @@ corners.
        from -6.77 ps to -11.33 ps, 2.28 times the allowance
      - high
      - No cheaper setting passes, so the proof stays at 2000 and characterisation at 1000 points a
-       window. The nand3_1 misses stand on ``signoff/pending``. A step sized from the output edge
-       is open
-     - ``benchmarks/time_step.py``, the Time step section of ``doc/benchmarks.md``;
-       ``tests/test_steps.py`` and ``tests/test_time_step.py``
+       window. On the per-corner grids of H3 no committed entry moves by more than 0.60 of the
+       allowance against 8000 points (``time_step.py committed``). A step sized from the output
+       edge is open
+     - ``benchmarks/time_step.py`` and its ``committed`` mode, the Time step section of
+       ``doc/benchmarks.md``; ``tests/test_steps.py`` and ``tests/test_time_step.py``
    * - H1
      - A pin capacitance matched to a stage's delay would fail sign-off. inv_1 A at ss_0p675V_125C
        matches at 2.05 fF to 2.24 fF depending on the stage, while ``signoff`` measures 3.318 fF

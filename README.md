@@ -248,5 +248,5 @@ served for Python 3.11 use syntax that needs Python 3.12.
 | `alter_sweep.py` | a proof sweep with `alter` in one loaded deck against reloading the deck for every point |
 | `least_blocks.py` | the least PRIMA block count at which each case passes, behind each driver at each corner |
 | `proof_cost.py` | ngspice runs and seconds for each driver, case and corner, on pinned cores with a cold cache |
-| `time_step.py` | the CI sample's figures and cost at several transient step settings against 8000 points a window |
+| `time_step.py` | the CI sample's figures and cost at several transient step settings against 8000 points a window; `committed` compares every committed Liberty entry with a run at 8000 |
 | `reduce_design.py` | `avtrunc reduce` on a generated design of 500 cells, pi and PRIMA, with a cold and a warm holding cache |

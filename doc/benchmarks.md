@@ -127,11 +127,35 @@ grows so large that windows never settle, and where they did settle the ratios c
 The study is also the benchmark of simulation speed. A proof run at 2000 points takes 1.25 s of a
 core on average, a characterisation run at 1000 points 0.39 s.
 
-On the characterisation side the setting in use misses the arcs allowance itself. Against 8000
-points, 4 of 8988 timing entries of nand3_1 at tt_1p20V_25C and 1 of 6048 at ss_1p08V_125C move by
-more than 5 % or 2 ps, all where a slow input drives a light load and the rising delay passes
-through zero. inv_1 and the two low-supply corners stay within 0.11 of the allowance. The two
-misses stand on `signoff/pending` until a cell that misses can be left out of its corner's file.
+On the characterisation side the setting missed the arcs allowance itself on the grids of that
+day, whose slew axes ran to 160 ns at every corner. Against 8000 points, 4 of 8988 timing entries
+of nand3_1 at tt_1p20V_25C and 1 of 6048 at ss_1p08V_125C moved by more than 5 % or 2 ps, all
+where a slow input drives a light load and the rising delay passes through zero.
+
+On the per-corner grids of `make library` at f7b9801, whose slew axes end at 20 ns and 40 ns at
+the 1.2 V-class corners, `benchmarks/time_step.py committed` (2026-12-23, run on the Liberty of
+commit aee148e, 9706 s of CPU for the twelve cells and corners at 8000 points) characterised every
+committed cell again at 8000 points a window and compared each time-table entry of the committed
+files, written at 1000:
+
+| corner | cell | time entries | over 0.1 % or 0.05 ps | over the allowance | worst over the allowance | where |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | sg13g2_inv_1 | 1064 | 9 | 0 | 0.03 | Y<-A cell_rise row 17 column 0: 41.75 ps in the file, 41.70 ps at 8000 |
+| tt_1p20V_25C | sg13g2_buf_8 | 400 | 76 | 0 | 0.23 | X<-A rise_transition row 9 column 2: 332.71 ps in the file, 328.87 ps at 8000 |
+| tt_1p20V_25C | sg13g2_nand3_1 | 3544 | 133 | 0 | 0.30 | Y<-B cell_rise row 18 column 0: -44.24 ps in the file, -43.58 ps at 8000 |
+| ss_1p08V_125C | sg13g2_inv_1 | 1176 | 2 | 0 | 0.02 | Y<-A rise_transition row 19 column 0: 2089.54 ps in the file, 2087.17 ps at 8000 |
+| ss_1p08V_125C | sg13g2_buf_8 | 440 | 78 | 0 | 0.23 | X<-A rise_transition row 10 column 1: 634.22 ps in the file, 627.03 ps at 8000 |
+| ss_1p08V_125C | sg13g2_nand3_1 | 3960 | 157 | 0 | 0.60 | Y<-B cell_rise row 18 column 0: -46.36 ps in the file, -45.02 ps at 8000 |
+| tt_0p75V_25C | sg13g2_inv_1 | 1320 | 27 | 0 | 0.04 | Y<-A cell_fall row 3 column 13: 9138.78 ps in the file, 9155.70 ps at 8000 |
+| tt_0p75V_25C | sg13g2_buf_8 | 640 | 102 | 0 | 0.08 | X<-A fall_transition row 15 column 6: 2411.53 ps in the file, 2401.33 ps at 8000 |
+| tt_0p75V_25C | sg13g2_nand3_1 | 3360 | 130 | 0 | 0.10 | Y<-C cell_rise row 0 column 6: 667.93 ps in the file, 671.14 ps at 8000 |
+| ss_0p675V_125C | sg13g2_inv_1 | 2000 | 33 | 0 | 0.09 | Y<-A cell_rise row 24 column 2: 167.37 ps in the file, 168.12 ps at 8000 |
+| ss_0p675V_125C | sg13g2_buf_8 | 720 | 121 | 0 | 0.07 | X<-A fall_transition row 16 column 7: 4629.94 ps in the file, 4612.86 ps at 8000 |
+| ss_0p675V_125C | sg13g2_nand3_1 | 3844 | 172 | 0 | 0.11 | Y<-A cell_rise row 3 column 11: 7646.04 ps in the file, 7689.91 ps at 8000 |
+
+No entry moves by more than 0.60 of the 5 % or 2 ps allowance, so the setting of 1000 holds for
+the committed files. Many entries still move by more than the study's own 0.1 % or 0.05 ps, so a
+lower setting stays out of reach.
 
 ## CI cost
 
