@@ -13,26 +13,38 @@ from ..liberty.axes import driver_grid
 KEYS = {"cell", "pin", "when", "corner", "slew_ns", "load_pf"}
 
 
+def toml_entries(path, name, what):
+    """(path, [(line, entry)]) of the [[name]] entries of a generated TOML file that holds nothing
+    else; path is taken from the project's root where relative. A file that is not TOML, or that
+    holds anything else, is an error that names the file; what names the file's kind."""
+    path = Path(path)
+    if not path.is_absolute():
+        path = configuration.ROOT / path
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the {what} ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(path, getattr(error, "lineno", None), f"not valid TOML: {error}") from None
+    unknown = sorted(set(data) - {name})
+    if unknown or not isinstance(data.get(name, []), list):
+        raise InputError(path, None, f"the {what} holds [[{name}]] entries only, not {', '.join(unknown) or name}")
+    starts = [number for number, line in enumerate(text.splitlines(), 1) if line.strip() == f"[[{name}]]"]
+    return path, [(starts[number] if number < len(starts) else None, entry)
+                  for number, entry in enumerate(data.get(name, []))]
+
+
 def read_grids(path):
     """{(cell, pin, when, corner): (slews, loads)} in seconds and farads from the [[grid]] entries of a
     grids file; {} where the file is missing. when is the arc's side state, "" for none."""
     path = Path(path)
-    if not path.is_absolute():
-        path = configuration.ROOT / path
-    if not path.is_file():
+    if not (path if path.is_absolute() else configuration.ROOT / path).is_file():
         return {}
-    text = path.read_text()
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(path, None, f"not valid TOML: {error}") from None
-    unknown = sorted(set(data) - {"grid"})
-    if unknown or not isinstance(data.get("grid", []), list):
-        raise InputError(path, None, f"a grids file holds [[grid]] entries only, not {', '.join(unknown) or 'grid'}")
-    starts = [number for number, line in enumerate(text.splitlines(), 1) if line.strip() == "[[grid]]"]
+    path, entries = toml_entries(path, "grid", "grids file")
     grids = {}
-    for number, entry in enumerate(data.get("grid", [])):
-        where = starts[number] if number < len(starts) else None
+    for where, entry in entries:
         if not isinstance(entry, dict) or set(entry) != KEYS:
             raise InputError(path, where, f"a [[grid]] entry gives exactly {', '.join(sorted(KEYS))}")
         if not all(isinstance(entry[key], str) for key in ("cell", "pin", "when", "corner")):

@@ -7,13 +7,11 @@ leaves out the same cells.
 """
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import config as configuration
 from ..errors import InputError
-from .grid import interpolate, midpoints
+from .grid import interpolate, midpoints, toml_entries
 
 # Liberty's table names of the four timing tables, by output edge and measure
 TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
@@ -117,24 +115,9 @@ def write_results(path, results, run):
 def read_results(path):
     """[Result] of a results file. A missing file, a garbled line or entry, or a table given twice
     is an error that names the file and line."""
-    path = Path(path)
-    if not path.is_absolute():
-        path = configuration.ROOT / path
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(path, None, f"cannot read the final probe's results ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(path, getattr(error, "lineno", None), f"not valid TOML: {error}") from None
-    unknown = sorted(set(data) - {"probe"})
-    if unknown or not isinstance(data.get("probe", []), list):
-        raise InputError(path, None, f"a results file holds [[probe]] entries only, not {', '.join(unknown) or 'probe'}")
-    starts = [number for number, line in enumerate(text.splitlines(), 1) if line.strip() == "[[probe]]"]
+    path, entries = toml_entries(path, "probe", "final probe's results")
     results, seen = [], set()
-    for number, entry in enumerate(data.get("probe", [])):
-        where = starts[number] if number < len(starts) else None
+    for where, entry in entries:
         if not isinstance(entry, dict) or set(entry) != KEYS:
             raise InputError(path, where, f"a [[probe]] entry gives exactly {', '.join(sorted(KEYS))}")
         if not all(isinstance(entry[key], str) for key in ("cell", "pin", "when", "corner", "table")):
