@@ -159,6 +159,19 @@ def _time_points(table, path, where):
         raise InputError(path, found, f"{where} {error}") from None
 
 
+def _by_corner(table, header, nothing, corners, path):
+    """The (corner, value) pairs of a table that gives every corner and nothing else."""
+    for corner in corners:
+        if corner.name not in table:
+            raise InputError(path, line_of(path, header), f"{header} gives {nothing} for corner {corner.name}")
+    names = {corner.name for corner in corners}
+    for name in table:
+        if name not in names:
+            raise InputError(path, line_in(path, header, f"{name} = ") or line_of(path, header),
+                             f"{header} names {name}, which is no corner")
+    return list(table.items())
+
+
 def load(path=None):
     path = Path(path or DEFAULT)
     try:
@@ -231,15 +244,7 @@ def load(path=None):
         raise InputError(path, line_of(path, "heaviest_net_pf =") or where,
                          "[grid] heaviest_net_pf must be a positive number")
     sink_slews = _need(grid, "sink_slew_ns", path, "[grid]", dict)
-    for corner in corners:
-        if corner.name not in sink_slews:
-            raise InputError(path, line_of(path, "[grid.sink_slew_ns]"),
-                             f"[grid.sink_slew_ns] gives nothing for corner {corner.name}")
-    for name, value in sink_slews.items():
-        if name not in {corner.name for corner in corners}:
-            raise InputError(path, line_in(path, "[grid.sink_slew_ns]", f"{name} = ")
-                             or line_of(path, "[grid.sink_slew_ns]"),
-                             f"[grid.sink_slew_ns] names {name}, which is no corner")
+    for name, value in _by_corner(sink_slews, "[grid.sink_slew_ns]", "nothing", corners, path):
         if not positive(value):
             raise InputError(path, line_in(path, "[grid.sink_slew_ns]", f"{name} = ")
                              or line_of(path, "[grid.sink_slew_ns]"),
@@ -375,14 +380,8 @@ def load(path=None):
     if not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells):
         raise InputError(path, line_of(path, "cells =") or where, "[library] cells must be a list of cell names, each once")
     sample = _need(library, "sample", path, "[library]", dict)
-    sample_where = line_of(path, "[library.sample]") or where
-    for corner in corners:
-        if corner.name not in sample:
-            raise InputError(path, sample_where, f"[library.sample] gives no cells for corner {corner.name}")
-    for name, listed in sample.items():
-        at = line_in(path, "[library.sample]", f"{name} = ") or sample_where
-        if name not in {corner.name for corner in corners}:
-            raise InputError(path, at, f"[library.sample] names {name}, which is no corner")
+    for name, listed in _by_corner(sample, "[library.sample]", "no cells", corners, path):
+        at = line_in(path, "[library.sample]", f"{name} = ") or line_of(path, "[library.sample]") or where
         if not isinstance(listed, list) or not all(isinstance(cell, str) for cell in listed) \
                 or len(set(listed)) != len(listed):
             raise InputError(path, at, f"[library.sample] {name} must be a list of cell names, each once")

@@ -189,12 +189,21 @@ def keep_rows(path, cells, corners, rows):
     write_atomic(path, text)
 
 
+def kept_cells(cfg, names, corner, results):
+    """(the named cells that the final probe's results keep at a corner, {cell: worst Result} of
+    those it leaves out). The receiver may not be left out."""
+    where = configuration.ROOT / cfg.library["probe"]
+    out = probe.left_out(results, names, corner.name, where)
+    if cfg.receiver.cell in out:
+        raise InputError(where, None, f"the final probe of {cfg.receiver.cell} misses at {corner.name}, "
+                                      f"and it may not be left out")
+    return [name for name in names if name not in out], out
+
+
 def sample_cells(cfg, corner, results):
     """The cells that the CI sample rebuilds at a corner: its [library.sample] cells less those
     that the final probe's results leave out there."""
-    listed = cfg.library["sample"][corner.name]
-    out = probe.left_out(results, listed, corner.name, configuration.ROOT / cfg.library["probe"])
-    return [cell for cell in listed if cell not in out]
+    return kept_cells(cfg, cfg.library["sample"][corner.name], corner, results)[0]
 
 
 def write_atomic(path, text):
@@ -248,15 +257,9 @@ def main(argv=None):
                                   f"misses, and it may not be left out; see {args.pending}")
         return 0
 
-    where = configuration.ROOT / cfg.library["probe"]
-    results = probe.read_results(where)
-    left = probe.left_out(results, names, corner.name, where)
-    if cfg.receiver.cell in left:
-        raise InputError(where, None, f"the final probe of {cfg.receiver.cell} misses at {corner.name}, "
-                                      f"and it may not be left out")
+    names, left = kept_cells(cfg, names, corner, probe.read_results(configuration.ROOT / cfg.library["probe"]))
     for cell, worst in left.items():
         print(f"left out: {cell} at {corner.name}, {worst.ratio:.2f} of the allowance in the final probe")
-    names = sample_cells(cfg, corner, results) if args.sample else [name for name in names if name not in left]
     cells = [cell for cell in cells if cell.name not in left]
     if args.sample:
         committed = keep_cells(Path("liberty") / f"{library_name(corner)}.lib", names)

@@ -69,9 +69,9 @@ def worst_cells(arc, corner, measured, slews, loads, percent, floor):
 
         table = [[value((slew, load)) for load in loads] for slew in slews]
         worst = None
-        for i in range(len(slews) - 1):
-            for j in range(len(loads) - 1):
-                point = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+        for i, slew in enumerate(midpoints(slews)):
+            for j, load in enumerate(midpoints(loads)):
+                point = (slew, load)
                 interpolated = interpolate(slews, loads, table, *point)
                 simulated = value(point)
                 share = ratio(simulated, interpolated, percent, floor)
