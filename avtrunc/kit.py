@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -227,16 +228,27 @@ def sidewall_cap(layer, spacing_um, length_um):
     return length_um * 1e-6 * data.sidewall / (spacing_um * 1e-6 + data.sidewall_offset)
 
 
+def facing_fringe(layer, spacing_um):
+    """The part of a wire's fringe that still reaches the substrate past a neighbour at spacing_um.
+
+    This is Magic's fringe halo: a neighbour at distance d blocks all but (2/pi) atan(0.02 a d)
+    of the facing edge's fringe, with a the layer's area capacitance in aF/um2 and d in um.
+    """
+    data = metal(layer)
+    area = data.area_cap * 1e-12 / 1e-18
+    return 2 / math.pi * math.atan(0.02 * area * spacing_um)
+
+
 def coupled_rc(layer, width_um, spacing_um, length_um):
     """Resistance, ground capacitance and coupling of one of two parallel wires.
 
-    The neighbour at this spacing stands between the facing edge and the substrate, so only the
-    outer edge keeps its fringe to ground. Magic's extraction of such a pair keeps a few percent of
-    the facing fringe through its fringe halo.
+    The outer edge keeps its whole fringe to ground and the facing edge the part that the
+    neighbour does not block (facing_fringe).
     """
     data = metal(layer)
     width = width_um * 1e-6
     length = length_um * 1e-6
+    fringe = data.fringe_cap * (1 + facing_fringe(layer, spacing_um))
     return (data.sheet_resistance * length / width,
-            length * (data.area_cap * width + data.fringe_cap),
+            length * (data.area_cap * width + fringe),
             sidewall_cap(layer, spacing_um, length_um))

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -36,37 +37,67 @@ def held(net, ohms, state="held_low"):
 
 # the committed case against a hand calculation from the kit's Metal2 rules
 
-def test_case_against_hand_calculation():
-    # Magic extraction rules of metal2: sidewall 40.981 aF/um at offset -0.033 um, area
-    # 18.180 aF/um2, perimeter 34.798 aF/um; ITF sheet resistance 0.088 ohm. 1000 um at 0.2 um
-    # width and 0.21 um spacing, the facing edge's fringe shielded by the neighbour.
-    coupling = 40.981 * 1000 / (0.21 - 0.033) * 1e-18
-    ground = (18.180 * 0.2 + 34.798) * 1000 * 1e-18
-    resistance = 0.088 * 1000 / 0.2
-    assert coupling == approx(231.5e-15, rel=1e-3)
+def hand_calculation(spacing_um):
+    """Coupling, ground capacitance of each line and resistance of each line, 1000 um of Metal2.
 
-    net = pair()
-    assert net.coupling_capacitance() == approx(coupling, rel=0.01)
-    assert net.ground_capacitance() == approx(2 * ground, rel=0.01)
-    assert sum(value for _, _, value in net.resistors) == approx(2 * resistance, rel=0.01)
+    Magic extraction rules of metal2: sidewall 40.981 aF/um at offset -0.033 um, area 18.180
+    aF/um2, perimeter 34.798 aF/um; ITF sheet resistance 0.088 ohm. The outer edge keeps its whole
+    fringe, and the facing edge the part past the neighbour by Magic's fringe halo,
+    (2/pi) atan(0.02 * 18.180 * spacing).
+    """
+    coupling = 40.981 * 1000 / (spacing_um - 0.033) * 1e-18
+    facing = 2 / math.pi * math.atan(0.02 * 18.180 * spacing_um)
+    ground = (18.180 * 0.2 + 34.798 * (1 + facing)) * 1000 * 1e-18
+    return coupling, ground, 0.088 * 1000 / 0.2
 
+
+def netlist_totals(path):
     grounded, between = 0.0, 0.0
-    for line in NETLIST.read_text().splitlines():
+    for line in path.read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("C"):
             if words[2] == "0":
                 grounded += float(words[3])
             else:
                 between += float(words[3])
-    assert between == approx(coupling, rel=0.01)
-    assert grounded == approx(2 * ground, rel=0.01)
+    return grounded, between
 
 
-def test_committed_case_is_the_generators(tmp_path):
-    spec = config.load().case("coupled_metal2_1mm")
+@pytest.mark.parametrize("name, spacing_um, share", [("coupled_metal2_1mm", 0.21, 0.852),
+                                                      ("coupled_metal2_1mm_spaced", 1.1, 0.450)])
+def test_case_against_hand_calculation(name, spacing_um, share):
+    coupling, ground, resistance = hand_calculation(spacing_um)
+    nets = read_spef(CASES / f"{name}.spef")
+    net = join(nets[0], nets)
+    assert net.coupling_capacitance() == approx(coupling, rel=0.01, abs=0)
+    assert net.ground_capacitance() == approx(2 * ground, rel=0.01, abs=0)
+    assert sum(value for _, _, value in net.resistors) == approx(2 * resistance, rel=0.01, abs=0)
+    assert nets[0].coupling_share() == approx(share, abs=0.0005)
+
+    grounded, between = netlist_totals(CASES / f"{name}.sp")
+    assert between == approx(coupling, rel=0.01, abs=0)
+    assert grounded == approx(2 * ground, rel=0.01, abs=0)
+
+
+def test_hand_calculation_figures():
+    # the first pair at minimum spacing keeps 4.9 % of its facing fringe, the spaced pair 24 %
+    assert hand_calculation(0.21)[:2] == approx((231.53e-15, 40.12e-15), rel=1e-4, abs=0)
+    assert hand_calculation(1.1)[:2] == approx((38.41e-15, 46.86e-15), rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("spacing_um", [0.21, 1.1])
+def test_generator_rule_against_hand_calculation(spacing_um):
+    from avtrunc import kit
+    resistance, ground, coupling = kit.coupled_rc("Metal2", 0.2, spacing_um, 1000.0)
+    assert (coupling, ground, resistance) == approx(hand_calculation(spacing_um), rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("name", ["coupled_metal2_1mm", "coupled_metal2_1mm_spaced"])
+def test_committed_case_is_the_generators(tmp_path, name):
+    spec = config.load().case(name)
     spef, spice = coupled.write_case(spec, tmp_path)
-    assert spef.read_text() == SPEF.read_text()
-    assert spice.read_text() == NETLIST.read_text()
+    assert spef.read_text() == (CASES / f"{name}.spef").read_text()
+    assert spice.read_text() == (CASES / f"{name}.sp").read_text()
 
 
 def test_pins_face_pins():
@@ -268,7 +299,7 @@ def test_reduce_passes_the_pair_through(tmp_path, capsys):
     out = tmp_path / "pi.spef"
     assert cli.main(["reduce", str(SPEF), "--out", str(out)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[0] == "coupled_metal2_1mm: passed through as its *D_NET, coupling share 0.858 above 0"
+    assert printed[0] == "coupled_metal2_1mm: passed through as its *D_NET, coupling share 0.852 above 0"
     assert "2 passed through (2 with coupling share above 0" in printed[-2]
     assert [net.name for net in read_spef(out)] == ["coupled_metal2_1mm", "coupled_metal2_1mm_aggressor"]
     assert "*R_NET" not in out.read_text()
@@ -282,21 +313,35 @@ def test_reduce_prima_keeps_the_aggressor_pins(tmp_path, capsys):
     assert text.count(".subckt") == 1
 
 
-# Magic's extraction of the same pair, as a second reading of the kit's rules
+# Magic's extraction of both pairs, as a second reading of the kit's rules
 
-def test_magic_extraction_of_the_pair(tmp_path):
+@pytest.mark.parametrize("name, spacing, coupling_below", [("coupled_metal2_1mm", "0.21", 0.02),
+                                                            ("coupled_metal2_1mm_spaced", "1.1", 0.005)])
+def test_magic_extraction_of_the_pair(tmp_path, monkeypatch, name, spacing, coupling_below):
     from avtrunc.cases.magic import read_extracted, run_magic
 
+    monkeypatch.setenv("AVTRUNC_PAIR_SPACING_UM", spacing)
     run = run_magic(CASES / "coupled_pair_magic.tcl", tmp_path)
     extracted = read_extracted(run.netlists[0])
     ground = {element.a: element.value for element in extracted.capacitors if element.b in ("0", "SUB")}
     coupling = [element.value for element in extracted.capacitors if element.b not in ("0", "SUB")]
-    net = pair()
+    nets = read_spef(CASES / f"{name}.spef")
+    net = join(nets[0], nets)
     ours_ground = net.ground_capacitance() / 2
-    # Magic keeps about 5 % of the facing edge's fringe, and its coupling comes out 1.7 % below
-    # the side-wall rule, so both differ by a few percent and no more
+
+    # The ground capacitance follows Magic's own fringe halo. Magic's coupling comes out below
+    # the side-wall rule, by 1.7 % at minimum spacing and by less further out.
     assert sorted(ground) == ["aggressor", "victim"]
-    assert ground["victim"] == approx(ours_ground, rel=0.05)
-    assert ground["victim"] > ours_ground
-    assert sum(coupling) == approx(net.coupling_capacitance(), rel=0.02)
+    assert ground["victim"] == approx(ours_ground, rel=0.002, abs=0)
+    assert ground["aggressor"] == approx(ours_ground, rel=0.002, abs=0)
+    assert len(coupling) == 1
+    assert sum(coupling) == approx(net.coupling_capacitance(), rel=coupling_below, abs=0)
     assert sum(coupling) < net.coupling_capacitance()
+
+
+def test_magic_pair_needs_its_spacing(tmp_path, monkeypatch):
+    from avtrunc.cases.magic import MagicError, run_magic
+
+    monkeypatch.delenv("AVTRUNC_PAIR_SPACING_UM", raising=False)
+    with pytest.raises(MagicError, match="exit status 2"):
+        run_magic(CASES / "coupled_pair_magic.tcl", tmp_path)

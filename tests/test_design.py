@@ -516,7 +516,7 @@ def test_reduce_summary(reduced, holding_engine, tmp_path, capsys, monkeypatch):
     assert lines[-3] == "holding resistance of 2 cell pins at tt_1p20V_25C: 0 ngspice runs, 6 from the cache"
     assert lines[-2] == ("summary: 6 nets reduced (2 uncoupled, 4 held), 9 passed through (8 with coupling share "
                          "above 0.3, 1 with a port-driven aggressor), 5 aggressors held by a measured resistance, "
-                         "14 couplings grounded")
+                         "14 couplings grounded, 0 zero couplings dropped as read (0 nets had no other)")
     assert (tmp_path / "again.spef").read_text() == spef.read_text()
 
 

@@ -95,7 +95,7 @@ def test_good_run_loads_from_kit_liberty(tmp_path, capsys):
     assert lines[0].endswith("port clk")
     assert lines[-2] == ("summary: 4 nets reduced (4 uncoupled, 0 held), 2 passed through (2 with coupling share "
                          "above 0, 0 with a port-driven aggressor), 0 aggressors held by a measured resistance, "
-                         "0 couplings grounded")
+                         "0 couplings grounded, 0 zero couplings dropped as read (0 nets had no other)")
     assert lines[-1] == f"wrote {out} and {out.with_suffix('.tcl')}"
 
     # the coupled nets are written as they were read

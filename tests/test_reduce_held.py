@@ -79,7 +79,8 @@ def test_share_limit_just_past_count(tmp_path, capsys, monkeypatch, factor, held
     if held:
         assert lines[-2].startswith("summary: 5 nets reduced (4 uncoupled, 1 held), 1 passed through "
                                     "(1 with coupling share above 0.0714286")
-        assert lines[-2].endswith("1 aggressors held by a measured resistance, 0 couplings grounded")
+        assert lines[-2].endswith("1 aggressors held by a measured resistance, 0 couplings grounded, "
+                                    "0 zero couplings dropped as read (0 nets had no other)")
     else:
         assert "2 passed through (2 with coupling share above 0.0714285" in lines[-2]
 
@@ -143,7 +144,8 @@ def test_grounded_couplings_are_counted(tmp_path, capsys, monkeypatch):
     out = tmp_path / "flops.spef"
     code, lines, _ = reduce(capsys, tmp_path, spef, "--out", out, share=0.1)
     assert code == 0
-    assert lines[-2].endswith("1 aggressors held by a measured resistance, 2 couplings grounded")
+    assert lines[-2].endswith("1 aggressors held by a measured resistance, 2 couplings grounded, "
+                            "0 zero couplings dropped as read (0 nets had no other)")
 
 
 # bad input: one line naming the file and line, no file written

@@ -40,7 +40,7 @@ def test_every_net_written_with_its_pins(tmp_path, capsys):
         assert found[port_nodes([name])[0]] == " ".join(port_nodes(expected))
     assert "dc_leak_ratio" in printed and "m=" not in out.read_text()
     assert printed.splitlines()[-2] == ("summary: 6 nets reduced in 5 PRIMA models (1 of them as aggressors kept "
-                                        "with their victim), 0 couplings grounded")
+                                        "with their victim), 0 couplings grounded, 0 zero couplings dropped as read (0 nets had no other)")
 
 
 def test_blocks_option_sets_the_order(tmp_path, capsys):
@@ -98,4 +98,4 @@ def test_every_net_of_the_coupled_counter(tmp_path, capsys):
     pins = [node for name, ports in subckts(out) for node in ports.split()]
     assert sorted(pins) == sorted(port_nodes([pin for net in nets for pin in net.ports]))
     assert printed.splitlines()[-2] == ("summary: 15 nets reduced in 9 PRIMA models (6 of them as aggressors kept "
-                                        "with their victim), 24 couplings grounded")
+                                        "with their victim), 24 couplings grounded, 0 zero couplings dropped as read (0 nets had no other)")

@@ -32,6 +32,7 @@ class Net:
     held: object = None                                # Held state of the aggressors, where chosen
     directions: dict = field(default_factory=dict)     # pin -> I, O or B from its *CONN entry
     coupling_lines: list = field(default_factory=list)  # SPEF line of each coupling, where read
+    zero_couplings: list = field(default_factory=list)  # (node, other_net_node, line) of each 0 dropped
 
     @property
     def ports(self):
@@ -135,20 +136,30 @@ def _coupling_line(net, index):
 
 
 def check_couplings(nets):
-    """A coupling listed by two nets must give the same value in both."""
+    """A coupling listed by two nets must give the same value in both, also where one of them
+    lists it as 0 and dropped it."""
     listed = {}
     for net in nets:
-        for index, (node, other, value) in enumerate(net.couplings):
+        entries = [(node, other, value, _coupling_line(net, index))
+                   for index, (node, other, value) in enumerate(net.couplings)]
+        entries += [(node, other, 0.0, line) for node, other, line in net.zero_couplings]
+        for node, other, value, line in entries:
             key = frozenset((node, other))
             if key not in listed:
-                listed[key] = (net, index, value)
+                listed[key] = (net, line, value)
                 continue
-            first, first_index, first_value = listed[key]
+            first, at, first_value = listed[key]
             if abs(first_value - value) > COUPLING_MATCH * max(abs(first_value), abs(value)):
-                at = _coupling_line(first, first_index)
-                raise InputError(locate(net.source, net.name)[0], _coupling_line(net, index) or locate(net.source, net.name)[1],
+                raise InputError(locate(net.source, net.name)[0], line or locate(net.source, net.name)[1],
                                  f"net {net.name}: coupling {node} to {other} is {value * 1e15:.6g} fF here and "
                                  f"{first_value * 1e15:.6g} fF in net {first.name}" + (f" (line {at})" if at else ""))
+
+
+def zero_couplings(nets):
+    """Coupling entries of exactly 0 dropped as the file was read, and the nets that listed only such."""
+    entries = sum(len(net.zero_couplings) for net in nets)
+    only = sum(1 for net in nets if net.zero_couplings and not net.couplings)
+    return entries, only
 
 
 def join(victim, others):

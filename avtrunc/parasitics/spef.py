@@ -322,16 +322,22 @@ def _read_d_net(reader, tokens, nets_seen):
         check(line, nodes, "resistor")
     for line, nodes, _ in inductors:
         check(line, nodes, "inductor")
-    couplings, coupling_lines = [], []
+    # A coupling of exactly 0 is no element. It is kept aside only so that the other net's
+    # listing of the same pair can still be checked against it.
+    couplings, coupling_lines, zeros = [], [], []
     for line, (first, second), value in coupled:
         if own(first) and own(second):
             reader.fail(f"coupling capacitor joins two nodes of net {name}", line)
         if own(first):
-            couplings.append((first, second, value))
+            pair = (first, second)
         elif own(second):
-            couplings.append((second, first, value))
+            pair = (second, first)
         else:
             reader.fail(f"coupling capacitor touches no node of net {name}", line)
+        if value == 0:
+            zeros.append((*pair, line))
+            continue
+        couplings.append((*pair, value))
         coupling_lines.append(line)
 
     # driver and sinks
@@ -361,6 +367,7 @@ def _read_d_net(reader, tokens, nets_seen):
         pin_lines={pin: line for line, pin, _, _, _ in connections},
         directions={pin: direction for _, pin, _, direction, _ in connections},
         coupling_lines=coupling_lines,
+        zero_couplings=zeros,
     )
 
 

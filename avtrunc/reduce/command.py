@@ -8,7 +8,7 @@ from ..checks import LEAK_OHMS, ModelCheck, unstable_count
 from ..cli import Parser
 from ..errors import InputError, locate, net_error
 from ..parasitics.network import (Held, aggressors, check_couplings, grounded_couplings, join_aggressors, owners,
-                                  unescape)
+                                  unescape, zero_couplings)
 from ..parasitics.spef import split_pin
 
 
@@ -241,6 +241,8 @@ def main(argv=None):
     corner = settings.corner(args.corner) if args.corner else settings.corners[0]
     nets = read_spef(args.spef)
     check_couplings(nets)
+    dropped, only_zero = zero_couplings(nets)
+    zeros = f", {dropped} zero couplings dropped as read ({only_zero} nets had no other)"
 
     if args.method == "prima":
         from ..parasitics.network import spice_node
@@ -251,7 +253,7 @@ def main(argv=None):
             prima_subckt(model, spice_node(model.net)) for model in models)
         write_files([(out, lambda path: path.write_text(text))])
         print("\n".join(report))
-        print(summary)
+        print(summary + zeros)
         print(f"wrote {out}")
         return 0
 
@@ -305,7 +307,7 @@ def main(argv=None):
     summary = (f"summary: {len(reduced)} nets reduced ({len(reduced) - held_pi} uncoupled, {held_pi} held), "
                f"{len(detailed)} passed through ({by_share} with coupling share above {max_share:g}, {by_port} with a "
                f"port-driven aggressor), {held_aggressors} aggressors held by a measured resistance, "
-               f"{grounded} couplings grounded")
+               f"{grounded} couplings grounded{zeros}")
 
     notes = [f"from {args.spef}", f"corner {corner.name}, pin loads from {library.path}",
              f"{len(detailed)} coupled nets passed through as *D_NET"]
