@@ -5,8 +5,8 @@ import pytest
 from avtrunc.cases import magic
 from avtrunc.cases.generate import netlist_capacitance
 from avtrunc.cases.magic import (
-    BARE, CASE, MagicError, comparison_markdown, metal_comparison, read_extracted, run_magic,
-    series_resistance, spice_value, write_case,
+    BARE, CASE, MagicError, comparison_markdown, metal_comparison, node_capacitance, read_extracted, run_magic,
+    series_resistance, series_sections, spice_value, write_case,
 )
 from avtrunc.errors import InputError
 from avtrunc.parasitics.spef import read_spef
@@ -288,6 +288,30 @@ def test_series_resistance_of_paths_and_parallel_branches():
         series_resistance([("a", "b", 10.0), ("c", "d", 1.0)], "a", "c")
 
 
+# Distributed net
+
+def test_sections_and_node_capacitance_of_a_chain(tmp_path):
+    path = netlist(tmp_path, ".subckt w drv_Z ld1_A\nR1 drv_Z w.n1 10\nR2 w.n1 w.n2 10\nR3 w.n2 ld1_A 10\n"
+                             "R4 w.n1 w.n3 5\nC1 w.n1 SUB 2f\nC2 w.n2 SUB 1f\nC3 w.n1 0 1f\nC4 ld1_A SUB 0.5f\n.ends\n")
+    extracted = read_extracted(path)
+    assert series_sections(extracted) == 3
+    assert node_capacitance(extracted) == pytest.approx(
+        {"drv_Z": 0.0, "ld1_A": 0.5e-15, "w.n1": 3e-15, "w.n2": 1e-15, "w.n3": 0.0}, rel=1e-12)
+    broken = read_extracted(netlist(tmp_path, ".subckt w drv_Z ld1_A\nR1 drv_Z x 10\n.ends\n", "b.spice"))
+    with pytest.raises(InputError, match="b.spice: no resistor path from drv_Z to ld1_A"):
+        series_sections(broken)
+
+
+# A chain of ten even sections puts a tenth of the capacitance on each inner node. A fifth leaves room
+# for the pads and via stacks at the ends and still fails a net that parks its capacitance at one node.
+@pytest.mark.xfail(strict=True, reason="listed miss unbuilt:case:magic-distributed: extresist in Magic 8.3.629 "
+                                       "leaves the whole capacitance on ld1_A")
+def test_committed_case_is_distributed(extracted):
+    assert series_sections(extracted) >= 10
+    capacitance = node_capacitance(extracted)
+    assert max(capacitance.values()) <= extracted.total_capacitance() / 5
+
+
 # Comparison with the generator
 
 def test_generator_figures_match_a_hand_calculation(extracted, bare):
@@ -310,12 +334,15 @@ def test_magic_figures_come_from_the_netlists(extracted, bare):
     assert comparison.bare == pytest.approx((659.957, 97.68629e-15), rel=1e-12)
     assert comparison.stacks == pytest.approx((696.067 - 659.957, (97.9323 - 97.68629) * 1e-15), rel=1e-9)
     assert (comparison.nodes, comparison.resistors, comparison.capacitors) == (2, 1, 1)
+    assert comparison.sections == 1
+    assert comparison.largest == ("ld1_A", pytest.approx(97.9323e-15, rel=1e-12))
     assert comparison.over_limit() == []
 
 
 def comparison_with(magic_ohm, bare_ohm):
     return magic.Comparison(segments=[], generator=(100.0, 1e-15), magic=(magic_ohm, 1e-15),
-                            bare=(bare_ohm, 1e-15), nodes=2, resistors=1, capacitors=1)
+                            bare=(bare_ohm, 1e-15), nodes=2, resistors=1, capacitors=1, sections=1,
+                            largest=("ld1_A", 1e-15))
 
 
 def test_difference_just_past_the_limit_is_listed():

@@ -22,7 +22,9 @@ The two via stacks with their Metal1 and Metal2 pads add 36.11 ohm and 0.246 fF.
 
 ## Extracted net
 
-Magic's netlist has 2 nodes, 1 resistor and 1 capacitor to ground. Note that extresist merges resistors in series and puts no ground capacitance on its own nodes, so ext2spice leaves the whole of it on one node and the straight runs are not split.
+Magic's netlist has 2 nodes, 1 resistor and 1 capacitor to ground. drv:Z reaches ld1:A through 1 resistor in series, and the node with the most capacitance (ld1:A) holds 100.0 % of the total.
+
+The capacitance is therefore lumped at one node. In Magic 8.3.629, extresist adds nodes only at labels and device terminals, never along a straight run, and the nodes it adds get no share of the ground capacitance, so ext2spice leaves the whole of it on one node.
 
 ## Differences over 10 %
 
