@@ -214,11 +214,14 @@ corners.
        the facing edge's fringe. Magic's extraction of the same pair (``tests/cases/coupled_pair_magic.tcl``)
        gives 40.1 fF to ground and 227.7 fF of coupling, so the facing fringe is nearly all shielded
      - low
-     - The generator keeps the area term and the outer edge's fringe only, 38.4 fF, and the kit's
-       side-wall rule as written, 231.5 fF. Magic keeps about 5 % of the facing fringe, and its
-       coupling comes out 1.7 % below the rule's
-     - ``tests/test_coupled.py`` (both totals against a hand calculation from the rules, and
-       against Magic's extraction of the pair)
+     - The generator keeps the area term, the outer edge's fringe and the part of the facing
+       edge's fringe that Magic's fringe halo lets past the neighbour, (2/pi) atan(0.02 a s) with a
+       the area capacitance in aF/um^2 and s the spacing in um: 40.12 fF at 0.28 um, against
+       Magic's 40.14 fF, and 46.86 fF for the spaced pair at 1.1 um, against 46.88 fF. The coupling
+       is the kit's side-wall rule as written, 231.5 fF and 38.41 fF, which Magic gives 1.7 % and
+       0.3 % lower
+     - ``tests/test_coupled.py`` (both totals of both pairs against a hand calculation from the
+       rules, and against Magic's extraction of each pair)
    * - D10
      - With a huge holding resistance the held pi does not take the floating aggressor's moments.
        Y(0) and y1 stay those of the grounded aggressor at any finite resistance, because the
@@ -251,16 +254,23 @@ corners.
        ``*D_NET`` and counted
      - ``tests/test_reduce_held.py`` (the share rule just past its limit both ways, and the pass-through
        of an aggressor driven from a port), ``tests/test_design.py`` (OpenSTA accepts the reduced
-       counter design). A second pair at the design's 90th-percentile share waits in
-       ``unbuilt:case:coupled_metal2_1mm_spaced``
+       counter design). The second pair, coupled_metal2_1mm_spaced at the design's 90th-percentile
+       share (0.450), misses too: on slew behind buf_8 at three corners, by up to 2.35 times the
+       allowance, and behind mux2_2 at tt_1p20V_25C (its rows in ``signoff/pending``), so the limit
+       stays 0
    * - E2
      - Reduce and the OpenSTA acceptance could not run at the low-supply corners. A sink's pin
        capacitance comes from the corner's Liberty, and the kit ships none at 0.75 V and 0.675 V,
        while our own Liberty holds only six cells
      - high
-     - At those corners the sink pin capacitance is to be measured in ngspice as charge over
-       swing. A design's OpenSTA acceptance runs at the two kit corners
-     - Not built yet, ``unbuilt:reduce:low-supply-pins``
+     - At those corners ``avtrunc reduce`` measures each sink pin in ngspice as charge over swing,
+       in a state that the cell's Liberty function gives and that its outputs are checked to hold,
+       and caches the runs. A clock gate as a sink is not measured yet
+       (``unbuilt:reduce:statetable-sink-pins``). A design's OpenSTA acceptance runs at the two kit
+       corners
+     - ``tests/test_pins.py`` (inv_1 at ss_0p675V_125C within 1 % of our Liberty, the flop's pins
+       in a known state and within a factor of root 2 of the kit's table, a hand calculation of one
+       run), ``tests/test_reduce.py`` (the loads written are the measured ones)
    * - E3
      - The CI budget did not close. Its sums came to 53 min for Release 1 and about 68 min with
        Release 2, against 45 min

@@ -108,22 +108,22 @@ def test_net_totals_follow_the_rule():
 
 def test_net_totals_by_hand():
     # Alone, 0.2 um Metal2 takes 0.088 ohm/sq / 0.2 um = 0.44 ohm and 73.232 aF per um; beside a
-    # neighbour 38.434 aF to ground and 165.91498 aF of coupling per um (see the coupled pair below).
+    # neighbour 40.68162 aF to ground and 165.91498 aF of coupling per um (see the coupled pair below).
     # clk reaches the flops' CLK pins and runs alone: 50 + 50 * 10 = 550 um, 242 ohm and 40.2776 fF.
     # _04_ has two sinks, 50 + 50 + 100 = 200 um, 88 ohm; its trunk runs half beside _03_ and half
-    # beside _05_, so 150 um alone and 50 um beside: 10.9848 + 1.9217 + 8.295749 = 21.202249 fF.
+    # beside _05_, so 150 um alone and 50 um beside: 10.9848 + 2.034081 + 8.295749 = 21.31463 fF.
     # count[0] has four pins and its port, 50 + 50 * 15 = 800 um, 352 ohm; between count[1] and
-    # carry it takes 750 um alone and 50 um beside: 54.924 + 1.9217 + 8.295749 = 65.141449 fF.
+    # carry it takes 750 um alone and 50 um beside: 54.924 + 2.034081 + 8.295749 = 65.25383 fF.
     nets = {net.name: net for net in read_spef(SPEF)}
     assert nets["clk"].total_resistance() == pytest.approx(242.0)
     assert nets["clk"].total_capacitance() == pytest.approx(40.2776e-15, rel=1e-6, abs=0)
     assert nets["clk"].couplings == []
     assert nets["_04_"].total_resistance() == pytest.approx(88.0)
     assert nets["_04_"].coupling_capacitance() == pytest.approx(8.295749e-15, rel=1e-6, abs=0)
-    assert nets["_04_"].total_capacitance() == pytest.approx(21.202249e-15, rel=1e-6, abs=0)
+    assert nets["_04_"].total_capacitance() == pytest.approx(21.31463e-15, rel=1e-6, abs=0)
     assert nets["count[0]"].total_resistance() == pytest.approx(352.0)
     assert nets["count[0]"].coupling_capacitance() == pytest.approx(8.295749e-15, rel=1e-6, abs=0)
-    assert nets["count[0]"].total_capacitance() == pytest.approx(65.141449e-15, rel=1e-6, abs=0)
+    assert nets["count[0]"].total_capacitance() == pytest.approx(65.25383e-15, rel=1e-6, abs=0)
 
 
 def test_coupled_pair_by_hand():
@@ -133,8 +133,10 @@ def test_coupled_pair_by_hand():
     #   coupling 40.981 / (0.28 - 0.033) = 165.91498 aF/um, 25 um of it 4.1478745 fF, half of
     #   that (2.0739373 fF) at each facing pair: count[0]:1 with carry's driver _10_:X, and
     #   count[0]:2 with carry:1;
-    #   ground 18.180 * 0.2 + 34.798 = 38.434 aF/um with the facing fringe shielded, 25 um of it
-    #   0.96085 fF, half at either end, where the half trunk alone takes 25 * 73.232 aF = 1.8308 fF.
+    #   ground 18.180 * 0.2 + 34.798 * (1 + f) = 40.68162 aF/um, where the facing edge keeps
+    #   f = (2/pi) atan(0.02 * 18.180 * 0.28) = (2/pi) atan(0.101808) = 0.0645904 of its fringe past
+    #   the neighbour; 25 um of it 1.0170405 fF, half at either end, where the half trunk alone
+    #   takes 25 * 73.232 aF = 1.8308 fF.
     metal = kit.metal("Metal2")
     assert metal.area_cap == pytest.approx(18.180e-6, rel=1e-9, abs=0)
     assert metal.fringe_cap == pytest.approx(34.798e-12, rel=1e-9, abs=0)
@@ -149,8 +151,8 @@ def test_coupled_pair_by_hand():
         assert value == pytest.approx(2.0739373e-15, rel=1e-6, abs=0), (own, other)
     ground = dict(nets["carry"].capacitors)
     # _10_:X holds half of the first half's ground, carry:1 half of each half (the second beside _00_)
-    assert ground["_10_:X"] == pytest.approx(0.480425e-15, rel=1e-6, abs=0)
-    assert ground["carry:1"] == pytest.approx(0.96085e-15, rel=1e-6, abs=0)
+    assert ground["_10_:X"] == pytest.approx(0.5085202e-15, rel=1e-6, abs=0)
+    assert ground["carry:1"] == pytest.approx(1.0170405e-15, rel=1e-6, abs=0)
 
 
 def cap_entries(text):
@@ -233,10 +235,10 @@ def test_halved_trunk_beside_a_neighbour():
     assert trunk == ["d:X", "n:1", "n:2"]
     assert resistors == [("d:X", "n:1", pytest.approx(11.0)), ("n:1", "n:2", pytest.approx(11.0)),
                          ("n:2", "s:A", pytest.approx(22.0))]
-    # 25 um at 38.434 aF/um beside it, 25 um at 73.232 aF/um alone, half at either end
+    # 25 um at 40.68162 aF/um beside it, 25 um at 73.232 aF/um alone, half at either end
     ground = dict(capacitors)
-    assert ground["d:X"] == pytest.approx(0.480425e-15, rel=1e-6, abs=0)
-    assert ground["n:1"] == pytest.approx(0.480425e-15 + 0.9154e-15, rel=1e-6, abs=0)
+    assert ground["d:X"] == pytest.approx(0.5085202e-15, rel=1e-6, abs=0)
+    assert ground["n:1"] == pytest.approx(0.5085202e-15 + 0.9154e-15, rel=1e-6, abs=0)
 
 
 def netlist_pins(text):

@@ -222,9 +222,27 @@ def test_wrong_corner_lists_the_corners(tmp_path, capsys):
     assert "tt_1p20V_25C, ss_1p08V_125C, tt_0p75V_25C, ss_0p675V_125C" in message
 
 
-def test_corner_without_liberty(tmp_path, capsys):
-    message = refused(capsys, tmp_path / "new" / "x.spef", FLOPS, "--corner", "tt_0p75V_25C")
-    assert "the kit ships no Liberty for corner tt_0p75V_25C; give --liberty" in message
+def test_corner_without_liberty_measures_each_sink_pin(tmp_path, capsys):
+    # the loads are the pins' charge over swing at the corner itself, the same runs as measure_pins
+    from avtrunc import config
+    from avtrunc.liberty.pins import measure_pins
+
+    out = tmp_path / "flops.spef"
+    code, printed, err = reduce(capsys, FLOPS, "--out", out, "--corner", "tt_0p75V_25C", "--cache", tmp_path / "build")
+    assert (code, err) == (0, "")
+    assert ("sink pin capacitance of 3 cell pins at tt_0p75V_25C by charge over swing: 3 ngspice runs, "
+            "0 from the cache") in printed
+    settings = config.load()
+    library = liberty.read_library(kit.kit_file(kit.TYPICAL_LIBERTY))
+    found = measure_pins([("sg13g2_dfrbp_1", "CLK"), ("sg13g2_nand2_1", "A"), ("sg13g2_inv_1", "A")],
+                         settings.corner("tt_0p75V_25C"), library, settings, root=tmp_path / "build")
+    assert (found.simulated, found.cached) == (0, 3)
+    pins = {"dfrbp_1 CLK": found["sg13g2_dfrbp_1", "CLK"], "nand2_1 A": found["sg13g2_nand2_1", "A"],
+            "inv_1 A": found["sg13g2_inv_1", "A"]}
+    assert totals(out) == pytest.approx(wire_and_loads({key: pin.capacitance * 1e12 for key, pin in pins.items()}),
+                                        rel=1e-6, abs=0)
+    # well away from the kit's typical table, so the table was not taken
+    assert all(abs(pin.capacitance * 1e12 / TYP[key] - 1) > 0.05 for key, pin in pins.items())
 
 
 def test_garbled_liberty(tmp_path, capsys):

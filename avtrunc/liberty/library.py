@@ -66,6 +66,7 @@ class Cell:
     sequential: bool = False
     states: tuple = ()        # state variables of its ff, latch or statetable groups
     area: float = None        # in the library's own area unit; None where the cell gives none
+    storage: tuple = ()       # (kind, line, {attribute: (text, line)}) of each ff, latch or statetable
 
 
 @dataclass(frozen=True)
@@ -250,6 +251,11 @@ def _states(cell):
     return tuple(dict.fromkeys(names))
 
 
+def _storage(cell):
+    return tuple((group.kind, group.line, {name: (_unquote(text), line) for name, (text, line) in group.attributes.items()})
+                 for group in cell.groups if group.kind in SEQUENTIAL)
+
+
 def _area(path, cell):
     if "area" not in cell.attributes:
         return None
@@ -296,7 +302,7 @@ def read_library(path):
             raise InputError(path, group.line, f"cell {name} is defined twice (first at line {cells[name].line})")
         cells[name] = Cell(name, group.line, _pins(path, header, group),
                            any(child.kind in SEQUENTIAL for child in group.groups), _states(group),
-                           _area(path, group))
+                           _area(path, group), _storage(group))
     if not cells:
         raise InputError(path, libraries[0].line, "the library has no cells")
 
@@ -311,3 +317,11 @@ def kit_liberty(corner):
         raise InputError(kit.kit_root() / LIBERTY_DIR, None,
                          f"the kit ships no Liberty for corner {corner.name}; give --liberty")
     return kit.kit_file(f"{LIBERTY_DIR}/{corner.liberty}")
+
+
+def function_corner(settings):
+    """The first configured corner with a kit Liberty: the cell functions and units at a corner without one."""
+    for corner in settings.corners:
+        if corner.liberty:
+            return corner
+    raise InputError(settings.path, None, "no configured corner has a kit Liberty to read the cell functions from")

@@ -48,8 +48,28 @@ def driver_cell(spef, net, library):
     return cell
 
 
-def sink_loads(spef, net, library, sink_ff, port_ff):
-    """Farads at each sink: the Liberty pin capacitance of its *D cell, or the port load."""
+def sink_pin(spef, net, sink, library):
+    """(cell, Liberty pin) of a cell pin sink, checked against the library."""
+    cell = net.cells.get(sink)
+    if cell is None:
+        raise _pin_error(spef, net, sink, f"sink pin {sink} has no *D cell, so its load is unknown "
+                                          "(give --sink-ff to load every cell pin alike)")
+    if cell not in library.cells:
+        raise _pin_error(spef, net, sink, f"sink cell {cell} of {sink} is not in {library.path}")
+    pin = _cell_pin(sink)
+    found = library.cells[cell].pins.get(pin)
+    if found is None or found.direction not in ("input", "inout"):
+        raise _pin_error(spef, net, sink, f"sink pin {sink} is not an input of {cell} in {library.path}")
+    return cell, pin
+
+
+def sink_requests(spef, nets, library):
+    """Every (cell, pin) that a cell pin sink of the nets is, for measuring them together."""
+    return sorted({sink_pin(spef, net, sink, library) for net in nets for sink in net.sinks if not _is_port(sink)})
+
+
+def sink_loads(spef, net, library, sink_ff, port_ff, measured=None):
+    """Farads at each sink: the port load, --sink-ff, the pin's measured load or its Liberty capacitance."""
     loads = {}
     for sink in net.sinks:
         if _is_port(sink):
@@ -58,16 +78,11 @@ def sink_loads(spef, net, library, sink_ff, port_ff):
         if sink_ff is not None:
             loads[sink] = sink_ff * 1e-15
             continue
-        cell = net.cells.get(sink)
-        if cell is None:
-            raise _pin_error(spef, net, sink, f"sink pin {sink} has no *D cell, so its load is unknown "
-                                              "(give --sink-ff to load every cell pin alike)")
-        if cell not in library.cells:
-            raise _pin_error(spef, net, sink, f"sink cell {cell} of {sink} is not in {library.path}")
-        pin = _cell_pin(sink)
-        found = library.cells[cell].pins.get(pin)
-        if found is None or found.direction not in ("input", "inout"):
-            raise _pin_error(spef, net, sink, f"sink pin {sink} is not an input of {cell} in {library.path}")
+        cell, pin = sink_pin(spef, net, sink, library)
+        if measured is not None:
+            loads[sink] = measured[cell, pin].capacitance
+            continue
+        found = library.cells[cell].pins[pin]
         if found.capacitance is None:
             raise _pin_error(spef, net, sink, f"pin {pin} of {cell} has no capacitance in {library.path}")
         loads[sink] = found.capacitance
@@ -195,7 +210,7 @@ def plan_nets(spef, nets, library, max_share):
     return plans
 
 
-def held_net(spef, plan, holds, library, sink_ff, port_ff):
+def held_net(spef, plan, holds, library, sink_ff, port_ff, measured=None):
     """The victim joined with its aggressors, each held through its own cell's lower resistance."""
     from ..liberty.holding import lower_hold
 
@@ -204,7 +219,7 @@ def held_net(spef, plan, holds, library, sink_ff, port_ff):
             for aggressor in plan.aggressors}
     loads = {}
     for aggressor in plan.aggressors:
-        loads.update(sink_loads(spef, aggressor, library, sink_ff, port_ff))
+        loads.update(sink_loads(spef, aggressor, library, sink_ff, port_ff, measured))
     return replace(joined, held=Held("lower_resistance", "", ohms)), loads
 
 
@@ -215,7 +230,8 @@ def main(argv=None):
                         help="file to write: pi SPEF with a Tcl file of the same name beside it, or PRIMA subcircuits")
     parser.add_argument("--method", choices=["pi", "prima"], default="pi")
     parser.add_argument("--blocks", type=int, help="PRIMA blocks of every net (default: [prima] in the configuration)")
-    parser.add_argument("--corner", help="configured corner whose Liberty gives the pin loads (default: the first)")
+    parser.add_argument("--corner", help="configured corner of the pin loads and holding runs (default: the first); "
+                        "at a corner the kit has no Liberty for, each sink pin's load is measured in ngspice")
     parser.add_argument("--liberty", help="Liberty file to use instead of the corner's own")
     parser.add_argument("--sink-ff", type=float, help="load of every cell pin sink, fF, instead of its Liberty capacitance")
     parser.add_argument("--port-ff", type=float, help="load of every top-level output port, fF (default: [reduce] port_load_ff)")
@@ -234,6 +250,7 @@ def main(argv=None):
 
     from .. import config
     from ..liberty import kit_liberty, read_library
+    from ..liberty.library import function_corner
     from ..parasitics.spef import read_spef, write_pi_tcl, write_rnet
     from .pi import fit_pi
 
@@ -259,17 +276,29 @@ def main(argv=None):
 
     port_ff = args.port_ff if args.port_ff is not None else settings.reduce["port_load_ff"]
     max_share = settings.reduce["coupled_pi_max_share"]
-    library = read_library(args.liberty or kit_liberty(corner))
+    # at a corner without a kit Liberty the cell functions come from the first corner with one,
+    # and each sink pin's load is measured at the corner itself
+    measure = not args.liberty and not corner.liberty
+    library = read_library(args.liberty or kit_liberty(function_corner(settings) if measure else corner))
     plans = plan_nets(args.spef, nets, library, max_share)
 
+    measured, pin_requests = None, []
+    if measure and args.sink_ff is None:
+        from ..liberty.pins import measure_pins
+
+        written = [plan.net for plan in plans if not plan.passed]
+        written += [aggressor for plan in plans for aggressor in plan.aggressors]
+        pin_requests = sink_requests(args.spef, written, library)
+        measured = measure_pins(pin_requests, corner, library, settings, root=args.cache)
+
     # holding resistance of every aggressor's driver, measured once a cell pin
-    requests = sorted({(aggressor.cells[aggressor.driver], _cell_pin(aggressor.driver))
-                       for plan in plans for aggressor in plan.aggressors})
+    hold_requests = sorted({(aggressor.cells[aggressor.driver], _cell_pin(aggressor.driver))
+                            for plan in plans for aggressor in plan.aggressors})
     holds = {}
-    if requests:
+    if hold_requests:
         from ..liberty.holding import measure_holds
 
-        holds = measure_holds(requests, corner, library, root=args.cache, seed=settings.seeds.get("ngspice", 1))
+        holds = measure_holds(hold_requests, corner, library, root=args.cache, seed=settings.seeds.get("ngspice", 1))
 
     # everything is read and fitted before the first file is written
     reduced, detailed, report = [], [], []
@@ -283,9 +312,9 @@ def main(argv=None):
             report.append(f"{net.name}: passed through as its *D_NET, {why}")
             continue
         cell = driver_cell(args.spef, net, library)
-        loads = sink_loads(args.spef, net, library, args.sink_ff, port_ff)
+        loads = sink_loads(args.spef, net, library, args.sink_ff, port_ff, measured)
         if plan.aggressors:
-            net, aggressor_loads = held_net(args.spef, plan, holds, library, args.sink_ff, port_ff)
+            net, aggressor_loads = held_net(args.spef, plan, holds, library, args.sink_ff, port_ff, measured)
             loads.update(aggressor_loads)
             grounded += grounded_couplings(net)
         model = fit_pi(net, loads, cell=cell or net.driver)
@@ -309,13 +338,22 @@ def main(argv=None):
                f"port-driven aggressor), {held_aggressors} aggressors held by a measured resistance, "
                f"{grounded} couplings grounded{zeros}")
 
-    notes = [f"from {args.spef}", f"corner {corner.name}, pin loads from {library.path}",
+    if measured is not None:
+        loads_from = f"pin loads of {len(pin_requests)} cell pins measured in ngspice, cell functions from {library.path}"
+    elif args.sink_ff is not None:
+        loads_from = f"every cell pin loaded with {args.sink_ff:g} fF, cell functions from {library.path}"
+    else:
+        loads_from = f"pin loads from {library.path}"
+    notes = [f"from {args.spef}", f"corner {corner.name}, {loads_from}",
              f"{len(detailed)} coupled nets passed through as *D_NET"]
     tcl = write_both(out, lambda path: write_rnet(path, reduced, header_lines=notes, detailed=detailed),
                      lambda path: write_pi_tcl(path, reduced, library.header))
     print("\n".join(report))
-    if requests:
-        print(f"holding resistance of {len(requests)} cell pins at {corner.name}: "
+    if measured is not None:
+        print(f"sink pin capacitance of {len(pin_requests)} cell pins at {corner.name} by charge over swing: "
+              f"{measured.simulated} ngspice runs, {measured.cached} from the cache")
+    if hold_requests:
+        print(f"holding resistance of {len(hold_requests)} cell pins at {corner.name}: "
               f"{holds.simulated} ngspice runs, {holds.cached} from the cache")
     print(summary)
     print(f"wrote {out} and {tcl}")

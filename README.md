@@ -39,11 +39,18 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc pending` | fails when an accuracy row stands on `signoff/pending` |
 
 `avtrunc reduce` takes each net's driver cell from the `*D` entry of its driver pin and each sink's
-load from its pin capacitance in the corner's Liberty (`--corner`, default `tt_1p20V_25C`; the kit
-ships Liberty for the two 1.2 V-class corners, so the 0.75 V corners need `--liberty`). A top-level
-output port takes `[reduce] port_load_ff` from `config/avtrunc.toml`. `--sink-ff` and `--port-ff`
-override the loads. Pin names in the Tcl file are OpenSTA's own, and the values are in the units of
-the Liberty that gave the loads.
+load from its pin capacitance in the corner's Liberty (`--corner`, default `tt_1p20V_25C`). The kit
+ships Liberty for the two 1.2 V-class corners only. At tt_0p75V_25C and ss_0p675V_125C reduce
+measures each sink pin in ngspice instead, by charge over swing as for the proof's receiver: a
+pulse of `[receiver] pin_slew_ns` into the cell alone, with its other inputs in the first state (in
+binary order) in which an output follows the pin, and a flop or latch first cleared, preset or
+loaded and then held so that the pulse cannot change it. Each output is checked at its rail before,
+at the turn and after. The cell functions and the Tcl file's units come from the kit's typical
+Liberty, and the runs are cached under `--cache`. A clock gate as a sink is not measured yet (its
+storage is a statetable) and stops the run with an error at its net. `--liberty` takes a Liberty
+file instead. A top-level output port takes `[reduce] port_load_ff` from `config/avtrunc.toml`.
+`--sink-ff` and `--port-ff` override the loads. Pin names in the Tcl file are OpenSTA's own, and the
+values are in the units of the Liberty that gave the loads.
 
 Every net of the file is written, and a routed design is coupled almost everywhere. A net without
 coupling gets its pi. A coupled net gets a held pi when its coupling share (coupling over the net's
@@ -57,13 +64,27 @@ with every input at ground gives it. Couplings of an aggressor to a third net, a
 the file does not hold, go to ground. Every other coupled net, and every net with an aggressor
 driven by a top-level input port, is written unchanged as its `*D_NET`, so OpenSTA reduces it as it
 does the raw file. The limit is the share of the largest-share coupled case whose pi passes behind
-every proof driver at every corner. No coupled case passes yet, so it is 0 and every coupled net is
-passed through. The last lines give the count of holding runs and one summary line. On the counter
-design (`tests/cases/counter/counter.spef`) at tt_1p20V_25C, with the limit raised to 0.3 as
+every proof driver at every corner. Neither coupled case passes, so the limit is 0 and reduce writes
+a pi for uncoupled nets only: at a share of 0.852 (coupled_metal2_1mm) the held pi misses behind
+every driver, and at 0.450 (coupled_metal2_1mm_spaced, the routed gcd's 90th percentile) it still
+misses on slew behind sg13g2_buf_8 at three corners, by up to 2.35 times the allowance, and behind
+sg13g2_mux2_2 at tt_1p20V_25C (`reports/proof.md`, the steps of `make proof` on 2026-12-23 at commit
+0d0b656). There the pi's sink slew is too fast (0.0631 ns against the full net's 0.0715 ns behind
+buf_8 at tt_1p20V_25C, aggressor held high), while the PRIMA model of the same pair passes with a
+worst ratio of 0.0024. A coupling of exactly 0 is dropped as the
+file is read and counted in the summary, and a net whose only couplings are 0 is uncoupled.
+
+The last lines give the counts of pin and holding runs and one summary line. On the counter design
+(`tests/cases/counter/counter.spef`) at tt_1p20V_25C, with the limit raised to 0.3 as
 `tests/test_design.py` sets it, a run with an empty cache prints:
 
     holding resistance of 2 cell pins at tt_1p20V_25C: 6 ngspice runs, 0 from the cache
-    summary: 6 nets reduced (2 uncoupled, 4 held), 9 passed through (8 with coupling share above 0.3, 1 with a port-driven aggressor), 5 aggressors held by a measured resistance, 14 couplings grounded
+    summary: 6 nets reduced (2 uncoupled, 4 held), 9 passed through (8 with coupling share above 0.3, 1 with a port-driven aggressor), 5 aggressors held by a measured resistance, 14 couplings grounded, 0 zero couplings dropped as read (0 nets had no other)
+
+and at ss_0p675V_125C with the configured limit of 0:
+
+    sink pin capacitance of 2 cell pins at ss_0p675V_125C by charge over swing: 2 ngspice runs, 0 from the cache
+    summary: 2 nets reduced (2 uncoupled, 0 held), 13 passed through (13 with coupling share above 0, 0 with a port-driven aggressor), 0 aggressors held by a measured resistance, 0 couplings grounded, 0 zero couplings dropped as read (0 nets had no other)
 
 A coupling listed by both of its nets must give the same value in both, and a negative value or an
 aggressor cell that the Liberty does not hold is an error at its line.
@@ -76,8 +97,9 @@ The PRIMA order is a number of Krylov blocks. Each block has one column a pin, a
 each pin with capacitance to an inner node of the net (common once coupled nets are joined), so a
 net with p pins, c of them such, and q blocks has at most (p + c)·q reduced nodes. `[prima] blocks` in `config/avtrunc.toml` sets it for
 every net, and `[prima.blocks_by_net]` for single nets. Two blocks pass every case behind all six
-proof drivers at all four corners, with a worst ratio of 0.0138 (buf_8 on ladder_metal1_5mm at
-tt_1p20V_25C) over the nine points of `make proof` in `reports/proof.md`. One block misses on the
+proof drivers at all four corners, with a worst ratio of 0.0154 (buf_8 on ladder_metal1_5mm at
+tt_1p20V_25C) over the nine points of the steps of `make proof` on 2026-12-23 at commit 0d0b656 in
+`reports/proof.md`. One block misses on the
 ladders behind sg13g2_buf_8 (`benchmarks/least_blocks.py`, run behind inv_1 and buf_8 only).
 
 ## Proof
