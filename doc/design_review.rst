@@ -345,7 +345,8 @@ corners.
      - high
      - 1000 time steps a window, and the fault run writes inv_1 alone. With the per-corner grids
        of H3 the sample became inv_1 at four corners and nand3_1 at ss_0p675V_125C: 2418 runs and
-       261 s of two cores in the clean-clone run at aee148e, still 21 s over its 4 min plan
+       261 s of two cores in the clean-clone run at aee148e, 21 s over its 4 min plan, and 176 s
+       at f090b6a on a quieter machine
      - the time printed by ``.ci/run``; the Driver library cost table in ``doc/benchmarks.md``
    * - G6
      - The step of a window over its time points is set by the window, and at a slow input the

@@ -2,10 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from avtrunc import cli, config
+from avtrunc import cli
 from avtrunc.liberty import holding
 from avtrunc.parasitics.network import check_couplings, zero_couplings
 from avtrunc.parasitics.spef import read_rnet, read_spef
+from test_reduce_held import garbled, settings
 
 FLOPS = Path(__file__).parent / "cases" / "spef" / "flops.spef"
 COUNTER = Path(__file__).parent / "cases" / "counter" / "counter.spef"
@@ -14,24 +15,6 @@ COUNT = r"count\[3\]"
 # count[3] and out list their one coupling in both nets, 1 fF
 VICTIM_ENTRY = "4 *8:2 *5:1 0.001"
 AGGRESSOR_ENTRY = "2 *8:2 *5:1 0.001"
-
-
-def edited(tmp_path, *replacements):
-    text = FLOPS.read_text()
-    for old, new in replacements:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / "edited.spef"
-    path.write_text(text)
-    return path
-
-
-def settings(tmp_path, share):
-    text = config.DEFAULT.read_text()
-    assert text.count("coupled_pi_max_share = 0.0") == 1
-    path = tmp_path / "avtrunc.toml"
-    path.write_text(text.replace("coupled_pi_max_share = 0.0", f"coupled_pi_max_share = {share!r}"))
-    return path
 
 
 def no_holds(*args, **kwargs):
@@ -62,7 +45,7 @@ def reduce(capsys, tmp_path, spef, share=None, method="pi"):
 
 @pytest.mark.parametrize("zero", ["0", "0.0", "0.000e+00", "-0"])
 def test_exact_zero_is_dropped_as_read(tmp_path, zero):
-    spef = edited(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
+    spef = garbled(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
                   (VICTIM_ENTRY, f"4 *8:2 *5:1 {zero}"), (AGGRESSOR_ENTRY, f"2 *8:2 *5:1 {zero}"))
     nets = {net.name: net for net in read_spef(spef)}
     assert nets[COUNT].couplings == [] and nets["out"].couplings == []
@@ -73,7 +56,7 @@ def test_exact_zero_is_dropped_as_read(tmp_path, zero):
 
 
 def test_smallest_coupling_above_zero_is_kept(tmp_path):
-    spef = edited(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
+    spef = garbled(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
                   (VICTIM_ENTRY, "4 *8:2 *5:1 1e-9"), (AGGRESSOR_ENTRY, "2 *8:2 *5:1 1e-9"))
     nets = {net.name: net for net in read_spef(spef)}
     assert nets[COUNT].couplings == [(f"{COUNT}:2", "out:1", pytest.approx(1e-21, rel=1e-12))]
@@ -82,7 +65,7 @@ def test_smallest_coupling_above_zero_is_kept(tmp_path):
 
 
 def test_zero_beside_a_real_coupling_counts_and_keeps_the_net_coupled(tmp_path):
-    spef = edited(tmp_path, (VICTIM_ENTRY, f"{VICTIM_ENTRY}\n5 *8:1 *11:1 0"), ("1 *11:1 0.002", "1 *11:1 0.002\n2 *11:1 *8:1 0"))
+    spef = garbled(tmp_path, (VICTIM_ENTRY, f"{VICTIM_ENTRY}\n5 *8:1 *11:1 0"), ("1 *11:1 0.002", "1 *11:1 0.002\n2 *11:1 *8:1 0"))
     nets = {net.name: net for net in read_spef(spef)}
     assert len(nets[COUNT].couplings) == 1
     assert nets["n3"].couplings == []
@@ -91,7 +74,7 @@ def test_zero_beside_a_real_coupling_counts_and_keeps_the_net_coupled(tmp_path):
 
 @pytest.mark.parametrize("victim, aggressor", [("0", "0.001"), ("0.001", "0")])
 def test_zero_against_a_value_in_the_other_net_fails(tmp_path, victim, aggressor):
-    spef = edited(tmp_path, (VICTIM_ENTRY, f"4 *8:2 *5:1 {victim}"), (AGGRESSOR_ENTRY, f"2 *8:2 *5:1 {aggressor}"),
+    spef = garbled(tmp_path, (VICTIM_ENTRY, f"4 *8:2 *5:1 {victim}"), (AGGRESSOR_ENTRY, f"2 *8:2 *5:1 {aggressor}"),
                   ("*D_NET *8 0.014", f"*D_NET *8 {0.013 + float(victim):g}"),
                   ("*D_NET *5 0.006", f"*D_NET *5 {0.005 + float(aggressor):g}"))
     with pytest.raises(Exception) as raised:
@@ -101,7 +84,7 @@ def test_zero_against_a_value_in_the_other_net_fails(tmp_path, victim, aggressor
 
 
 def test_zero_to_a_node_of_no_net_of_its_own_still_fails(tmp_path):
-    spef = edited(tmp_path, (VICTIM_ENTRY, f"{VICTIM_ENTRY}\n5 stray:1 other:1 0"))
+    spef = garbled(tmp_path, (VICTIM_ENTRY, f"{VICTIM_ENTRY}\n5 stray:1 other:1 0"))
     with pytest.raises(Exception, match="touches no node of net"):
         read_spef(spef)
 
@@ -110,7 +93,7 @@ def test_zero_to_a_node_of_no_net_of_its_own_still_fails(tmp_path):
 
 def test_net_with_only_zero_couplings_is_an_unheld_pi(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(holding, "measure_holds", no_holds)
-    spef = edited(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
+    spef = garbled(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
                   (VICTIM_ENTRY, "4 *8:2 *5:1 0"), (AGGRESSOR_ENTRY, "2 *8:2 *5:1 0"))
     out, lines = reduce(capsys, tmp_path, spef)
     reduced = [net.name for net in read_rnet(out)]
@@ -125,7 +108,7 @@ def test_net_with_only_zero_couplings_is_an_unheld_pi(tmp_path, capsys, monkeypa
 def test_net_with_a_tiny_coupling_stays_coupled(tmp_path, capsys, monkeypatch, share, held):
     calls = []
     monkeypatch.setattr(holding, "measure_holds", counted_holds(calls))
-    spef = edited(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
+    spef = garbled(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
                   (VICTIM_ENTRY, "4 *8:2 *5:1 1e-9"), (AGGRESSOR_ENTRY, "2 *8:2 *5:1 1e-9"))
     out, lines = reduce(capsys, tmp_path, spef, share=share)
     reduced = [net.name for net in read_rnet(out)]
@@ -137,7 +120,7 @@ def test_net_with_a_tiny_coupling_stays_coupled(tmp_path, capsys, monkeypatch, s
 
 
 def test_prima_summary_counts_zero_couplings(tmp_path, capsys):
-    spef = edited(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
+    spef = garbled(tmp_path, ("*D_NET *8 0.014", "*D_NET *8 0.013"), ("*D_NET *5 0.006", "*D_NET *5 0.005"),
                   (VICTIM_ENTRY, "4 *8:2 *5:1 0"), (AGGRESSOR_ENTRY, "2 *8:2 *5:1 0"))
     _, lines = reduce(capsys, tmp_path, spef, method="prima")
     assert lines[-2].startswith("summary: 6 nets reduced in 6 PRIMA models")

@@ -36,13 +36,17 @@ class Hold:
     inputs: dict              # input pin -> 0 or 1 as applied
 
 
-class Holds(dict):
-    """{(cell, pin): [Hold, ...]}, with the runs simulated and the runs answered from the cache."""
+class Counted(dict):
+    """A dict of results with the runs simulated and the runs answered from the cache."""
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
         self.simulated = 0
         self.cached = 0
+
+
+class Holds(Counted):
+    """{(cell, pin): [Hold, ...]}"""
 
 
 @dataclass(frozen=True)
@@ -86,33 +90,46 @@ def _check_output(library, cell, pin):
     library.function(cell, pin, "three_state")
 
 
-def _inputs(library, cell, pin):
-    """The cell's input pins in kit port order, and the node of every port with the inputs left blank."""
+def cell_pins(library, cell):
+    """The cell's kit ports, and its input and output pins in kit port order."""
     found = library.cell(cell)
-    output = library.pin(cell, pin)
     ports = kit.cell_ports(cell)
-    inputs, nodes = [], {}
-    for number, port in enumerate(ports):
+    inputs, outputs = [], []
+    for port in ports:
         if _supply(port):
-            nodes[port] = _supply(port)
-        elif port not in found.pins:
+            continue
+        if port not in found.pins:
             raise InputError(library.path, found.line, f"kit port {port} of {cell} is not a pin of its Liberty cell")
-        elif found.pins[port].direction == "input":
+        direction = found.pins[port].direction
+        if direction == "input":
             inputs.append(port)
-        elif port == pin:
-            nodes[port] = "out"
-        elif found.pins[port].direction in ("output", "inout"):
-            # other outputs float on nodes of their own
-            nodes[port] = f"open{number}"
+        elif direction in ("output", "inout"):
+            outputs.append(port)
         else:
             raise InputError(library.path, found.pins[port].line,
-                             f"kit port {port} of {cell} is an {found.pins[port].direction} pin in its Liberty cell")
-    if pin not in ports:
-        raise InputError(library.path, output.line, f"pin {pin} of {cell} is not a port of its kit subcircuit")
+                             f"kit port {port} of {cell} is an {direction} pin in its Liberty cell")
     missing = [name for name, entry in found.pins.items() if entry.direction == "input" and name not in ports]
     if missing:
         raise InputError(library.path, found.line,
                          f"input {', '.join(missing)} of {cell} is not a port of its kit subcircuit")
+    return ports, inputs, outputs
+
+
+def _inputs(library, cell, pin):
+    """The cell's input pins in kit port order, and the node of every port with the inputs left blank."""
+    ports, inputs, outputs = cell_pins(library, cell)
+    if pin not in ports:
+        raise InputError(library.path, library.pin(cell, pin).line,
+                         f"pin {pin} of {cell} is not a port of its kit subcircuit")
+    nodes = {}
+    for number, port in enumerate(ports):
+        if _supply(port):
+            nodes[port] = _supply(port)
+        elif port == pin:
+            nodes[port] = "out"
+        elif port in outputs:
+            # other outputs float on nodes of their own
+            nodes[port] = f"open{number}"
     return ports, inputs, nodes
 
 

@@ -14,7 +14,7 @@ from ..errors import InputError, SimulationError
 from ..spice import engine
 from ..spice.measure import charge_over_swing
 from .function import parse_function
-from .holding import _supply, _write
+from .holding import Counted, _supply, _write, cell_pins
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "spice" / "decks" / "sink_pin.sp"
 
@@ -36,13 +36,8 @@ class PinLoad:
         return (self.rise + self.fall) / 2
 
 
-class PinLoads(dict):
-    """{(cell, pin): PinLoad}, with the runs simulated and the runs answered from the cache."""
-
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.simulated = 0
-        self.cached = 0
+class PinLoads(Counted):
+    """{(cell, pin): PinLoad}"""
 
 
 @dataclass(frozen=True)
@@ -62,29 +57,14 @@ class _Plan:
 
 def _ports(library, cell, pin):
     """Kit ports, the cell's inputs in kit order and its outputs in kit order."""
-    found = library.cell(cell)
     entry = library.pin(cell, pin)
     if entry.direction != "input":
         raise InputError(library.path, entry.line, f"pin {pin} of cell {cell} is not an input")
-    ports = kit.cell_ports(cell)
-    inputs, outputs = [], []
-    for port in ports:
-        if _supply(port):
-            continue
-        if port not in found.pins:
-            raise InputError(library.path, found.line, f"kit port {port} of {cell} is not a pin of its Liberty cell")
-        direction = found.pins[port].direction
-        if direction == "input":
-            inputs.append(port)
-        elif direction in ("output", "inout"):
-            outputs.append(port)
-        else:
-            raise InputError(library.path, found.pins[port].line,
-                             f"kit port {port} of {cell} is an {direction} pin in its Liberty cell")
+    ports, inputs, outputs = cell_pins(library, cell)
     if pin not in inputs:
         raise InputError(library.path, entry.line, f"pin {pin} of {cell} is not a port of its kit subcircuit")
     if not outputs:
-        raise InputError(library.path, found.line, f"cell {cell} has no output to check the state by")
+        raise InputError(library.path, library.cell(cell).line, f"cell {cell} has no output to check the state by")
     return ports, inputs, outputs
 
 

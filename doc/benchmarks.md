@@ -160,27 +160,25 @@ lower setting stays out of reach.
 ## CI cost
 
 Each step of `make test` prints its wall time. The figures below come from a clean-clone
-`CI=true taskset -c 0,1 bash .ci/run` at commit aee148e on 2026-12-23, two cores of the 8-core
-machine, while `time_step.py committed` ran four ngspice jobs on cores 4 to 7.
+`CI=true taskset -c 0,1 bash .ci/run` at commit f090b6a on 2026-12-23, two cores of the 8-core
+machine, while pytest runs of other work came and went on cores 2 to 7.
 
 | item | ngspice runs | wall time on 2 cores | CPU time |
 |---|---|---|---|
-| install, pending check and proof report | | 32 s | |
-| pytest (1148 tests) | | 164 s | 258 s |
-| demo | 16, and 3 from the cache | 8 s | 9 s |
-| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 2418, and 10 from the cache | 261 s | 494 s |
-| `signoff run signoff/drivers.toml`, its fault run included | | 50 s, of which the fault 40 s | 86 s |
-| `signoff run signoff/nets.toml`, six benches at four corners | 2876 | spec 1641 s | |
-| the same, the pF fault at one corner | 360 | 106 s | |
-| `signoff run signoff/nets.toml` whole | 3236 | 1747 s | 3327 s |
-| whole CI | | 2262 s | |
+| pytest (1205 tests) | | 162 s | 266 s |
+| demo | 16, and 3 from the cache | 6 s | 8 s |
+| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 2418, and 10 from the cache | 176 s | 335 s |
+| `signoff run signoff/drivers.toml`, its fault run included | | 40 s, of which the fault 33 s | 68 s |
+| `signoff run signoff/nets.toml`, six benches at four corners | 3750 | spec 1258 s | |
+| the same, the pF fault at one corner | 480 | 74 s | |
+| `signoff run signoff/nets.toml` whole | 4230 | 1333 s | 2540 s |
+| whole CI | | 1740 s | |
 
-The characterisation sample fell from 1041 s (clean clone at 1387a6c, inv_1 and nand3_1 at four
-corners, 6863 runs) to 261 s, and the drivers sign-off from 118 s to 50 s, since the fault now
-writes one corner. The nets benches took 1641 s against 1434 s at 1387a6c with about the same run
-count: their sample now drives the slowest-slew points of inv_1 and buf_8 at ss_0p675V_125C with a
-113 ns ramp where it drove 28 ns, and the other study shared the machine. The whole run is over
-its 30 min budget by about 8 min, and the sample over its 4 min by 21 s.
+The nets benches gained coupled_metal2_1mm_spaced, which every bench proves behind its driver at
+every corner, so their runs rose from 2876 (clean clone at aee148e, 1641 s with a study on
+cores 4 to 7) to 3750. Their wall time fell all the same, since this run shared the machine with
+short pytest runs only. The whole run is inside its 30 min budget by 60 s, and the sample is
+inside its 4 min. A run on a loaded machine is not, so the budget has no margin to speak of.
 
 ## Driver library cost
 
