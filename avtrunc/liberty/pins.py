@@ -4,7 +4,7 @@ import itertools
 import math
 import shutil
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
@@ -200,9 +200,7 @@ def plan(library, cell, pin):
         found = _sequential(library, cell, pin, ports, inputs, outputs)
     else:
         found = _combinational(library, cell, pin, ports, inputs, outputs)
-    nodes = {port: f"o{number}" for number, port in enumerate(outputs, 1)}
-    return _Plan(found.cell, found.pin, found.ports, found.levels, nodes, found.expected, found.state,
-                 found.sequential, found.first)
+    return replace(found, outputs={port: f"o{number}" for number, port in enumerate(outputs, 1)})
 
 
 # decks
