@@ -149,3 +149,86 @@ def test_leakage_follows_the_input_state(inv_point):
     vdd = inv_point["corner"].vdd
     assert low * vdd == pytest.approx(leakage[(0,)], abs=0) and high * vdd == pytest.approx(leakage[(1,)], abs=0)
     assert leakage[(0,)] != pytest.approx(leakage[(1,)], rel=0.05, abs=0)
+
+
+# xnor2_1 pin A in both side states, against a deck written here
+
+XNOR_CORNER = "tt_0p75V_25C"
+XNOR_POINT = (0.3294e-9, 0.0941e-12)
+
+
+@pytest.fixture(scope="module")
+def xnor_a(tmp_path_factory):
+    """{B level: Measured} of xnor2_1 pin A at one point at tt_0p75V_25C, from the characteriser."""
+    folder = tmp_path_factory.mktemp("xnor")
+    cfg = config.load()
+    corner = cfg.corner(XNOR_CORNER)
+    _, levels = thresholds()
+    cell = load_cell("sg13g2_xnor2_1", folder / "cells")
+    header = folder / "header.sp"
+    header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
+    runs = Runs(cfg, corner, header.resolve(), levels, folder)
+    leakage = runs.leakage(cell)
+    arcs = cell.states("A")
+    jobs = []
+    for arc in arcs:
+        slews, loads = library_grid(cfg, arc, corner)
+        jobs.append((cell, arc, [XNOR_POINT], (slews[0], loads[-1]), arc_leakage(cell, arc, leakage, corner.vdd)))
+    found = runs.arcs(jobs)
+    return {arc.levels["B"]: (arc, tables[XNOR_POINT]) for arc, tables in zip(arcs, found)}, corner
+
+
+def xnor_batch(folder, corner, level, hold):
+    """Delays and slews of Y as A rises then falls with B held at level, by ngspice's own .meas."""
+    cfg = config.load()
+    header = liberty.read_header()
+    vdd = corner.vdd
+    slew, load = XNOR_POINT
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "models.sp").write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
+    (folder / "cell.sp").write_text(kit.cell_subckt("sg13g2_xnor2_1"))
+    ramp = slew / (header.slew_upper_rise - header.slew_lower_rise)
+    lead = 1e-9
+    falling = lead + ramp + hold
+    end = falling + ramp + hold
+    half = header.input_rise * vdd
+    low, high = header.slew_lower_rise * vdd, header.slew_upper_rise * vdd
+    # Y follows A when B is 1 and inverts it when B is 0
+    first, second = ("RISE", "FALL") if level else ("FALL", "RISE")
+    lines = [
+        f"* xnor2_1 pin A with B at {level}, {corner.name}, measured by ngspice itself",
+        ".include models.sp",
+        ".include cell.sp",
+        f"vsupply vdd 0 {vdd}",
+        f"vb b 0 {vdd * level}",
+        f"va a 0 pwl(0 0 {lead:.6e} 0 {lead + ramp:.6e} {vdd} {falling:.6e} {vdd} {falling + ramp:.6e} 0)",
+        "xdut y a b vdd 0 sg13g2_xnor2_1",
+        f"cload y 0 {load:.6e}",
+        f".tran 1p {end:.6e} 0 {ramp / 500:.6e}",
+        f".meas tran in_rise_delay TRIG v(a) VAL={half} RISE=1 TARG v(y) VAL={half} {first}=1",
+        f".meas tran in_fall_delay TRIG v(a) VAL={half} FALL=1 TARG v(y) VAL={half} {second}=1",
+        f".meas tran rise_slew TRIG v(y) VAL={low} RISE=1 TARG v(y) VAL={high} RISE=1",
+        f".meas tran fall_slew TRIG v(y) VAL={high} FALL=1 TARG v(y) VAL={low} FALL=1",
+        ".end",
+    ]
+    found = batch_meas(folder, "batch.sp", lines, ["in_rise_delay", "in_fall_delay", "rise_slew", "fall_slew"])
+    rise_delay, fall_delay = ((found["in_rise_delay"], found["in_fall_delay"]) if level
+                              else (found["in_fall_delay"], found["in_rise_delay"]))
+    return {"rise_delay": rise_delay, "fall_delay": fall_delay,
+            "rise_slew": found["rise_slew"], "fall_slew": found["fall_slew"]}
+
+
+@pytest.mark.parametrize("level, sense", [(0, "negative_unate"), (1, "positive_unate")])
+def test_xnor2_pin_a_in_both_senses_agrees_with_batch_ngspice(tmp_path, xnor_a, level, sense):
+    by_level, corner = xnor_a
+    arc, measured = by_level[level]
+    assert arc.sense == sense and arc.when == ("B" if level else "!B")
+    batch = xnor_batch(tmp_path / "batch", corner, level, measured.window)
+    assert measured.rise.delay == pytest.approx(batch["rise_delay"], rel=TOLERANCE)
+    assert measured.fall.delay == pytest.approx(batch["fall_delay"], rel=TOLERANCE)
+    assert measured.rise.slew == pytest.approx(batch["rise_slew"], rel=TOLERANCE)
+    assert measured.fall.slew == pytest.approx(batch["fall_slew"], rel=TOLERANCE)
+
+    # the two senses differ by more than the tolerance, so a swapped side state would not pass
+    other = by_level[1 - level][1]
+    assert other.rise.delay != pytest.approx(batch["rise_delay"], rel=TOLERANCE)

@@ -160,8 +160,8 @@ def line_replaced(text, table, key, new):
     ("library", "refine_most_points", "refine_most_points = 1", "[library] refine_most_points must be 2 to 200"),
     ("library", "refine_most_points", "refine_most_points = 201", "[library] refine_most_points must be 2 to 200"),
     ("library.sample", "tt_0p75V_25C", "", "[library.sample] gives no cells for corner tt_0p75V_25C"),
-    ("library.sample", "tt_0p75V_25C", 'tt_0p75V_25C = ["sg13g2_xnor2_1"]',
-     "[library.sample] tt_0p75V_25C names sg13g2_xnor2_1, which is not among [library] cells"),
+    ("library.sample", "tt_0p75V_25C", 'tt_0p75V_25C = ["sg13g2_nor2_1"]',
+     "[library.sample] tt_0p75V_25C names sg13g2_nor2_1, which is not among [library] cells"),
     ("library.sample", "tt_0p75V_25C", 'tt_0p75V_25C = ["sg13g2_inv_1", "sg13g2_inv_1"]',
      "[library.sample] tt_0p75V_25C must be a list of cell names, each once"),
 ])
@@ -177,8 +177,8 @@ def test_a_bad_sample_line_is_named_in_its_own_table(tmp_path):
     """The corner's line under [library.sample], not its namesake under [grid.sink_slew_ns]."""
     path = tmp_path / "bad.toml"
     path.write_text(line_replaced(open(config.DEFAULT).read(), "library.sample", "tt_0p75V_25C",
-                                  'tt_0p75V_25C = ["sg13g2_xnor2_1"]'))
+                                  'tt_0p75V_25C = ["sg13g2_nor2_1"]'))
     with pytest.raises(InputError) as caught:
         config.load(path)
     number = int(str(caught.value).split(":")[1])
-    assert path.read_text().splitlines()[number - 1].startswith('tt_0p75V_25C = ["sg13g2_xnor2_1"]')
+    assert path.read_text().splitlines()[number - 1].startswith('tt_0p75V_25C = ["sg13g2_nor2_1"]')

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from avtrunc import cli
-from avtrunc.characterize.report import Arc, allowance, main, median_error, read_arcs, read_reference, read_report, worst
+from avtrunc import cli, config
+from avtrunc.characterize.report import (Arc, allowance, driver_cells, main, median_error, read_arcs, read_reference,
+                                         read_report, worst)
 from avtrunc.errors import InputError
 
 CASES = Path(__file__).parent / "cases" / "liberty_report"
@@ -20,7 +21,9 @@ def drivers(tmp_path):
 
 
 def run(folder, out):
-    return main(["--signoff-report", str(folder / "report.json"), "--out", str(out), "--run", "a test run"])
+    return main(["--signoff-report", str(folder / "report.json"), "--out", str(out), "--run", "a test run",
+                 "--drivers", str(folder / "drivers.toml"), "--liberty", str(folder / "liberty"),
+                 "--kit-liberty", str(folder / "kit")])
 
 
 def edit_report(folder, change):
@@ -114,6 +117,26 @@ def test_report_rows(drivers, tmp_path):
     assert "- tt_0p75V_25C: signoff gives no figure." in lines
 
 
+# input pins
+
+def test_pin_rows(drivers, tmp_path):
+    # inv_1 A is 4 fF against 5 and 3.2 fF, or 0.8 and 1.25. The kit gives nand3_1 A the same edges swapped.
+    out = tmp_path / "liberty.md"
+    run(drivers, out)
+    lines = out.read_text().splitlines()
+    table = lines.index("## Input pin capacitance")
+    assert lines.index("| sg13g2_inv_1 | tt_1p20V_25C | A | 4.00 | 5.00 | 3.20 | 0.800 | 1.25 |") > table
+    assert "| sg13g2_nand3_1 | tt_1p20V_25C | A | 4.00 | 3.20 | 5.00 | 1.25 | 0.800 |" in lines
+    assert "| sg13g2_inv_1 | ss_1p08V_125C | A | 3.60 | 3.00 | 2.40 | 1.20 | 1.50 |" in lines
+    assert "| sg13g2_nand3_1 | ss_1p08V_125C | | not in our Liberty at this corner | | | | |" in lines
+    assert sum(line.startswith("| sg13g2_nand3_1 | ss_1p08V_125C") for line in lines) == 1
+
+
+def test_driver_cells_through_the_include():
+    assert driver_cells(config.ROOT / "signoff" / "drivers.toml") == [
+        "sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1"]
+
+
 # bad inputs
 
 def remove(name):
@@ -133,6 +156,8 @@ def report_change(change):
 
 
 CSV = "models/reference.tt_1p20V_25C.csv"
+KIT = "kit/sg13g2_stdcell_typ_1p20V_25C.lib"
+OURS = "liberty/avtrunc_sg13g2_tt_1p20V_25C.lib"
 ARC = "sg13g2_inv_1/tt_1p20V_25C/delay/A-Y/rise"
 
 BAD = {
@@ -146,6 +171,10 @@ BAD = {
     "unparsable number": (replace(CSV, "42.8,40", "42.8,4O"), "reference.tt_1p20V_25C.csv:3"),
     "missing CSV": (remove(CSV), "reference.tt_1p20V_25C.csv"),
     "no cells": (report_change(lambda report: report["checks"]["arcs"].update(items=[])), "report.json"),
+    "kit cell without the pin": (replace(KIT, "pin (B)", "pin (D)"), "sg13g2_stdcell_typ_1p20V_25C.lib:"),
+    "kit pin without fall": (replace(KIT, "fall_capacitance : 0.0032;", ""), "sg13g2_stdcell_typ_1p20V_25C.lib:16"),
+    "garbled kit capacitance": (replace(KIT, "0.005;", "0.0O5;"), "sg13g2_stdcell_typ_1p20V_25C.lib:19"),
+    "garbled capacitance": (replace(OURS, "4.0;", "4.O;"), "avtrunc_sg13g2_tt_1p20V_25C.lib:18"),
 }
 
 

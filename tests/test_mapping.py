@@ -10,10 +10,16 @@ from avtrunc.liberty.mapping import MappingError, check_netlist, map_design, tru
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "liberty"
-DESIGN = ROOT / "tests" / "cases" / "mapping" / "parity_vote.v"
+CASES = ROOT / "tests" / "cases" / "mapping"
+DESIGN = CASES / "parity_vote.v"
 TOP = "parity_vote"
+SELECT = CASES / "select_aoi.v"
+SELECT_TOP = "select_aoi"
+DESIGNS = ((DESIGN, TOP), (SELECT, SELECT_TOP))
 CORNERS = ("tt_1p20V_25C", "ss_1p08V_125C", "tt_0p75V_25C", "ss_0p675V_125C")
 CELLS = ("sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nand3_1")
+NEW_CELLS = ("sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1")
+DRIVERS = CELLS + NEW_CELLS
 
 # inverter, buffer and three-input NAND, inputs in pin order
 NEEDED = {
@@ -54,14 +60,14 @@ def mapped(tmp_path_factory):
     runs = {}
 
     # a missing file fails the test itself, where a fixture would only report an error
-    def run(corner):
+    def run(corner, design=DESIGN, top=TOP):
         liberty = LIBERTY / f"avtrunc_sg13g2_{corner}.lib"
         if not liberty.is_file():
             pytest.fail(f"{liberty} is missing, so the mapping check cannot run")
-        if corner not in runs:
-            folder = tmp_path_factory.mktemp(corner)
-            runs[corner] = liberty, map_design(liberty, DESIGN, TOP, folder / "map"), folder
-        return runs[corner]
+        if (corner, top) not in runs:
+            folder = tmp_path_factory.mktemp(f"{corner}_{top}")
+            runs[corner, top] = liberty, map_design(liberty, design, top, folder / "map"), folder
+        return runs[corner, top]
 
     return run
 
@@ -88,6 +94,60 @@ def test_inverter_buffer_and_nand3_are_used(mapped, corner):
 def test_netlist_is_equivalent_to_the_rtl(mapped, corner):
     liberty, mapping, folder = mapped(corner)
     assert check_netlist(liberty, DESIGN, mapping.netlist, TOP, folder / "check") == mapping.cells
+
+
+# Look for the new cells in the file first, because without them the mapping still passes on the old three.
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("design, top", DESIGNS, ids=[TOP, SELECT_TOP])
+def test_new_cells_are_used_and_equivalent(mapped, corner, design, top):
+    liberty, mapping, folder = mapped(corner, design, top)
+    library = read_library(liberty)
+    missing = [cell for cell in NEW_CELLS if cell not in library.cells]
+    assert not missing, f"{liberty.name} has no {', '.join(missing)}"
+    assert set(mapping.cells) & set(NEW_CELLS), f"no new cell among {mapping.cells}"
+    assert check_netlist(liberty, design, mapping.netlist, top, folder / "check") == mapping.cells
+
+
+# the kit's own six cells
+
+@pytest.fixture(scope="module")
+def kit_drivers(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kit_drivers")
+    liberty = cut_liberty(kit.kit_file(kit.TYPICAL_LIBERTY), folder / "six.lib", DRIVERS)
+    return liberty, {top: map_design(liberty, design, top, folder / top)
+                     for design, top in DESIGNS}
+
+
+def test_kit_cut_has_conditional_and_non_unate_arcs(kit_drivers):
+    liberty, _ = kit_drivers
+    library = read_library(liberty)
+    arcs = {cell: [arc for pin in library.cells[cell].pins.values() for arc in pin.timing] for cell in NEW_CELLS}
+    assert all(any(arc.when for arc in found) for found in arcs.values())
+    for cell, pin in (("sg13g2_xnor2_1", "A"), ("sg13g2_mux2_2", "S")):
+        assert any(arc.sense == "non_unate" and arc.related == (pin,) for arc in arcs[cell]), cell
+
+
+@pytest.mark.parametrize("design, top", DESIGNS, ids=[TOP, SELECT_TOP])
+def test_kit_drivers_use_new_cells_and_stay_equivalent(kit_drivers, design, top, tmp_path):
+    liberty, mappings = kit_drivers
+    mapping = mappings[top]
+    assert set(mapping.cells) <= set(DRIVERS), mapping.cells
+    assert set(mapping.cells) & set(NEW_CELLS), f"no new cell among {mapping.cells}"
+    assert check_netlist(liberty, design, mapping.netlist, top, tmp_path / "check") == mapping.cells
+
+
+def test_kit_drivers_still_use_inverter_buffer_and_nand3(kit_drivers):
+    liberty, mappings = kit_drivers
+    library = read_library(liberty)
+    used = {truth_table(library, cell) for cell in mappings[TOP].cells}
+    for function, table in NEEDED.items():
+        assert table in used, f"no {function} among {mappings[TOP].cells}"
+
+
+def test_kit_drivers_are_all_exercised(kit_drivers):
+    _, mappings = kit_drivers
+    used = {cell for mapping in mappings.values() for cell in mapping.cells}
+    assert used == set(DRIVERS), {top: mapping.cells for top, mapping in mappings.items()}
 
 
 # the check itself, on the three kit cells

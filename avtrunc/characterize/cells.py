@@ -1,5 +1,6 @@
 """What the characteriser knows of a cell: ports, function, area and its arcs with their side states."""
 
+import dataclasses
 import itertools
 import re
 from dataclasses import dataclass
@@ -23,6 +24,13 @@ class Arc:
     output: str
     side: tuple               # ((pin, level), ...) in port order
     sense: str                # negative_unate or positive_unate under this side state
+    shared: bool = False      # the pin switches the output in more than one side state
+
+    @property
+    def grid_when(self):
+        """The when of the arc's grid: the side states of one pin share a grid, named by an empty
+        when; a pin with one side state keeps its grid under that state."""
+        return "" if self.shared else self.when
 
     @property
     def inverting(self):
@@ -64,7 +72,12 @@ class Cell:
                 sense = switching_sense(self, pin, dict(side))
                 if sense:
                     found.append(Arc(self.name, pin, self.output, side, sense))
-        return found
+        counts = {pin: sum(arc.pin == pin for arc in found) for pin in self.inputs}
+        return [dataclasses.replace(arc, shared=counts[arc.pin] > 1) for arc in found]
+
+    def states(self, pin):
+        """The arcs of one input, one for each side state in which the output follows it."""
+        return [arc for arc in self.arcs() if arc.pin == pin]
 
     def arc(self, pin, side):
         """The arc of pin under the given side levels, which must let the output switch."""
@@ -80,7 +93,8 @@ class Cell:
             state = " ".join(f"{name}={level}" for name, level in side.items())
             raise InputError(self.netlist, None, f"{self.name} pin {pin} cannot switch output {self.output} "
                                                  f"with {state} (function \"{self.function.text}\")")
-        return Arc(self.name, pin, self.output, tuple((name, side[name]) for name in others), sense)
+        return Arc(self.name, pin, self.output, tuple((name, side[name]) for name in others), sense,
+                   len(self.states(pin)) > 1)
 
 
 def switching_sense(cell, pin, side):

@@ -11,12 +11,14 @@ from ..errors import InputError, SimulationError
 from ..liberty.axes import driver_grid
 from ..liberty.cut import keep_cells
 from ..liberty.writer import Writer, kit_header
+from ..proof.arcs import check_written
 from ..spice.measure import Thresholds
 from . import probe
 from .cells import load_cell
-from .grid import grid_key, library_grid, read_grids, write_grids
+from .grid import grid_key, library_grid, read_grid_entries, read_grids, write_grids
 from .refine import final_probe, refine_grids
 from .runs import Runs, arc_leakage
+from .slowest import slowest, slowest_arc
 
 
 @dataclass
@@ -30,12 +32,47 @@ class ArcTables:
 @dataclass
 class Tables:
     cell: object
-    arcs: list              # [ArcTables]
-    pins: dict              # {pin: (rise capacitance, fall capacitance)}
+    arcs: list              # [ArcTables]: each side state, then the arc without when of each input that has several
+    pins: dict              # {pin: PinCapacitance}
     leakage: dict           # {input vector: watts}
 
-    def conditional(self, arc):
-        return sum(1 for other in self.arcs if other.arc.pin == arc.pin) > 1
+
+@dataclass(frozen=True)
+class PinCapacitance:
+    """An input's capacitance as written: each figure the largest over the side states that let the
+    pin switch the output."""
+
+    rise: float
+    fall: float
+    capacitance: float      # the largest mean of rise and fall
+
+
+def largest_capacitance(states):
+    """PinCapacitance of [(rise, fall)], one for each side state of an input."""
+    states = list(states)
+    if not states:
+        raise ValueError("an input's capacitance needs one side state or more")
+    return PinCapacitance(max(rise for rise, _ in states), max(fall for _, fall in states),
+                          max((rise + fall) / 2 for rise, fall in states))
+
+
+def with_slowest(arcs, tables):
+    """[(arc, table)] of each side state of one input, and of its arc without when where there are
+    several."""
+    found = list(zip(arcs, tables))
+    if len(found) > 1:
+        found.append((slowest_arc(arcs), slowest(list(tables))))
+    return found
+
+
+def groups_of(cells, corners):
+    """{grid key: (cell, [arcs])}: the side states of each input at each corner, which share a grid."""
+    found = {}
+    for corner in corners:
+        for cell in cells:
+            for arc in cell.arcs():
+                found.setdefault(grid_key(arc, corner), (cell, []))[1].append(arc)
+    return found
 
 
 def arguments(argv):
@@ -92,35 +129,34 @@ def jobs_of(cfg, runs, cells, grids, leakage, extra=None):
 
 
 def characterise(cfg, runs, cells, grids):
-    """Tables of every cell: leakage first, then every arc on its grid, and each pin's capacitance."""
+    """Tables of every cell: leakage first, then every arc on its grid, and each pin's capacitance in
+    each side state that lets it switch the output."""
     leakage = {cell.name: runs.leakage(cell) for cell in cells}
     jobs = jobs_of(cfg, runs, cells, grids, leakage)
     measured = runs.arcs(jobs)
 
     tables = []
     for cell in cells:
-        arcs = []
-        for (owner, arc, *_), points in zip(jobs, measured):
-            if owner is cell:
-                slews, loads = library_grid(cfg, arc, runs.corner, grids)
+        arcs, pins = [], {}
+        for pin in cell.inputs:
+            mine = [(arc, points) for (owner, arc, *_), points in zip(jobs, measured)
+                    if owner is cell and arc.pin == pin]
+            if not mine:
+                raise InputError(cell.netlist, None, f"{cell.name}: input {pin} switches the output in no side state")
+            slews, loads = library_grid(cfg, mine[0][0], runs.corner, grids)
+            for arc, points in with_slowest([arc for arc, _ in mine], [points for _, points in mine]):
                 arcs.append(ArcTables(arc, slews, loads, points))
-        pins = {}
-        for entry in arcs:
-            if entry.arc.pin not in pins:
-                pins[entry.arc.pin] = runs.pin_capacitance(cell, entry.arc, (entry.slews[0], entry.loads[-1]))
-        multiple = sorted({entry.arc.pin for entry in arcs
-                           if sum(other.arc.pin == entry.arc.pin for other in arcs) > 1})
-        if multiple:
-            raise InputError(cell.netlist, None, f"{cell.name}: pins {', '.join(multiple)} switch the output in "
-                                                 f"more than one side state, which the writer does not take yet")
+            pins[pin] = largest_capacitance(runs.pin_capacitance(cell, arc, (slews[0], loads[-1]))
+                                            for arc, _ in mine)
         tables.append(Tables(cell, arcs, pins, leakage[cell.name]))
     return tables
 
 
 def measurer(cfg, cells, corners, args, levels):
-    """measure(grids, extra) for refine_grids and final_probe: each grid's arc simulated at its grid
-    points and at extra(slews, loads), corner by corner, in one run folder a corner."""
-    arcs = {grid_key(arc, corner): (cell, arc) for corner in corners for cell in cells for arc in cell.arcs()}
+    """(measure(grids, extra) for refine_grids and final_probe, the grid keys): each grid's side
+    states simulated at its grid points and at extra(slews, loads), corner by corner, in one run
+    folder a corner, with the arc without when of an input that has several."""
+    groups = groups_of(cells, corners)
     runs_of = {}
     for corner in corners:
         folder = Path(args.dir or "build/characterize") / "refine" / corner.name
@@ -137,35 +173,64 @@ def measurer(cfg, cells, corners, args, levels):
             if not mine:
                 continue
             before = runs.simulated, runs.cached
-            leakage, jobs = {}, []
+            leakage, jobs, owners = {}, [], []
             for key in mine:
-                cell, arc = arcs[key]
+                cell, arcs = groups[key]
                 if cell.name not in leakage:
                     leakage[cell.name] = runs.leakage(cell)
                 slews, loads = grids[key]
                 points = [(slew, load) for slew in slews for load in loads] + extra(slews, loads)
-                jobs.append((cell, arc, points, (slews[0], loads[-1]),
-                             arc_leakage(cell, arc, leakage[cell.name], runs.vdd)))
-            found.update(zip(mine, runs.arcs(jobs)))
+                for arc in arcs:
+                    jobs.append((cell, arc, points, (slews[0], loads[-1]),
+                                 arc_leakage(cell, arc, leakage[cell.name], runs.vdd)))
+                    owners.append(key)
+            tables = runs.arcs(jobs)
+            for key in mine:
+                arcs = groups[key][1]
+                found[key] = with_slowest(arcs, [table for owner, table in zip(owners, tables) if owner == key])
             print(f"{corner.name}: {runs.simulated - before[0]} simulated, {runs.cached - before[1]} from the cache",
                   flush=True)
         return found
 
-    return measure, arcs
+    return measure, groups
 
 
 def refine(cfg, cells, args, levels):
     """Refined grids of every arc and corner, from the proof grids, and their final probe."""
     corners = list(cfg.corners)
-    measure, arcs = measurer(cfg, cells, corners, args, levels)
+    measure, groups = measurer(cfg, cells, corners, args, levels)
     # Every run starts from the proof grids, so that make library gives the same grids each time.
-    grids = {key: driver_grid(cfg, cell.name, key[3]) for key, (cell, _) in arcs.items()}
+    grids = {key: driver_grid(cfg, cell.name, key[3]) for key, (cell, _) in groups.items()}
     percent, floor = cfg.proof["allowance_pct"], cfg.proof["allowance_ps"] * 1e-12
     refined = refine_grids(grids, measure, cfg.library["refine_passes"], cfg.library["refine_most_points"],
-                           percent / 2, floor / 2, label=lambda key: f"{arcs[key][1].label} at {key[3]}")
+                           percent / 2, floor / 2, label=lambda key, arc: f"{arc.label} at {key[3]}")
     print(f"final probe of every grid cell's centre after {refined.passes} passes", flush=True)
-    results = final_probe(refined.grids, measure, lambda key: key[3], lambda key: arcs[key][1], percent, floor)
+    results = final_probe(refined.grids, measure, lambda key: key[3], percent, floor)
     return refined, results
+
+
+def merge(cfg, names, refined, results, run, notes):
+    """The grids file and the final probe's results with the entries of the named cells replaced by
+    this run's, and every other cell's entries, notes and runs kept as they were."""
+    grids_path = configuration.ROOT / cfg.library["grids"]
+    probe_path = configuration.ROOT / cfg.library["probe"]
+    named = set(names)
+    entries = read_grid_entries(grids_path)
+    grids = {key: axes for key, (axes, _) in entries.items() if key[0] not in named}
+    grid_runs = {key: old for key, (_, old) in entries.items() if key[0] not in named}
+    kept_notes = []
+    if grids_path.is_file():
+        kept_notes = [line[4:] for line in grids_path.read_text().splitlines()
+                      if line.startswith("#   ") and line[4:].split(" ", 1)[0] not in named]
+    probe_runs = {}
+    old_results = probe.read_results(probe_path, probe_runs) if probe_path.is_file() else []
+    kept = [result for result in old_results if result.cell not in named]
+    grids.update(refined.grids)
+    grid_runs.update({key: run for key in refined.grids})
+    probe_runs = {key: old for key, old in probe_runs.items() if key[0] not in named}
+    probe_runs.update({(result.cell, result.corner): run for result in results})
+    write_grids(grids_path, grids, grid_runs, kept_notes + notes)
+    probe.write_results(probe_path, kept + results, probe_runs)
 
 
 def keep_rows(path, cells, corners, rows):
@@ -236,8 +301,7 @@ def main(argv=None):
         notes = [f"{' '.join(part for part in key if part)}: {refined.why[key]}"
                  + (f"; {refined.left[key].ratio:.2f} of the refinement bound at its last probe, "
                     f"{refined.left[key].where}" if key in refined.left else "") for key in sorted(refined.why)]
-        write_grids(configuration.ROOT / cfg.library["grids"], refined.grids, run, notes)
-        probe.write_results(configuration.ROOT / cfg.library["probe"], results, run)
+        merge(cfg, names, refined, results, run, notes)
         for key in sorted(refined.grids):
             slews, loads = refined.grids[key]
             state = f", {refined.why[key]}" if key in refined.why else ", settled"
@@ -286,6 +350,12 @@ def main(argv=None):
     else:
         out = Path(args.out or "liberty") / f"{name}.lib"
     write_atomic(out, text)
+
+    # each proof driver's arc must be among the arcs written
+    written = liberty.read_library(out)
+    for cell in cfg.proof["drivers"]:
+        if cell in written.cells:
+            check_written(cfg, cell, written)
 
     print(f"{out}: {len(tables)} cells at {corner.name}")
     for tables_of in tables:

@@ -91,14 +91,20 @@ class Refined:
     passes: int             # passes run
 
 
-def refine_grids(grids, measure, passes, most, percent, floor, label=str, say=print):
+def refine_grids(grids, measure, passes, most, percent, floor, label=lambda key, arc: arc.label, say=print):
     """Grids with every probed interval midpoint and cell centre that misses percent or floor added,
     pass after pass, until every grid settles, passes run out or an axis would pass most points.
 
     measure(grids, extra) simulates each grid of {key: (slews, loads)} at its grid points and at
-    extra(slews, loads), returning {key: {(slew, load): Measured}}. A grid that would grow past most points on
-    an axis keeps the points it has and stops, with its miss.
+    extra(slews, loads), returning {key: [(arc, {(slew, load): Measured})]}, one entry for each arc
+    that the grid carries: the side states of an input and their arc without when share one grid,
+    and a midpoint is added where any of them misses. label(key, arc) names an arc in the
+    messages. A grid that would grow past most points on an axis keeps the points it has and stops,
+    with its miss.
     """
+    def name(key):
+        return " ".join(part for part in key if part)
+
     grids = dict(grids)
     open_keys = sorted(grids)
     left, why = {}, {}
@@ -111,7 +117,8 @@ def refine_grids(grids, measure, passes, most, percent, floor, label=str, say=pr
         still = []
         for key in open_keys:
             slews, loads = grids[key]
-            more_slews, more_loads, miss = additions([(label(key), measured[key])], slews, loads, percent, floor)
+            more_slews, more_loads, miss = additions([(label(key, arc), table) for arc, table in measured[key]],
+                                                     slews, loads, percent, floor)
             if not (more_slews or more_loads):
                 left.pop(key, None)
                 continue
@@ -121,12 +128,12 @@ def refine_grids(grids, measure, passes, most, percent, floor, label=str, say=pr
             if max(len(grown[0]), len(grown[1])) > most:
                 why[key] = (f"pass {number} would take its grid to {len(grown[0])}x{len(grown[1])}, past "
                             f"{most} points on an axis")
-                say(f"pass {number} {label(key)}: stopped, {why[key]}; worst {miss.ratio:.2f} of the bound "
+                say(f"pass {number} {name(key)}: stopped, {why[key]}; worst {miss.ratio:.2f} of the bound "
                     f"({miss.where})")
                 continue
             grids[key] = grown
             still.append(key)
-            say(f"pass {number} {label(key)}: {len(more_slews)} slews and {len(more_loads)} loads added, "
+            say(f"pass {number} {name(key)}: {len(more_slews)} slews and {len(more_loads)} loads added, "
                 f"worst {miss.ratio:.2f} of the bound ({miss.where})")
         open_keys = still
     for key in open_keys:
@@ -135,15 +142,17 @@ def refine_grids(grids, measure, passes, most, percent, floor, label=str, say=pr
     return Refined(grids, {key: left[key] for key in why if key in left}, why, number)
 
 
-def final_probe(grids, measure, corner_of, arc_of, percent, floor):
-    """[probe.Result] of every table of every grid: its worst cell centre against the allowance.
+def final_probe(grids, measure, corner_of, percent, floor):
+    """[probe.Result] of every table of every arc of every grid: its worst cell centre against the
+    allowance.
 
-    measure is as for refine_grids; corner_of(key) and arc_of(key) name the corner and the arc.
+    measure is as for refine_grids; corner_of(key) names the corner.
     """
     keys = sorted(grids)
     measured = measure(grids, centres)
     results = []
     for key in keys:
         slews, loads = grids[key]
-        results += worst_cells(arc_of(key), corner_of(key), measured[key], slews, loads, percent, floor)
+        for arc, table in measured[key]:
+            results += worst_cells(arc, corner_of(key), table, slews, loads, percent, floor)
     return results

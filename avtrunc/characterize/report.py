@@ -1,13 +1,18 @@
-"""Report of the driver Liberty, tabulated from what signoff wrote for signoff/drivers.toml."""
+"""Report of the driver Liberty, from signoff's output for signoff/drivers.toml and the kit's pin capacitance."""
 
 import csv
 import json
 import math
+import re
 import statistics
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import config as configuration
 from ..errors import InputError, line_of
+from ..liberty import read_library
+from ..liberty.library import kit_liberty
 
 HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 ALLOWANCE_PCT = 5.0
@@ -155,6 +160,112 @@ def kit_tables(models, corners):
     return {corner: read_reference(Path(models) / f"reference.{corner}.csv") for corner in corners}
 
 
+# input pins
+
+@dataclass
+class PinRow:
+    cell: str
+    corner: str
+    pin: str = None           # None where our Liberty lacks the cell
+    own: float = None         # farad
+    rise: float = None
+    fall: float = None
+
+
+def library_cells(path):
+    """The [library] cells of a signoff file or of the first file it includes that gives them; None without."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the signoff file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        found = re.search(r"at line (\d+)", str(error))
+        raise InputError(path, int(found.group(1)) if found else None, f"not valid TOML: {error}") from None
+    if "library" in data:
+        cells = data["library"].get("cells") if isinstance(data["library"], dict) else None
+        if not cells or not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+            raise InputError(path, line_of(path, "cells ="), "[library] cells must be a list of cell names")
+        return cells
+
+    # signoff names its includes from the repository root
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        name = Path(name)
+        cells = library_cells(name if name.is_absolute() else configuration.ROOT / name)
+        if cells:
+            return cells
+    return None
+
+
+def driver_cells(path):
+    cells = library_cells(path)
+    if not cells:
+        raise InputError(path, None, "neither the file nor its includes give [library] cells")
+    return cells
+
+
+def kit_inputs(path, cells):
+    """{cell: (line, {pin: (rise, fall)})} of the inputs in the kit's Liberty, in farads, for the cells named."""
+    library = read_library(path)
+    found = {}
+    for name in cells:
+        if name not in library.cells:
+            continue
+        cell = library.cells[name]
+        pins = {}
+        for pin in cell.pins.values():
+            if pin.direction != "input":
+                continue
+            values = (pin.rise_capacitance, pin.fall_capacitance)
+            for attribute, value in zip(("rise_capacitance", "fall_capacitance"), values):
+                if value is None or not value > 0:
+                    raise InputError(library.path, pin.line, f"pin {pin.name} of {name} gives no positive {attribute}")
+            pins[pin.name] = values
+        found[name] = (cell.line, pins)
+    return found
+
+
+def pin_rows(cells, corners, own_folder, kit_folder=None):
+    """A PinRow for every input of every cell at the corners, ours against the kit's."""
+    rows = []
+    for corner in corners:
+        kit_path = Path(kit_folder) / corner.liberty if kit_folder else kit_liberty(corner)
+        ours = read_library(Path(own_folder) / f"avtrunc_sg13g2_{corner.name}.lib")
+        kit_cells = kit_inputs(kit_path, cells)
+        for cell in cells:
+            if cell not in ours.cells:
+                rows.append(PinRow(cell, corner.name))
+                continue
+            if cell not in kit_cells:
+                raise InputError(kit_path, None, f"no cell named {cell}")
+            line, kit_pins = kit_cells[cell]
+            own_inputs = [pin.name for pin in ours.cell(cell).pins.values() if pin.direction == "input"]
+            for pin in own_inputs:
+                if pin not in kit_pins:
+                    raise InputError(kit_path, line, f"cell {cell} has no input pin {pin}")
+
+            # kit pin order, and pin_capacitance stops at our file when it lacks a kit input
+            for pin, (rise, fall) in kit_pins.items():
+                rows.append(PinRow(cell, corner.name, pin, ours.pin_capacitance(cell, pin), rise, fall))
+
+    order = [corner.name for corner in corners]
+    return sorted(rows, key=lambda row: (cells.index(row.cell), order.index(row.corner)))
+
+
+def pin_lines(rows):
+    lines = ["| cell | corner | pin | ours (fF) | kit rise (fF) | kit fall (fF) | ours / kit rise | ours / kit fall |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row.pin is None:
+            lines.append(f"| {row.cell} | {row.corner} | | not in our Liberty at this corner | | | | |")
+            continue
+        values = [f"{value / 1e-15:#.3g}" for value in (row.own, row.rise, row.fall)]
+        ratios = [f"{row.own / value:#.3g}" for value in (row.rise, row.fall)]
+        lines.append(f"| {row.cell} | {row.corner} | {row.pin} | " + " | ".join(values + ratios) + " |")
+    return lines
+
+
 # report
 
 def figure_of(report, corner):
@@ -184,7 +295,7 @@ def table_lines(rows, kit):
     return lines
 
 
-def render(report, rows, kit, run, source):
+def render(report, rows, kit, run, source, pins):
     corners = list(dict.fromkeys(row.corner for row in rows))
     lines = [
         f"<!-- generated by `avtrunc liberty-report` for {run}; do not edit -->",
@@ -211,6 +322,18 @@ def render(report, rows, kit, run, source):
             lines.append(f"- {corner}: signoff gives no figure.")
         else:
             lines.append(f"- {corner}: {figure:.4f} % (kit_median_error_{corner}_plain_pct)")
+    lines += [
+        "",
+        "## Input pin capacitance",
+        "",
+        "Each input pin of the driver cells is compared with the kit's Liberty at the corners the kit",
+        "ships one for. Our capacitance is charge over swing in ngspice, the mean of the rising and falling",
+        "edges, taken as the largest over the side states that let the pin switch the output. It is divided",
+        "by the kit's rise_capacitance and by its fall_capacitance in turn. The ratios are for comparison",
+        "only, and no limit is placed on them.",
+        "",
+        *pin_lines(pins),
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -222,13 +345,20 @@ def main(argv=None):
                         help="folder of the reference.CORNER.csv files (default: models beside the signoff report)")
     parser.add_argument("--out", default="reports/liberty.md")
     parser.add_argument("--run", required=True, help="words naming the run that made the signoff report")
+    parser.add_argument("--drivers", default="signoff/drivers.toml",
+                        help="signoff file whose [library] cells are compared")
+    parser.add_argument("--liberty", default="liberty", help="folder of our avtrunc_sg13g2_CORNER.lib files")
+    parser.add_argument("--kit-liberty", default=None,
+                        help="folder of the kit's Liberty files (default: the kit's own folder)")
     args = parser.parse_args(argv)
 
     source = Path(args.signoff_report)
     report = read_report(source)
     rows = read_arcs(source, report)
     kit = kit_tables(args.models or source.parent / "models", reference_corners(report))
-    text = render(report, rows, kit, args.run, source)
+    corners = [corner for corner in configuration.load().corners if corner.kit_tables and corner.liberty]
+    pins = pin_rows(driver_cells(args.drivers), corners, args.liberty, args.kit_liberty)
+    text = render(report, rows, kit, args.run, source, pins)
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -56,6 +56,8 @@ class Pin:
     state_function: str = None
     lines: dict = field(default_factory=dict, compare=False)      # function attribute -> line
     timing: tuple = field(default=(), compare=False)
+    rise_capacitance: float = None    # farad, None where the pin gives none
+    fall_capacitance: float = None
 
 
 @dataclass(frozen=True)
@@ -207,16 +209,20 @@ def _pins(path, header, cell):
             if direction not in DIRECTIONS:
                 raise InputError(path, line, f"pin {' '.join(group.names)} of {cell.names[0]} has the "
                                              f"unknown direction {text}")
-        capacitance = None
-        if "capacitance" in group.attributes:
-            text, line = group.attributes["capacitance"]
+        figures = {}
+        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            figures[attribute] = None
+            if attribute not in group.attributes:
+                continue
+            text, line = group.attributes[attribute]
             try:
-                capacitance = float(_unquote(text)) * header.capacitance
+                value = float(_unquote(text)) * header.capacitance
             except ValueError:
-                capacitance = -1.0
-            if not capacitance >= 0 or capacitance == float("inf"):
-                raise InputError(path, line, f"capacitance of pin {' '.join(group.names)} of "
+                value = -1.0
+            if not value >= 0 or value == float("inf"):
+                raise InputError(path, line, f"{attribute} of pin {' '.join(group.names)} of "
                                              f"{cell.names[0]} cannot be read: {text}")
+            figures[attribute] = value
         texts, lines = {}, {}
         for attribute in FUNCTIONS:
             if attribute in group.attributes:
@@ -226,7 +232,9 @@ def _pins(path, header, cell):
         for name in group.names:
             if name in pins:
                 raise InputError(path, group.line, f"cell {cell.names[0]} has pin {name} twice")
-            pins[name] = Pin(name, direction, capacitance, group.line, lines=dict(lines), timing=timing, **texts)
+            pins[name] = Pin(name, direction, figures["capacitance"], group.line, lines=dict(lines), timing=timing,
+                             rise_capacitance=figures["rise_capacitance"],
+                             fall_capacitance=figures["fall_capacitance"], **texts)
     return pins
 
 

@@ -32,7 +32,7 @@ class PinLoad:
 
     @property
     def capacitance(self):
-        """The mean of both edges, as the driver library writes a pin's capacitance."""
+        """The mean of both edges, the figure the driver library writes for one side state."""
         return (self.rise + self.fall) / 2
 
 

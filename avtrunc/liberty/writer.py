@@ -3,6 +3,7 @@
 import re
 
 from .. import kit
+from ..characterize.slowest import Slowest
 from ..errors import InputError
 from .reader import PREFIX, _liberty_header_lines
 
@@ -75,9 +76,10 @@ class Writer:
         self.energy = self.capacitance * self.voltage ** 2
 
     def templates(self, cells):
+        """One delay and one energy template a pin of each cell: the side states of a pin share its grid."""
         lines = []
         for tables in cells:
-            for number, entry in enumerate(tables.arcs):
+            for number, entry in enumerate(pin_entries(tables)):
                 # Liberty names the slew axis of a power template input_transition_time, as the kit does.
                 for kind, prefix, slew in (("lu_table_template", "delay", "input_net_transition"),
                                            ("power_lut_template", "energy", "input_transition_time")):
@@ -131,14 +133,14 @@ class Writer:
             lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {watts / self.power:.6g};",
                       "      related_pg_pin : VDD;", "    }"]
         for pin in cell.inputs:
-            rise, fall = tables.pins[pin]
+            figures = tables.pins[pin]
             lines += [f"    pin ({pin}) {{",
                       "      direction : input;",
                       "      related_power_pin : VDD;",
                       "      related_ground_pin : VSS;",
-                      f"      capacitance : {(rise + fall) / 2 / self.capacitance:.6g};",
-                      f"      rise_capacitance : {rise / self.capacitance:.6g};",
-                      f"      fall_capacitance : {fall / self.capacitance:.6g};",
+                      f"      capacitance : {figures.capacitance / self.capacitance:.6g};",
+                      f"      rise_capacitance : {figures.rise / self.capacitance:.6g};",
+                      f"      fall_capacitance : {figures.fall / self.capacitance:.6g};",
                       f"      max_transition : {min(entry.slews[-1] for entry in tables.arcs if entry.arc.pin == pin) / self.time:.6g};",
                       "    }"]
         lines += [f"    pin ({cell.output}) {{",
@@ -148,18 +150,25 @@ class Writer:
                   "      related_ground_pin : VSS;",
                   f"      max_capacitance : {min(entry.loads[-1] for entry in tables.arcs) / self.capacitance:.6g};"]
         units = (self.time, self.capacitance)
-        for number, entry in enumerate(tables.arcs):
+        numbers = {entry.arc.pin: number for number, entry in enumerate(pin_entries(tables))}
+        for entry in tables.arcs:
             arc, points, slews, loads = entry.arc, entry.points, entry.slews, entry.loads
+            number = numbers[arc.pin]
             rows = {key: [[getattr(getattr(points[slew, load], edge), field) for load in loads] for slew in slews]
                     for key, edge, field in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                                              ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"),
                                              ("rise_power", "rise", "energy"), ("fall_power", "fall", "energy"))}
-            when = [f"        when : \"{arc.when}\";"] if tables.conditional(arc) else []
+            # A side state of a pin that has several carries its when; the arc without when of such a
+            # pin is the slowest state, and its energy stands in the states' own internal_power groups.
+            conditional = getattr(arc, "shared", False)
+            when = [f"        when : \"{arc.when}\";"] if conditional else []
             lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";", *when,
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table(8, key, template("delay", name, number), slews, loads, rows[key], (*units, self.time))
             lines.append("      }")
+            if isinstance(arc, Slowest):
+                continue
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";", *when]
             for key in ("rise_power", "fall_power"):
                 lines += _table(8, key, template("energy", name, number), slews, loads, rows[key],
@@ -167,3 +176,13 @@ class Writer:
             lines.append("      }")
         lines += ["    }", "  }"]
         return lines
+
+
+def pin_entries(tables):
+    """The first arc table of each input, in the cell's input order; every arc of a pin shares its grid."""
+    first = {}
+    for entry in tables.arcs:
+        held = first.setdefault(entry.arc.pin, entry)
+        if (list(held.slews), list(held.loads)) != (list(entry.slews), list(entry.loads)):
+            raise ValueError(f"{entry.arc.label}: the arcs of pin {entry.arc.pin} are on different grids")
+    return [first[pin] for pin in tables.cell.inputs if pin in first]

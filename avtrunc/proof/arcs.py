@@ -120,3 +120,45 @@ def _check_function(arc, library, fail):
 
 def _typical():
     return liberty.read_library(kit.kit_file(kit.TYPICAL_LIBERTY))
+
+
+def check_written(cfg, cell, library):
+    """The timing group of our Liberty that carries the declared arc of cell.
+
+    Where the pin has groups under a when, exactly one of them must hold at the side levels;
+    otherwise the pin's one group without when carries the arc. Its sense must be the declared one.
+    """
+    if cell not in cfg.drivers:
+        raise InputError(cfg.path, None, f"no [driver.{cell}] arc")
+    arc = cfg.drivers[cell]
+    if cell not in library.cells:
+        raise InputError(library.path, None, f"no cell {cell}, whose arc [driver.{cell}] of {cfg.path} declares")
+    found = library.cells[cell]
+    output = found.pins.get(arc.output)
+    groups = [group for group in (output.timing if output else ()) if arc.input in group.related]
+    label = f"cell {cell} pin {arc.output} from pin {arc.input}"
+    if not groups:
+        raise InputError(library.path, found.line, f"{label} has no timing group")
+
+    conditional = [group for group in groups if group.when is not None]
+    if conditional:
+        chosen = []
+        for group in conditional:
+            condition = parse_function(group.when, [*found.pins, *found.states], library.path, group.line,
+                                       f"{label} timing when")
+            if all(name in arc.side for name in condition.names) and condition.evaluate(arc.side):
+                chosen.append(group)
+        levels = " ".join(f"{name}={level}" for name, level in arc.side.items())
+        if len(chosen) != 1:
+            raise InputError(library.path, found.line,
+                             f"{label}: {len(chosen)} timing groups hold at the side levels {levels} of "
+                             f"[driver.{cell}], where one must")
+    else:
+        chosen = groups
+        if len(chosen) != 1:
+            raise InputError(library.path, found.line, f"{label} has {len(chosen)} timing groups without when")
+    group = chosen[0]
+    if group.sense != arc.sense:
+        raise InputError(library.path, group.line, f"{label} is {group.sense} there, but [driver.{cell}] of "
+                                                   f"{cfg.path} declares {arc.sense}")
+    return group

@@ -33,7 +33,7 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
 | `avtrunc report` | writes `reports/proof.md` from the proof records |
 | `avtrunc characterize --corner NAME` | writes `liberty/avtrunc_sg13g2_NAME.lib` from ngspice runs of the library cells (`--cell` picks cells) |
-| `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml`, then probes every grid cell's centre into `config/library_probe.toml` and lists each cell it leaves out in `signoff/pending` |
+| `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml`, then probes every grid cell's centre into `config/library_probe.toml` and lists each cell it leaves out in `signoff/pending`; with `--cell` it rewrites only the entries of the named cells |
 | `avtrunc axes` | reads the largest sink slew of each corner from the records of `make proof`, and measures the heaviest net, for `[grid]` |
 | `avtrunc liberty-report --run TEXT` | writes `reports/liberty.md` from signoff's report of `signoff/drivers.toml` |
 | `avtrunc pending` | fails when an accuracy row stands on `signoff/pending` |
@@ -158,37 +158,49 @@ model's matrices and refuses to write a model that fails.
 ## Driver library
 
 `avtrunc characterize --corner NAME` writes `liberty/avtrunc_sg13g2_NAME.lib` for the cells of
-`[library] cells` in `config/avtrunc.toml` (sg13g2_inv_1, sg13g2_buf_8 and sg13g2_nand3_1 so far),
-from our own ngspice runs. Each cell's netlist is copied from the kit into `build/cells/` first and
-characterised from the copy, while `signoff` simulates the kit's own netlist. The function comes
-from the kit's typical Liberty and must agree with the kit's Verilog model on every input vector.
-The area comes from the kit's LEF, and the units and thresholds from the kit's Liberty header. No
-number of a kit table goes into the file.
+`[library] cells` in `config/avtrunc.toml` (the six proof drivers), from our own ngspice runs. Each
+cell's netlist is copied from the kit into `build/cells/` first and characterised from the copy,
+while `signoff` simulates the kit's own netlist. The function comes from the kit's typical Liberty
+and must agree with the kit's Verilog model on every input vector. The area comes from the kit's
+LEF, and the units and thresholds from the kit's Liberty header. No number of a kit table goes
+into the file.
 
-Every input pin is an arc for each state of the other inputs in which the output follows it. For
-nand3_1 that is A with B = C = 1, B with A = C = 1 and C with A = B = 1, each negative unate. A
-side level that keeps the output from switching is an error. One deck is loaded for each arc and
-corner, and each grid point alters its slew, load and window, as in the proof. The input is a
-straight ramp, one pulse gives both output edges, and the window of each point is doubled until the
-output sits within `[proof] settle_pct` of its rail when the input turns and at the end. A run that
-fails, or a window that never settles, stops the corner, and its file is left as it was.
+Every input pin is an arc for each state of the other inputs in which the output follows it, read
+off the function. For nand3_1 that is A with B = C = 1, B with A = C = 1 and C with A = B = 1, each
+negative unate. a221oi_1 has three side states for each of A1, A2, B1 and B2 and nine for C1.
+mux2_2 has two for each input, and S is positive unate with A0 = 0, A1 = 1 and negative unate with
+A0 = 1, A1 = 0. xnor2_1 A follows B = 1 and inverts with B = 0, and B likewise. A side level that
+keeps the output from switching is an error. One deck is loaded for each arc and corner, and each
+grid point alters its slew, load and window, as in the proof. The input is a straight ramp, one
+pulse gives both output edges, and the window of each point is doubled until the output sits
+within `[proof] settle_pct` of its rail when the input turns and at the end. A run that fails, or
+a window that never settles, stops the corner, and its file is left as it was.
+
+A pin with one side state gets one timing group without `when`. A pin with several gets a group
+for each state, with its `when` and the sense that the state gives, and a group without `when` that
+takes at every grid point the largest delay over the states and, apart from it, the largest slew.
+That group is `non_unate` where the states' senses differ (xnor2_1 A and B, mux2_2 S). Its
+internal energy is left to the states' own `internal_power` groups, so each transition is counted
+once. The input capacitance is measured in every side state and the largest rise, fall and mean
+are written. After a corner's file is written, each proof driver's arc of `[driver.CELL]` must be
+one of its groups, the one whose `when` holds at the side levels, with the declared sense.
 
 | figure | how it is measured |
 |---|---|
 | `cell_rise`, `cell_fall` | 50 % of the input to 50 % of the output |
 | `rise_transition`, `fall_transition` | 20 % to 80 % of the output |
 | `rise_power`, `fall_power` | supply charge over the edge's window times the supply, less the load capacitor's charge where the output rises, less the static leakage of the state before and after the input's 50 % crossing |
-| `rise_capacitance`, `fall_capacitance` | charge over swing on the input, 0.1 ns ramp, output unloaded; `capacitance` is their mean |
+| `rise_capacitance`, `fall_capacitance` | charge over swing on the input, 0.1 ns ramp, output unloaded, the largest over the side states; `capacitance` is the largest mean of the two |
 | `leakage_power` | supply current times supply in an operating point, for every input state; `cell_leakage_power` is their mean |
 
 A falling output's internal energy can be negative at fast input slews. The input's rise couples
 charge into the supply through the PMOS gate, and that charge comes back on the other edge.
 
-Each arc has its own grid at each corner. It starts from the cell's proof grid at that corner,
-and `make library` refines it with `avtrunc characterize --refine`. Each pass simulates the
+Each pin has its own grid at each corner, which all its side states share. It starts from the
+cell's proof grid at that corner, and `make library` refines it with `avtrunc characterize --refine`. Each pass simulates the
 midpoint of every interval along both axes and the centre of every grid cell, and adds a midpoint
 where linear interpolation of the ends misses ngspice by more than half of the allowance (2.5 %
-or 1 ps). Refinement stops when every grid settles, after `[library] refine_passes` passes (8), or
+or 1 ps) in any side state or in the group without `when`. Refinement stops when every grid settles, after `[library] refine_passes` passes (8), or
 where a pass would take an axis past `[library] refine_most_points` points (40). Then every grid
 cell's centre is simulated once more, the final probe, and its worst ratio over the 5 % or 2 ps
 allowance for each arc, corner and table goes into `config/library_probe.toml` with the grid cell
