@@ -145,6 +145,38 @@ def _interval(value):
     return value == "middle" or (isinstance(value, int) and not isinstance(value, bool))
 
 
+def _left_out(entries, cells, corners, receiver, path):
+    """{(cell, corner): reason} of [[library.left_out]]: cells left out at a corner for a miss that
+    the final probe does not see, each with its measured error in the reason."""
+    where = line_of(path, "[[library.left_out]]")
+    if not isinstance(entries, list):
+        raise InputError(path, where, "[[library.left_out]] must be an array of tables")
+    names = {corner.name for corner in corners}
+    found = {}
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise InputError(path, where, "[[library.left_out]] must be an array of tables")
+        unknown = sorted(set(entry) - {"cell", "corner", "reason"})
+        if unknown:
+            raise InputError(path, where, f"[[library.left_out]] has the unknown key {', '.join(unknown)}")
+        cell, corner, reason = entry.get("cell"), entry.get("corner"), entry.get("reason")
+        at = line_of(path, f'cell = "{cell}"') if isinstance(cell, str) else where
+        if cell not in cells:
+            raise InputError(path, at or where, f"[[library.left_out]] cell {cell!r} is not among [library] cells")
+        if cell == receiver.cell:
+            raise InputError(path, at or where, f"[[library.left_out]] may not leave out {cell}, the receiver and "
+                                                f"holder of every proof")
+        if corner not in names:
+            raise InputError(path, at or where, f"[[library.left_out]] corner {corner!r} of {cell} is not a corner")
+        if not isinstance(reason, str) or not reason.strip():
+            raise InputError(path, at or where, f"[[library.left_out]] {cell} at {corner} needs a reason with its "
+                                                f"measured error")
+        if (cell, corner) in found:
+            raise InputError(path, at or where, f"[[library.left_out]] lists {cell} at {corner} twice")
+        found[cell, corner] = reason.strip()
+    return found
+
+
 def _time_points(table, path, where):
     lines = Path(path).read_text().splitlines()
     header = next((number for number, line in enumerate(lines, 1) if line.strip() == where), None)
@@ -373,7 +405,7 @@ def load(path=None):
     library = _need(data, "library", path, "[library]", dict)
     where = line_of(path, "[library]")
     unknown = sorted(set(library) - {"cells", "sample", "grids", "probe", "window_factor", "refine_passes",
-                                     "refine_most_points", "time_points"})
+                                     "refine_most_points", "time_points", "left_out"})
     if unknown:
         raise InputError(path, where, f"[library] has the unknown key {', '.join(unknown)}")
     cells = _need(library, "cells", path, "[library]", list)
@@ -389,6 +421,7 @@ def load(path=None):
         if outside:
             raise InputError(path, at, f"[library.sample] {name} names {', '.join(outside)}, which is not among "
                                        f"[library] cells")
+    library["left_out"] = _left_out(library.get("left_out", []), cells, corners, receiver, path)
     _need(library, "probe", path, "[library]", str)
     _need(library, "grids", path, "[library]", str)
     factor = _need(library, "window_factor", path, "[library]", number)

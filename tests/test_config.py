@@ -182,3 +182,34 @@ def test_a_bad_sample_line_is_named_in_its_own_table(tmp_path):
         config.load(path)
     number = int(str(caught.value).split(":")[1])
     assert path.read_text().splitlines()[number - 1].startswith('tt_0p75V_25C = ["sg13g2_nor2_1"]')
+
+
+# [[library.left_out]]: a cell left out at a corner for a miss that the final probe does not see
+
+def with_left_out(tmp_path, block):
+    path = tmp_path / "left_out.toml"
+    path.write_text(open(config.DEFAULT).read() + "\n[[library.left_out]]\n" + block + "\n")
+    return path
+
+
+def test_a_left_out_cell_is_read_with_its_reason(tmp_path):
+    path = with_left_out(tmp_path, 'cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"\nreason = "made-up miss, 3.1 ps"')
+    left = config.load(path).library["left_out"]
+    assert left[("sg13g2_buf_8", "tt_0p75V_25C")] == "made-up miss, 3.1 ps"
+
+
+@pytest.mark.parametrize("block, needle", [
+    ('cell = "sg13g2_nor2_1"\ncorner = "tt_0p75V_25C"\nreason = "x"', "cell 'sg13g2_nor2_1' is not among [library] cells"),
+    ('cell = "sg13g2_inv_1"\ncorner = "tt_0p75V_25C"\nreason = "x"', "may not leave out sg13g2_inv_1"),
+    ('cell = "sg13g2_buf_8"\ncorner = "nokit_corner"\nreason = "x"', "corner 'nokit_corner' of sg13g2_buf_8 is not a corner"),
+    ('cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"\nreason = " "', "needs a reason with its measured error"),
+    ('cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"', "needs a reason with its measured error"),
+    ('cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"\nreason = "x"\nwhy = "y"', "has the unknown key why"),
+    ('cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"\nreason = "x"\n\n[[library.left_out]]\n'
+     'cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"\nreason = "z"', "lists sg13g2_buf_8 at tt_0p75V_25C twice"),
+])
+def test_a_garbled_left_out_entry_fails(tmp_path, block, needle):
+    path = with_left_out(tmp_path, block)
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")

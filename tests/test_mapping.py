@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from avtrunc import kit
+from avtrunc import config, kit
+from avtrunc.characterize import probe
 from avtrunc.errors import InputError, SimulationError
 from avtrunc.liberty import read_library
 from avtrunc.liberty.mapping import MappingError, check_netlist, map_design, truth_table
@@ -96,13 +97,21 @@ def test_netlist_is_equivalent_to_the_rtl(mapped, corner):
     assert check_netlist(liberty, DESIGN, mapping.netlist, TOP, folder / "check") == mapping.cells
 
 
+def left_out(corner):
+    """The cells that the committed final probe or [[library.left_out]] leaves out at a corner."""
+    cfg = config.load()
+    results = probe.read_results(ROOT / cfg.library["probe"])
+    listed = {cell for cell, at in cfg.library["left_out"] if at == corner}
+    return set(probe.left_out(results, cfg.library["cells"], corner)) | listed
+
+
 # Look for the new cells in the file first, because without them the mapping still passes on the old three.
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("design, top", DESIGNS, ids=[TOP, SELECT_TOP])
 def test_new_cells_are_used_and_equivalent(mapped, corner, design, top):
     liberty, mapping, folder = mapped(corner, design, top)
     library = read_library(liberty)
-    missing = [cell for cell in NEW_CELLS if cell not in library.cells]
+    missing = [cell for cell in NEW_CELLS if cell not in library.cells and cell not in left_out(corner)]
     assert not missing, f"{liberty.name} has no {', '.join(missing)}"
     assert set(mapping.cells) & set(NEW_CELLS), f"no new cell among {mapping.cells}"
     assert check_netlist(liberty, design, mapping.netlist, top, folder / "check") == mapping.cells

@@ -214,6 +214,22 @@ def test_the_pending_rows_of_characterised_cells_are_replaced(tmp_path):
         "excluded:pi:a:b:c  1.5"]
 
 
+def test_a_listed_cell_is_left_out_beside_those_the_final_probe_leaves_out(monkeypatch):
+    cfg = config.load()
+    corner = cfg.corner("tt_1p20V_25C")
+    monkeypatch.setitem(cfg.library, "left_out", {("sg13g2_buf_8", "tt_1p20V_25C"): "made-up miss, 3.1 ps"})
+    results = [result(), result(cell="sg13g2_buf_8"), result(cell="sg13g2_nand3_1", ratio=1.2)]
+    kept, out, listed = command.kept_cells(cfg, ["sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nand3_1"], corner, results)
+    assert kept == ["sg13g2_inv_1"]
+    assert list(out) == ["sg13g2_nand3_1"] and listed == {"sg13g2_buf_8": "made-up miss, 3.1 ps"}
+    assert command.listed_row("sg13g2_buf_8", "tt_1p20V_25C", listed["sg13g2_buf_8"]) == \
+        "drivers:liberty:sg13g2_buf_8/tt_1p20V_25C/present  made-up miss, 3.1 ps"
+    # at another corner the entry leaves nothing out
+    other = [result(corner="ss_1p08V_125C"), result(cell="sg13g2_buf_8", corner="ss_1p08V_125C")]
+    assert command.kept_cells(cfg, ["sg13g2_inv_1", "sg13g2_buf_8"], cfg.corner("ss_1p08V_125C"), other)[0] == \
+        ["sg13g2_inv_1", "sg13g2_buf_8"]
+
+
 def test_a_missing_pending_list_fails(tmp_path):
     with pytest.raises(InputError, match="cannot read the pending list"):
         command.keep_rows(tmp_path / "none", ["sg13g2_inv_1"], ["tt_1p20V_25C"], [])
@@ -239,6 +255,7 @@ def test_the_written_cells_are_those_the_final_probe_keeps():
     for corner in cfg.corners:
         written = set(read_library(ROOT / "liberty" / f"avtrunc_sg13g2_{corner.name}.lib").cells)
         kept = set(cfg.library["cells"]) - set(probe.left_out(results, cfg.library["cells"], corner.name))
+        kept -= {cell for cell, at in cfg.library["left_out"] if at == corner.name}
         assert written & set(cfg.library["cells"]) == kept, corner.name
         assert cfg.receiver.cell in kept
 
@@ -248,7 +265,8 @@ def test_the_ci_sample_leaves_out_what_the_final_probe_leaves_out():
     for corner in cfg.corners:
         cells = command.sample_cells(cfg, corner, results)
         listed = cfg.library["sample"][corner.name]
-        out = probe.left_out(results, listed, corner.name)
+        out = set(probe.left_out(results, listed, corner.name))
+        out |= {cell for cell, at in cfg.library["left_out"] if at == corner.name}
         assert cells == [cell for cell in listed if cell not in out]
         assert cfg.receiver.cell in cells
     # nand3_1 is sampled at the slow low-supply corner only

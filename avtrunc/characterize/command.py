@@ -255,14 +255,22 @@ def keep_rows(path, cells, corners, rows):
 
 
 def kept_cells(cfg, names, corner, results):
-    """(the named cells that the final probe's results keep at a corner, {cell: worst Result} of
-    those it leaves out). The receiver may not be left out."""
+    """(the named cells kept at a corner, {cell: worst Result} of those that the final probe's
+    results leave out, {cell: reason} of those that [[library.left_out]] leaves out). The receiver
+    may not be left out."""
     where = configuration.ROOT / cfg.library["probe"]
     out = probe.left_out(results, names, corner.name, where)
     if cfg.receiver.cell in out:
         raise InputError(where, None, f"the final probe of {cfg.receiver.cell} misses at {corner.name}, "
                                       f"and it may not be left out")
-    return [name for name in names if name not in out], out
+    listed = {name: cfg.library["left_out"][name, corner.name] for name in names
+              if (name, corner.name) in cfg.library["left_out"] and name not in out}
+    return [name for name in names if name not in out and name not in listed], out, listed
+
+
+def listed_row(cell, corner, reason):
+    """The pending row of a cell that [[library.left_out]] leaves out at a corner."""
+    return f"{probe.pending_key(cell, corner)}  {reason}"
 
 
 def sample_cells(cfg, corner, results):
@@ -308,10 +316,17 @@ def main(argv=None):
             print(f"{' '.join(part for part in key if part)}: {len(slews)}x{len(loads)} grid{state}")
         rows, missed = [], []
         for corner_of in cfg.corners:
-            for cell, worst in probe.left_out(results, names, corner_of.name).items():
-                rows.append(probe.pending_row(worst))
-                missed.append(cell)
-                print(f"left out: {cell} at {corner_of.name}, {worst.ratio:.2f} of the allowance, {worst.where()}")
+            out = probe.left_out(results, names, corner_of.name)
+            for cell in names:
+                reason = cfg.library["left_out"].get((cell, corner_of.name))
+                if cell in out:
+                    worst = out[cell]
+                    rows.append(probe.pending_row(worst) + (f"; also {reason}" if reason else ""))
+                    missed.append(cell)
+                    print(f"left out: {cell} at {corner_of.name}, {worst.ratio:.2f} of the allowance, {worst.where()}")
+                elif reason is not None:
+                    rows.append(listed_row(cell, corner_of.name, reason))
+                    print(f"left out: {cell} at {corner_of.name} by [[library.left_out]]")
         for result in results:
             print(f"final probe {result.cell} {result.pin}{' when ' + result.when if result.when else ''} "
                   f"{result.corner} {result.table}: {result.ratio:.3f}")
@@ -321,9 +336,13 @@ def main(argv=None):
                                   f"misses, and it may not be left out; see {args.pending}")
         return 0
 
-    names, left = kept_cells(cfg, names, corner, probe.read_results(configuration.ROOT / cfg.library["probe"]))
+    names, left, listed = kept_cells(cfg, names, corner,
+                                     probe.read_results(configuration.ROOT / cfg.library["probe"]))
     for cell, worst in left.items():
         print(f"left out: {cell} at {corner.name}, {worst.ratio:.2f} of the allowance in the final probe")
+    for cell in listed:
+        print(f"left out: {cell} at {corner.name} by [[library.left_out]]")
+    left = {**left, **listed}
     cells = [cell for cell in cells if cell.name not in left]
     if args.sample:
         committed = keep_cells(Path("liberty") / f"{library_name(corner)}.lib", names)

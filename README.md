@@ -207,12 +207,24 @@ allowance for each arc, corner and table goes into `config/library_probe.toml` w
 that holds it. A cell with an arc whose final probe misses anywhere is left out of that corner's
 file and listed in `signoff/pending` as `drivers:liberty:CELL/CORNER/present` with its worst
 ratio, table and grid cell. sg13g2_inv_1, the receiver and holder of every proof, may not be left
-out: `make library` fails if its final probe misses. Every refinement starts again from the proof
+out: `make library` fails if its final probe misses. A miss that the final probe cannot see, because
+its own runs share the fault, is entered in `[[library.left_out]]` with the cell, the corner and the
+measured error. The corner files leave such a cell out as well, and `make library` lists it in
+`signoff/pending` under the same key, with that reason. Every refinement starts again from the proof
 grids, so a second `make library` with a warm cache gives the same grids. The refinement uses
 every core (`AVTRUNC_JOBS`), and the corner files are then written `LIBRARY_JOBS` at a time. In
 `make library` at commit f7b9801 the last points were added in pass 7, pass 8 found every grid
-settled, and the worst final-probe
-ratio was 0.50, so no cell is left out (`doc/benchmarks.md`, Driver library grids).
+settled, and the worst final-probe ratio was 0.50. a221oi_1, mux2_2 and xnor2_1 were refined on
+their own at commit d2c197b (`--refine --cell`). Their grids settled by pass 6 with a worst
+final-probe ratio of 0.50, except mux2_2 S, whose final probe misses by up to 3.85 at every
+corner, so mux2_2 is left out of all four files (`doc/benchmarks.md`, Driver library grids).
+
+The final probe compares the tables with runs of the same kind, so it cannot see a fault that
+both share. `benchmarks/step_probe.py` runs the slowest points of each arc again with a time step
+16 times finer. Behind a slow input, the window over 1000 is too coarse a step for a fast output
+edge or a short delay. There it finds mux2_2 S's rising slew 60 % long (84.0 ps in our run
+against 52.5 ps) and a221oi_1 C1's falling delay 5.7 ps short at tt_1p20V_25C, so a221oi_1 is
+left out there too (`doc/benchmarks.md`, Step probe).
 
 CI rebuilds the cells of `[library.sample]` (inv_1 at the four corners and nand3_1 at
 ss_0p675V_125C), less those that the committed final probe leaves out (`make library-sample`), and
@@ -230,10 +242,13 @@ NMOS of the inv_1 copy and writes the file of ss_0p675V_125C again, with inv_1 a
 `arcs` must then fail at inv_1. In the same CI run it failed on the fall delay at ss_0p675V_125C,
 434 ps in the table against 538 ps in ngspice at one grid point.
 
-`tests/test_mapping.py` maps a small design
-(`tests/cases/mapping/parity_vote.v`) with Yosys onto each of our Liberty files and proves the
-netlist equal to the RTL. ABC needs a two-input gate that our cells lack, so the run folder gets a
-pseudo-cell (nand3_1 with two inputs joined) that a techmap turns back into nand3_1.
+`tests/test_mapping.py` maps two small designs with Yosys onto each of our Liberty files and
+proves each netlist equal to its RTL: `tests/cases/mapping/parity_vote.v`, which uses inv_1, buf_8
+and nand3_1, and `tests/cases/mapping/select_aoi.v` (a word select and an and-or-invert), which
+must use at least one of a221oi_1, mux2_2 and xnor2_1. Each new cell must be in the file, unless
+the corner leaves it out and lists it. The kit's own Liberty, cut to the six cells, is mapped the
+same way. ABC needs a two-input AND, NAND, OR or NOR, which our cells lack, so the run folder gets a pseudo-cell
+(nand3_1 with two inputs joined) that a techmap turns back into nand3_1.
 
 ## Test cases
 
@@ -283,4 +298,5 @@ served for Python 3.11 use syntax that needs Python 3.12.
 | `least_blocks.py` | the least PRIMA block count at which each case passes, behind each driver at each corner |
 | `proof_cost.py` | ngspice runs and seconds for each driver, case and corner, on pinned cores with a cold cache |
 | `time_step.py` | the CI sample's figures and cost at several transient step settings against 8000 points a window; `committed` compares every committed Liberty entry with a run at 8000 |
+| `step_probe.py` | the slowest points of each arc of the named cells at the library's time step against a step 16 times finer |
 | `reduce_design.py` | `avtrunc reduce` on a generated design of 500 cells, pi and PRIMA, with a cold and a warm holding cache |

@@ -198,6 +198,24 @@ holds 19 by 14 to 25 by 20 points and nand3_1 at ss_0p675V_125C 22 by 14 to 23 b
 arc. `make library` was not run pinned to two cores; by run count it is about 5,300 runs a corner,
 against the CI sample's 9 runs a second on two cores about 10 min of two cores a corner.
 
+The three cells of side states (a221oi_1, mux2_2, xnor2_1) were refined by
+`avtrunc characterize --refine --cell sg13g2_a221oi_1 --cell sg13g2_mux2_2 --cell sg13g2_xnor2_1`
+on 2026-12-24 at commit d2c197b, with 8 workers on the otherwise idle 8-core machine from a cold
+cache. The corner files of the five kept cells were then written at commit 376489d, first from
+that cache and then once more for the table below, each corner alone on two cores
+(`taskset -c` with `AVTRUNC_JOBS=2`) from a cold cache of its own, three corners side by side and
+the fourth after them.
+
+| item | ngspice runs | cost | plan |
+|---|---|---|---|
+| refinement and final probe of the three cells, four corners | 128,989 (27,670, 31,283, 33,193 and 36,843 from tt_1p20V_25C to ss_0p675V_125C) in 6 passes; the final probe took every centre from the cache | 2 h 15 min on 8 workers | |
+CORNER_ROWS
+
+The corner files are far over their budget of 10 minutes of two cores a corner. Side states
+multiply the runs: a221oi_1 holds 21 arcs, each on its pin's grid, and its runs make up about two
+thirds of a corner. mux2_2 is left out at every corner, so it is not counted; with it a corner
+would cost about 1,500 runs more.
+
 ## Driver library grids
 
 Each arc's grid at each corner starts from the proof grid of its driver at that corner (the slew
@@ -219,6 +237,42 @@ pass 7, one load a pass from pass 5 on; pass 8 found it settled.
 The final probe, every grid cell's centre simulated once more, is committed in
 `config/library_probe.toml`. Its worst ratio over the 5 % or 2 ps allowance is 0.50 (inv_1
 fall_transition at ss_1p08V_125C), so no cell is left out at any corner.
+
+The three cells of side states were refined on 2026-12-24 at commit d2c197b (Driver library
+cost). Each pin has one grid that all its side states share, and a point is added where any state
+or the arc without `when` misses. Every grid settled by pass 6 except mux2_2 S, which grew at
+every pass until the next would have taken an axis past 40 points.
+
+| pin | side states | tt_1p20V_25C | ss_1p08V_125C | tt_0p75V_25C | ss_0p675V_125C |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 A1->Y | 3 | 10x9, 14x13 | 11x9, 14x13 | 12x9, 20x13 | 13x9, 21x13 |
+| sg13g2_a221oi_1 A2->Y | 3 | 10x9, 14x11 | 11x9, 16x11 | 12x9, 17x13 | 13x9, 18x13 |
+| sg13g2_a221oi_1 B1->Y | 3 | 10x9, 14x13 | 11x9, 14x13 | 12x9, 20x13 | 13x9, 21x13 |
+| sg13g2_a221oi_1 B2->Y | 3 | 10x9, 17x11 | 11x9, 17x11 | 12x9, 17x13 | 13x9, 21x13 |
+| sg13g2_a221oi_1 C1->Y | 9 | 10x9, 21x15 | 11x9, 21x15 | 12x9, 22x14 | 13x9, 23x15 |
+| sg13g2_mux2_2 A0->X | 2 | 10x8, 10x12 | 11x8, 12x12 | 12x8, 13x12 | 13x8, 17x13 |
+| sg13g2_mux2_2 A1->X | 2 | 10x8, 10x12 | 11x8, 12x12 | 12x8, 13x12 | 13x8, 17x13 |
+| sg13g2_mux2_2 S->X, not settled | 2 | 10x8, 28x19 | 11x8, 29x28 | 12x8, 32x21 | 13x8, 30x19 |
+| sg13g2_xnor2_1 A->Y | 2 | 10x9, 12x13 | 11x9, 14x13 | 12x9, 16x15 | 13x9, 19x15 |
+| sg13g2_xnor2_1 B->Y | 2 | 10x9, 18x14 | 11x9, 19x17 | 12x9, 20x15 | 13x9, 23x16 |
+
+The worst final-probe ratio over the 5 % or 2 ps allowance of each cell and corner, from
+`config/library_probe.toml` (inv_1, buf_8 and nand3_1 from `make library` at f7b9801, the other
+three from the refinement above):
+
+| cell | tt_1p20V_25C | ss_1p08V_125C | tt_0p75V_25C | ss_0p675V_125C |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 0.48 | 0.50 | 0.49 | 0.47 |
+| sg13g2_buf_8 | 0.45 | 0.48 | 0.48 | 0.48 |
+| sg13g2_nand3_1 | 0.49 | 0.49 | 0.48 | 0.49 |
+| sg13g2_a221oi_1 | 0.49 | 0.50 | 0.48 | 0.50 |
+| sg13g2_mux2_2 | 3.85, left out | 3.33, left out | 3.60, left out | 1.64, left out |
+| sg13g2_xnor2_1 | 0.50 | 0.49 | 0.48 | 0.50 |
+
+Every miss of mux2_2 is the rise_transition of S with A0 = 1 and A1 = 0 at the slowest slews and
+the lightest loads. There the grid does not settle because the table's own runs are wrong: the
+step probe below finds the fault. A final probe that passes shows only that the table
+interpolates its own runs, not that those runs are right.
 
 `benchmarks/grid_misses.py`, run on the same grids on 2026-12-23 at commit aee148e with every run
 from the cache, gives the same picture table by table:
@@ -250,6 +304,54 @@ On the grids of the previous run (commit 370b764, one slew axis to 160 ns at eve
 three passes), 41 grid cells of nand3_1 and one of inv_1 at the two 1.2 V-class corners missed by
 up to 3.89 times, where a slow input met a light load and the rising delay passed through zero.
 The 1.2 V-class slew axes now end at 20 ns and 40 ns, and refinement goes on until it settles.
+
+## Step probe
+
+The largest time step of a characterisation run is its window over `[library] time_points`
+(1000), and the window is at least twice the input ramp. Behind a slow input the step is then tens
+of picoseconds at the 1.2 V-class corners and hundreds at the low-supply ones. A buffered output
+can still switch in a few such steps, and a delay that is short against the input ramp spans
+only one or two. `benchmarks/step_probe.py` runs the slowest points of every arc of
+a221oi_1, mux2_2 and xnor2_1 at the library's step and at a step 16 times finer: the two slowest
+slews at the lightest load and the slowest slew at the second-lightest load. The windows, pilots
+and decks are the characteriser's, so the runs at the library's step are the table entries
+themselves, from the cache.
+
+It ran on 2026-12-24 on the grids of commit 376489d, with the script not yet committed
+(296 to 360 fine runs a corner). Its first pass over tt_1p20V_25C took the proof grid, whose
+slowest slew and lightest load are those of the refined grid, and a second pass took the refined
+grid; the table gives the second. The worst change of each cell and corner over the 5 % or 2 ps
+allowance, the fine run taken as the truth:
+
+| cell | corner | worst | where | at 1000 points | at 16000 points |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | tt_1p20V_25C | 2.26 | C1->Y (A1=0 A2=1 B1=1 B2=0) fall delay at 20 ns, 0.001 pF | 44.37 ps | 50.03 ps |
+| sg13g2_a221oi_1 | ss_1p08V_125C | 0.55 | C1->Y (A1=0 A2=1 B1=1 B2=0) fall delay at 40 ns, 0.001 pF | 241.45 ps | 248.23 ps |
+| sg13g2_a221oi_1 | tt_0p75V_25C | 0.03 | C1->Y (A1=1 A2=0 B1=1 B2=0) fall delay at 80 ns, 0.001 pF | 6078.63 ps | 6070.60 ps |
+| sg13g2_a221oi_1 | ss_0p675V_125C | 0.03 | B1->Y (A1=0 A2=0 B2=1 C1=0) rise delay at 160 ns, 0.001 pF | 4516.83 ps | 4510.52 ps |
+| sg13g2_mux2_2 | tt_1p20V_25C | 12.03 | S->X (A0=1 A1=0) rise slew at 20 ns, 0.001 pF | 84.01 ps | 52.45 ps |
+| sg13g2_mux2_2 | ss_1p08V_125C | 13.49 | S->X (A0=1 A1=0) rise slew at 40 ns, 0.001 pF | 165.96 ps | 99.11 ps |
+| sg13g2_mux2_2 | tt_0p75V_25C | 9.57 | S->X (A0=1 A1=0) rise slew at 77.5 ns, 0.001 pF | 332.23 ps | 224.73 ps |
+| sg13g2_mux2_2 | ss_0p675V_125C | 6.96 | S->X (A0=1 A1=0) rise slew at 160 ns, 0.001 pF | 674.60 ps | 500.43 ps |
+| sg13g2_xnor2_1 | tt_1p20V_25C | 0.52 | A->Y (B=1) rise slew at 20 ns, 0.0038 pF | 249.64 ps | 243.26 ps |
+| sg13g2_xnor2_1 | ss_1p08V_125C | 0.48 | A->Y (B=1) rise slew at 40 ns, 0.001 pF | 439.48 ps | 429.18 ps |
+| sg13g2_xnor2_1 | tt_0p75V_25C | 0.13 | A->Y (B=1) rise slew at 80 ns, 0.0038 pF | 1463.85 ps | 1454.09 ps |
+| sg13g2_xnor2_1 | ss_0p675V_125C | 0.12 | A->Y (B=1) rise slew at 160 ns, 0.001 pF | 2952.48 ps | 2934.34 ps |
+
+A batch `ngspice -b` deck written outside the characteriser gave the same picture for mux2_2 S at tt_1p20V_25C,
+A0 = 1, A1 = 0, 1 fF: the falling output's slew at input slews of 15 to 20 ns is 47.9, 49.6,
+51.2, 52.7 and 54.3 ps with a 2 ps largest step, and 73.0, 76.3, 77.0, 72.0 and 63.4 ps with a
+60 ps step, close to the library's step there.
+
+The probe's misses are left out (`[[library.left_out]]` in `config/avtrunc.toml`) and listed in
+`signoff/pending`: a221oi_1 at tt_1p20V_25C, where the C1 fall delay with one input of each AND
+pair high is 50 ps under a 20 ns input and the table has it 5.7 ps short, and mux2_2 at every corner, where the final probe leaves it out as well. signoff's
+own arcs check passed a221oi_1 at tt_1p20V_25C (its sample points lie elsewhere), so only our
+probe sees that miss. The probe covers three points an arc. A step bounded by the output's own
+edge, not only by the window, would remove the fault; that changes every table at the slow end
+and needs the whole library refined again, so it is not done here. The committed files of inv_1,
+buf_8 and nand3_1 were checked at every entry against 8000 points a window (Time step, the study
+on the Liberty of aee148e) and moved by at most 0.60 of the allowance.
 
 ## Doubled-length fault
 
