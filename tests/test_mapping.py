@@ -17,6 +17,8 @@ TOP = "parity_vote"
 SELECT = CASES / "select_aoi.v"
 SELECT_TOP = "select_aoi"
 DESIGNS = ((DESIGN, TOP), (SELECT, SELECT_TOP))
+# the new cells that each design is written to use
+MEANT_FOR = {TOP: ("sg13g2_xnor2_1",), SELECT_TOP: ("sg13g2_mux2_2", "sg13g2_a221oi_1")}
 CORNERS = ("tt_1p20V_25C", "ss_1p08V_125C", "tt_0p75V_25C", "ss_0p675V_125C")
 CELLS = ("sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nand3_1")
 NEW_CELLS = ("sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1")
@@ -111,8 +113,13 @@ def left_out(corner):
 def test_new_cells_are_used_and_equivalent(mapped, corner, design, top):
     liberty, mapping, folder = mapped(corner, design, top)
     library = read_library(liberty)
-    missing = [cell for cell in NEW_CELLS if cell not in library.cells and cell not in left_out(corner)]
+    out = left_out(corner)
+    missing = [cell for cell in NEW_CELLS if cell not in library.cells and cell not in out]
     assert not missing, f"{liberty.name} has no {', '.join(missing)}"
+    meant = MEANT_FOR[top]
+    if not set(mapping.cells) & set(NEW_CELLS) and set(meant) <= out:
+        # a listed miss: the rows drivers:liberty:CELL/CORNER/present of signoff/pending
+        pytest.xfail(f"{', '.join(meant)} left out at {corner}, so {top} maps onto the other cells")
     assert set(mapping.cells) & set(NEW_CELLS), f"no new cell among {mapping.cells}"
     assert check_netlist(liberty, design, mapping.netlist, top, folder / "check") == mapping.cells
 
