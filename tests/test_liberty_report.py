@@ -78,6 +78,39 @@ def test_ngspice_runs_that_differ_give_the_furthest():
     assert (top.error_pct, top.ratio) == (pytest.approx(5.5), pytest.approx(1.1))
 
 
+def slowest_report(first, second, table):
+    """An arcs check with xnor2_1 A's fall slew in the state B = 0 and in the arc without when,
+    whose ngspice_ps signoff gives as the least and the greatest over the two states."""
+    items = [
+        {"name": "sg13g2_xnor2_1/tt_1p20V_25C/slew/A-Y@!B/fall", "status": "pass", "gate": True,
+         "table_ps": 722.0, "ngspice_ps": [725.4, 725.4]},
+        {"name": "sg13g2_xnor2_1/tt_1p20V_25C/slew/A-Y/fall", "status": "pass", "gate": True,
+         "table_ps": table, "ngspice_ps": [first, second]},
+        {"name": "sg13g2_inv_1/tt_1p20V_25C/slew/A-Y/fall", "status": "pass", "gate": True,
+         "table_ps": 100.0, "ngspice_ps": [first / 7, second / 7]},
+    ]
+    return {"checks": {"arcs": {"items": items}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_arc_without_when_is_judged_against_its_slowest_state(order):
+    first, second = (166.5, 725.4)[::order]
+    rows = {(row.cell, row.corner): row for row in read_arcs(Path("report.json"),
+                                                             slowest_report(first, second, 722.9))}
+    arc = next(arc for arc in rows["sg13g2_xnor2_1", "tt_1p20V_25C"].arcs if arc.name.endswith("A-Y/fall"))
+    assert arc.ngspice_ps == 725.4
+    assert arc.ratio == pytest.approx(2.5 / 36.27, rel=1e-9)
+    # a table under the fastest state, or over the slowest one by more than the allowance, is a miss
+    for table in (166.5, 762.0):
+        rows = {(row.cell, row.corner): row for row in read_arcs(Path("report.json"),
+                                                                 slowest_report(first, second, table))}
+        arc = next(arc for arc in rows["sg13g2_xnor2_1", "tt_1p20V_25C"].arcs if arc.name.endswith("A-Y/fall"))
+        assert arc.ratio > 1
+    # a pin with one state keeps the run furthest from the table: 100 ps against 23.8 and 103.6 ps
+    inv = rows["sg13g2_inv_1", "tt_1p20V_25C"].arcs[0]
+    assert inv.ngspice_ps == pytest.approx(166.5 / 7, rel=1e-12)
+
+
 # allowance
 
 @pytest.mark.parametrize("ngspice_ps, expected", [(39.9, 2.0), (40.1, 2.005)])

@@ -89,15 +89,35 @@ def read_report(path):
     return report
 
 
-def ngspice_value(item):
-    # The runs in ngspice_ps normally agree. When they do not, we take the one furthest from
-    # the table, so that a miss is never hidden behind the closer run.
+def ngspice_value(item, slowest=False):
+    """The ngspice figure that the table entry of an arcs item is judged against.
+
+    For the arc without `when` of a pin with side states, signoff gives the least and the greatest
+    over the states, and the table must give the slowest state: the greatest. Otherwise the runs in
+    ngspice_ps normally agree, and where they do not we take the one furthest from the table, so
+    that a miss is never hidden behind the closer run.
+    """
+    if slowest:
+        return max(item["ngspice_ps"])
     return max(item["ngspice_ps"], key=lambda value: abs(item["table_ps"] - value))
+
+
+def slowest_arcs(names):
+    """The names of the items that belong to the arc without `when` of a pin with side states:
+    CELL/CORNER/KIND/ARC/... whose ARC has no @ while an item CELL/CORNER/KIND/ARC@STATE/... exists."""
+    with_when = set()
+    for name in names:
+        parts = name.split("/")
+        if len(parts) >= 4 and "@" in parts[3]:
+            with_when.add((*parts[:3], parts[3].split("@", 1)[0]))
+    return {name for name in names
+            if len(name.split("/")) >= 4 and "@" not in name.split("/")[3] and tuple(name.split("/")[:4]) in with_when}
 
 
 def read_arcs(path, report):
     """A Row for each cell and corner named in the arcs check, in the order signoff lists them."""
     rows = {}
+    slowest = slowest_arcs([item.get("name", "") for item in report["checks"]["arcs"]["items"]])
     for item in report["checks"]["arcs"]["items"]:
         name = item["name"]
         parts = name.split("/")
@@ -113,7 +133,7 @@ def read_arcs(path, report):
             raise InputError(path, line_of(path, f'"{name}"'), f"arcs item {name} has no numeric table_ps")
         if not isinstance(spice, list) or not spice or not all(is_number(value) for value in spice):
             raise InputError(path, line_of(path, f'"{name}"'), f"arcs item {name} has no ngspice_ps list of numbers")
-        row.arcs.append(Arc(name, item["table_ps"], ngspice_value(item)))
+        row.arcs.append(Arc(name, item["table_ps"], ngspice_value(item, name in slowest)))
     if not rows:
         raise InputError(path, None, "the arcs check names no cells")
     return list(rows.values())
