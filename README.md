@@ -224,18 +224,24 @@ both share. `benchmarks/step_probe.py` runs the slowest points of each arc again
 16 times finer. Behind a slow input, the window over 1000 is too coarse a step for a fast output
 edge or a short delay. There it finds mux2_2 S's rising slew 60 % long (84.0 ps in our run
 against 52.5 ps) and a221oi_1 C1's falling delay 5.7 ps short at tt_1p20V_25C, so a221oi_1 is
-left out there too (`doc/benchmarks.md`, Step probe).
+left out there too (`doc/benchmarks.md`, Step probe). At tt_0p75V_25C and ss_0p675V_125C,
+signoff's own runs of a221oi_1 A2 in one side state spread over 8 % to 9 %, and our table lies
+at their fast end, 1.60 to 1.67 of the allowance short of the slowest. signoff passes that, but
+the cell is left out there as well, since a table that is optimistic by more than the allowance
+is a miss. a221oi_1 stands only at ss_1p08V_125C, and every left-out cell and corner is listed
+in `signoff/pending` with its figure.
 
 CI rebuilds the cells of `[library.sample]` (inv_1 at the four corners and nand3_1 at
 ss_0p675V_125C), less those that the committed final probe leaves out (`make library-sample`), and
 `signoff run signoff/drivers.toml` compares them with the committed files (`[[rebuilt]]`, 1 % or
 0.5 ps). The check compares whole files, so the committed files are cut to the same cells first.
 The same run re-simulates every table of the committed files and compares the two kit corners with
-the kit's tables. `avtrunc liberty-report` writes `reports/liberty.md` from its report. In the
-clean-clone CI run at commit aee148e every table met 5 % or 2 ps at signoff's grid point and at its
-point between grid points, by at most 0.48 of the allowance, and the median error against the
-kit's tables was 5.16 % at tt_1p20V_25C and 4.39 % at ss_1p08V_125C (bound 25 % for a plain
-netlist).
+the kit's tables. `avtrunc liberty-report` writes `reports/liberty.md` from its report. In
+`signoff run signoff/drivers.toml` on the files of commit dcf0ee5, all 669 arcs items passed, and
+read as `reports/liberty.md` reads them, the worst was 0.99 of the allowance (a221oi_1 A2 at
+ss_1p08V_125C, 16.5 ps or 4.94 % from the furthest of signoff's runs) and every other cell's at most 0.93.
+The median error against the kit's tables was 3.25 % at tt_1p20V_25C and 3.83 % at ss_1p08V_125C
+(bound 25 % for a plain netlist).
 
 The planted fault `doubled_length` (`tests/faults/doubled_length.sh`) doubles the length of the
 NMOS of the inv_1 copy and writes the file of ss_0p675V_125C again, with inv_1 alone, from it. signoff's

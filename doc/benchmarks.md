@@ -201,15 +201,22 @@ against the CI sample's 9 runs a second on two cores about 10 min of two cores a
 The three cells of side states (a221oi_1, mux2_2, xnor2_1) were refined by
 `avtrunc characterize --refine --cell sg13g2_a221oi_1 --cell sg13g2_mux2_2 --cell sg13g2_xnor2_1`
 on 2026-12-24 at commit d2c197b, with 8 workers on the otherwise idle 8-core machine from a cold
-cache. The corner files of the five kept cells were then written at commit 376489d, first from
-that cache and then once more for the table below, each corner alone on two cores
-(`taskset -c` with `AVTRUNC_JOBS=2`) from a cold cache of its own, three corners side by side and
-the fourth after them.
+cache. The corner files of the five cells that the final probe kept were then written at commit
+376489d, first from that cache and then once more for the table below, each corner alone on two
+cores (`taskset -c` with `AVTRUNC_JOBS=2`) from a cold cache of its own. The first three ran side
+by side on cores 0 to 5 while the step probe ran on cores 6 and 7, and ss_0p675V_125C ran on
+cores 6 and 7 after it, with short signoff and pytest runs on cores 0 to 5. Each file came out
+equal to the one from the warm cache but for its first line. The committed files leave
+a221oi_1 out at three corners since (Step probe), which takes 5,157 to 6,521 runs off those
+corners.
 
 | item | ngspice runs | cost | plan |
 |---|---|---|---|
 | refinement and final probe of the three cells, four corners | 128,989 (27,670, 31,283, 33,193 and 36,843 from tt_1p20V_25C to ss_0p675V_125C) in 6 passes; the final probe took every centre from the cache | 2 h 15 min on 8 workers | |
-CORNER_ROWS
+| corner file of tt_1p20V_25C, inv_1, buf_8, nand3_1, a221oi_1 and xnor2_1, cold cache | 7,304 | 28.0 min of 2 cores (1679 s), 3301 s of CPU | 10 min of 2 cores |
+| corner file of ss_1p08V_125C, the same five cells | 7,727 | 30.2 min of 2 cores (1813 s), 3562 s of CPU | 10 min of 2 cores |
+| corner file of tt_0p75V_25C, the same five cells | 8,402 | 34.8 min of 2 cores (2090 s), 4113 s of CPU | 10 min of 2 cores |
+| corner file of ss_0p675V_125C, the same five cells, run alone | 9,574 | 41.2 min of 2 cores (2474 s), 4887 s of CPU | 10 min of 2 cores |
 
 The corner files are far over their budget of 10 minutes of two cores a corner. Side states
 multiply the runs: a221oi_1 holds 21 arcs, each on its pin's grid, and its runs make up 68 % to
@@ -347,7 +354,10 @@ The probe's misses are left out (`[[library.left_out]]` in `config/avtrunc.toml`
 `signoff/pending`: a221oi_1 at tt_1p20V_25C, where the C1 fall delay with one input of each AND
 pair high is 50 ps under a 20 ns input and the table has it 5.7 ps short, and mux2_2 at every corner, where the final probe leaves it out as well. signoff's
 own arcs check passed a221oi_1 at tt_1p20V_25C (its sample points lie elsewhere), so only our
-probe sees that miss. The probe covers three points an arc. A step bounded by the output's own
+probe sees that miss. a221oi_1 is also left out at tt_0p75V_25C and ss_0p675V_125C for another
+cause: signoff's runs of A2 in one side state spread over 8 % to 9 %, and our table lies at the
+fast end, 1.67 and 1.60 of the allowance short of the slowest (`config/avtrunc.toml`,
+`[[library.left_out]]`). The probe covers three points an arc. A step bounded by the output's own
 edge, not only by the window, would remove the fault; that changes every table at the slow end
 and needs the whole library refined again, so it is not done here. The committed files of inv_1,
 buf_8 and nand3_1 were checked at every entry against 8000 points a window (Time step, the study
