@@ -148,31 +148,34 @@ def _interval(value):
 def _left_out(entries, cells, corners, receiver, path):
     """{(cell, corner): reason} of [[library.left_out]]: cells left out at a corner for a miss that
     the final probe does not see, each with its measured error in the reason."""
-    where = line_of(path, "[[library.left_out]]")
+    headers = [number for number, line in enumerate(Path(path).read_text().splitlines(), 1)
+               if line.strip() == "[[library.left_out]]"]
+    where = headers[0] if headers else line_of(path, "left_out")
     if not isinstance(entries, list):
         raise InputError(path, where, "[[library.left_out]] must be an array of tables")
     names = {corner.name for corner in corners}
     found = {}
-    for entry in entries:
+    for index, entry in enumerate(entries):
+        # the entry's own header line, where the file gives one header for each entry
+        at = headers[index] if len(headers) == len(entries) else where
         if not isinstance(entry, dict):
-            raise InputError(path, where, "[[library.left_out]] must be an array of tables")
+            raise InputError(path, at, "[[library.left_out]] must be an array of tables")
         unknown = sorted(set(entry) - {"cell", "corner", "reason"})
         if unknown:
-            raise InputError(path, where, f"[[library.left_out]] has the unknown key {', '.join(unknown)}")
+            raise InputError(path, at, f"[[library.left_out]] has the unknown key {', '.join(unknown)}")
         cell, corner, reason = entry.get("cell"), entry.get("corner"), entry.get("reason")
-        at = line_of(path, f'cell = "{cell}"') if isinstance(cell, str) else where
         if cell not in cells:
-            raise InputError(path, at or where, f"[[library.left_out]] cell {cell!r} is not among [library] cells")
+            raise InputError(path, at, f"[[library.left_out]] cell {cell!r} is not among [library] cells")
         if cell == receiver.cell:
-            raise InputError(path, at or where, f"[[library.left_out]] may not leave out {cell}, the receiver and "
+            raise InputError(path, at, f"[[library.left_out]] may not leave out {cell}, the receiver and "
                                                 f"holder of every proof")
         if corner not in names:
-            raise InputError(path, at or where, f"[[library.left_out]] corner {corner!r} of {cell} is not a corner")
+            raise InputError(path, at, f"[[library.left_out]] corner {corner!r} of {cell} is not a corner")
         if not isinstance(reason, str) or not reason.strip():
-            raise InputError(path, at or where, f"[[library.left_out]] {cell} at {corner} needs a reason with its "
+            raise InputError(path, at, f"[[library.left_out]] {cell} at {corner} needs a reason with its "
                                                 f"measured error")
         if (cell, corner) in found:
-            raise InputError(path, at or where, f"[[library.left_out]] lists {cell} at {corner} twice")
+            raise InputError(path, at, f"[[library.left_out]] lists {cell} at {corner} twice")
         found[cell, corner] = reason.strip()
     return found
 

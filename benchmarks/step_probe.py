@@ -25,6 +25,7 @@ from avtrunc import config, kit  # noqa: E402
 from avtrunc.characterize.cells import load_cell  # noqa: E402
 from avtrunc.characterize.command import thresholds  # noqa: E402
 from avtrunc.characterize.grid import library_grid, read_grids  # noqa: E402
+from avtrunc.characterize.probe import ratio as probe_ratio  # noqa: E402
 from avtrunc.characterize.runs import Runs, arc_leakage  # noqa: E402
 
 FINER = 16
@@ -37,7 +38,7 @@ def ratio(value, reference):
     for number in (value, reference):
         if not isinstance(number, (int, float)) or number != number:
             raise ValueError(f"step probe: {number!r} is not a measured time")
-    return abs(value - reference) / max(ALLOWANCE_PCT / 100 * abs(reference), ALLOWANCE_PS * 1e-12)
+    return probe_ratio(reference, value, ALLOWANCE_PCT, ALLOWANCE_PS * 1e-12)
 
 
 def changes(coarse, fine):

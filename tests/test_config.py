@@ -213,3 +213,14 @@ def test_a_garbled_left_out_entry_fails(tmp_path, block, needle):
     with pytest.raises(InputError) as caught:
         config.load(path)
     assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
+
+
+def test_a_bad_left_out_entry_names_its_own_header_line(tmp_path):
+    good = 'cell = "sg13g2_buf_8"\ncorner = "tt_0p75V_25C"\nreason = "x"'
+    path = with_left_out(tmp_path, good + '\n\n[[library.left_out]]\ncell = "sg13g2_buf_8"\ncorner = "nokit_corner"\nreason = "y"')
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    number = int(str(caught.value).split(":")[1])
+    lines = path.read_text().splitlines()
+    assert lines[number - 1] == "[[library.left_out]]" and lines[number] == 'cell = "sg13g2_buf_8"'
+    assert lines[number + 1] == 'corner = "nokit_corner"'

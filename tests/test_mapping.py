@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from avtrunc import config, kit
-from avtrunc.characterize import probe
+from avtrunc.characterize import command, probe
 from avtrunc.errors import InputError, SimulationError
 from avtrunc.liberty import read_library
 from avtrunc.liberty.mapping import MappingError, check_netlist, map_design, truth_table
@@ -103,8 +103,8 @@ def left_out(corner):
     """The cells that the committed final probe or [[library.left_out]] leaves out at a corner."""
     cfg = config.load()
     results = probe.read_results(ROOT / cfg.library["probe"])
-    listed = {cell for cell, at in cfg.library["left_out"] if at == corner}
-    return set(probe.left_out(results, cfg.library["cells"], corner)) | listed
+    _, out, listed = command.kept_cells(cfg, cfg.library["cells"], cfg.corner(corner), results)
+    return set(out) | set(listed)
 
 
 # Look for the new cells in the file first, because without them the mapping still passes on the old three.

@@ -268,9 +268,18 @@ def kept_cells(cfg, names, corner, results):
     return [name for name in names if name not in out and name not in listed], out, listed
 
 
-def listed_row(cell, corner, reason):
-    """The pending row of a cell that [[library.left_out]] leaves out at a corner."""
-    return f"{probe.pending_key(cell, corner)}  {reason}"
+def left_rows(cfg, names, corner, results):
+    """[(cell, pending row, worst Result or None)] of the named cells left out at a corner: by the
+    final probe, with any [[library.left_out]] reason added to its row, else by that list alone."""
+    out = probe.left_out(results, names, corner)
+    found = []
+    for cell in names:
+        reason = cfg.library["left_out"].get((cell, corner))
+        if cell in out:
+            found.append((cell, probe.pending_row(out[cell]) + (f"; also {reason}" if reason else ""), out[cell]))
+        elif reason is not None:
+            found.append((cell, f"{probe.pending_key(cell, corner)}  {reason}", None))
+    return found
 
 
 def sample_cells(cfg, corner, results):
@@ -316,17 +325,13 @@ def main(argv=None):
             print(f"{' '.join(part for part in key if part)}: {len(slews)}x{len(loads)} grid{state}")
         rows, missed = [], []
         for corner_of in cfg.corners:
-            out = probe.left_out(results, names, corner_of.name)
-            for cell in names:
-                reason = cfg.library["left_out"].get((cell, corner_of.name))
-                if cell in out:
-                    worst = out[cell]
-                    rows.append(probe.pending_row(worst) + (f"; also {reason}" if reason else ""))
-                    missed.append(cell)
-                    print(f"left out: {cell} at {corner_of.name}, {worst.ratio:.2f} of the allowance, {worst.where()}")
-                elif reason is not None:
-                    rows.append(listed_row(cell, corner_of.name, reason))
+            for cell, row, worst in left_rows(cfg, names, corner_of.name, results):
+                rows.append(row)
+                if worst is None:
                     print(f"left out: {cell} at {corner_of.name} by [[library.left_out]]")
+                    continue
+                missed.append(cell)
+                print(f"left out: {cell} at {corner_of.name}, {worst.ratio:.2f} of the allowance, {worst.where()}")
         for result in results:
             print(f"final probe {result.cell} {result.pin}{' when ' + result.when if result.when else ''} "
                   f"{result.corner} {result.table}: {result.ratio:.3f}")

@@ -105,13 +105,10 @@ def ngspice_value(item, slowest=False):
 def slowest_arcs(names):
     """The names of the items that belong to the arc without `when` of a pin with side states:
     CELL/CORNER/KIND/ARC/... whose ARC has no @ while an item CELL/CORNER/KIND/ARC@STATE/... exists."""
-    with_when = set()
-    for name in names:
-        parts = name.split("/")
-        if len(parts) >= 4 and "@" in parts[3]:
-            with_when.add((*parts[:3], parts[3].split("@", 1)[0]))
-    return {name for name in names
-            if len(name.split("/")) >= 4 and "@" not in name.split("/")[3] and tuple(name.split("/")[:4]) in with_when}
+    split = {name: name.split("/") for name in names}
+    with_when = {(*parts[:3], parts[3].split("@", 1)[0]) for parts in split.values()
+                 if len(parts) >= 4 and "@" in parts[3]}
+    return {name for name, parts in split.items() if len(parts) >= 4 and tuple(parts[:4]) in with_when}
 
 
 def read_arcs(path, report):
