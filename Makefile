@@ -37,11 +37,13 @@ test: install
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PY) -m avtrunc report --out build/proof.md
+	$(PY) -m avtrunc paths-report --out build/paths.md
 	@! tail -n 1 build/signoff_drivers.txt | grep -q "SIGNOFF FAIL"
 	@! tail -n 1 build/signoff_nets.txt | grep -q "SIGNOFF FAIL"
 
 report: install
 	$(PY) -m avtrunc report --out reports/proof.md
+	$(PY) -m avtrunc paths-report --out reports/paths.md
 
 # Every proof driver at every corner on the nine points of [proof] intervals, PROOF_JOBS runs
 # side by side with one ngspice thread each, then reports/proof.md from their records.

@@ -39,10 +39,17 @@ class Arc:
 
 @dataclass(frozen=True)
 class Branch:
+    """A wire of a case. A sink branch ends in its receiver's pin. The receiver is the [receiver] cell
+    on its [driver.X] input unless the branch names a cell, pin or side levels of its own, and
+    receiver is empty where it names none."""
+
     name: str
     parent: str
     length_um: float
     sink: bool
+    pin: str = "A"
+    receiver: str = ""
+    side: tuple = ()             # (pin, level) pairs of the receiver's other inputs
 
 
 @dataclass(frozen=True)
@@ -131,6 +138,24 @@ class Config:
         raise InputError(self.path, None, f"no case named {name!r} (the cases are "
                                           f"{', '.join(case.name for case in self.cases)})")
 
+    def receiver_arc(self, case_name, sink):
+        """Arc of the receiver at a sink pin of a case (ld3:C), the [receiver] cell's own where no
+        branch names one."""
+        default = self.drivers[self.receiver.cell]
+        found = re.fullmatch(r"ld([1-9][0-9]*):(.+)", sink)
+        sinks = [branch for branch in self.case(case_name).branches if branch.sink]
+        if not found or int(found.group(1)) > len(sinks):
+            return default
+        branch = sinks[int(found.group(1)) - 1]
+        if not branch.receiver:
+            return default
+        if found.group(2) != branch.pin:
+            raise InputError(self.path, _branch_line(self.path, case_name, branch.name),
+                             f"case {case_name}: sink {sink} is not the pin of branch {branch.name}, whose "
+                             f"{branch.receiver} takes its net at {branch.pin}")
+        arc = self.drivers[branch.receiver]
+        return Arc(branch.receiver, branch.pin, arc.output, arc.sense, dict(branch.side))
+
 
 def _need(table, key, path, where, kind=None):
     if key not in table:
@@ -139,6 +164,54 @@ def _need(table, key, path, where, kind=None):
     if kind is not None and not isinstance(value, kind):
         raise InputError(path, line_of(path, key), f"{where}.{key} has the wrong type ({type(value).__name__})")
     return value
+
+
+def _branch_line(path, case_name, name):
+    """Line of a branch inside its case, since branch names repeat from case to case."""
+    start = line_of(path, f'name = "{case_name}"')
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        return start
+    for number, text in enumerate(lines[start or 0:], (start or 0) + 1):
+        if f'name = "{name}"' in text:
+            return number
+    return start
+
+
+def _sink_receiver(branch, where, drivers, default, path, at):
+    """(pin, receiver, side pairs) of a branch, the receiver empty where the branch names none."""
+    named = [key for key in ("receiver", "pin", "side") if key in branch]
+    if not named:
+        return default.input, "", ()
+    name = branch["name"]
+    if not branch.get("sink", False):
+        raise InputError(path, at, f"{where}: branch {name} is no sink and may not name a "
+                                   f"{', '.join(named)}")
+    cell = branch.get("receiver", default.cell)
+    if not isinstance(cell, str) or cell not in drivers:
+        raise InputError(path, at, f"{where}: receiver {cell} of branch {name} has no [driver.{cell}] arc")
+    arc = drivers[cell]
+    pin = branch.get("pin", arc.input)
+    if not isinstance(pin, str) or not pin:
+        raise InputError(path, at, f"{where}: pin of branch {name} must be a pin name")
+    side = branch.get("side")
+    if side is None:
+        if pin == arc.input:
+            # the cell's own [driver.X] arc, left to the arcs check like every driver's
+            return pin, cell, tuple(arc.side.items())
+        side = arc.side
+    if not isinstance(side, dict):
+        raise InputError(path, at, f"{where}: side of branch {name} must be a table of pin = level")
+    for other, level in side.items():
+        if type(level) is not int or level not in (0, 1):
+            raise InputError(path, at, f"{where}: branch {name} sets side input {other} to {level!r}, "
+                                       f"where a level is 0 or 1")
+    if pin in side:
+        # a side taken from [driver.X] for another pin of the cell (nand3_1 C) may hold this one
+        raise InputError(path, at, f"{where}: side of branch {name} holds {pin}, the receiver's own pin; "
+                                   f"give the levels of the other inputs")
+    return pin, cell, tuple(side.items())
 
 
 def _interval(value):
@@ -306,6 +379,16 @@ def load(path=None):
             raise InputError(path, line_of(path, f"{key} ="), f"[proof] {key} must be {shape}, each a whole number "
                                                               f"or \"middle\"")
 
+    table = _need(data, "receiver", path, "[receiver]", dict)
+    receiver = Receiver(_need(table, "cell", path, "[receiver]", str),
+                        float(_need(table, "pin_slew_ns", path, "[receiver]", number)) * 1e-9,
+                        float(_need(table, "pin_window_ns", path, "[receiver]", number)) * 1e-9,
+                        _need(table, "pin_time_points", path, "[receiver]", int))
+    if receiver.cell not in drivers:
+        raise InputError(path, line_of(path, "[receiver]"), f"receiver {receiver.cell} has no [driver.{receiver.cell}] arc")
+    if min(receiver.pin_slew, receiver.pin_window) <= 0 or receiver.pin_time_points < 10:
+        raise InputError(path, line_of(path, "[receiver]"), "[receiver] needs a positive slew and window and 10 or more time points")
+
     cases = []
     for entry in _need(data, "case", path, "[[case]]", list):
         name = _need(entry, "name", path, "[[case]]", str)
@@ -322,15 +405,20 @@ def load(path=None):
         known = {"driver"}
         for branch in _need(entry, "branches", path, where, list):
             bname = _need(branch, "name", path, where, str)
+            at = _branch_line(path, name, bname)
+            unknown = sorted(set(branch) - {"name", "from", "length_um", "sink", "receiver", "pin", "side"})
+            if unknown:
+                raise InputError(path, at, f"{where}: branch {bname} has the unknown key {', '.join(unknown)}")
             parent = _need(branch, "from", path, where, str)
             if parent not in known:
-                raise InputError(path, line_of(path, f'name = "{bname}"'),
+                raise InputError(path, at,
                                  f"{where}: branch {bname} starts from {parent!r}, which is not an earlier branch")
             length = float(_need(branch, "length_um", path, where, number))
             if length <= 0:
-                raise InputError(path, line_of(path, f'name = "{bname}"'), f"{where}: branch {bname} has no length")
+                raise InputError(path, at, f"{where}: branch {bname} has no length")
             known.add(bname)
-            branches.append(Branch(bname, parent, length, bool(branch.get("sink", False))))
+            pin, cell, side = _sink_receiver(branch, where, drivers, drivers[receiver.cell], path, at)
+            branches.append(Branch(bname, parent, length, bool(branch.get("sink", False)), pin, cell, side))
         spacing, holder, held = 0.0, "", ()
         if "spacing_um" in entry:
             spacing = float(_need(entry, "spacing_um", path, where, number))
@@ -342,22 +430,14 @@ def load(path=None):
                 raise InputError(path, line, f"{where}: a coupled case has one straight branch that ends in a sink")
             if holder not in drivers:
                 raise InputError(path, line, f"{where}: holder {holder} has no [driver.{holder}] arc")
+            if branches[0].receiver:
+                raise InputError(path, line, f"{where}: a coupled case takes the [receiver] cell at its sink")
             if not held or any(state not in ("held_low", "held_high") for state in held) or len(set(held)) != len(held):
                 raise InputError(path, line, f"{where}: held takes held_low and held_high, each once")
         cases.append(CaseSpec(name, _need(entry, "layer", path, where, str),
                               float(_need(entry, "width_um", path, where, number)),
                               float(_need(entry, "section_um", path, where, number)),
                               tuple(branches), spacing, holder, held))
-
-    table = _need(data, "receiver", path, "[receiver]", dict)
-    receiver = Receiver(_need(table, "cell", path, "[receiver]", str),
-                        float(_need(table, "pin_slew_ns", path, "[receiver]", number)) * 1e-9,
-                        float(_need(table, "pin_window_ns", path, "[receiver]", number)) * 1e-9,
-                        _need(table, "pin_time_points", path, "[receiver]", int))
-    if receiver.cell not in drivers:
-        raise InputError(path, line_of(path, "[receiver]"), f"receiver {receiver.cell} has no [driver.{receiver.cell}] arc")
-    if min(receiver.pin_slew, receiver.pin_window) <= 0 or receiver.pin_time_points < 10:
-        raise InputError(path, line_of(path, "[receiver]"), "[receiver] needs a positive slew and window and 10 or more time points")
 
     names = {case.name for case in cases}
     stress = []

@@ -192,3 +192,17 @@ def test_level_not_0_or_1(tmp_path, library, level):
 def test_cell_missing_from_the_liberty(tmp_path):
     cfg = extended(tmp_path, "nokit_inv_1", "{}", "negative_unate")
     assert "has no cell nokit_inv_1" in fails(cfg, "nokit_inv_1", liberty.read_library(FAULTS))
+
+
+def test_a_receiver_arc_of_a_case_is_held_against_the_kit_too():
+    from dataclasses import replace
+    from avtrunc import config as configuration
+    from avtrunc.proof.arcs import check_arc
+
+    cfg = configuration.load()
+    good = cfg.receiver_arc("short_metal2_4sinks", "ld3:C")
+    assert (good.cell, good.input, good.side) == ("sg13g2_nand3_1", "C", {"A": 1, "B": 1})
+    assert check_arc(cfg, good.cell, arc=good) == "negative_unate"
+    blocked = replace(good, side={"A": 1, "B": 0})
+    with pytest.raises(InputError, match=r"receiver sg13g2_nand3_1 on pin C: "):
+        check_arc(cfg, blocked.cell, arc=blocked)

@@ -96,7 +96,7 @@ def test_the_full_net_runs_once_a_point_for_two_models(pool, tmp_path):
     kinds = model_kinds(cfg, ["pi", "prima"])
     checked = []
     for kind in kinds:
-        outcomes, checks = bench.model(kind, [net], points_of, 3e-15, window, references)
+        outcomes, checks = bench.model(kind, [net], points_of, {net.name: {pin: 3e-15 for pin in net.sinks + net.quiet_sinks}}, window, references)
         assert outcomes and all(check.passes for check in checks)
         assert max(max(outcome.delay_ratio, outcome.slew_ratio) for outcome in outcomes) < 1e-6
         checked.append(checks)

@@ -65,7 +65,8 @@ def branch_totals(spec):
     return ohm, farad
 
 
-@pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks"])
+@pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks",
+                                  "short_metal2_4sinks"])
 def test_totals_equal_wire_rc(written, name):
     spec, spef, spice = written[name]
     ohm, farad = branch_totals(spec)
@@ -85,7 +86,8 @@ def test_case_totals_by_hand(written):
     assert branch_totals(written["tree_metal2_4sinks"][0]) == pytest.approx((906.4, 150.85792e-15), rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks"])
+@pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks",
+                                  "short_metal2_4sinks"])
 def test_spef_and_spice_hold_the_same_elements(written, name):
     _, spef, spice = written[name]
     pins, spef_r, spef_c, _ = read_spef(spef)
@@ -140,6 +142,19 @@ def test_tree_has_four_sinks_at_their_depths(written):
     # 0.088 / 0.2 ohm per um over 360, 800, 1100 and 1700 um
     for pin, length in [("ld1:A", 360), ("ld2:A", 800), ("ld3:A", 1100), ("ld4:A", 1700)]:
         assert path_resistance(resistors, "drv:Z")[pin] == pytest.approx(0.44 * length)
+
+
+def test_short_line_has_its_receiver_pins_every_5_um(written):
+    _, spef, _ = written["short_metal2_4sinks"]
+    pins, resistors, capacitors, total = read_spef(spef)
+    assert [pin for pin, _ in pins] == ["drv:Z", "ld1:A", "ld2:A", "ld3:C", "ld4:A"]
+    for pin, length in [("ld1:A", 5), ("ld2:A", 10), ("ld3:C", 15), ("ld4:A", 20)]:
+        assert path_resistance(resistors, "drv:Z")[pin] == pytest.approx(0.44 * length)
+
+    # the whole 20 um in one call, against the generator's 5 um sections
+    _, farad = kit.wire_rc("Metal2", 0.2, 20.0)
+    assert sum(c for _, c in capacitors) == pytest.approx(farad, rel=1e-9, abs=0)
+    assert total == pytest.approx(farad, rel=1e-9, abs=0)
 
 
 def test_file_headers(written):
@@ -197,7 +212,8 @@ def test_case_without_sink(tmp_path):
         write_case(spec, tmp_path)
 
 
-@pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks"])
+@pytest.mark.parametrize("name", ["ladder_metal1_5mm", "ladder_metal2_2mm", "tree_metal2_4sinks",
+                                  "short_metal2_4sinks"])
 def test_committed_cases_are_current(written, name):
     _, spef, spice = written[name]
     assert (CASES / spef.name).read_text() == spef.read_text()

@@ -143,7 +143,8 @@ def test_refused_model_is_not_simulated_and_fails_by_value(monkeypatch):
     monkeypatch.setattr(Bench, "vdd", property(lambda self: 1.2))
     monkeypatch.setattr(checks, "measure_leaks", lambda kind, models, vdd, run: [0.0] * len(models))
     monkeypatch.setattr(Bench, "simulate", lambda self, tasks: seen.append(tasks) or [])
-    outcomes, found = bench.model(Unstable(cfg), [net], points, 3e-15, {key: 1e-9 for key in reference}, reference)
+    outcomes, found = bench.model(Unstable(cfg), [net], points, {net.name: {pin: 3e-15 for pin in net.sinks + net.quiet_sinks}},
+                                  {key: 1e-9 for key in reference}, reference)
     assert seen == []
     assert [check.unstable for check in found] == [1]
     assert len(outcomes) == 4

@@ -224,3 +224,61 @@ def test_a_bad_left_out_entry_names_its_own_header_line(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[number - 1] == "[[library.left_out]]" and lines[number] == 'cell = "sg13g2_buf_8"'
     assert lines[number + 1] == 'corner = "nokit_corner"'
+
+
+# receivers of their own at the sinks of short_metal2_4sinks
+
+def test_each_short_sink_has_its_own_receiver():
+    cfg = config.load()
+    arcs = [cfg.receiver_arc("short_metal2_4sinks", sink) for sink in ("ld1:A", "ld2:A", "ld3:C", "ld4:A")]
+    assert [(arc.cell, arc.input, arc.side, arc.output, arc.sense) for arc in arcs] == [
+        ("sg13g2_inv_1", "A", {}, "Y", "negative_unate"),
+        ("sg13g2_nand3_1", "A", {"B": 1, "C": 1}, "Y", "negative_unate"),
+        ("sg13g2_nand3_1", "C", {"A": 1, "B": 1}, "Y", "negative_unate"),
+        ("sg13g2_buf_8", "A", {}, "X", "positive_unate"),
+    ]
+
+
+@pytest.mark.parametrize("case, sink", [
+    ("tree_metal2_4sinks", "ld3:A"), ("tree_metal2_4sinks", "ld3:B"), ("magic_metal3_wire", "ld1:A"),
+    ("short_metal2_4sinks", "ld5:A"), ("short_metal2_4sinks", "drv:Z"),
+])
+def test_other_sinks_take_the_receiver_cell(case, sink):
+    cfg = config.load()
+    assert cfg.receiver_arc(case, sink) == cfg.drivers["sg13g2_inv_1"]
+
+
+def test_a_sink_off_its_receiver_pin_fails():
+    cfg = config.load()
+    with pytest.raises(InputError, match="sink ld3:A is not the pin of branch nand_c") as caught:
+        cfg.receiver_arc("short_metal2_4sinks", "ld3:A")
+    number = int(str(caught.value).split(":")[1])
+    assert 'name = "nand_c"' in open(config.DEFAULT).read().splitlines()[number - 1]
+
+
+@pytest.mark.parametrize("old, new, needle, at", [
+    ('receiver = "sg13g2_buf_8"}', 'receiver = "sg13g2_nor2_1"}',
+     "receiver sg13g2_nor2_1 of branch buf_a has no [driver.sg13g2_nor2_1] arc", 'name = "buf_a"'),
+    ('sink = true, receiver = "sg13g2_nand3_1"}', 'sink = false, receiver = "sg13g2_nand3_1"}',
+     "branch nand_a is no sink and may not name a receiver", 'name = "nand_a"'),
+    ('from = "trunk_a", length_um = 300.0, sink = false}', 'from = "trunk_a", length_um = 300.0, sink = false, pin = "B"}',
+     "branch trunk_b is no sink and may not name a pin", 'name = "trunk_b"'),
+    ("side = {A = 1, B = 1}", "side = {A = 1, B = 2}", "branch nand_c sets side input B to 2", 'name = "nand_c"'),
+    ("side = {A = 1, B = 1}", "side = {A = 1, C = 1}", "side of branch nand_c holds C", 'name = "nand_c"'),
+    (', side = {A = 1, B = 1}', "", "side of branch nand_c holds C", 'name = "nand_c"'),
+    ('receiver = "sg13g2_buf_8"}', 'receiver = "sg13g2_buf_8", load_pf = 0.1}',
+     "branch buf_a has the unknown key load_pf", 'name = "buf_a"'),
+    ('held = ["held_low", "held_high"]\nbranches = [{name = "line", from = "driver", length_um = 1000.0, sink = true}]\n\n# The',
+     'held = ["held_low", "held_high"]\nbranches = [{name = "line", from = "driver", length_um = 1000.0, sink = true, '
+     'pin = "B"}]\n\n# The', "a coupled case takes the [receiver] cell at its sink", 'name = "coupled_metal2_1mm"'),
+])
+def test_a_garbled_sink_receiver_fails_at_its_line(tmp_path, old, new, needle, at):
+    text = open(config.DEFAULT).read()
+    assert text.count(old) == 1
+    path = tmp_path / "bad.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
+    number = int(str(caught.value).split(":")[1])
+    assert at in path.read_text().splitlines()[number - 1]

@@ -224,12 +224,13 @@ def test_a_listed_cell_is_left_out_beside_those_the_final_probe_leaves_out(monke
     assert list(out) == ["sg13g2_nand3_1"] and listed == {"sg13g2_buf_8": "made-up miss, 3.1 ps"}
     rows = command.left_rows(cfg, ["sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nand3_1"], "tt_1p20V_25C", results)
     assert [(cell, worst is None) for cell, _, worst in rows] == [("sg13g2_buf_8", True), ("sg13g2_nand3_1", False)]
-    assert rows[0][1] == "drivers:liberty:sg13g2_buf_8/tt_1p20V_25C/present  made-up miss, 3.1 ps"
-    assert rows[1][1] == probe.pending_row(out["sg13g2_nand3_1"])
+    assert rows[0][1] == "drivers:liberty:sg13g2_buf_8/tt_1p20V_25C/present  made-up miss, 3.1 ps" + command.PATHS_TOO
+    assert rows[1][1] == probe.pending_row(out["sg13g2_nand3_1"]) + command.PATHS_TOO
     # a cell that both leave out keeps the final probe's row, with the listed reason added
     monkeypatch.setitem(cfg.library, "left_out", {("sg13g2_nand3_1", "tt_1p20V_25C"): "made-up miss, 4.2 ps"})
     rows = command.left_rows(cfg, ["sg13g2_inv_1", "sg13g2_nand3_1"], "tt_1p20V_25C", results)
-    assert [row for _, row, _ in rows] == [probe.pending_row(out["sg13g2_nand3_1"]) + "; also made-up miss, 4.2 ps"]
+    assert [row for _, row, _ in rows] == [probe.pending_row(out["sg13g2_nand3_1"]) + "; also made-up miss, 4.2 ps"
+                                           + command.PATHS_TOO]
     # at another corner the entry leaves nothing out
     other = [result(corner="ss_1p08V_125C"), result(cell="sg13g2_buf_8", corner="ss_1p08V_125C")]
     assert command.kept_cells(cfg, ["sg13g2_inv_1", "sg13g2_buf_8"], cfg.corner("ss_1p08V_125C"), other)[0] == \

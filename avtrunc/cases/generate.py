@@ -49,7 +49,7 @@ def elements(spec):
     wire = Sections(spec.name, spec.layer, spec.width_um, spec.section_um)
     sinks = []
     for branch in spec.branches:
-        end = f"ld{len(sinks) + 1}:A" if branch.sink else None
+        end = f"ld{len(sinks) + 1}:{branch.pin}" if branch.sink else None
         node = wire.run(ends[branch.parent], end, branch.length_um)
         if branch.sink:
             sinks.append(node)

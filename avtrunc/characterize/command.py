@@ -268,6 +268,10 @@ def kept_cells(cfg, names, corner, results):
     return [name for name in names if name not in out and name not in listed], out, listed
 
 
+# a cell's rows in nets.toml stand under the same key as the cell
+PATHS_TOO = "; its path rows in signoff/nets.toml are left out at this corner with it"
+
+
 def left_rows(cfg, names, corner, results):
     """[(cell, pending row, worst Result or None)] of the named cells left out at a corner: by the
     final probe, with any [[library.left_out]] reason added to its row, else by that list alone."""
@@ -276,9 +280,10 @@ def left_rows(cfg, names, corner, results):
     for cell in names:
         reason = cfg.library["left_out"].get((cell, corner))
         if cell in out:
-            found.append((cell, probe.pending_row(out[cell]) + (f"; also {reason}" if reason else ""), out[cell]))
+            row = probe.pending_row(out[cell]) + (f"; also {reason}" if reason else "")
+            found.append((cell, row + PATHS_TOO, out[cell]))
         elif reason is not None:
-            found.append((cell, f"{probe.pending_key(cell, corner)}  {reason}", None))
+            found.append((cell, f"{probe.pending_key(cell, corner)}  {reason}{PATHS_TOO}", None))
     return found
 
 

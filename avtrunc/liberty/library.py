@@ -58,6 +58,8 @@ class Pin:
     timing: tuple = field(default=(), compare=False)
     rise_capacitance: float = None    # farad, None where the pin gives none
     fall_capacitance: float = None
+    max_capacitance: float = None     # farad, None where the pin gives none
+    max_transition: float = None      # second, None where the pin gives none
 
 
 @dataclass(frozen=True)
@@ -210,13 +212,14 @@ def _pins(path, header, cell):
                 raise InputError(path, line, f"pin {' '.join(group.names)} of {cell.names[0]} has the "
                                              f"unknown direction {text}")
         figures = {}
-        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition"):
             figures[attribute] = None
             if attribute not in group.attributes:
                 continue
             text, line = group.attributes[attribute]
+            unit = header.time if attribute == "max_transition" else header.capacitance
             try:
-                value = float(_unquote(text)) * header.capacitance
+                value = float(_unquote(text)) * unit
             except ValueError:
                 value = -1.0
             if not value >= 0 or value == float("inf"):
@@ -234,7 +237,9 @@ def _pins(path, header, cell):
                 raise InputError(path, group.line, f"cell {cell.names[0]} has pin {name} twice")
             pins[name] = Pin(name, direction, figures["capacitance"], group.line, lines=dict(lines), timing=timing,
                              rise_capacitance=figures["rise_capacitance"],
-                             fall_capacitance=figures["fall_capacitance"], **texts)
+                             fall_capacitance=figures["fall_capacitance"],
+                             max_capacitance=figures["max_capacitance"], max_transition=figures["max_transition"],
+                             **texts)
     return pins
 
 

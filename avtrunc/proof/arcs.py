@@ -14,17 +14,25 @@ def check_arcs(cfg, cells, library=None):
     return {cell: check_arc(cfg, cell, library) for cell in dict.fromkeys(cells)}
 
 
-def check_arc(cfg, cell, library=None):
-    """The kit's sense of the declared arc of cell; an InputError where the two disagree."""
+def check_arc(cfg, cell, library=None, arc=None):
+    """The kit's sense of the declared arc of cell; an InputError where the two disagree.
+
+    arc is a receiver's own arc from a case branch, where it is not the cell's [driver] arc.
+    """
     if library is None:
         library = _typical()
     if cell not in cfg.drivers:
         raise InputError(cfg.path, None, f"no [driver.{cell}] arc")
-    arc = cfg.drivers[cell]
-    where = line_of(cfg.path, f"[driver.{cell}]")
+    if arc is None or arc == cfg.drivers[cell]:
+        arc = cfg.drivers[cell]
+        where = line_of(cfg.path, f"[driver.{cell}]")
+        what = f"driver {cell}"
+    else:
+        where = line_of(cfg.path, f'receiver = "{cell}"')
+        what = f"receiver {cell} on pin {arc.input}"
 
     def fail(message):
-        raise InputError(cfg.path, where, f"driver {cell}: {message}")
+        raise InputError(cfg.path, where, f"{what}: {message}")
 
     if arc.sense not in SENSES:
         fail(f"sense {arc.sense!r} of pin {arc.input} is not one of {', '.join(SENSES)}")

@@ -127,14 +127,14 @@ class Bench:
         return all(off_rail(result.vectors["time"], result.vectors[f"v({node})"], self.vdd, turn, not arc.inverting)
                    <= limit for node in port_nodes(net.ports)[1:])
 
-    def pin_capacitance(self):
+    def pin_capacitance(self, arc=None):
         """Receiver input capacitance by charge over swing, the mean of both edges."""
         settings = self.cfg.receiver
         ramp = self.decks.ramp(settings.pin_slew)
         stop = 2 * ramp + 2 * settings.pin_window
         step = settings.pin_window / settings.pin_time_points
         run = engine.Run([], f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ["time", "vin#branch"])
-        result = self.simulate([engine.Task(self.decks.pin(), [run])])[0][0]
+        result = self.simulate([engine.Task(self.decks.pin(arc), [run])])[0][0]
         if not result.ok:
             raise SimulationError(f"receiver pin capacitance run failed: {result.error}")
         rise, fall = charge_over_swing(result.vectors["time"], result.vectors["vin#branch"],
@@ -190,7 +190,7 @@ class Bench:
         """ModelCheck of each model: its DC leak in ngspice and its poles."""
         return check_models(kind, models, labels, self.vdd, self.simulate)
 
-    def model(self, kind, nets, points_of, receiver_pin, window, references):
+    def model(self, kind, nets, points_of, pins, window, references):
         """Outcomes and checks of one model kind on every point, fitted once a load or once a net.
 
         A model that fails its checks is not simulated, and its points take REFUSED_RATIO.
@@ -200,8 +200,8 @@ class Bench:
             points = points_of[net.name]
             groups = by_load(points).values() if kind.refit_per_load else [points]
             for group in groups:
-                loads = {pin: group[0].sink_load(net) + receiver_pin for pin in net.sinks}
-                loads.update({pin: receiver_pin for pin in net.quiet_sinks})
+                loads = {pin: group[0].sink_load(net) + pins[net.name][pin] for pin in net.sinks}
+                loads.update({pin: pins[net.name][pin] for pin in net.quiet_sinks})
                 what = f"{group[0].sink_load(net) * 1e15:.4g} fF at each sink" if kind.refit_per_load else ""
                 fitted.append((net, list(group), kind.fit(net, loads, self.driver), what))
         checks = self.check(kind, [model for _, _, model, _ in fitted], [what for *_, what in fitted])

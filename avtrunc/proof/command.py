@@ -1,7 +1,7 @@
 """avtrunc prove: the proof bench of one driver cell at one corner, as a command."""
 
 import os
-from dataclasses import replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import config as configuration
@@ -13,9 +13,9 @@ from ..parasitics.network import Held, join
 from ..parasitics.spef import read_spef
 from ..spice.measure import Thresholds
 from . import pending as pending_list
-from .arcs import check_arcs
+from .arcs import check_arc, check_arcs
 from .bench import Bench
-from .decks import Decks
+from .decks import Decks, receiver_arcs
 from .holding import measure_holding
 from ..checks import figures
 from .models import NAMES, kinds as model_kinds
@@ -24,8 +24,9 @@ from .points import grid_points, outside_grid, sample_points, stress_points
 from .records import summarise, table, write_csv
 
 
-def arguments(argv):
-    parser = Parser(prog="avtrunc prove", description="prove the reduced models of every case net behind one driver")
+def bench_parser(prog, description, records):
+    """The options that every bench of one driver at one corner takes, from signoff's variables by default."""
+    parser = Parser(prog=prog, description=description)
     parser.add_argument("--driver", required=True)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -37,15 +38,18 @@ def arguments(argv):
     parser.add_argument("--cases-dir", default="tests/cases")
     parser.add_argument("--config", default=None)
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--records", default="build/proof", help="folder of the records that avtrunc report reads")
+    parser.add_argument("--records", default=records, help="folder of the records that the report reads")
     parser.add_argument("--points", choices=("sample", "nine"), default="sample",
                         help="the configuration's CI sample (default), or the nine points of its intervals")
     parser.add_argument("--slew-intervals", type=int, nargs="+", help="with --load-intervals, every pairing of these")
     parser.add_argument("--load-intervals", type=int, nargs="+")
     parser.add_argument("--no-stress", action="store_true", help="leave the configuration's stress points out")
     parser.add_argument("--cache", default="build", help="folder whose cache/ holds the ngspice results")
-    parser.add_argument("--models", default=None, help="folder for the written models (default DIR/models)")
     parser.add_argument("--table", action="store_true", help="print every sink and edge of every point")
+    return parser
+
+
+def parse(parser, argv):
     args = parser.parse_args(argv)
     if not args.corner:
         parser.error("no corner: give --corner or run under signoff (SIGNOFF_CORNER)")
@@ -54,6 +58,13 @@ def arguments(argv):
     if bool(args.slew_intervals) != bool(args.load_intervals):
         parser.error("give --slew-intervals and --load-intervals together")
     return args
+
+
+def arguments(argv):
+    parser = bench_parser("avtrunc prove", "prove the reduced models of every case net behind one driver",
+                          "build/proof")
+    parser.add_argument("--models", default=None, help="folder for the written models (default DIR/models)")
+    return parse(parser, argv)
 
 
 def span(cfg, driver, past):
@@ -76,10 +87,61 @@ def unit_passes(summary, net):
     return bool(own) and all(worst.passes for worst in own)
 
 
-def main(argv=None):
-    args = arguments(argv)
+@dataclass
+class Setup:
+    """Everything that a bench of one driver at one corner reads and measures before its runs."""
 
-    # every input is read before anything is written
+    args: object
+    cfg: object
+    corner: object
+    names: list
+    kinds: list
+    header: object
+    slews: list
+    loads: list
+    grid: list
+    sample: list
+    excluded: set
+    folder: Path
+    decks: object
+    bench: object
+    nets: list = field(default_factory=list)
+    subckts: dict = field(default_factory=dict)
+    wires: dict = field(default_factory=dict)
+    holding: dict = field(default_factory=dict)
+    points_of: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)            # net -> {sink or quiet sink: receiver pin in F}
+    receivers: dict = field(default_factory=dict)       # (cell, pin, side) -> pin capacitance in F
+
+
+def receiver_key(arc):
+    return arc.cell, arc.input, tuple(sorted(arc.side.items()))
+
+
+def read_nets(cfg, names, spefs, cases_dir):
+    """The case nets joined to their aggressors, their full netlists and wire capacitance."""
+    nets, subckts, wires = [], {}, {}
+    for name, spef in zip(names, spefs):
+        everything = read_spef(spef)
+        found = [net for net in everything if net.name == name]
+        if not found:
+            raise InputError(spef, None, f"no net named {name}")
+        net = join(found[0], everything)
+        spec = cfg.case(name)
+        if bool(net.quiet) != spec.coupled:
+            raise InputError(spef, None, f"net {name} is {'' if net.quiet else 'not '}coupled to another net, "
+                                         f"and its case says the opposite")
+        nets.append(net)
+        full = Path(cases_dir) / f"{name}.sp"
+        if not full.is_file():
+            raise InputError(full, None, "missing full netlist of the case")
+        subckts[name] = (name, full.read_text())
+        wires[name] = netlist_capacitance(full)
+    return nets, subckts, wires
+
+
+def prepare(args, default_folder):
+    """Read every input and measure the holders and receivers; nothing is written before the inputs are read."""
     cfg = configuration.load(args.config)
     corner = cfg.corner(args.corner)
     if args.driver not in cfg.proof["drivers"]:
@@ -99,23 +161,11 @@ def main(argv=None):
             raise InputError(given, None, "missing file")
 
     spefs = args.spef or [Path(args.cases_dir) / f"{name}.spef" for name in names]
-    nets, subckts, wires = [], {}, {}
-    for name, spef in zip(names, spefs):
-        everything = read_spef(spef)
-        found = [net for net in everything if net.name == name]
-        if not found:
-            raise InputError(spef, None, f"no net named {name}")
-        net = join(found[0], everything)
-        spec = cfg.case(name)
-        if bool(net.quiet) != spec.coupled:
-            raise InputError(spef, None, f"net {name} is {'' if net.quiet else 'not '}coupled to another net, "
-                                         f"and its case says the opposite")
-        nets.append(net)
-        full = Path(args.cases_dir) / f"{name}.sp"
-        if not full.is_file():
-            raise InputError(full, None, "missing full netlist of the case")
-        subckts[name] = (name, full.read_text())
-        wires[name] = netlist_capacitance(full)
+    nets, subckts, wires = read_nets(cfg, names, spefs, args.cases_dir)
+    receivers_of = {net.name: receiver_arcs(cfg, net) for net in nets}
+    own = {receiver_key(arc): arc for arcs in receivers_of.values() for arc in arcs.values()}
+    for arc in own.values():
+        check_arc(cfg, arc.cell, arc=arc)
 
     header = liberty.read_header()
     if header.input_rise != header.output_rise:
@@ -134,11 +184,10 @@ def main(argv=None):
             grid = sample
     except ValueError as error:
         raise InputError(cfg.path, None, f"proof points of {args.driver}: {error}") from None
-    excluded = pending_list.exclusions(args.pending, NAMES)
-    holding = {}
+    excluded = pending_list.exclusions(args.pending)
 
     # run folder, and the kit's own files where signoff hands none
-    folder = Path(args.dir or f"build/prove/{corner.name}/{args.driver}")
+    folder = Path(args.dir or default_folder)
     folder.mkdir(parents=True, exist_ok=True)
     if args.header:
         model_header = Path(args.header)
@@ -150,49 +199,79 @@ def main(argv=None):
     else:
         netlist = folder / "cells.sp"
         cells = {args.driver, cfg.receiver.cell} | {cfg.case(name).holder for name in names if cfg.case(name).coupled}
+        cells |= {arc.cell for arcs in receivers_of.values() for arc in arcs.values()}
         netlist.write_text("\n".join(kit.cell_subckt(cell) for cell in sorted(cells)) + "\n")
 
     vdd = args.vdd if args.vdd is not None else corner.vdd
     decks = Decks(cfg, args.driver, vdd, model_header.resolve(), netlist.resolve(), thresholds)
     bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment(),
                   root=Path(args.cache))
+    setup = Setup(args, cfg, corner, names, kinds, header, slews, loads, grid, sample, excluded, folder, decks, bench)
 
     # each coupled net once for every held state of its aggressors, at this corner's holding resistance
-    units = []
     for net in nets:
         spec = cfg.case(net.name)
         if not net.quiet:
-            units.append(net)
+            setup.nets.append(net)
             continue
         ohms = measure_holding(cfg, spec.holder, vdd, model_header.resolve(), netlist.resolve(), bench.simulate,
                                spec.held)
         for state in spec.held:
             unit = replace(net, name=f"{net.name}@{state}",
                            held=Held(state, spec.holder, {pin: ohms[state] for pin in net.quiet}))
-            units.append(unit)
+            setup.nets.append(unit)
             subckts[unit.name] = subckts[net.name]
             wires[unit.name] = wires[net.name]
-            holding[unit.name] = ohms[state]
-    nets = units
-    points_of = {net.name: grid + ([] if args.no_stress else stress_points(cfg.stress, args.driver, net))
-                 for net in nets}
+            setup.holding[unit.name] = ohms[state]
+    setup.subckts, setup.wires = subckts, wires
+    setup.points_of = {net.name: grid + ([] if args.no_stress else stress_points(cfg.stress, args.driver, net))
+                       for net in setup.nets}
 
-    # R13: whole loads before the full nets run, their output slews after
-    receiver_pin = bench.pin_capacitance()
-    span(cfg, args.driver, [problem for net in nets for point in grid
-                            for problem in outside_grid(net, wires[net.name], point, receiver_pin, [], slews, loads)])
-    window, references = bench.full(nets, points_of, subckts)
-    span(cfg, args.driver, [problem for net in nets for point in grid
-                            for problem in outside_grid(net, wires[net.name], point, receiver_pin,
-                                                        [edge.slew for edge in references[net.name, point].values()],
-                                                        slews, loads)])
+    # receiver pins by charge over swing, each kind of receiver once
+    default = cfg.drivers[cfg.receiver.cell]
+    for net in setup.nets:
+        arcs = receivers_of[net.base]
+        for arc in [*arcs.values(), default]:
+            key = receiver_key(arc)
+            if key not in setup.receivers:
+                setup.receivers[key] = bench.pin_capacitance(arc)
+        setup.pins[net.name] = {sink: setup.receivers[receiver_key(arcs[sink])] for sink in net.sinks}
+        setup.pins[net.name].update({sink: setup.receivers[receiver_key(default)] for sink in net.quiet_sinks})
+    return setup
+
+
+def full_nets(setup):
+    """The full nets behind the driver, with the R13 span checked on the loads before and the slews after."""
+    cfg, driver = setup.cfg, setup.args.driver
+    span(cfg, driver, [problem for net in setup.nets for point in setup.grid
+                       for problem in outside_grid(net, setup.wires[net.name], point, setup.pins[net.name], [],
+                                                   setup.slews, setup.loads)])
+    window, references = setup.bench.full(setup.nets, setup.points_of, setup.subckts)
+    span(cfg, driver, [problem for net in setup.nets for point in setup.grid
+                       for problem in outside_grid(net, setup.wires[net.name], point, setup.pins[net.name],
+                                                   [edge.slew for edge in references[net.name, point].values()],
+                                                   setup.slews, setup.loads)])
+    return window, references
+
+
+def receiver_text(setup):
+    return ", ".join(f"{cell} {pin} {farad * 1e15:.3f} fF" for (cell, pin, _), farad in setup.receivers.items())
+
+
+def main(argv=None):
+    args = arguments(argv)
+    setup = prepare(args, f"build/prove/{args.corner}/{args.driver}")
+    cfg, corner, bench, folder = setup.cfg, setup.corner, setup.bench, setup.folder
+    kinds, nets, names, excluded = setup.kinds, setup.nets, setup.names, setup.excluded
+    points_of, grid, header, holding = setup.points_of, setup.grid, setup.header, setup.holding
+    window, references = full_nets(setup)
 
     outcomes, checks = [], []
     for kind in kinds:
-        found, checked = bench.model(kind, nets, points_of, receiver_pin, window, references)
+        found, checked = bench.model(kind, nets, points_of, setup.pins, window, references)
         outcomes += found
         checks += checked
-    marks = {(point.slew, point.load) for point in sample}
+    marks = {(point.slew, point.load) for point in setup.sample}
     sinks = {net.base: len(net.sinks) for net in nets}
     write_csv(folder / "proof.csv", outcomes, marks, sinks)
     write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes, marks, sinks)
@@ -212,13 +291,12 @@ def main(argv=None):
         passed = [units for units in states.values() if all(unit_passes(summary, net) for net in units)]
         if kind.refit_per_load:
             chosen = [strongest_hold(units, holding) for units in passed]
-            models = [kind.fit(net, {pin: receiver_pin for pin in net.sinks + net.quiet_sinks}, args.driver)
-                      for net in chosen]
+            models = [kind.fit(net, setup.pins[net.name], args.driver) for net in chosen]
             written = bench.check(kind, models, ["written"] * len(models))
             checks += written
         else:
-            names = {units[0].name for units in passed}
-            written = [check for check in checks if check.model == kind.name and check.net in names]
+            chosen_names = {units[0].name for units in passed}
+            written = [check for check in checks if check.model == kind.name and check.net in chosen_names]
         keep = [check.fitted for check in written if check.passes]
         if keep:
             out.mkdir(parents=True, exist_ok=True)
@@ -230,7 +308,7 @@ def main(argv=None):
         print()
     print(f"proof behind {args.driver} at {corner.name}: {len(grid)} grid points and "
           f"{sum(len(points) for points in points_of.values()) - len(grid) * len(nets)} stress points, "
-          f"receiver {cfg.receiver.cell} pin {receiver_pin * 1e15:.3f} fF")
+          f"receiver pins {receiver_text(setup)}")
     for label, ohms in holding.items():
         print(f"{label}: aggressor held through {ohms:.1f} ohm")
     print(f"ngspice runs: {bench.simulated} simulated, {bench.cached} from the cache")

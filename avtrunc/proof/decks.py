@@ -40,6 +40,13 @@ def cell_line(instance, arc, connect, where):
 STATES = ("held_low", "held_high")
 
 
+def receiver_arcs(cfg, net):
+    """{sink: receiver arc} of a net's sinks; a sink that its case gives no cell takes the [receiver] cell."""
+    known = any(case.name == net.base for case in cfg.cases)
+    default = cfg.drivers[cfg.receiver.cell]
+    return {sink: cfg.receiver_arc(net.base, sink) if known else default for sink in net.sinks}
+
+
 def holder_arc(cfg, cell):
     if cell not in cfg.drivers:
         raise InputError(cfg.path, None, f"{cell} has no [driver.{cell}] arc")
@@ -83,13 +90,15 @@ class Decks:
         """
         arc = self.cfg.drivers[self.driver]
         receiver = self.cfg.drivers[self.cfg.receiver.cell]
+        receivers = receiver_arcs(self.cfg, net)
         pins = list(net.ports if pins is None else pins)
         all_nodes = port_nodes(pins, f"net {net.name}: ")
         node_of = dict(zip(pins, all_nodes))
         nodes = [node_of[pin] for pin in net.ports]
         lines = []
-        for number, node in enumerate(nodes[1:], 1):
-            lines.append(cell_line(f"r{number}", receiver, {receiver.input: node, receiver.output: f"r{number}_out"},
+        for number, (sink, node) in enumerate(zip(net.ports[1:], nodes[1:]), 1):
+            cell = receivers[sink]
+            lines.append(cell_line(f"r{number}", cell, {cell.input: node, cell.output: f"r{number}_out"},
                                    self.cfg.path))
             lines.append(f"Cl{number} {node} 0 'cload'")
         quiet = [pin for pin in pins if pin in net.quiet]
@@ -112,12 +121,12 @@ class Decks:
             driver_line=cell_line("drv", arc, {arc.input: "in", arc.output: nodes[0]}, self.cfg.path),
             net_nodes=" ".join(all_nodes), subckt=subckt_name, sink_lines="\n".join(lines))
 
-    def pin(self):
-        """The receiver alone on a ramp up and back down, for its input charge."""
+    def pin(self, arc=None):
+        """A receiver alone on a ramp up and back down, for its input charge (the [receiver] cell by default)."""
         settings = self.cfg.receiver
-        arc = self.cfg.drivers[settings.cell]
+        arc = arc or self.cfg.drivers[settings.cell]
         return (TEMPLATES / "pin.sp").read_text().format(
-            cell=settings.cell, pin=arc.input, header=self.header, netlist=self.netlist,
+            cell=arc.cell, pin=arc.input, header=self.header, netlist=self.netlist,
             slew=f"{settings.pin_slew:.6g}", window=f"{settings.pin_window:.6g}",
             slew_span=f"{self.slew_span:.6g}", vdd=f"{self.vdd:.6g}",
             cell_line=cell_line("pin", arc, {arc.input: "in", arc.output: "y"}, self.cfg.path))

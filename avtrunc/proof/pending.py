@@ -6,8 +6,12 @@ from pathlib import Path
 
 from ..errors import InputError
 
-ACCURACY = re.compile(r"\b(pi|prima)_(delay|slew)_ratio\b|\bpath(_slew)?_ratio\b|^[^:]+:(arcs|reference)\b"
-                      r"|\bkit_median_error")
+ACCURACY = re.compile(r"\b(pi|prima)_(delay|slew)_ratio\b|\bpath(_slew)?_ratio\b|\bpath_(delay|slew)_"
+                      r"|^[^:]+:(arcs|reference)\b|\bkit_median_error")
+
+# whole paths through OpenSTA are listed beside the model kinds of the proof, a slew miss apart
+PATH = "path"
+PATH_SLEW = "path_slew"
 NUMBER = re.compile(r"\d")
 
 
@@ -36,7 +40,8 @@ def exclusions(path, models=None):
     NET may be NET@STRESS for a stress point. Each row must give its measured error.
     """
     if models is None:
-        from .models import NAMES as models
+        from .models import NAMES
+        models = (*NAMES, PATH, PATH_SLEW)
     found = set()
     if not Path(path).exists():
         raise InputError(path, None, "missing pending list")

@@ -94,11 +94,16 @@ def by_load(points):
 def outside_grid(net, wire, point, receiver_pin, slews_seen, slews, loads):
     """Why a grid point of a net leaves the driver's grid, or an empty list.
 
-    The driver's whole load is the wire, the point's receiver load and every receiver's pin, and
+    The driver's whole load is the wire, the point's receiver load and every receiver's pin (one
+    capacitance for all, or a sink's own from a dict), and
     every output slew seen at the net's sinks must lie inside the slew axis too (R13).
     """
     problems = []
-    whole = wire + point.load + len(net.sinks) * receiver_pin
+    if isinstance(receiver_pin, dict):
+        pins = sum(receiver_pin[sink] for sink in net.sinks)
+    else:
+        pins = len(net.sinks) * receiver_pin
+    whole = wire + point.load + pins
     if whole > loads[-1]:
         problems.append(f"{net.name}: whole load {whole * 1e12:.4g} pF at the point of "
                         f"{point.load * 1e12:.4g} pF lies past the last grid load {loads[-1] * 1e12:.4g} pF")

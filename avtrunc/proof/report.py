@@ -103,6 +103,19 @@ def misses(row):
     return max(row["delay"], row["slew"]) > 1.0
 
 
+def missing_rows(worst, excluded, run):
+    """signoff/pending rows for each model, label, corner and driver that misses and is not listed."""
+    found = []
+    for (model, label, driver, corner), (delay, slew) in sorted(worst.items()):
+        if (model, label, corner, driver) in excluded or max(delay["delay"], slew["slew"]) <= 1.0:
+            continue
+        found.append(f"excluded:{model}:{label}:{corner}:{driver}  {run}: worst delay ratio {delay['delay']:.2f} "
+                     f"({delay['edge']} at {delay['sink']}, {float(delay['model_delay_ns']):.4g} ns against "
+                     f"{float(delay['full_delay_ns']):.4g} ns), worst slew ratio {slew['slew']:.2f} ({slew['edge']} "
+                     f"at {slew['sink']}, {float(slew['model_slew_ns']):.4g} ns against {float(slew['full_slew_ns']):.4g} ns)")
+    return found
+
+
 def stress_candidates(rows):
     """Misses at grid points of a model that the CI sample writes, the worst per model, net and driver.
 
@@ -281,6 +294,8 @@ def main(argv=None):
     parser.add_argument("--out", default="reports/proof.md")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--run", default=None, help="words naming the run that made the records")
+    parser.add_argument("--missing", action="store_true",
+                        help="print a signoff/pending row for every miss that is not listed, and write no report")
     args = parser.parse_args(argv)
     if args.run is None:
         try:
@@ -291,6 +306,10 @@ def main(argv=None):
         args.run = f"the proof benches on {day}" + (f" at commit {commit}" if commit else "")
     rows = read_records(args.records)
     excluded = pending_list.exclusions(args.pending)
+    if args.missing:
+        for line in missing_rows(worst_rows(rows), excluded, args.run):
+            print(line)
+        return 0
     text = render(worst_rows(rows), args.run, excluded, stress_candidates(rows), sink_slew_table(rows))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,154 @@
+"""The path design that OpenSTA times: one copy of driver, net and receivers for every net and point."""
+
+from dataclasses import dataclass, field, replace
+
+from ..errors import InputError
+from ..parasitics.network import Net
+from ..parasitics.spef import split_pin
+
+
+@dataclass
+class Copy:
+    """One net at one point, under its own instance and net names."""
+
+    index: int
+    net: object                 # the case net, or one held state of it
+    point: object
+    model: object               # the pi fitted at the point's loads
+    sinks: dict = field(default_factory=dict)       # case sink pin -> OpenSTA pin name
+
+    @property
+    def prefix(self):
+        return f"p{self.index}"
+
+    @property
+    def port(self):
+        return f"{self.prefix}_in"
+
+    @property
+    def wire(self):
+        return self.prefix
+
+    @property
+    def label(self):
+        return self.point.label(self.net)
+
+
+def instance_pin(prefix, pin):
+    """A case pin INST:PIN under the copy's prefix, as SPEF writes it."""
+    owner, name = split_pin(pin)
+    if owner is None:
+        raise ValueError(f"{pin} is a top-level port, and a path copy needs a cell pin")
+    return f"{prefix}_{owner}:{name}"
+
+
+def copy_pins(copy, arc):
+    """{case pin: SPEF pin of the copy}; the driver pin takes the cell's own output pin name."""
+    pins = {copy.net.driver: f"{copy.prefix}_drv:{arc.output}"}
+    pins.update({sink: instance_pin(copy.prefix, sink) for sink in copy.net.sinks})
+    return pins
+
+
+def reduced_copy(copy, arc):
+    """Our pi of the copy as a reduced net under the copy's names."""
+    pins = copy_pins(copy, arc)
+    reduced = copy.model.to_reduced(arc.cell)
+    return replace(reduced, name=copy.wire, driver=pins[copy.net.driver],
+                   elmore={pins[sink]: delay for sink, delay in reduced.elmore.items()})
+
+
+def detailed_copy(copy, arc):
+    """The victim's own full net under the copy's names, with the point's load at each sink.
+
+    The aggressors of a coupled net stay out of the path design, so each coupling goes to ground
+    at the victim's node, as OpenSTA grounds a coupling by default.
+    """
+    pins = copy_pins(copy, arc)
+    net = copy.net
+
+    def own(name):
+        return name in pins or split_pin(name)[0] == net.base
+
+    def node(name):
+        return pins[name] if name in pins else f"{copy.wire}:{split_pin(name)[1]}"
+
+    capacitors = {}
+
+    def add(name, farad):
+        capacitors[node(name)] = capacitors.get(node(name), 0.0) + farad
+
+    for name, farad in net.capacitors:
+        if own(name):
+            add(name, farad)
+    for first, second, farad in net.couplings:
+        for name in (first, second):
+            if own(name):
+                add(name, farad)
+    for sink in net.sinks:
+        add(sink, copy.point.sink_load(net))
+    resistors = [(node(a), node(b), ohm) for a, b, ohm in net.resistors if own(a) and own(b)]
+    stray = [(a, b) for a, b, _ in net.resistors if own(a) != own(b)]
+    if stray:
+        raise InputError(net.source, None, f"net {net.name}: resistor {stray[0][0]} to {stray[0][1]} joins it to "
+                                           f"another net")
+    return Net(copy.wire, pins[net.driver], [pins[sink] for sink in net.sinks], resistors=resistors,
+               capacitors=list(capacitors.items()), source=net.source)
+
+
+def cell_ports(library, cell):
+    """(inputs, outputs) of a cell in the library, in file order."""
+    if cell not in library.cells:
+        raise InputError(library.path, None, f"{cell} is not in {library.path}")
+    pins = library.cells[cell].pins
+    inputs = [name for name, pin in pins.items() if pin.direction == "input"]
+    outputs = [name for name, pin in pins.items() if pin.direction == "output"]
+    return inputs, outputs
+
+
+def connections(library, arc, signal, output, constants):
+    """Verilog port list of an instance: its arc input on signal, output on output, the rest tied."""
+    inputs, outputs = cell_ports(library, arc.cell)
+    if arc.input not in inputs or arc.output not in outputs:
+        raise InputError(library.path, None, f"{arc.cell} has no input {arc.input} or no output {arc.output}")
+    found = [f".{arc.input}({signal})"]
+    for pin in inputs:
+        if pin == arc.input:
+            continue
+        if pin not in constants:
+            raise InputError(library.path, None, f"{arc.cell}: input {pin} has no level")
+        found.append(f".{pin}({constants[pin]})")
+    found.append(f".{arc.output}({output})")
+    return ", ".join(found)
+
+
+def write_verilog(path, copies, library, arc, receivers_of, top="paths"):
+    """The path design: each copy's driver takes its own input port, side inputs share one port each.
+
+    A receiver's other inputs are tied to constants at its levels, so they need no case analysis.
+    """
+    sides = {pin: f"side_{pin}" for pin in arc.side}
+    ports = [copy.port for copy in copies] + list(sides.values())
+    lines = ["// generated by avtrunc paths", f"module {top} ({', '.join(ports)});"]
+    lines += [f"  input {port};" for port in ports]
+    for copy in copies:
+        lines.append(f"  wire {copy.wire};")
+        lines.append(f"  {arc.cell} {copy.prefix}_drv ({connections(library, arc, copy.port, copy.wire, sides)});")
+        for sink in copy.net.sinks:
+            receiver = receivers_of[copy.net.name][sink]
+            owner, pin = split_pin(sink)
+            if pin != receiver.input:
+                raise InputError(copy.net.source, None, f"net {copy.net.name}: sink {sink} is not pin "
+                                                        f"{receiver.input} of its receiver {receiver.cell}")
+            instance = f"{copy.prefix}_{owner}"
+            tied = {name: "1'b1" if level else "1'b0" for name, level in receiver.side.items()}
+            lines.append(f"  wire {instance}_out;")
+            lines.append(f"  {receiver.cell} {instance} "
+                         f"({connections(library, receiver, copy.wire, instance + '_out', tied)});")
+            copy.sinks[sink] = f"{instance}/{pin}"
+    lines += ["endmodule", ""]
+    path.write_text("\n".join(lines))
+    return {port: level for port, level in zip(sides.values(), arc.side.values())}
+
+
+def driver_arc_pins(copy, arc):
+    return f"{copy.prefix}_drv/{arc.input}", f"{copy.prefix}_drv/{arc.output}"

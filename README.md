@@ -31,7 +31,9 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc reduce SPEF --out FILE` | writes each net's pi as `*R_NET` SPEF in FILE and as OpenSTA Tcl beside it, and each coupled net that gets no pi as its `*D_NET` |
 | `avtrunc reduce SPEF --out FILE --method prima` | writes each net's PRIMA model as an ngspice subcircuit in FILE (`--blocks N` sets the order) |
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
-| `avtrunc report` | writes `reports/proof.md` from the proof records |
+| `avtrunc report` | writes `reports/proof.md` from the proof records (`--missing` prints a `signoff/pending` row for each unlisted miss instead) |
+| `avtrunc paths --driver CELL --corner NAME` | times driver and wire of every case net in OpenSTA with our Liberty and pi, against the same path in ngspice |
+| `avtrunc paths-report` | writes `reports/paths.md` from the paths records (`--missing` as for `avtrunc report`) |
 | `avtrunc characterize --corner NAME` | writes `liberty/avtrunc_sg13g2_NAME.lib` from ngspice runs of the library cells (`--cell` picks cells) |
 | `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml`, then probes every grid cell's centre into `config/library_probe.toml` and lists each cell it leaves out in `signoff/pending`; with `--cell` it rewrites only the entries of the named cells |
 | `avtrunc axes` | reads the largest sink slew of each corner from the records of `make proof`, and measures the heaviest net, for `[grid]` |
@@ -155,6 +157,47 @@ pin current in an ngspice operating point, with its pins held at the supply, ove
 1000, and it is not written. `avtrunc reduce --method prima` makes the same two checks on the
 model's matrices and refuses to write a model that fails.
 
+## Paths in OpenSTA
+
+`avtrunc paths` runs inside `signoff` as one command bench a driver (`paths_CELL` in
+`signoff/nets.toml`), on the same points as the proof bench of that driver. For every case net and
+point it places one copy of the path in a Verilog netlist: the driver, with its side inputs on
+ports held by `set_case_analysis` at the proof arc's levels, and at each sink the receiver that
+the case names, with its other inputs tied to constants. The copy's net gets our pi, fitted at the
+point's loads as the proof fits it, written both as `*R_NET` SPEF and as a Tcl file. OpenSTA reads
+our Liberty of the corner, takes the point's slew with `set_input_transition`, and reports the
+arrival (`report_arrival`), the slew (`report_slews`) and the driver arc (`report_dcalc`) at every
+receiver pin. Rising outputs come from a run with the SPEF alone and falling outputs from a run with
+the Tcl file, since OpenSTA 3.1.0 keeps an `*R_NET` pi under the rising edge only. The ngspice side
+is the proof's own run of the full net with the transistor-level driver and receivers, read back
+from the cache where the proof bench ran first.
+
+| figure | meaning | bound |
+|---|---|---|
+| `path_ratio` | worst path delay error over 10 % of the ngspice delay | at most 1 |
+| `path_slew_ratio` | worst receiver-pin slew error over 5 % or 2 ps | at most 1 |
+| `path_stale_exclusions` | listed paths that pass | 0 |
+| `spef_warnings` | OpenSTA warnings and errors while the SPEF and Tcl files are read | 0 |
+| `spef_tcl_delta` | largest difference of rising arrival between the SPEF alone and the Tcl file, in ps | at most 0.5 |
+
+Every OpenSTA run ends with `report_check_types -max_slew -max_capacitance -violators`, and any
+violation fails the bench, because OpenSTA extrapolates past the last table index without a
+warning. A point whose whole load lies past the driver's `max_capacitance`, or whose input slew lies
+past its `max_transition`, is not timed at all. It counts as a miss with a ratio of 1000 and its
+reason (the `heavy_sinks` stress point behind sg13g2_buf_8 puts 7.6 pF on a table that ends at
+2.4 pF). A net that misses is listed in `signoff/pending` as `excluded:path:NET:CORNER:DRIVER`,
+which leaves out both figures, or as `excluded:path_slew:NET:CORNER:DRIVER` where only its slew
+misses. The paths bench writes the pi only of the nets that pass both, and of those the proof keeps.
+A cell left out of our Liberty at a corner has no path rows there: sg13g2_mux2_2 has no paths bench,
+and the rows of sg13g2_a221oi_1 name ss_1p08V_125C alone.
+
+The same points are also timed, for comparison only, from the detailed SPEF of the case with the
+point's load at each sink, reduced by OpenSTA's delay calculators dmp_ceff_elmore and
+dmp_ceff_two_pole (OpenSTA 3.1.0 has no `read_spef -reduce_to`, and `read_spef -reduce` under
+dmp_ceff_two_pole gives each load pin the driver's own arrival, so the file is read whole). At the
+two kit corners our pi is also timed with the kit's Liberty. `avtrunc paths-report` sets these
+beside ours in `reports/paths.md`.
+
 ## Driver library
 
 `avtrunc characterize --corner NAME` writes `liberty/avtrunc_sg13g2_NAME.lib` for the cells of
@@ -268,7 +311,14 @@ the ITF, area, fringe and side-wall capacitance from the Magic extraction rules)
 | ladder_metal2_2mm | a long Metal2 line (880 Ω, 146 fF) |
 | tree_metal2_4sinks | a branching net with sinks at different depths |
 | coupled_metal2_1mm | two Metal2 lines 0.21 µm apart (231.5 fF coupling, 38.4 fF to ground on each) |
+| coupled_metal2_1mm_spaced | the same pair 1.1 µm apart, a coupling share of 0.450 |
+| short_metal2_4sinks | 20 µm of Metal2 (1.46 fF) into sg13g2_inv_1 A, sg13g2_nand3_1 A, sg13g2_nand3_1 C and sg13g2_buf_8 A, one every 5 µm, so the receivers' pins are most of the load |
 | magic_metal3_wire | a bent Metal3 wire with via stacks to Metal1, drawn and extracted by Magic |
+
+A sink branch names its receiver (`receiver`, `pin` and `side` for the levels of its other
+inputs), and takes the `[receiver]` cell otherwise. Each receiver's pin capacitance is measured by
+charge over swing in the proof, and each receiver arc is held against the kit's Liberty like a
+driver arc.
 
 In the coupled pair, the victim is driven by the proof driver and the aggressor beside it is held
 quiet by its own sg13g2_inv_1 with its input at a rail, once with its output low and once high. The
