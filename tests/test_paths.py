@@ -10,7 +10,7 @@ from avtrunc.paths.report import read_records, render
 
 def outcome(label, delay_ratio, slew_ratio, rising=True):
     return PathOutcome(label, label.split("@")[0], 1e-10, 1e-13, "ld1:A", rising, 1e-9, 2e-10, 1e-9, 2e-10,
-                       delay_ratio, slew_ratio, 5e-10, 1e-9, 1e-9, 1e-10)
+                       delay_ratio, slew_ratio, 5e-10, 5e-10, 1e-9, 1e-9, 1e-10)
 
 
 def test_path_ratio_is_the_error_over_a_tenth_of_the_ngspice_delay():
@@ -135,3 +135,12 @@ def test_missing_rows_list_a_delay_miss_under_path_and_a_slew_miss_alone_under_p
     assert "path delay ratio 1.80" in rows[0] and "receiver-pin slew ratio 1.40" in rows[1]
     listed = {("path", "short", "tt_1p20V_25C", "sg13g2_inv_1"), ("path_slew", "ladder", "tt_1p20V_25C", "sg13g2_inv_1")}
     assert missing_rows(read_records(tmp_path), listed, "a test run") == []
+
+
+def test_a_net_is_written_only_where_its_stress_points_pass_too():
+    items = [outcome("tree", 0.2, 0.3), outcome("tree@heavy_sinks", 1000.0, 1000.0), outcome("ladder", 0.2, 0.3),
+             outcome("coupled@held_low", 0.2, 0.3), outcome("coupled_spaced@held_low", 2.0, 0.3)]
+    summary = summarise(items, "tt_1p20V_25C", "sg13g2_buf_8", set())
+    assert not summary.passes("tree") and summary.passes("ladder")
+    assert summary.passes("coupled@held_low") and not summary.passes("coupled_spaced@held_low")
+    assert not summary.passes("magic")

@@ -71,7 +71,7 @@ def refused(copies, past, references):
         for (sink, rising), reference in references[copy.net.name, copy.point].items():
             found.append(PathOutcome(copy.label, copy.net.base, copy.point.slew, copy.point.load, sink, rising,
                                      reference.delay, reference.slew, math.nan, math.nan, REFUSED_RATIO,
-                                     REFUSED_RATIO, math.nan, math.nan, math.nan, copy.model.elmore[sink],
+                                     REFUSED_RATIO, math.nan, math.nan, math.nan, math.nan, copy.model.elmore[sink],
                                      refused=f"not timed: {past[copy.index]}"))
     return found
 
@@ -193,6 +193,17 @@ def main(argv=None):
     return 0
 
 
+def cell_arc(timing, pins, rising):
+    """The delay that report_dcalc gives the driver arc into this output edge, the one nearest OpenSTA's
+    arrival at the driver output where it prints several (a pin with when arcs)."""
+    arrival = timing.arrival[pins[1]][edge_index(rising)]
+    edge = "rise" if rising else "fall"
+    found = [item.delay for item in timing.arcs[pins] if item.to_edge == edge]
+    if not found:
+        raise SimulationError(f"report_dcalc from {pins[0]} gives no {edge} arc into {pins[1]}")
+    return min(found, key=lambda delay: abs(delay - arrival))
+
+
 def collect(cfg, copies, references, runs, arc):
     """One outcome a copy, sink and output edge: ours from the SPEF (rising) or the Tcl file (falling)."""
     percent, floor = cfg.proof["allowance_pct"], cfg.proof["allowance_ps"] * 1e-12
@@ -200,13 +211,15 @@ def collect(cfg, copies, references, runs, arc):
     outcomes = []
     for copy in copies:
         past = kit is not None and any(item.startswith(f"{copy.prefix}_") for item in kit.violations)
-        driver_pin = driver_arc_pins(copy, arc)[1]
+        pins = driver_arc_pins(copy, arc)
+        driver_pin = pins[1]
         for sink, pin in copy.sinks.items():
             for rising in (True, False):
                 reference = references[copy.net.name, copy.point][sink, rising]
                 index = edge_index(rising)
                 ours = runs["spef" if rising else "tcl"]
                 delay, slew = ours.arrival[pin][index], ours.slew[pin][index]
+                cell = ours.arrival[driver_pin][index], cell_arc(ours, pins, rising)
                 others = {}
                 for name in (*REDUCTIONS, "kit"):
                     run = runs.get(name)
@@ -219,7 +232,7 @@ def collect(cfg, copies, references, runs, arc):
                     copy.label, copy.net.base, copy.point.slew, copy.point.load, sink, rising,
                     reference.delay, reference.slew, delay, slew,
                     path_ratio(reference.delay, delay), slew_ratio(reference.slew, slew, percent, floor),
-                    ours.arrival[driver_pin][index], runs["spef"].arrival[pin][0], runs["tcl"].arrival[pin][0],
+                    *cell, runs["spef"].arrival[pin][0], runs["tcl"].arrival[pin][0],
                     copy.model.elmore[sink], others, past))
     return outcomes
 

@@ -25,6 +25,7 @@ class PathOutcome:
     delay_ratio: float
     slew_ratio: float
     cell_delay: float            # OpenSTA's arrival at the driver output
+    dcalc_delay: float           # the driver arc's delay as report_dcalc gives it
     spef_rise: float             # rising arrival from the SPEF alone
     tcl_rise: float              # rising arrival from the Tcl file
     elmore: float
@@ -64,10 +65,11 @@ class PathSummary:
     stale: list = field(default_factory=list)
 
     def passes(self, label):
-        """Whether the pi of a label may be written: kept by the proof, and its path delay and slew pass."""
-        worst = self.worst.get(label)
-        return (worst is not None and label not in self.unwritten
-                and worst.delay.delay_ratio <= 1.0 and worst.slew.slew_ratio <= 1.0)
+        """Whether the pi of a net, or of one held state of it, may be written: the proof keeps it, and
+        its paths pass at its grid points and its own stress points."""
+        own = [name for name in self.worst if name == label or name.startswith(f"{label}@")]
+        return bool(own) and all(name not in self.unwritten and self.worst[name].delay.delay_ratio <= 1.0
+                                 and self.worst[name].slew.slew_ratio <= 1.0 for name in own)
 
     def text(self):
         lines = [f"{'net or stress point':34} {'worst path':>11} {'worst slew':>11}  counted"]
@@ -115,7 +117,8 @@ def summarise(outcomes, corner, driver, excluded, nets=None):
 
 OTHERS = ("pi_elmore", "two_pole", "kit")
 COLUMNS = ["label", "net", "slew_ns", "load_pf", "sink", "edge", "spice_delay_ns", "sta_delay_ns", "spice_slew_ns",
-           "sta_slew_ns", "delay_ratio", "slew_ratio", "cell_delay_ns", "spef_rise_ns", "tcl_rise_ns", "elmore_ns"]
+           "sta_slew_ns", "delay_ratio", "slew_ratio", "cell_delay_ns", "dcalc_delay_ns", "spef_rise_ns", "tcl_rise_ns",
+           "elmore_ns"]
 COLUMNS += [f"{name}_{what}" for name in OTHERS for what in ("delay_ns", "slew_ns", "delay_ratio", "slew_ratio")]
 COLUMNS += ["kit_past_limits", "refused"]
 
@@ -130,7 +133,8 @@ def write_csv(path, outcomes):
                    "rise" if item.rising else "fall"]
             row += [f"{value * 1e9:.6g}" for value in (item.spice_delay, item.delay, item.spice_slew, item.sink_slew)]
             row += [f"{item.delay_ratio:.4f}", f"{item.slew_ratio:.4f}"]
-            row += [f"{value * 1e9:.6g}" for value in (item.cell_delay, item.spef_rise, item.tcl_rise, item.elmore)]
+            row += [f"{value * 1e9:.6g}" for value in (item.cell_delay, item.dcalc_delay, item.spef_rise, item.tcl_rise,
+                                                       item.elmore)]
             for name in OTHERS:
                 found = item.others.get(name)
                 row += ["", "", "", ""] if found is None else [f"{found[0] * 1e9:.6g}", f"{found[1] * 1e9:.6g}",

@@ -101,6 +101,23 @@ def render(records, run, excluded):
                          + " |")
         lines.append("")
 
+    lines += ["## Driver arc", "",
+              "OpenSTA's arrival at the driver output against the delay that `report_dcalc` prints for the same "
+              "arc, the largest difference over the paths. They differ most where the pi has no capacitance "
+              "at the driver (C2 = 0, the wire that Magic extracts as one resistor and one capacitor). There "
+              "`report_dcalc` prints a Ceff equal to C1, and its delay lies above the arrival.", "",
+              "| driver | corner | largest difference, ps | path | arrival, ns | report_dcalc, ns |",
+              "|---|---|---|---|---|---|"]
+    for corner, driver in keys:
+        timed = [row for row in records[corner, driver] if not row["refused"]]
+        if not timed:
+            continue
+        row = max(timed, key=lambda row: abs(float(row["cell_delay_ns"]) - float(row["dcalc_delay_ns"])))
+        difference = abs(float(row["cell_delay_ns"]) - float(row["dcalc_delay_ns"])) * 1e3
+        lines.append(f"| {driver} | {corner} | {difference:.1f} | {row['label']} {row['edge']} | "
+                     f"{float(row['cell_delay_ns']):.4f} | {float(row['dcalc_delay_ns']):.4f} |")
+    lines.append("")
+
     lines += ["## The short net", "",
               f"{SHORT} carries four receivers on 20 um of Metal2, so their pins are most of the load. "
               "Its worst ratios, counted or not:", "",
