@@ -119,3 +119,33 @@ def test_the_hand_interpolation_is_off_the_grid_in_both_axes(timed):
     ceff = timing.arcs[arcs][0].ceff * 1e12
     assert SLEW * 1e9 not in slews and ceff not in loads
     assert slews[0] < SLEW * 1e9 < slews[-1] and loads[0] < ceff < loads[-1]
+
+
+def through_pole(driver_slew, elmore):
+    """The slew at a load: the driver's slew and the 20 % to 80 % time of one pole, in quadrature."""
+    return math.hypot(driver_slew, math.log(4) * elmore)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_the_receiver_pin_slew_is_the_driver_slew_through_the_elmore_pole(timed, rising):
+    timing, pin, arcs, model = timed
+    index, other = (0, 1) if rising else (1, 0)
+    (elmore,) = model.elmore.values()
+    driver = timing.slew[arcs[1]]
+    sink = timing.slew[pin][index]
+    assert through_pole(driver[index], elmore) == pytest.approx(sink, rel=0.02)
+    for wrong in (through_pole(driver[index], 2 * elmore), through_pole(driver[other], elmore),
+                  through_pole(2 * driver[index], elmore), through_pole(driver[index] / 2, elmore)):
+        assert wrong != pytest.approx(sink, rel=0.02)
+
+    # OpenSTA's driver waveform lies within a fifth of its table's slew at Ceff, which anchors the
+    # scale, and the ratio of its two edges follows the tables, which catches a swapped edge
+    tables = {}
+    for edge, kind in (("rise", "rise_transition"), ("fall", "fall_transition")):
+        (ceff,) = {item.ceff for item in timing.arcs[arcs] if item.to_edge == edge}
+        tables[edge] = by_hand(kind, SLEW * 1e9, ceff * 1e12) * 1e-9
+    own, swapped = ("rise", "fall") if rising else ("fall", "rise")
+    assert tables[own] == pytest.approx(driver[index], rel=0.2)
+    assert 2 * tables[own] != pytest.approx(driver[index], rel=0.2)
+    assert tables[own] / tables[swapped] == pytest.approx(driver[index] / driver[other], rel=0.1)
+    assert tables[swapped] / tables[own] != pytest.approx(driver[index] / driver[other], rel=0.1)
