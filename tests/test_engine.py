@@ -214,6 +214,18 @@ def test_key_follows_included_content_not_its_path(tmp_path):
     assert key(rc_deck(f".include {first / 'load.inc'}"), run, "v") != original
 
 
+def test_key_leaves_out_the_comment_lines_of_an_included_file(tmp_path):
+    run = step()
+    body = (CASES / "rc_load.inc").read_text()
+    (tmp_path / "a.inc").write_text("* The cells of bench pi_inv_1\n" + body)
+    (tmp_path / "b.inc").write_text("* The cells of bench paths_inv_1\n  * another note\n" + body)
+    assert key(rc_deck(f".include {tmp_path / 'a.inc'}"), run, "v") == key(rc_deck(f".include {tmp_path / 'b.inc'}"), run, "v")
+
+    # a note at the end of a line still counts
+    (tmp_path / "c.inc").write_text("* The cells of bench pi_inv_1\n" + body.replace("2p", "2p $ note"))
+    assert key(rc_deck(f".include {tmp_path / 'c.inc'}"), run, "v") != key(rc_deck(f".include {tmp_path / 'a.inc'}"), run, "v")
+
+
 def test_key_follows_run_and_version():
     deck = rc_deck()
     keys = {key(deck, step(), "v1"), key(deck, step(), "v2"), key(deck, step("3n"), "v1"),

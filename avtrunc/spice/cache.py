@@ -97,6 +97,10 @@ def _digest(lines, numbers, folder, where, depth, top=False):
     digest = hashlib.sha256()
     used = set()
     for line, number in zip(lines, numbers):
+        # A comment line of an included file is no input to ngspice. signoff names the bench in the
+        # first line of its cell netlist, so two benches of the same cells share their runs this way.
+        if not top and line.lstrip().startswith("*"):
+            continue
         reference = _reference(line, where, number, top)
         if reference is None:
             digest.update(line.encode() + b"\n")
