@@ -144,3 +144,25 @@ def test_a_net_is_written_only_where_its_stress_points_pass_too():
     assert not summary.passes("tree") and summary.passes("ladder")
     assert summary.passes("coupled@held_low") and not summary.passes("coupled_spaced@held_low")
     assert not summary.passes("magic")
+
+
+@pytest.mark.parametrize("words, needle", [
+    (["--corner", "nokit_1p20V_25C"], "no corner named 'nokit_1p20V_25C'"),
+    (["--corner", "tt_1p20V_25C", "--liberty-dir", "nokit_liberty"],
+     "nokit_liberty/avtrunc_sg13g2_tt_1p20V_25C.lib: missing Liberty of corner tt_1p20V_25C"),
+    (["--corner", "tt_1p20V_25C", "--driver", "sg13g2_a221oi_1"],
+     "sg13g2_a221oi_1 left out of our Liberty at tt_1p20V_25C, so its paths are left out there with it"),
+    ([], "no corner: give --corner"),
+])
+def test_bad_input_is_one_line_and_leaves_no_folder(tmp_path, capsys, monkeypatch, words, needle):
+    from avtrunc import cli
+
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    if "--driver" not in words:
+        words = ["--driver", "sg13g2_inv_1", *words]
+    folder = tmp_path / "run"
+    code = cli.main(["paths", *words, "--dir", str(folder), "--records", str(tmp_path / "records")])
+    err = capsys.readouterr().err
+    assert code != 0 and needle in err
+    assert len(err.strip().splitlines()) == 1
+    assert not folder.exists() and not (tmp_path / "records").exists()

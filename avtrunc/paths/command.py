@@ -100,6 +100,7 @@ def main(argv=None):
     library = read_library(ours)
     units = read_header(ours)
     kit_path = kit_liberty(corner) if corner.liberty else None
+    kept(library, [args.driver], ours, corner.name)
 
     setup = prepare(args, f"build/paths/{corner.name}/{args.driver}")
     arc = cfg.drivers[args.driver]

@@ -198,6 +198,23 @@ dmp_ceff_two_pole gives each load pin the driver's own arrival, so the file is r
 two kit corners our pi is also timed with the kit's Liberty. `avtrunc paths-report` sets these
 beside ours in `reports/paths.md`.
 
+In `reports/paths.md` (the paths benches at commit 657e477, the same figures as the clean-clone CI
+at 4abbfff) the rows pass behind every driver at every corner where its Liberty is written, but
+only because 46 paths are listed for delay and 51 more for slew alone. The short net misses in
+delay behind every driver but sg13g2_buf_8, by 1.57 to 2.57 of the 10 % allowance, and is always
+late: the receivers' lumped pins, taken by charge over the whole edge, load the driver more than
+the real gates do before the 50 % point. Its slew misses behind every driver (1.15 to 4.05 of the
+allowance), short at the 1.2 V-class corners and either way at the low-supply ones. The wire that
+Magic extracts as one resistor and one capacitor misses in delay behind sg13g2_buf_8 at every
+corner (up to 3.14) and behind inv_1 and nand3_1 at tt_1p20V_25C. Its pi has no near capacitance
+(C2 = 0), and there OpenSTA's arrival and `report_dcalc` also disagree by about 0.2 ns. Most of
+the other misses are slews, since OpenSTA puts one Elmore pole between the driver and each sink
+(ladder_metal1_5mm, 2.36 of the allowance behind sg13g2_inv_1 at tt_1p20V_25C). On the uncoupled nets OpenSTA's own pi and Elmore
+reduction of the detailed net comes within 0.03 of our pi in delay ratio and 0.06 in slew ratio,
+which checks the numbers of our SPEF and Tcl files. On the coupled pair that reduction grounds the
+coupling and is up to 10.4 of the allowance late behind sg13g2_inv_1, against 2.5 for our pi held
+as in the proof.
+
 ## Driver library
 
 `avtrunc characterize --corner NAME` writes `liberty/avtrunc_sg13g2_NAME.lib` for the cells of
