@@ -160,25 +160,27 @@ lower setting stays out of reach.
 ## CI cost
 
 Each step of `make test` prints its wall time. The figures below come from a clean-clone
-`CI=true taskset -c 0,1 bash .ci/run` at commit f090b6a on 2026-12-23, two cores of the 8-core
-machine, while pytest runs of other work came and went on cores 2 to 7.
+`CI=true taskset -c 0,1 bash .ci/run` at commit 9cd2c6c on 2026-12-24, two cores of the 8-core
+machine, with the other cores idle.
 
 | item | ngspice runs | wall time on 2 cores | CPU time |
 |---|---|---|---|
-| pytest (1205 tests) | | 162 s | 266 s |
+| pytest (1326 tests) | | 234 s | 387 s |
 | demo | 16, and 3 from the cache | 6 s | 8 s |
-| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 2418, and 10 from the cache | 176 s | 335 s |
-| `signoff run signoff/drivers.toml`, its fault run included | | 40 s, of which the fault 33 s | 68 s |
-| `signoff run signoff/nets.toml`, six benches at four corners | 3750 | spec 1258 s | |
-| the same, the pF fault at one corner | 480 | 74 s | |
-| `signoff run signoff/nets.toml` whole | 4230 | 1333 s | 2540 s |
-| whole CI | | 1740 s | |
+| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 2418, and 10 from the cache | 199 s | 378 s |
+| `signoff run signoff/drivers.toml`, its fault run included | | 52 s | 93 s |
+| `signoff run signoff/nets.toml`, six proof benches at four corners | 4249, and 620 from the cache | 3186 s of bench time | |
+| the same, five paths benches at 17 driver corners | 79, and 1584 from the cache | 109 s of bench time | |
+| the same, the pF fault, pi_inv_1 at four corners | 559, and 48 from the cache | 118 s | |
+| `signoff run signoff/nets.toml` whole | | 1798 s (spec 1679 s) | 3528 s |
+| whole CI | | 2318 s | |
 
-The nets benches gained coupled_metal2_1mm_spaced, which every bench proves behind its driver at
-every corner, so their runs rose from 2876 (clean clone at aee148e, 1641 s with a study on
-cores 4 to 7) to 3750. Their wall time fell all the same, since this run shared the machine with
-short pytest runs only. The whole run is inside its 30 min budget by 60 s, and the sample is
-inside its 4 min. A run on a loaded machine is not, so the budget has no margin to speak of.
+The proof benches gained short_metal2_4sinks and the pin runs of its receivers, so their runs
+rose from 3750 (clean clone at f090b6a) to 4249. A paths bench reads the full nets of the proof
+bench of its driver from the cache and costs one to two seconds a corner. Only
+paths_xnor2_1 at ss_0p675V_125C started while its proof bench was still running and simulated its
+79 runs itself. The whole run is over its 30 min budget by 518 s, inside the 60 min limit. Most of
+it is the proof benches at 2000 time points a window.
 
 ## Driver library cost
 
