@@ -77,6 +77,18 @@ def test_receiver_stress_and_reduce_settings():
     assert [c.liberty is not None for c in cfg.corners] == [c.kit_tables for c in cfg.corners]
 
 
+def garbled(tmp_path, old, new, needle):
+    """The default configuration with old replaced once by new must fail naming needle and the file."""
+    text = open(config.DEFAULT).read()
+    assert text.count(old) == 1
+    path = tmp_path / "bad.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(InputError) as caught:
+        config.load(path)
+    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
+    return path, caught.value
+
+
 @pytest.mark.parametrize("old, new, needle", [
     ('driver = "sg13g2_buf_8"\ncase', 'driver = "nokit_inv_1"\ncase', "stress point heavy_sinks: unknown driver nokit_inv_1"),
     ('case = "tree_metal2_4sinks"', 'case = "nokit_tree"', "stress point heavy_sinks: unknown case nokit_tree"),
@@ -105,13 +117,7 @@ def test_receiver_stress_and_reduce_settings():
     ("settle_pct = 0.5", 'settle_pct = "half"', "[proof].settle_pct has the wrong type"),
 ])
 def test_garbled_settings_fail(tmp_path, old, new, needle):
-    text = open(config.DEFAULT).read()
-    assert text.count(old) == 1
-    path = tmp_path / "bad.toml"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(InputError) as caught:
-        config.load(path)
-    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
+    garbled(tmp_path, old, new, needle)
 
 
 def test_stress_point_named_twice(tmp_path):
@@ -273,12 +279,6 @@ def test_a_sink_off_its_receiver_pin_fails():
      'pin = "B"}]\n\n# The', "a coupled case takes the [receiver] cell at its sink", 'name = "coupled_metal2_1mm"'),
 ])
 def test_a_garbled_sink_receiver_fails_at_its_line(tmp_path, old, new, needle, at):
-    text = open(config.DEFAULT).read()
-    assert text.count(old) == 1
-    path = tmp_path / "bad.toml"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(InputError) as caught:
-        config.load(path)
-    assert needle in str(caught.value) and str(caught.value).startswith(f"{path}:")
-    number = int(str(caught.value).split(":")[1])
+    path, error = garbled(tmp_path, old, new, needle)
+    number = int(str(error).split(":")[1])
     assert at in path.read_text().splitlines()[number - 1]

@@ -9,8 +9,9 @@ from ..errors import InputError, SimulationError
 from ..liberty import kit_liberty, read_header, read_library
 from ..parasitics.spef import write_pi_tcl, write_rnet
 from ..proof import pending as pending_list
-from ..proof.command import bench_parser, full_nets, parse, prepare, receiver_text, strongest_hold
-from ..proof.decks import receiver_arcs
+from ..proof.command import (bench_parser, full_nets, held_units, parse, prepare, receiver_text,
+                             strongest_hold)
+from ..proof.bench import point_loads
 from ..proof.models import PiKind
 from ..reduce.pi import fit_pi
 from ..spice.measure import allowance
@@ -104,7 +105,7 @@ def main(argv=None):
 
     setup = prepare(args, f"build/paths/{corner.name}/{args.driver}")
     arc = cfg.drivers[args.driver]
-    receivers_of = {net.name: receiver_arcs(cfg, net) for net in setup.nets}
+    receivers_of = {net.name: setup.receivers_of[net.base] for net in setup.nets}
     cells = {args.driver} | {receiver.cell for arcs in receivers_of.values() for receiver in arcs.values()}
     kept(library, cells, ours, corner.name)
     if kit_path:
@@ -115,8 +116,7 @@ def main(argv=None):
     copies = []
     for net in setup.nets:
         for point in setup.points_of[net.name]:
-            loads = {pin: point.sink_load(net) + setup.pins[net.name][pin] for pin in net.sinks}
-            loads.update({pin: setup.pins[net.name][pin] for pin in net.quiet_sinks})
+            loads = point_loads(net, point.sink_load(net), setup.pins[net.name])
             copies.append(Copy(len(copies) + 1, net, point, fit_pi(net, loads, cell=args.driver)))
 
     # OpenSTA extrapolates past the tables without a word, so such a path is not timed and misses
@@ -158,10 +158,7 @@ def main(argv=None):
     write_csv(Path(args.records) / corner.name / f"{args.driver}.csv", outcomes)
 
     # the pi of a net is written where the proof keeps it and every path of the net passes
-    states = {}
-    for net in setup.nets:
-        states.setdefault(net.base, []).append(net)
-    passed = [units_of for units_of in states.values()
+    passed = [units_of for units_of in held_units(setup.nets).values()
               if all(summary.passes(net.name) for net in units_of)]
     models = [fit_pi(net, setup.pins[net.name], cell=args.driver)
               for net in (strongest_hold(units_of, setup.holding) for units_of in passed)]

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from ..errors import SimulationError
 from ..parasitics.network import base_name
 from ..proof.pending import PATH, PATH_SLEW
+from ..proof.records import Worst
 
 
 @dataclass
@@ -41,18 +42,6 @@ class PathOutcome:
                 f"ngspice {self.spice_delay * 1e9:9.4f} ns {self.spice_slew * 1e9:9.4f} ns  "
                 f"OpenSTA {self.delay * 1e9:9.4f} ns {self.sink_slew * 1e9:9.4f} ns  "
                 f"ratios {self.delay_ratio:7.4f} {self.slew_ratio:7.4f}")
-
-
-@dataclass
-class Worst:
-    delay: object = None
-    slew: object = None
-
-    def take(self, outcome):
-        if self.delay is None or outcome.delay_ratio > self.delay.delay_ratio:
-            self.delay = outcome
-        if self.slew is None or outcome.slew_ratio > self.slew.slew_ratio:
-            self.slew = outcome
 
 
 @dataclass

@@ -1,14 +1,12 @@
 """reports/paths.md from the records of the paths benches."""
 
 import csv
-import datetime
-import subprocess
 from pathlib import Path
 
 from ..errors import InputError
 from ..proof import pending as pending_list
 from ..proof.pending import PATH, PATH_SLEW
-from ..proof.report import corner_order
+from ..proof.report import corner_order, report_arguments
 from .records import COLUMNS, OTHERS
 
 SHORT = "short_metal2_4sinks"
@@ -169,22 +167,8 @@ def missing_rows(records, excluded, run):
 
 
 def main(argv=None):
-    from ..cli import Parser
-    parser = Parser(prog="avtrunc paths-report", description="write the paths report from the bench records")
-    parser.add_argument("--records", default="build/paths")
-    parser.add_argument("--out", default="reports/paths.md")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--run", default=None, help="words naming the run that made the records")
-    parser.add_argument("--missing", action="store_true",
-                        help="print a signoff/pending row for every miss that is not listed, and write no report")
-    args = parser.parse_args(argv)
-    if args.run is None:
-        try:
-            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        except OSError:
-            commit = ""
-        day = datetime.date.today().isoformat()
-        args.run = f"the paths benches on {day}" + (f" at commit {commit}" if commit else "")
+    args = report_arguments(argv, "avtrunc paths-report", "write the paths report from the bench records",
+                            "build/paths", "reports/paths.md", "paths benches")
     records = read_records(args.records)
     excluded = pending_list.exclusions(args.pending)
     if args.missing:

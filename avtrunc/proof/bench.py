@@ -54,6 +54,14 @@ def first_window(net, point, ramp, factor):
     return ramp + factor * (guess + CELL_GUESS)
 
 
+def point_loads(net, sink_load, pins):
+    """{sink: load} that a model is fitted for: the point's load and its receiver pin at each sink, the
+    receiver pin alone at each quiet sink."""
+    loads = {pin: sink_load + pins[pin] for pin in net.sinks}
+    loads.update({pin: pins[pin] for pin in net.quiet_sinks})
+    return loads
+
+
 def next_window(window, needed):
     """Window of the next try: doubled, or what the slowest edge needs if that is more."""
     return max(2 * window, needed)
@@ -200,8 +208,7 @@ class Bench:
             points = points_of[net.name]
             groups = by_load(points).values() if kind.refit_per_load else [points]
             for group in groups:
-                loads = {pin: group[0].sink_load(net) + pins[net.name][pin] for pin in net.sinks}
-                loads.update({pin: pins[net.name][pin] for pin in net.quiet_sinks})
+                loads = point_loads(net, group[0].sink_load(net), pins[net.name])
                 what = f"{group[0].sink_load(net) * 1e15:.4g} fF at each sink" if kind.refit_per_load else ""
                 fitted.append((net, list(group), kind.fit(net, loads, self.driver), what))
         checks = self.check(kind, [model for _, _, model, _ in fitted], [what for *_, what in fitted])

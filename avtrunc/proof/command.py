@@ -81,6 +81,14 @@ def strongest_hold(units, holding):
     return min(units, key=lambda net: holding.get(net.name, 0.0))
 
 
+def held_units(nets):
+    """{case net: its units}, a unit being the net itself or one held state of a coupled net."""
+    units = {}
+    for net in nets:
+        units.setdefault(net.base, []).append(net)
+    return units
+
+
 def unit_passes(summary, net):
     """Whether a net, or one held state of it, passes at its grid points and its own stress points."""
     own = [worst for label, worst in summary.worst.items() if label == net.name or label.startswith(f"{net.name}@")]
@@ -110,6 +118,7 @@ class Setup:
     wires: dict = field(default_factory=dict)
     holding: dict = field(default_factory=dict)
     points_of: dict = field(default_factory=dict)
+    receivers_of: dict = field(default_factory=dict)    # case net -> {sink: receiver arc}
     pins: dict = field(default_factory=dict)            # net -> {sink or quiet sink: receiver pin in F}
     receivers: dict = field(default_factory=dict)       # (cell, pin, side) -> pin capacitance in F
 
@@ -163,7 +172,8 @@ def prepare(args, default_folder):
     spefs = args.spef or [Path(args.cases_dir) / f"{name}.spef" for name in names]
     nets, subckts, wires = read_nets(cfg, names, spefs, args.cases_dir)
     receivers_of = {net.name: receiver_arcs(cfg, net) for net in nets}
-    own = {receiver_key(arc): arc for arcs in receivers_of.values() for arc in arcs.values()}
+    own = {receiver_key(arc): arc for arcs in receivers_of.values() for arc in arcs.values()
+           if arc != cfg.drivers[arc.cell]}
     for arc in own.values():
         check_arc(cfg, arc.cell, arc=arc)
 
@@ -206,7 +216,8 @@ def prepare(args, default_folder):
     decks = Decks(cfg, args.driver, vdd, model_header.resolve(), netlist.resolve(), thresholds)
     bench = Bench(cfg, corner, args.driver, decks, folder, kit.kit_root() / kit.SPICEINIT, kit.environment(),
                   root=Path(args.cache))
-    setup = Setup(args, cfg, corner, names, kinds, header, slews, loads, grid, sample, excluded, folder, decks, bench)
+    setup = Setup(args, cfg, corner, names, kinds, header, slews, loads, grid, sample, excluded, folder, decks, bench,
+                  receivers_of=receivers_of)
 
     # each coupled net once for every held state of its aggressors, at this corner's holding resistance
     for net in nets:
@@ -284,10 +295,8 @@ def main(argv=None):
     # written only where it passes in every held state, and its pi is the one fitted for the
     # strongest hold, which keeps the victim slowest.
     out = Path(args.models) if args.models else folder / "models"
+    states = held_units(nets)
     for kind, summary in zip(kinds, summaries):
-        states = {}
-        for net in nets:
-            states.setdefault(net.base, []).append(net)
         passed = [units for units in states.values() if all(unit_passes(summary, net) for net in units)]
         if kind.refit_per_load:
             chosen = [strongest_hold(units, holding) for units in passed]

@@ -287,11 +287,12 @@ def render(worst, run, excluded=frozenset(), candidates=(), sink_slews=()):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
+def report_arguments(argv, prog, description, records, out, benches):
+    """The options of a report verb; without --run the run is named by the day and the commit."""
     from ..cli import Parser
-    parser = Parser(prog="avtrunc report", description="write the proof report from the bench records")
-    parser.add_argument("--records", default="build/proof")
-    parser.add_argument("--out", default="reports/proof.md")
+    parser = Parser(prog=prog, description=description)
+    parser.add_argument("--records", default=records)
+    parser.add_argument("--out", default=out)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--run", default=None, help="words naming the run that made the records")
     parser.add_argument("--missing", action="store_true",
@@ -303,7 +304,13 @@ def main(argv=None):
         except OSError:
             commit = ""
         day = datetime.date.today().isoformat()
-        args.run = f"the proof benches on {day}" + (f" at commit {commit}" if commit else "")
+        args.run = f"the {benches} on {day}" + (f" at commit {commit}" if commit else "")
+    return args
+
+
+def main(argv=None):
+    args = report_arguments(argv, "avtrunc report", "write the proof report from the bench records", "build/proof",
+                            "reports/proof.md", "proof benches")
     rows = read_records(args.records)
     excluded = pending_list.exclusions(args.pending)
     if args.missing:
