@@ -13,6 +13,7 @@ VERBS = {
     "liberty-report": ("avtrunc.characterize.report", "write the driver Liberty report from signoff's output"),
     "axes": ("avtrunc.proof.axes", "measure the largest sink slew of each corner and the heaviest net, for [grid]"),
     "paths": ("avtrunc.paths.command", "time driver and wire in OpenSTA against ngspice, behind one driver cell"),
+    "bt-check": ("avtrunc.proof.frequency", "measure the balanced-truncation models of the case nets against their bound"),
     "report": ("avtrunc.proof.report", "write the proof report from the bench records"),
     "paths-report": ("avtrunc.paths.report", "write the paths report from the paths records"),
     "pending": ("avtrunc.proof.pending", "check signoff/pending"),

@@ -104,6 +104,20 @@ class Prima:
         return self.by_net.get(net, self.blocks)
 
 
+@dataclass(frozen=True)
+class Balanced:
+    """Order of balanced truncation, per net where given, the pre-reduction and the frequency band."""
+
+    order: int
+    by_net: dict
+    most_states: int
+    pre_states: int
+    band: tuple                     # Hz
+
+    def order_for(self, net):
+        return self.by_net.get(net, self.order)
+
+
 @dataclass
 class Config:
     path: Path
@@ -123,6 +137,7 @@ class Config:
     library: dict = field(default_factory=dict)
     sink_slew_ns: dict = field(default_factory=dict)     # largest sink slew of the proof at each corner
     heaviest_net_pf: float = 0.0                          # wire and receiver pins of the heaviest case
+    bt: Balanced = None
 
     def corner(self, name):
         for corner in self.corners:
@@ -484,6 +499,7 @@ def load(path=None):
     if isinstance(deflation, bool) or not isinstance(deflation, number) or not 0 < deflation < 1:
         raise InputError(path, line_of(path, "deflation =") or where, "[prima] deflation must lie between 0 and 1")
     prima = Prima(blocks, float(deflation), dict(by_net))
+    bt = _balanced(data, path)
 
     library = _need(data, "library", path, "[library]", dict)
     where = line_of(path, "[library]")
@@ -521,4 +537,35 @@ def load(path=None):
                   corners, drivers, proof,
                   axes["slew_extra_ns"], axes["load_extra_pf"],
                   cases, receiver, stress, reduce, dict(data.get("seeds", {})), prima, dict(library),
-                  axes["sink_slew_ns"], axes["heaviest_net_pf"])
+                  axes["sink_slew_ns"], axes["heaviest_net_pf"], bt)
+
+
+def _balanced(data, path):
+    table = _need(data, "bt", path, "[bt]", dict)
+    where = line_of(path, "[bt]")
+    unknown = sorted(set(table) - {"order", "order_by_net", "most_states", "pre_states", "band"})
+    if unknown:
+        raise InputError(path, where, f"[bt] has the unknown key {', '.join(unknown)}")
+
+    def whole(value, least):
+        return isinstance(value, int) and not isinstance(value, bool) and value >= least
+
+    order = _need(table, "order", path, "[bt]")
+    by_net = _need(table, "order_by_net", path, "[bt]", dict)
+    for net, count in [("", order), *by_net.items()]:
+        if not whole(count, 1):
+            what = f"order of {net}" if net else "order"
+            at = line_in(path, "[bt.order_by_net]", f"{net} =") if net else line_in(path, "[bt]", "order =")
+            raise InputError(path, at or where, f"[bt] {what} must be a whole number of at least 1, not {count!r}")
+    most = _need(table, "most_states", path, "[bt]")
+    pre = _need(table, "pre_states", path, "[bt]")
+    if not whole(most, 1) or not whole(pre, 1) or pre > most:
+        raise InputError(path, line_in(path, "[bt]", "states =") or where,
+                         "[bt] most_states and pre_states must be whole numbers of at least 1, pre_states "
+                         "no more than most_states")
+    band = _need(table, "band", path, "[bt]", list)
+    if len(band) != 2 or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in band) \
+            or not 0 < band[0] < band[1]:
+        raise InputError(path, line_in(path, "[bt]", "band =") or where,
+                         "[bt] band must be [lowest, highest] frequency in Hz, both above zero")
+    return Balanced(order, dict(by_net), most, pre, (float(band[0]), float(band[1])))

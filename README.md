@@ -31,6 +31,7 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc reduce SPEF --out FILE` | writes each net's pi as `*R_NET` SPEF in FILE and as OpenSTA Tcl beside it, and each coupled net that gets no pi as its `*D_NET` |
 | `avtrunc reduce SPEF --out FILE --method prima` | writes each net's PRIMA model as an ngspice subcircuit in FILE (`--blocks N` sets the order) |
 | `avtrunc prove --driver CELL --corner NAME` | proves the models of every case net behind one driver cell |
+| `avtrunc bt-check` | reduces every case net by balanced truncation and measures each model against its Hankel bound on a frequency grid (`--order N` overrides `[bt] order`) |
 | `avtrunc report` | writes `reports/proof.md` from the proof records (`--missing` prints a `signoff/pending` row for each unlisted miss instead) |
 | `avtrunc paths --driver CELL --corner NAME` | times driver and wire of every case net in OpenSTA with our Liberty and pi, against the same path in ngspice |
 | `avtrunc paths-report` | writes `reports/paths.md` from the paths records (`--missing` as for `avtrunc report`) |
@@ -103,6 +104,16 @@ proof drivers at all four corners, with a worst ratio of 0.0154 (buf_8 on ladder
 tt_1p20V_25C) over the nine points of the steps of `make proof` on 2026-12-23 at commit 0d0b656 in
 `reports/proof.md`. One block misses on the
 ladders behind sg13g2_buf_8 (`benchmarks/least_blocks.py`, run behind inv_1 and buf_8 only).
+
+## Balanced truncation
+
+`avtrunc/reduce/bt.py` reduces a net by balanced truncation with every pin a port and keeps Y(0)
+by residualising the discarded states. `[bt] order` sets the states kept (4), and
+`[bt.order_by_net]` sets it for single nets. `avtrunc bt-check` is the frequency bench that
+`signoff` runs once (`bt_frequency`), and its rows `bt_bound`, `bt_unstable_poles` and `bt_dc_leak`
+name tt_1p20V_25C with the reason. The models are not played back in ngspice yet
+(`unbuilt:bt:realisation`). The method, the bound, its rule at zero and the figures of the case
+nets are in `doc/balanced_truncation.md`.
 
 ## Proof
 
