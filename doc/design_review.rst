@@ -16,7 +16,7 @@ the third reading of the plan, after a routed design showed that ``avtrunc reduc
 its first coupled net. The F rows were found in the proof runs behind the four stacked drivers, and the G rows while the
 driver Liberty was built, and G6 in the time-step study. The H rows come from the fourth reading
 of the plan, after a probe of every grid cell found misses between grid points at the 1.2 V
-corners.
+corners. The J rows come from the fifth reading, before balanced truncation was built.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,10 @@ corners.
    * - R8
      - Balanced truncation fails on ordinary nets
      - high
-     - Not built yet
-     - ``unbuilt:bt:lyapunov``
+     - The grammian of an RC net is solved in the eigenbasis of the symmetric A, balancing uses
+       symmetric eigendecompositions with negative round-off clipped, and a net with no more states
+       than the order is kept exactly
+     - ``tests/test_bt.py`` (every case net at orders 1, 2 and 4); row ``bt_bound``
    * - R9
      - The doubled-length fault cannot fail ``reference``
      - medium
@@ -105,8 +107,10 @@ corners.
    * - R11
      - Dense solves at 3000 states are too slow
      - high
-     - Not built yet
-     - ``unbuilt:bt:lyapunov``
+     - Two symmetric eigendecompositions (of A and of the grammian) in place of a Bartels-Stewart
+       solve. A net above ``[bt] most_states`` is first reduced by PRIMA
+     - ``benchmarks/bt_dense.py`` (Dense balanced truncation in ``doc/benchmarks.md``);
+       ``tests/test_bt.py`` (pre-reduction)
    * - R12
      - Proof points 1 % off the grid hide interpolation error
      - medium
@@ -140,8 +144,10 @@ corners.
    * - C3
      - Balanced truncation leaks to ground at DC
      - high
-     - Not built yet; the discarded states are to be residualised, and s = 0 added to spectral zeros
-     - ``unbuilt:bt:dc-preserving``, ``unbuilt:spectral-zeros:selection``
+     - The discarded states are residualised, so Y(0) of the model is that of the net. s = 0 is
+       to be among the spectral zeros, which are not built yet
+     - ``tests/test_bt.py`` (Y(0) of every case net to 1e-9, and plain truncation fails the same
+       check); row ``bt_dc_leak``; ``unbuilt:spectral-zeros:selection``
    * - C4
      - An exclusion that does not name the driver fails CI either way
      - high
@@ -410,3 +416,29 @@ corners.
        issue 28
      - ``tests/test_refine_probe.py`` (the sample's cell list and the written cells against the
        probe results, every written cell within the allowance)
+   * - J1
+     - A net with no internal state broke the order rules. magic_metal3_wire is one resistor
+       between its two pins, so an order of 1 would stop the frequency bench there, and
+       ``reduce --method bt`` at the first short net of a routed design
+     - high
+     - A net with no more states than the order is kept exactly with a bound of 0, and the report
+       says so. Such a bound is held to a round-off floor of 1e-9 of the net's largest admittance
+       on the grid
+     - the frequency bench over every case net (magic_metal3_wire and short_metal2_4sinks are kept
+       exactly); ``tests/test_bt.py`` (the nets kept exactly by name, an order at and above the
+       state count, the floor just inside and just past)
+   * - J2
+     - Rows that hold at one corner ran at all four. ``no_corners`` only drops the check that a
+       bench read the corner's header, so the frequency bench would run four times and one-corner
+       playback rows would find no value at the other three
+     - high
+     - The frequency rows name tt_1p20V_25C with the reason. Playback rows come with the
+       realisation
+     - the nets sign-off in CI (rows ``bt_bound``, ``bt_unstable_poles`` and ``bt_dc_leak``, and the
+       fault run on ``bt_bound``)
+   * - J3
+     - The budget had no room for the frequency bench, and its dense figure was a guess
+     - medium
+     - The frequency bench with its fault run has 1 min, and the dense route is measured
+     - ``benchmarks/bt_dense.py`` (Dense balanced truncation in ``doc/benchmarks.md``); the whole CI
+       time in the CI cost section of ``doc/benchmarks.md``

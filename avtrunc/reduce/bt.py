@@ -23,8 +23,11 @@ from . import prima
 
 EPS = numpy.finfo(float).eps
 
-# relative asymmetry of G_ii, C_ii or A that the symmetric route accepts as round-off
+# relative asymmetry of G, C or A that the symmetric route accepts as round-off
 SYMMETRY = 1e-12
+
+# smallest eigenvalue of C_ii, relative to its largest, that still counts as a capacitance
+SINGULAR = 1e-12
 
 
 @dataclass
@@ -102,18 +105,20 @@ def proper_part(system, net):
         values, vectors = numpy.diag(Cii).copy(), None
     else:
         values, vectors = numpy.linalg.eigh(Cii)
-    if not values.min() > SYMMETRY * values.max():
+    if not values.min() > SINGULAR * values.max():
         raise net_error(net, "its inner capacitance matrix is singular: an inner node has no capacitance "
                              "of its own to ground or to a pin")
-    if vectors is None:
-        root = numpy.diag(values ** -0.5)
-    else:
-        root = (vectors * values ** -0.5) @ vectors.T
 
     K = numpy.linalg.solve(Cii, Cip) if numpy.any(Cip) else numpy.zeros_like(Cip)
-    A = -root @ Gii @ root
+    if vectors is None:
+        scale = values ** -0.5
+        A = -(scale[:, None] * Gii * scale[None, :])
+        B = scale[:, None] * (Gii @ K - Gip)
+    else:
+        root = (vectors * values ** -0.5) @ vectors.T
+        A = -root @ Gii @ root
+        B = root @ (Gii @ K - Gip)
     A = 0.5 * (A + A.T)
-    B = root @ (Gii @ K - Gip)
     D = Gpp - Gpi @ K - K.T @ Gip + K.T @ Gii @ K
     E = Cpp - Cpi @ K
     return StateSpace(system_name(net), ports, A, B, -B.T, 0.5 * (D + D.T), 0.5 * (E + E.T), system.source)
