@@ -421,3 +421,51 @@ The warm held-pi median of 1.83 s meets the 2 s goal, but one repeat took 2.21 s
 cProfile, the run took 2.69 s. Below `reduce.command.main` (2.37 s), the top three functions by
 cumulative time are `pi.fit_pi` (1.10 s for 501 nets), `moments.driver_moments` (1.09 s) and
 `moments.system_moments` (0.72 s). Imports take another 0.64 s.
+
+## Dense balanced truncation
+
+`benchmarks/bt_dense.py` times the dense route of `avtrunc/reduce/bt.py` against scipy's
+Lyapunov solver on the same state space. Our route is `mna.stamp`, `bt.proper_part`,
+`bt.symmetric_grammian` and `bt.balance` at order 4, which gives the Hankel values. Scipy's route
+is `scipy.linalg.solve_continuous_lyapunov(A, -B·Bᵀ)` followed by `numpy.linalg.eigvalsh` of the
+grammian. On an RC net A is symmetric and C = −Bᵀ, so both grammians are the same matrix and its
+eigenvalues are the Hankel values. Each route and net runs in its own child process with one BLAS
+thread, and the peak memory is that child's whole resident peak (`ru_maxrss`), imports included.
+
+The two nets are built in the script from Metal2-like sections (8.8 Ω and 1.5 fF):
+
+- a ladder of 3000 equal sections from the driver pin to one far-end sink, with 3000 states,
+- a random tree of 1000 inner nodes (seed 1) with 6 sink pins, each on its own section, with
+  1000 states.
+
+The Hankel values of the two routes are compared wherever either is at or above the zero
+threshold n·ε·σ1 of `bt.zero_threshold`. The largest difference must stay within 1e-8 of σ1,
+otherwise the script fails. The largest difference relative to each value is printed for
+information only, because values near the threshold carry round-off of order ε·σ1. The
+3000-state ladder must take at most 20 s and 2 GB (2·10⁹ bytes) on one core by our route.
+
+The figures come from `taskset -c 6 .venv/bin/python benchmarks/bt_dense.py`, run on 2026-12-24
+at commit f1cdbfd. The run was pinned to core 6 of the 8-core machine, with one BLAS thread
+(OpenBLAS 0.3.31, numpy 2.4.6, scipy 1.17.1). A MB below is 1024 kB.
+
+| net | states | route | time (s) | peak memory (MB) | values above the threshold |
+|---|---|---|---|---|---|
+| ladder | 3000 | ours | 16.11 | 562.1 | 73 |
+| ladder | 3000 | scipy | 212.78 | 640.4 | 73 |
+| tree | 1000 | ours | 0.61 | 138.1 | 160 |
+| tree | 1000 | scipy | 2.91 | 147.7 | 160 |
+
+About 70 MB of each peak is the child after its imports and the net. For the ladder, our 16.11 s
+splits into 0.005 s of stamp, 0.71 s of `proper_part`, 7.69 s of `symmetric_grammian` and 7.70 s
+of `balance`. Scipy's 212.78 s is 210.82 s of the Lyapunov solve and 1.96 s of `eigvalsh`. The
+time of scipy's route leaves out the stamp and `proper_part` that build its state space.
+
+| net | threshold | values compared | largest \|Δσ\|/σ1 | largest \|Δσᵢ\|/σᵢ |
+|---|---|---|---|---|
+| ladder, 3000 states | 2.71e-14 | 73 | 1.11e-13 | 1.8e-05 |
+| tree, 1000 states | 1.7e-14 | 160 | 1.1e-13 | 7.47e-05 |
+
+Both nets agree to about 1e-13 of σ1, well within 1e-8. The ladder meets its specification at
+16.11 s and 562 MB, against scipy's 213 s, with 3.9 s to spare on time. Note that
+`reduce_bt` sends a net of more than `[bt] most_states` (1000) states through PRIMA first, so in
+normal use the dense route never sees the 3000-state ladder whole.
