@@ -127,15 +127,20 @@ def receiver_key(arc):
     return arc.cell, arc.input, tuple(sorted(arc.side.items()))
 
 
+def read_case_net(spef, name):
+    """One net of a SPEF file, joined to the nets it couples to."""
+    everything = read_spef(spef)
+    found = [net for net in everything if net.name == name]
+    if not found:
+        raise InputError(spef, None, f"no net named {name}")
+    return join(found[0], everything)
+
+
 def read_nets(cfg, names, spefs, cases_dir):
     """The case nets joined to their aggressors, their full netlists and wire capacitance."""
     nets, subckts, wires = [], {}, {}
     for name, spef in zip(names, spefs):
-        everything = read_spef(spef)
-        found = [net for net in everything if net.name == name]
-        if not found:
-            raise InputError(spef, None, f"no net named {name}")
-        net = join(found[0], everything)
+        net = read_case_net(spef, name)
         spec = cfg.case(name)
         if bool(net.quiet) != spec.coupled:
             raise InputError(spef, None, f"net {name} is {'' if net.quiet else 'not '}coupled to another net, "

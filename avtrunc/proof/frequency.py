@@ -1,6 +1,5 @@
 """avtrunc bt-check: balanced-truncation models of the case nets against their bound on a frequency grid."""
 
-import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,9 +10,8 @@ from ..checks import LEAK_OHMS, unstable_count
 from ..cli import Parser
 from ..errors import InputError, locate
 from ..parasitics import mna
-from ..parasitics.network import join
-from ..parasitics.spef import read_spef
 from ..reduce.bt import reduce_bt
+from .command import read_case_net
 
 PER_DECADE = 100
 
@@ -79,11 +77,7 @@ def case_net(name, cases_dir):
     spef = Path(cases_dir) / f"{name}.spef"
     if not spef.is_file():
         raise InputError(spef, None, f"missing SPEF of case {name}")
-    nets = read_spef(spef)
-    found = [net for net in nets if net.name == name]
-    if not found:
-        raise InputError(spef, None, f"no net named {name}")
-    return join(found[0], nets)
+    return read_case_net(spef, name)
 
 
 def parser():
