@@ -80,6 +80,9 @@ def arguments(argv):
     parser.add_argument("--corner", help="corner to write (not with --refine)")
     parser.add_argument("--refine", action="store_true",
                         help="refine the grids of the cells at every corner and write the grids file instead")
+    parser.add_argument("--probe", action="store_true",
+                        help="run the final probe alone on the grids of the grids file, at every corner, and "
+                             "write its results instead")
     parser.add_argument("--cell", action="append", help="cell to characterise (default: [library] cells)")
     parser.add_argument("--sample", action="store_true",
                         help="the CI sample: the corner's cells of [library.sample] into OUT/sample, and the "
@@ -94,10 +97,10 @@ def arguments(argv):
     parser.add_argument("--config", default=None)
     parser.add_argument("--run", default="", help="words naming the run, for the file's comment")
     args = parser.parse_args(argv)
-    if bool(args.corner) == args.refine:
-        parser.error("give either --corner or --refine")
-    if args.sample and (args.cell or args.refine):
-        parser.error("--sample takes the cells of [library] sample and no --cell or --refine")
+    if [bool(args.corner), args.refine, args.probe].count(True) != 1:
+        parser.error("give one of --corner, --refine and --probe")
+    if args.sample and (args.cell or args.refine or args.probe):
+        parser.error("--sample takes the cells of [library] sample and no --cell, --refine or --probe")
     return args
 
 
@@ -209,6 +212,32 @@ def refine(cfg, cells, args, levels):
     return refined, results
 
 
+def probe_grids(cfg, cells, args, levels, grids):
+    """The final probe of every arc and corner on the grids of the grids file, which every grid key
+    of the cells must have."""
+    corners = list(cfg.corners)
+    measure, groups = measurer(cfg, cells, corners, args, levels)
+    missing = sorted(key for key in groups if key not in grids)
+    if missing:
+        raise InputError(configuration.ROOT / cfg.library["grids"], None,
+                         f"no grid for {', '.join(' '.join(part for part in key if part) for key in missing)}; "
+                         f"the final probe alone runs on refined grids")
+    percent, floor = cfg.proof["allowance_pct"], cfg.proof["allowance_ps"] * 1e-12
+    return final_probe({key: grids[key] for key in groups}, measure, lambda key: key[3], percent, floor)
+
+
+def merge_probe(cfg, names, results, run):
+    """The final probe's results with the entries of the named cells replaced by this run's; the
+    grids file is left as it is."""
+    path = configuration.ROOT / cfg.library["probe"]
+    runs = {}
+    old = probe.read_results(path, runs) if path.is_file() else []
+    named = set(names)
+    runs = {key: value for key, value in runs.items() if key[0] not in named}
+    runs.update({(result.cell, result.corner): run for result in results})
+    probe.write_results(path, [result for result in old if result.cell not in named] + results, runs)
+
+
 def merge(cfg, names, refined, results, run, notes):
     """The grids file and the final probe's results with the entries of the named cells replaced by
     this run's, and every other cell's entries, notes and runs kept as they were."""
@@ -317,17 +346,21 @@ def main(argv=None):
     cells = [load_cell(name, args.cells_dir) for name in names]
     grids = read_grids(cfg.library["grids"])
 
-    if args.refine:
-        refined, results = refine(cfg, cells, args, levels)
+    if args.refine or args.probe:
         run = args.run or "no run named"
-        notes = [f"{' '.join(part for part in key if part)}: {refined.why[key]}"
-                 + (f"; {refined.left[key].ratio:.2f} of the refinement bound at its last probe, "
-                    f"{refined.left[key].where}" if key in refined.left else "") for key in sorted(refined.why)]
-        merge(cfg, names, refined, results, run, notes)
-        for key in sorted(refined.grids):
-            slews, loads = refined.grids[key]
-            state = f", {refined.why[key]}" if key in refined.why else ", settled"
-            print(f"{' '.join(part for part in key if part)}: {len(slews)}x{len(loads)} grid{state}")
+        if args.refine:
+            refined, results = refine(cfg, cells, args, levels)
+            notes = [f"{' '.join(part for part in key if part)}: {refined.why[key]}"
+                     + (f"; {refined.left[key].ratio:.2f} of the refinement bound at its last probe, "
+                        f"{refined.left[key].where}" if key in refined.left else "") for key in sorted(refined.why)]
+            merge(cfg, names, refined, results, run, notes)
+            for key in sorted(refined.grids):
+                slews, loads = refined.grids[key]
+                state = f", {refined.why[key]}" if key in refined.why else ", settled"
+                print(f"{' '.join(part for part in key if part)}: {len(slews)}x{len(loads)} grid{state}")
+        else:
+            results = probe_grids(cfg, cells, args, levels, grids)
+            merge_probe(cfg, names, results, run)
         rows, missed = [], []
         for corner_of in cfg.corners:
             for cell, row, worst in left_rows(cfg, names, corner_of.name, results):

@@ -95,12 +95,18 @@ class Runs:
             cell_line=self.cell_line(cell, arc, {arc.pin: "in", arc.output: "out"}))
 
     def transient(self, slew, window):
-        return steps.transient(window, 2 * self.ramp(slew) + 2 * window, self.cfg.library["time_points"])
+        return steps.transient(window, self.ramp(slew) + window, self.cfg.library["time_points"])
 
-    def point_run(self, slew, load, window):
-        alters = [f"alterparam slew={slew:.6g}", f"alterparam cload={load:.6g}", f"alterparam wnd={window:.6g}",
-                  "reset"]
-        return engine.Run(alters, self.transient(slew, window), list(VECTORS))
+    def point_runs(self, slew, load, window):
+        """The two runs of a grid point, input rising then input falling. Each starts from the
+        operating point with the input at its first level, so the cell's inner nodes have settled
+        as after a long hold, and stops one window after the edge starts."""
+        found = []
+        for start, end in ((0.0, self.vdd), (self.vdd, 0.0)):
+            alters = [f"alterparam slew={slew:.6g}", f"alterparam cload={load:.6g}", f"alterparam wnd={window:.6g}",
+                      f"alterparam vstart={start:.6g}", f"alterparam vend={end:.6g}", "reset"]
+            found.append(engine.Run(alters, self.transient(slew, window), list(VECTORS)))
+        return found
 
     # measurement
 
@@ -125,18 +131,31 @@ class Runs:
         leak = before * (t_in - time[keep[0]]) + after * (time[keep[-1]] - t_in)
         return Transition(edge.delay, edge.slew, self.vdd * (charge - leak), output_rising)
 
-    def measured(self, arc, result, slew, load, window, leakage):
-        """Both edges of one run; leakage is the static supply current with the pin low and high."""
+    def measured(self, arc, results, slew, load, window, leakage):
+        """Both edges of a point from its two runs, input rising then falling; leakage is the
+        static supply current with the pin low and high."""
         ramp = self.ramp(slew)
         low, high = leakage
         edges = {}
-        for input_rising, start, static in ((True, 0.0, (low, high)), (False, ramp + window, (high, low))):
+        for result, input_rising, static in zip(results, (True, False), ((low, high), (high, low))):
             output_rising = input_rising != arc.inverting
-            edges[output_rising] = self.edge(result.vectors, start, start + ramp + window, input_rising,
-                                             output_rising, load, static)
+            edges[output_rising] = self.edge(result.vectors, 0.0, ramp + window, input_rising, output_rising,
+                                             load, static)
         return Measured(edges[True], edges[False], window)
 
-    def settled(self, arc, result, slew, window):
+    def settled(self, arc, results, slew):
+        """Whether the output of both runs of a point sits at its first rail before the input
+        moves and within settle_pct of the other rail at the end."""
+        limit = self.cfg.proof["settle_pct"] / 100.0
+        for result, input_rising in zip(results, (True, False)):
+            output_rising = input_rising != arc.inverting
+            if off_rail(result.vectors["time"], result.vectors["v(out)"], self.vdd, self.ramp(slew),
+                        not output_rising) > limit:
+                return False
+        return True
+
+    def pulse_settled(self, arc, result, slew, window):
+        """Whether the output of a pulse run sits at its rail when the input turns and at the end."""
         limit = self.cfg.proof["settle_pct"] / 100.0
         turn = self.ramp(slew) + window
         return off_rail(result.vectors["time"], result.vectors["v(out)"], self.vdd, turn, not arc.inverting) <= limit
@@ -171,27 +190,29 @@ class Runs:
             tasks, order = [], []
             for number in dict.fromkeys(number for number, _ in pending):
                 mine = [point for other, point in pending if other == number]
-                for chunk in range(0, len(mine), CHUNK):
-                    part = mine[chunk:chunk + CHUNK]
-                    tasks.append(engine.Task(decks[number], [self.point_run(*point, window[(number, *point)])
-                                                             for point in part]))
+                for chunk in range(0, len(mine), CHUNK // 2):
+                    part = mine[chunk:chunk + CHUNK // 2]
+                    tasks.append(engine.Task(decks[number], [run for point in part
+                                                             for run in self.point_runs(*point, window[(number, *point)])]))
                     order.append((number, part))
             results = self.simulate(tasks)
             still = []
             for (number, part), answers in zip(order, results):
                 cell, arc, _, _, leakage = jobs[number]
                 self.by_arc[arc.label] = self.by_arc.get(arc.label, 0) + len(answers)
-                for point, result in zip(part, answers):
+                for index, point in enumerate(part):
+                    pair = answers[2 * index:2 * index + 2]
                     where = f"{arc.label} at slew {point[0]:.4g} s, load {point[1]:.4g} F"
-                    if not result.ok:
-                        raise SimulationError(f"{where}: {result.error}")
+                    failed = [result for result in pair if not result.ok]
+                    if failed:
+                        raise SimulationError(f"{where}: {failed[0].error}")
                     key = (number, *point)
-                    if not self.settled(arc, result, point[0], window[key]):
+                    if not self.settled(arc, pair, point[0]):
                         window[key] *= 2
                         still.append((number, point))
                         continue
                     try:
-                        found[number][point] = self.measured(arc, result, *point, window[key], leakage)
+                        found[number][point] = self.measured(arc, pair, *point, window[key], leakage)
                     except NotCrossed as error:
                         raise SimulationError(f"{where}: {error}") from None
             pending = still
@@ -213,21 +234,21 @@ class Runs:
             for number in pending:
                 cell, arc, _, (slew, load), _ = jobs[number]
                 tasks.append(engine.Task(self.arc_deck(cell, arc, slew, load, 1e-9),
-                                         [self.point_run(slew, load, window[number])]))
+                                         self.point_runs(slew, load, window[number])))
             results = self.simulate(tasks)
             still = []
             for number, answers in zip(pending, results):
                 cell, arc, _, (slew, load), leakage = jobs[number]
-                result = answers[0]
-                self.by_arc[arc.label] = self.by_arc.get(arc.label, 0) + 1
-                if not result.ok:
-                    raise SimulationError(f"{arc.label} at its pilot point: {result.error}")
-                if not self.settled(arc, result, slew, window[number]):
+                self.by_arc[arc.label] = self.by_arc.get(arc.label, 0) + len(answers)
+                failed = [result for result in answers if not result.ok]
+                if failed:
+                    raise SimulationError(f"{arc.label} at its pilot point: {failed[0].error}")
+                if not self.settled(arc, answers, slew):
                     window[number] *= 2
                     still.append(number)
                     continue
                 try:
-                    found[number] = self.measured(arc, result, slew, load, window[number], leakage)
+                    found[number] = self.measured(arc, answers, slew, load, window[number], leakage)
                 except NotCrossed as error:
                     raise SimulationError(f"{arc.label} at its pilot point: {error}") from None
             pending = still
@@ -247,12 +268,13 @@ class Runs:
         window = settings.pin_window
         step = window / settings.pin_time_points
         run = engine.Run([f"alterparam slew={settings.pin_slew:.6g}", "alterparam cload=0",
-                          f"alterparam wnd={window:.6g}", "reset"],
+                          f"alterparam wnd={window:.6g}", "alterparam vstart=0",
+                          f"alterparam vend={self.vdd:.6g}", "reset"],
                          f"tran {step:.6g} {2 * ramp + 2 * window:.6g} 0 {step:.6g}", list(VECTORS))
         result = self.simulate([engine.Task(deck, [run])], f"{arc.label} pin")[0][0]
         if not result.ok:
             raise SimulationError(f"{arc.label}: input capacitance run failed: {result.error}")
-        if not self.settled(arc, result, settings.pin_slew, window):
+        if not self.pulse_settled(arc, result, settings.pin_slew, window):
             raise SimulationError(f"{arc.label}: the unloaded output did not settle in the pin window "
                                   f"of {window:.4g} s ([receiver] pin_window_ns)")
         return charge_over_swing(result.vectors["time"], result.vectors["vin#branch"], ramp + window, self.vdd)
