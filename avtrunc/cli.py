@@ -11,6 +11,7 @@ VERBS = {
     "prove": ("avtrunc.proof.command", "prove the reduced models of every case net behind one driver cell"),
     "characterize": ("avtrunc.characterize.command", "write the driver Liberty of one corner from ngspice runs"),
     "liberty-report": ("avtrunc.characterize.report", "write the driver Liberty report from signoff's output"),
+    "settled-probe": ("avtrunc.characterize.settled", "check a driver Liberty against runs from the operating point"),
     "axes": ("avtrunc.proof.axes", "measure the largest sink slew of each corner and the heaviest net, for [grid]"),
     "paths": ("avtrunc.paths.command", "time driver and wire in OpenSTA against ngspice, behind one driver cell"),
     "bt-check": ("avtrunc.proof.frequency", "measure the balanced-truncation models of the case nets against their bound"),

@@ -42,16 +42,16 @@ def test_bad_input_is_one_line_and_leaves_no_folder(tmp_path, capsys, monkeypatc
 def test_help_lists_the_verbs(capsys):
     code, out, _ = run(capsys, "--help")
     assert code == 0
-    for verb in ("cases", "reduce", "prove", "characterize", "liberty-report", "paths", "bt-check", "report",
-                 "paths-report", "pending"):
+    for verb in ("cases", "reduce", "prove", "characterize", "liberty-report", "settled-probe", "paths", "bt-check",
+                 "report", "paths-report", "pending"):
         assert f"  {verb} " in out
 
 
 def test_unknown_verb(capsys):
     code, _, err = run(capsys, "nokit")
     assert code == 2 and err.strip() == "avtrunc: unknown verb 'nokit'; the verbs are cases, reduce, prove, " \
-                                       "characterize, liberty-report, axes, paths, bt-check, report, paths-report, pending " \
-                                       "(see avtrunc --help)"
+                                       "characterize, liberty-report, settled-probe, axes, paths, bt-check, report, " \
+                                       "paths-report, pending (see avtrunc --help)"
 
 
 def test_bad_corner_from_a_shell_prints_no_traceback(tmp_path):

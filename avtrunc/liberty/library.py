@@ -1,4 +1,5 @@
 import bisect
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -34,6 +35,7 @@ class Group:
     line: int
     attributes: dict = field(default_factory=dict)     # simple attribute -> (text, line), first one kept
     groups: list = field(default_factory=list)
+    complex: dict = field(default_factory=dict)        # complex attribute -> ([(value, line)], line), first one kept
 
 
 @dataclass(frozen=True)
@@ -173,9 +175,9 @@ def _parse(path, tokens):
             stack[-1].attributes.setdefault(name, (" ".join(values), line))
         elif mark == "(":
             index += 2
-            names = []
+            names, value_lines = [], []
             while True:
-                kind, text, _ = token(index, f"the parentheses of {name}")
+                kind, text, at = token(index, f"the parentheses of {name}")
                 index += 1
                 if kind == "punct" and text == ")":
                     break
@@ -183,11 +185,14 @@ def _parse(path, tokens):
                     raise InputError(path, line, f"'{text}' inside the parentheses of {name}")
                 if text != ",":
                     names.append(_unquote(text))
+                    value_lines.append(at)
             if index < count and tokens[index][1] == "{" and tokens[index][0] == "punct":
                 group = Group(name, names, line)
                 stack[-1].groups.append(group)
                 stack.append(group)
                 index += 1
+            else:
+                stack[-1].complex.setdefault(name, (list(zip(names, value_lines)), line))
         else:
             raise InputError(path, line, f"{name} is followed by '{mark}', not ':' or '('")
     if len(stack) > 1:
@@ -282,6 +287,17 @@ def _area(path, cell):
     return area
 
 
+def _library_group(path):
+    """(header, library group) of a Liberty file."""
+    header = read_header(path)
+    text = "\n".join(_strip_comments(kit.read_lines(path)))
+    root = _parse(path, _tokens(path, text))
+    libraries = [group for group in root.groups if group.kind == "library"]
+    if not libraries:
+        raise InputError(path, None, "no library group")
+    return header, libraries[0]
+
+
 _CACHE = {}
 
 
@@ -298,14 +314,9 @@ def read_library(path):
     if cached and cached[0] == signature:
         return cached[1]
 
-    header = read_header(path)
-    text = "\n".join(_strip_comments(kit.read_lines(path)))
-    root = _parse(path, _tokens(path, text))
-    libraries = [group for group in root.groups if group.kind == "library"]
-    if not libraries:
-        raise InputError(path, None, "no library group")
+    header, top = _library_group(path)
     cells = {}
-    for group in libraries[0].groups:
+    for group in top.groups:
         if group.kind != "cell":
             continue
         if len(group.names) != 1:
@@ -317,11 +328,175 @@ def read_library(path):
                            any(child.kind in SEQUENTIAL for child in group.groups), _states(group),
                            _area(path, group), _storage(group))
     if not cells:
-        raise InputError(path, libraries[0].line, "the library has no cells")
+        raise InputError(path, top.line, "the library has no cells")
 
     library = Library(str(path), header, cells)
     _CACHE[key] = (signature, library)
     return library
+
+
+# Timing tables
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+AXES = ("input_net_transition", "total_output_net_capacitance")
+
+
+@dataclass(frozen=True)
+class Table:
+    """A delay or slew table in seconds, one row for each input slew."""
+
+    slews: tuple              # seconds
+    loads: tuple              # farads
+    values: tuple
+    line: int
+
+
+@dataclass(frozen=True)
+class TimingTables:
+    """A timing group of an output pin with its delay and slew tables."""
+
+    pin: str
+    related: tuple            # related_pin, which may name several pins
+    when: str                 # empty for a group without when
+    sense: str                # timing_sense; None where the group gives none
+    kind: str                 # timing_type; None where the group gives none
+    line: int
+    tables: dict              # cell_rise, rise_transition, cell_fall, fall_transition -> Table
+
+
+@dataclass(frozen=True)
+class Timings:
+    path: str
+    header: Header
+    attributes: dict          # simple attributes of the library group -> (text, line)
+    cells: dict               # cell -> (TimingTables, ...)
+    lines: dict               # cell -> line of its group
+
+
+def _numbers(path, line, text, what):
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        values = []
+    if not values or not all(math.isfinite(value) for value in values):
+        raise InputError(path, line, f"{what} holds a number that cannot be read: \"{text}\"")
+    return values
+
+
+def _axis(path, group, name, what):
+    """The values of a group's index_1 or index_2; None where the group gives none."""
+    if name not in group.complex:
+        return None
+    items, line = group.complex[name]
+    if len(items) != 1:
+        raise InputError(path, line, f"{name} of {what} takes one quoted list, not {len(items)}")
+    text, at = items[0]
+    values = _numbers(path, at, text, f"{name} of {what}")
+    if any(high <= low for low, high in zip(values, values[1:])):
+        raise InputError(path, at, f"{name} of {what} does not rise: \"{text}\"")
+    return values
+
+
+def _delay_table(path, header, group, templates, what):
+    what = f"{group.kind} of {what}"
+    name = group.names[0] if group.names else ""
+    template = templates.get(name)
+    if template is None:
+        raise InputError(path, group.line, f"{what} names the unknown template {name!r}")
+    variables = [_unquote(template.attributes[key][0]) if key in template.attributes else None
+                 for key in ("variable_1", "variable_2")]
+    if sorted(str(variable) for variable in variables) != sorted(AXES):
+        raise InputError(path, template.line, f"template {name} is not indexed by {' and '.join(AXES)} "
+                                              f"({', '.join(str(variable) for variable in variables)})")
+
+    axes = []
+    for key in ("index_1", "index_2"):
+        values = _axis(path, group, key, what)
+        if values is None:
+            values = _axis(path, template, key, f"template {name}")
+        if values is None:
+            raise InputError(path, group.line, f"{what} has no {key}, and neither has its template {name}")
+        axes.append(values)
+    if "values" not in group.complex:
+        raise InputError(path, group.line, f"{what} has no values")
+    items, line = group.complex["values"]
+    if len(items) != len(axes[0]):
+        raise InputError(path, line, f"{what} has {len(items)} rows of values for the {len(axes[0])} "
+                                     f"points of index_1")
+    rows = []
+    for text, at in items:
+        row = _numbers(path, at, text, f"a row of {what}")
+        if len(row) != len(axes[1]):
+            raise InputError(path, at, f"a row of {what} holds {len(row)} values for the {len(axes[1])} "
+                                       f"points of index_2")
+        rows.append(row)
+
+    # a template that puts the load first has a row for each load
+    if variables[0] != AXES[0]:
+        axes.reverse()
+        rows = [list(column) for column in zip(*rows)]
+    slews, loads = axes
+    return Table(tuple(value * header.time for value in slews), tuple(value * header.capacitance for value in loads),
+                 tuple(tuple(value * header.time for value in row) for row in rows), group.line)
+
+
+def _timing_tables(path, header, cell, pin, group, templates):
+    def attribute(name):
+        text = group.attributes.get(name)
+        return _unquote(text[0]) if text else None
+
+    related = tuple((attribute("related_pin") or "").split())
+    when = attribute("when") or ""
+    what = f"cell {cell} pin {pin} related to {' '.join(related) or 'no pin'}" + (f" when {when}" if when else "")
+    tables = {}
+    for child in group.groups:
+        if child.kind not in DELAY_TABLES:
+            continue
+        if child.kind in tables:
+            raise InputError(path, child.line, f"{what} has a second {child.kind}")
+        tables[child.kind] = _delay_table(path, header, child, templates, what)
+    missing = [name for name in DELAY_TABLES if name not in tables]
+    if missing:
+        raise InputError(path, group.line, f"{what} has no {', '.join(missing)}")
+    return TimingTables(pin, related, when, attribute("timing_sense"), attribute("timing_type"), group.line, tables)
+
+
+def read_timing(path):
+    """The timing groups of every cell of a Liberty file, each with its four delay and slew tables in
+    SI units. A group without one of them, a table whose values do not fit its index, or a number
+    that cannot be read is an error that names the file and line."""
+    path = Path(path)
+    try:
+        os.stat(path)
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the Liberty file ({error.strerror})") from None
+    header, top = _library_group(path)
+    templates = {}
+    for group in top.groups:
+        if group.kind == "lu_table_template" and group.names:
+            templates.setdefault(group.names[0], group)
+
+    cells, lines = {}, {}
+    for group in top.groups:
+        if group.kind != "cell" or not group.names:
+            continue
+        name = group.names[0]
+        if name in cells:
+            raise InputError(path, group.line, f"cell {name} is defined twice (first at line {lines[name]})")
+        lines[name] = group.line
+        found = []
+        pins = list(group.groups)
+        while pins:
+            child = pins.pop(0)
+            if child.kind in ("bus", "bundle"):
+                pins.extend(child.groups)
+            if child.kind != "pin":
+                continue
+            for timing in (item for item in child.groups if item.kind == "timing"):
+                for pin in child.names:
+                    found.append(_timing_tables(path, header, name, pin, timing, templates))
+        cells[name] = tuple(found)
+    return Timings(str(path), header, dict(top.attributes), cells, lines)
 
 
 def kit_liberty(corner):
