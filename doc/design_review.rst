@@ -13,10 +13,11 @@ The R rows come from the first reading of the plan and the C rows from the secon
 were found by running ``avtrunc reduce`` on the SPEF of a routed SG13G2 design, by using the
 command line as a new user would, and in the proof runs of the same issue. The E rows come from
 the third reading of the plan, after a routed design showed that ``avtrunc reduce`` stopped at
-its first coupled net. The F rows were found in the proof runs behind the four stacked drivers, and the G rows while the
-driver Liberty was built, and G6 in the time-step study. The H rows come from the fourth reading
-of the plan, after a probe of every grid cell found misses between grid points at the 1.2 V
-corners. The J rows come from the fifth reading, before balanced truncation was built.
+its first coupled net. The F rows were found in the proof runs behind the four stacked drivers,
+and the G rows while the driver Liberty was built, G6 in the time-step study and G7 in a probe
+from the operating point. The H rows come from the fourth reading of the plan, after a probe of
+every grid cell found misses between grid points at the 1.2 V corners. The J rows come from the
+fifth reading, before balanced truncation was built.
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +368,12 @@ corners. The J rows come from the fifth reading, before balanced truncation was 
        edge is open
      - ``benchmarks/time_step.py`` and its ``committed`` mode, the Time step section of
        ``doc/benchmarks.md``; ``tests/test_steps.py`` and ``tests/test_time_step.py``
+   * - G7
+     - A pulse's second edge starts after a short hold. a221oi_1 A1's table at ss_1p08V_125C gave
+       142.2 ps where a run from the operating point gives 159.5 ps
+     - high
+     - Each edge runs from the operating point
+     - ``tests/test_characterize_spice.py``; the ``settled_start_*`` rows of ``signoff/drivers.toml``
    * - H1
      - A pin capacitance matched to a stage's delay would fail sign-off. inv_1 A at ss_0p675V_125C
        matches at 2.05 fF to 2.24 fF depending on the stage, while ``signoff`` measures 3.318 fF

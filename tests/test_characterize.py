@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from avtrunc import cli, config, kit, liberty
-from avtrunc.characterize import command
+from avtrunc.characterize import command, probe
 from avtrunc.characterize.cells import cell_area, load_cell
 from avtrunc.characterize.command import ArcTables, PinCapacitance, Tables
 from avtrunc.characterize.grid import interpolate, library_grid, read_grid_entries, read_grids, write_grids
@@ -268,11 +268,43 @@ def test_a_cell_with_no_function(capsys, tmp_path, no_runs, monkeypatch):
     assert f"{path}:{line}: cell sg13g2_inv_1 pin Y has no function" in err
 
 
-@pytest.mark.parametrize("words", [["--corner", "tt_1p20V_25C", "--refine"], []], ids=["both", "neither"])
-def test_corner_or_refine_is_a_usage_error(capsys, tmp_path, no_runs, words):
+@pytest.mark.parametrize("words", [["--corner", "tt_1p20V_25C", "--refine"], ["--corner", "tt_1p20V_25C", "--probe"],
+                                   ["--refine", "--probe"], []],
+                         ids=["corner and refine", "corner and probe", "refine and probe", "none"])
+def test_one_of_corner_refine_and_probe(capsys, tmp_path, no_runs, words):
     code, out, err = characterize(capsys, tmp_path, *words)
     assert_stopped(code, out, err, tmp_path, exit_code=2)
-    assert "give either --corner or --refine" in err
+    assert "give one of --corner, --refine and --probe" in err
+
+
+def test_the_probe_alone_needs_a_refined_grid(tmp_path, no_runs):
+    # the final probe alone runs on the grids file, so an arc without a grid there is an error
+    cfg = config.load()
+    cell = load_cell("sg13g2_inv_1", tmp_path / "cells")
+    grids = {key: axes for key, axes in read_grids(cfg.library["grids"]).items()
+             if not (key[0] == "sg13g2_inv_1" and key[3] == "ss_1p08V_125C")}
+    args = command.arguments(["--probe", "--dir", str(tmp_path / "run"), "--cache", str(tmp_path / "cache")])
+    with pytest.raises(InputError, match=r"library_grids.toml: no grid for sg13g2_inv_1 A ss_1p08V_125C"):
+        command.probe_grids(cfg, [cell], args, None, grids)
+
+
+def test_the_probe_alone_replaces_the_results_of_the_named_cells_only(tmp_path, monkeypatch):
+    cfg = config.load()
+    path = tmp_path / "probe.toml"
+    old = [probe.Result("sg13g2_inv_1", "A", "", "tt_1p20V_25C", "cell_rise", 0.40, (0.1, 0.2), (0.001, 0.002),
+                        10.0, 10.1),
+           probe.Result("sg13g2_buf_8", "A", "", "tt_1p20V_25C", "cell_rise", 0.30, (0.1, 0.2), (0.001, 0.002),
+                        20.0, 20.1)]
+    probe.write_results(path, old, "the first run")
+    monkeypatch.setitem(cfg.library, "probe", str(path))
+    new = [dataclasses.replace(old[0], ratio=0.45)]
+    command.merge_probe(cfg, ["sg13g2_inv_1"], new, "the second run")
+
+    runs = {}
+    found = {(result.cell, result.ratio) for result in probe.read_results(path, runs)}
+    assert found == {("sg13g2_inv_1", 0.45), ("sg13g2_buf_8", 0.30)}
+    assert runs == {("sg13g2_inv_1", "tt_1p20V_25C"): "the second run",
+                    ("sg13g2_buf_8", "tt_1p20V_25C"): "the first run"}
 
 
 def test_an_unknown_corner_from_a_shell_prints_no_traceback(tmp_path):

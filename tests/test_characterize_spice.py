@@ -38,45 +38,68 @@ def inv_point(tmp_path_factory):
     static = arc_leakage(cell, arc, leakage, corner.vdd)
     measured = runs.arcs([(cell, arc, [point], (slews[0], loads[-1]), static)])[0][point]
 
-    # the same run again, for its vectors
+    # the same runs again, for their vectors
     deck = runs.arc_deck(cell, arc, slews[0], loads[-1], 1e-9)
-    result = runs.simulate([engine.Task(deck, [runs.point_run(*point, measured.window)])])[0][0]
-    assert result.ok, result.error
+    results = runs.simulate([engine.Task(deck, runs.point_runs(*point, measured.window))])[0]
+    assert all(result.ok for result in results), [result.error for result in results]
     return {"cfg": cfg, "corner": corner, "runs": runs, "cell": cell, "arc": arc, "point": point,
-            "measured": measured, "vectors": result.vectors, "static": static, "leakage": leakage}
+            "measured": measured, "vectors": [result.vectors for result in results], "static": static,
+            "leakage": leakage}
 
 
-def batch_edges(folder, corner, slew, load, hold):
-    """Delay and slew of both output edges of inv_1 from batch ngspice with .meas, its deck written here."""
+def batch_edge(folder, corner, cell, ports, levels, slew, load, hold, input_rising, pulse=False):
+    """Delay and slew of the output edge that follows one input ramp, from batch ngspice with .meas.
+
+    The deck is written here. The input sits at its first level in the operating point and ramps
+    after 1 ns. With pulse, it first makes the opposite edge and is held there for hold before the
+    measured edge, as a pulse of the old characteriser did. levels holds the side inputs' rails.
+    """
     cfg = config.load()
     header = liberty.read_header()
     vdd = corner.vdd
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "models.sp").write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
-    (folder / "cell.sp").write_text(kit.cell_subckt(CELL))
+    (folder / "cell.sp").write_text(kit.cell_subckt(cell))
     ramp = slew / (header.slew_upper_rise - header.slew_lower_rise)
     lead = 1e-9
-    falling = lead + ramp + hold
-    end = falling + ramp + hold
+    first, last = (0.0, vdd) if input_rising else (vdd, 0.0)
+    shape = [(0.0, first), (lead, first), (lead + ramp, last)]
+    if pulse:
+        shape = [(0.0, last), (lead, last), (lead + ramp, first), (lead + ramp + hold, first),
+                 (lead + 2 * ramp + hold, last)]
+    end = shape[-1][0] + hold
     half = header.input_rise * vdd
     low, high = header.slew_lower_rise * vdd, header.slew_upper_rise * vdd
+    edge = "RISE" if input_rising else "FALL"
+    sources = [f"v{name.lower()} {name.lower()} 0 {vdd * level}" for name, level in levels.items()]
+    nodes = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in ports)
     lines = [
-        f"* inv_1 at {corner.name}, one grid point, measured by ngspice itself",
+        f"* {cell} at {corner.name}, one point, measured by ngspice itself",
         ".include models.sp",
         ".include cell.sp",
         f"vsupply vdd 0 {vdd}",
-        f"vin a 0 pwl(0 0 {lead:.6e} 0 {lead + ramp:.6e} {vdd} {falling:.6e} {vdd} {falling + ramp:.6e} 0)",
-        "xinv y a vdd 0 sg13g2_inv_1",
-        f"cload y 0 {load:.6e}",
+        *sources,
+        "vin in 0 pwl(" + " ".join(f"{time:.6e} {value}" for time, value in shape) + ")",
+        f"xdut {nodes} {cell}",
+        f"cload out 0 {load:.6e}",
         f".tran 1p {end:.6e} 0 {ramp / 500:.6e}",
-        f".meas tran fall_delay TRIG v(a) VAL={half} RISE=1 TARG v(y) VAL={half} FALL=1",
-        f".meas tran rise_delay TRIG v(a) VAL={half} FALL=1 TARG v(y) VAL={half} RISE=1",
-        f".meas tran fall_slew TRIG v(y) VAL={high} FALL=1 TARG v(y) VAL={low} FALL=1",
-        f".meas tran rise_slew TRIG v(y) VAL={low} RISE=1 TARG v(y) VAL={high} RISE=1",
+        f".meas tran delay TRIG v(in) VAL={half} {edge}=LAST TARG v(out) VAL={half} CROSS=LAST",
+        f".meas tran t_low TRIG AT=0 TARG v(out) VAL={low} CROSS=LAST",
+        f".meas tran t_high TRIG AT=0 TARG v(out) VAL={high} CROSS=LAST",
         ".end",
     ]
-    found = batch_meas(folder, "batch.sp", lines, ["fall_delay", "rise_delay", "fall_slew", "rise_slew"])
-    assert all(value > 0 for value in found.values())
+    found = batch_meas(folder, "batch.sp", lines, ["delay", "t_low", "t_high"])
+    assert found["delay"] > 0
+    return found["delay"], abs(found["t_high"] - found["t_low"])
+
+
+def batch_edges(folder, corner, slew, load, hold):
+    """Delay and slew of both output edges of inv_1, each from its own batch deck."""
+    ports = [{"A": "in", "Y": "out"}.get(port, port) for port in kit.cell_ports(CELL)]
+    found = {}
+    for input_rising, output in ((True, "fall"), (False, "rise")):
+        delay, slew_out = batch_edge(folder / output, corner, CELL, ports, {}, slew, load, hold, input_rising)
+        found[f"{output}_delay"], found[f"{output}_slew"] = delay, slew_out
     return found
 
 
@@ -98,16 +121,16 @@ def hand_energy(inv_point, output_rising):
     """Internal energy of one output edge worked out here: the supply's charge over the edge's
     window, less the load capacitor's charge C times its voltage step where the output rises, less
     each static state's leakage for its share of the window, times the supply."""
-    vectors = inv_point["vectors"]
     runs = inv_point["runs"]
     vdd = inv_point["corner"].vdd
     slew, load = inv_point["point"]
     window = inv_point["measured"].window
     ramp = runs.ramp(slew)
 
-    # the inverter's output rises while its input falls, in the second half of the pulse
+    # the inverter's output rises while its input falls, in the second run of the point
     input_rising = not output_rising
-    start = 0.0 if input_rising else ramp + window
+    vectors = inv_point["vectors"][0 if input_rising else 1]
+    start = 0.0
     stop = start + ramp + window
     time = vectors["time"]
     inside = (time >= start) & (time <= stop)
@@ -179,43 +202,17 @@ def xnor_a(tmp_path_factory):
 
 
 def xnor_batch(folder, corner, level, hold):
-    """Delays and slews of Y as A rises then falls with B held at level, by ngspice's own .meas."""
-    cfg = config.load()
-    header = liberty.read_header()
-    vdd = corner.vdd
+    """Delays and slews of Y as A rises and as A falls, each from its own deck, with B held at level."""
     slew, load = XNOR_POINT
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "models.sp").write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
-    (folder / "cell.sp").write_text(kit.cell_subckt("sg13g2_xnor2_1"))
-    ramp = slew / (header.slew_upper_rise - header.slew_lower_rise)
-    lead = 1e-9
-    falling = lead + ramp + hold
-    end = falling + ramp + hold
-    half = header.input_rise * vdd
-    low, high = header.slew_lower_rise * vdd, header.slew_upper_rise * vdd
-    # Y follows A when B is 1 and inverts it when B is 0
-    first, second = ("RISE", "FALL") if level else ("FALL", "RISE")
-    lines = [
-        f"* xnor2_1 pin A with B at {level}, {corner.name}, measured by ngspice itself",
-        ".include models.sp",
-        ".include cell.sp",
-        f"vsupply vdd 0 {vdd}",
-        f"vb b 0 {vdd * level}",
-        f"va a 0 pwl(0 0 {lead:.6e} 0 {lead + ramp:.6e} {vdd} {falling:.6e} {vdd} {falling + ramp:.6e} 0)",
-        "xdut y a b vdd 0 sg13g2_xnor2_1",
-        f"cload y 0 {load:.6e}",
-        f".tran 1p {end:.6e} 0 {ramp / 500:.6e}",
-        f".meas tran in_rise_delay TRIG v(a) VAL={half} RISE=1 TARG v(y) VAL={half} {first}=1",
-        f".meas tran in_fall_delay TRIG v(a) VAL={half} FALL=1 TARG v(y) VAL={half} {second}=1",
-        f".meas tran rise_slew TRIG v(y) VAL={low} RISE=1 TARG v(y) VAL={high} RISE=1",
-        f".meas tran fall_slew TRIG v(y) VAL={high} FALL=1 TARG v(y) VAL={low} FALL=1",
-        ".end",
-    ]
-    found = batch_meas(folder, "batch.sp", lines, ["in_rise_delay", "in_fall_delay", "rise_slew", "fall_slew"])
-    rise_delay, fall_delay = ((found["in_rise_delay"], found["in_fall_delay"]) if level
-                              else (found["in_fall_delay"], found["in_rise_delay"]))
-    return {"rise_delay": rise_delay, "fall_delay": fall_delay,
-            "rise_slew": found["rise_slew"], "fall_slew": found["fall_slew"]}
+    ports = [{"A": "in", "Y": "out"}.get(port, port) for port in kit.cell_ports("sg13g2_xnor2_1")]
+    found = {}
+    for input_rising in (True, False):
+        # Y follows A when B is 1 and inverts it when B is 0
+        output = "rise" if input_rising == bool(level) else "fall"
+        delay, slew_out = batch_edge(folder / output, corner, "sg13g2_xnor2_1", ports, {"B": level}, slew, load,
+                                     hold, input_rising)
+        found[f"{output}_delay"], found[f"{output}_slew"] = delay, slew_out
+    return found
 
 
 @pytest.mark.parametrize("level, sense", [(0, "negative_unate"), (1, "positive_unate")])
@@ -232,3 +229,36 @@ def test_xnor2_pin_a_in_both_senses_agrees_with_batch_ngspice(tmp_path, xnor_a, 
     # the two senses differ by more than the tolerance, so a swapped side state would not pass
     other = by_level[1 - level][1]
     assert other.rise.delay != pytest.approx(batch["rise_delay"], rel=TOLERANCE)
+
+
+# a221oi_1 A1 with A2 high at ss_1p08V_125C: the rising output after a long hold of A1 is slower
+# than after a short one, because the inner nodes of the pull-up stack have had time to settle
+
+A221_CORNER = "ss_1p08V_125C"
+A221_POINT = (0.0576e-9, 0.0024e-12)
+
+
+def test_an_edge_starts_from_the_settled_input(tmp_path):
+    cfg = config.load()
+    corner = cfg.corner(A221_CORNER)
+    _, levels = thresholds()
+    cell = load_cell("sg13g2_a221oi_1", tmp_path / "cells")
+    header = tmp_path / "header.sp"
+    header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
+    runs = Runs(cfg, corner, header.resolve(), levels, tmp_path)
+    arc = cell.arc("A1", {"A2": 1, "B1": 0, "B2": 0, "C1": 0})
+    slews, loads = library_grid(cfg, arc, corner)
+    static = arc_leakage(cell, arc, runs.leakage(cell), corner.vdd)
+    measured = runs.arcs([(cell, arc, [A221_POINT], (slews[0], loads[-1]), static)])[0][A221_POINT]
+
+    ports = [{"A1": "in", "Y": "out"}.get(port, port) for port in kit.cell_ports(cell.name)]
+    side = {"A2": 1, "B1": 0, "B2": 0, "C1": 0}
+    settled, _ = batch_edge(tmp_path / "settled", corner, cell.name, ports, side, *A221_POINT, measured.window,
+                            False)
+    short, _ = batch_edge(tmp_path / "short", corner, cell.name, ports, side, *A221_POINT, 1e-9, False,
+                          pulse=True)
+    assert measured.rise.delay == pytest.approx(settled, rel=TOLERANCE)
+
+    # one nanosecond of hold gives a rising delay more than 5 % shorter, which the table must not take
+    assert short < 0.95 * settled
+    assert measured.rise.delay != pytest.approx(short, rel=0.05)

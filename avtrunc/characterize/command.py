@@ -216,12 +216,12 @@ def probe_grids(cfg, cells, args, levels, grids):
     """The final probe of every arc and corner on the grids of the grids file, which every grid key
     of the cells must have."""
     corners = list(cfg.corners)
-    measure, groups = measurer(cfg, cells, corners, args, levels)
-    missing = sorted(key for key in groups if key not in grids)
+    missing = sorted(key for key in groups_of(cells, corners) if key not in grids)
     if missing:
         raise InputError(configuration.ROOT / cfg.library["grids"], None,
                          f"no grid for {', '.join(' '.join(part for part in key if part) for key in missing)}; "
                          f"the final probe alone runs on refined grids")
+    measure, groups = measurer(cfg, cells, corners, args, levels)
     percent, floor = cfg.proof["allowance_pct"], cfg.proof["allowance_ps"] * 1e-12
     return final_probe({key: grids[key] for key in groups}, measure, lambda key: key[3], percent, floor)
 

@@ -37,6 +37,8 @@ value or 2 ps, whichever is larger). A ratio of 1 or less passes.
 | `avtrunc paths-report` | writes `reports/paths.md` from the paths records (`--missing` as for `avtrunc report`) |
 | `avtrunc characterize --corner NAME` | writes `liberty/avtrunc_sg13g2_NAME.lib` from ngspice runs of the library cells (`--cell` picks cells) |
 | `avtrunc characterize --refine` | adds grid points where interpolation misses, at every corner, into `config/library_grids.toml`, then probes every grid cell's centre into `config/library_probe.toml` and lists each cell it leaves out in `signoff/pending`; with `--cell` it rewrites only the entries of the named cells |
+| `avtrunc characterize --probe` | runs the final probe alone on the grids of `config/library_grids.toml`, at every corner, into `config/library_probe.toml`, and lists the cells it leaves out as `--refine` does |
+| `avtrunc settled-probe --corner NAME` | runs every timing group of a corner's Liberty from the operating point at four grid-cell centres a table and prints each cell's worst ratio to the tables (bench `settled_start` of `signoff/drivers.toml`) |
 | `avtrunc axes` | reads the largest sink slew of each corner from the records of `make proof`, and measures the heaviest net, for `[grid]` |
 | `avtrunc liberty-report --run TEXT` | writes `reports/liberty.md` from signoff's report of `signoff/drivers.toml` |
 | `avtrunc pending` | fails when an accuracy row stands on `signoff/pending` |
@@ -200,7 +202,7 @@ reason (the `heavy_sinks` stress point behind sg13g2_buf_8 puts 7.6 pF on a tabl
 which leaves out both figures, or as `excluded:path_slew:NET:CORNER:DRIVER` where only its slew
 misses. The paths bench writes the pi only of the nets that pass both, and of those the proof keeps.
 A cell left out of our Liberty at a corner has no path rows there: sg13g2_mux2_2 has no paths bench,
-and the rows of sg13g2_a221oi_1 name ss_1p08V_125C alone.
+and the rows of sg13g2_a221oi_1 leave out tt_1p20V_25C.
 
 The same points are also timed, for comparison only, from the detailed SPEF of the case with the
 point's load at each sink, reduced by OpenSTA's delay calculators dmp_ceff_elmore and
@@ -209,13 +211,16 @@ dmp_ceff_two_pole gives each load pin the driver's own arrival, so the file is r
 two kit corners our pi is also timed with the kit's Liberty. `avtrunc paths-report` sets these
 beside ours in `reports/paths.md`.
 
-In `reports/paths.md` (the paths benches at commit 657e477, the same figures as the clean-clone CI
-at 4abbfff) the rows pass behind every driver at every corner where its Liberty is written, but
-only because 46 paths are listed for delay and 51 more for slew alone. The short net misses in
-delay behind every driver but sg13g2_buf_8, by 1.57 to 2.57 of the 10 % allowance, and is always
+In `reports/paths.md` (`signoff run signoff/nets.toml --only spec` on 2026-12-25 at commit a4bf746,
+on the rebuilt Liberty) the rows pass behind every driver at every corner where its Liberty is
+written, but only because 48 paths are listed for delay and 67 more for slew alone. The short
+net misses in delay behind every driver but sg13g2_buf_8, by 1.57 to 2.57 of the 10 % allowance, and is always
 late: the receivers' lumped pins, taken by charge over the whole edge, load the driver more than
-the real gates do before the 50 % point. Its slew misses behind every driver (1.15 to 4.05 of the
-allowance), short at the 1.2 V-class corners and either way at the low-supply ones. The wire that
+the real gates do before the 50 % point. Its slew misses behind every driver (1.15 to 5.19 of the
+allowance), short at the 1.2 V-class corners and either way at the low-supply ones. Behind
+sg13g2_a221oi_1 every net misses on the rising receiver-pin slew, where OpenSTA is about a fifth
+slow (ladder_metal1_5mm at tt_0p75V_25C, 17.98 ns against 14.60 ns) although the driver's own
+table agrees with ngspice there. The wire that
 Magic extracts as one resistor and one capacitor misses in delay behind sg13g2_buf_8 at every
 corner (up to 3.14) and behind inv_1 and nand3_1 at tt_1p20V_25C. Its pi has no near capacitance
 (C2 = 0), and there OpenSTA's arrival and `report_dcalc` also disagree by about 0.2 ns. Most of
@@ -242,10 +247,16 @@ negative unate. a221oi_1 has three side states for each of A1, A2, B1 and B2 and
 mux2_2 has two for each input, and S is positive unate with A0 = 0, A1 = 1 and negative unate with
 A0 = 1, A1 = 0. xnor2_1 A follows B = 1 and inverts with B = 0, and B likewise. A side level that
 keeps the output from switching is an error. One deck is loaded for each arc and corner, and each
-grid point alters its slew, load and window, as in the proof. The input is a straight ramp, one
-pulse gives both output edges, and the window of each point is doubled until the output sits
-within `[proof] settle_pct` of its rail when the input turns and at the end. A run that fails, or
-a window that never settles, stops the corner, and its file is left as it was.
+grid point alters its slew, load and window, as in the proof. The input is a straight ramp. Each
+output edge has its own run, which starts from the operating point with the switching input at its
+first level, so the inner nodes of the series stacks have settled as after a long hold. An edge
+taken after a short hold is faster. a221oi_1 A1 with A2 = 1 at ss_1p08V_125C, 0.0576 ns and 2.4 fF,
+gives a rising delay of 144.9 ps after 1 ns of hold, 152.2 ps after 10 ns, 157.4 ps after 100 ns and
+159.4 ps from the operating point (batch ngspice on the deck of `tests/test_characterize_spice.py`,
+on 2026-12-24, which holds the first and last of these as a test). The window of each point is
+doubled until the output of both runs sits within `[proof] settle_pct` of its first rail before
+the input moves and of the other rail at the end. A run that fails, or a window that never
+settles, stops the corner, and its file is left as it was.
 
 A pin with one side state gets one timing group without `when`. A pin with several gets a group
 for each state, with its `when` and the sense that the state gives, and a group without `when` that
@@ -289,18 +300,38 @@ settled, and the worst final-probe ratio was 0.50. a221oi_1, mux2_2 and xnor2_1 
 their own at commit d2c197b (`--refine --cell`). Their grids settled by pass 6 with a worst
 final-probe ratio of 0.50, except mux2_2 S, whose final probe misses by up to 3.85 at every
 corner, so mux2_2 is left out of all four files (`doc/benchmarks.md`, Driver library grids).
+Those grids were refined on runs of one pulse a point. When each edge got its own run, the grids
+were kept, and `avtrunc characterize --probe` ran the final probe of inv_1, buf_8, nand3_1,
+a221oi_1 and xnor2_1 again on them at commit a4bf746. Every cell passed at every corner, with a
+worst ratio of 0.50. The corner files were then written from the same runs. mux2_2's grids and final probe are still those of the pulse runs.
 
 The final probe compares the tables with runs of the same kind, so it cannot see a fault that
-both share. `benchmarks/step_probe.py` runs the slowest points of each arc again with a time step
-16 times finer. Behind a slow input, the window over 1000 is too coarse a step for a fast output
-edge or a short delay. There it finds mux2_2 S's rising slew 60 % long (84.0 ps in our run
-against 52.5 ps) and a221oi_1 C1's falling delay 5.7 ps short at tt_1p20V_25C, so a221oi_1 is
-left out there too (`doc/benchmarks.md`, Step probe). At tt_0p75V_25C and ss_0p675V_125C,
-signoff's own runs of a221oi_1 A2 in one side state spread over 8 % to 9 %, and our table lies
-at their fast end, 1.60 to 1.67 of the allowance short of the slowest. signoff passes that, but
-the cell is left out there as well, since a table that is optimistic by more than the allowance
-is a miss. a221oi_1 stands only at ss_1p08V_125C, and every left-out cell and corner is listed
-in `signoff/pending` with its figure.
+both share. Two probes of our own run the tables against runs of another kind. The first,
+`benchmarks/step_probe.py`, runs the slowest points of each arc again with a time step 16 times
+finer. Behind a slow input, the window over 1000 is too coarse a step for a fast output edge or a
+short delay. There it finds mux2_2 S's rising slew 57 % long at tt_1p20V_25C (81.6 ps against
+52.0 ps) and a221oi_1 C1's falling delay 5.7 ps short, so a221oi_1 is left out there too
+(`doc/benchmarks.md`, Step probe). Every left-out cell and corner is listed in `signoff/pending`
+with its figure.
+
+The second, `avtrunc settled-probe`, is the bench `settled_start` of `signoff/drivers.toml`, with
+one row for each written cell (at most 1). It reads a corner's file and runs every timing group of
+every cell from the operating point on the kit's netlist that signoff hands it, at the centres of
+the grid cells [0, 0], ["middle", 0], [-1, 0] and [0, -1] of each table, both edges, with a deck
+of its own and a step four times finer than the library's. A group without `when` is held to the
+slowest of its states there. On the files built with one pulse a point, as committed at a4bf746,
+it missed by up to 2.16 of the allowance: a221oi_1 A1 when `A2&!B1&!B2&!C1` cell_rise at
+ss_1p08V_125C (142.2 ps in the table against 159.4 ps), and xnor2_1 B when `A` cell_fall by 1.38
+at tt_0p75V_25C and 1.60 at ss_0p675V_125C. On the rebuilt files every row passes in `signoff run
+signoff/drivers.toml` on 2026-12-25. a221oi_1 is at most 0.43 and xnor2_1 at most 0.46. The worst
+is 0.74, nand3_1 B cell_rise at ss_1p08V_125C under the slowest slew, where the delay is about
+-30 ps and the 2 ps floor is the whole allowance.
+
+A table from the settled start is not the slowest for every figure. After a short hold the
+output's edge starts sooner but is slower, so the pulse's second edge gave transitions up to 2.67
+of the allowance longer than the rebuilt tables (a221oi_1 A1 rise_transition at ss_1p08V_125C).
+signoff's own runs of a `when` group agree with the settled start. The slower slew of a short hold
+is listed in `signoff/pending` as `unbuilt:liberty:short-hold-slew`.
 
 CI rebuilds the cells of `[library.sample]` (inv_1 at the four corners and nand3_1 at
 ss_0p675V_125C), less those that the committed final probe leaves out (`make library-sample`), and
@@ -308,16 +339,16 @@ ss_0p675V_125C), less those that the committed final probe leaves out (`make lib
 0.5 ps). The check compares whole files, so the committed files are cut to the same cells first.
 The same run re-simulates every table of the committed files and compares the two kit corners with
 the kit's tables. `avtrunc liberty-report` writes `reports/liberty.md` from its report. In
-`signoff run signoff/drivers.toml` on the files of commit dcf0ee5, all 669 arcs items passed, and
-read as `reports/liberty.md` reads them, the worst was 0.99 of the allowance (a221oi_1 A2 at
-ss_1p08V_125C, 16.5 ps or 4.94 % from the furthest of signoff's runs) and every other cell's at most 0.93.
-The median error against the kit's tables was 3.25 % at tt_1p20V_25C and 3.83 % at ss_1p08V_125C
+`signoff run signoff/drivers.toml` on 2026-12-25 on the rebuilt files, all 1105 arcs items passed,
+and read as `reports/liberty.md` reads them, the worst was 0.93 of the allowance (a221oi_1 C1 rise
+delay between grid points at ss_1p08V_125C, 26.1 ps or 4.64 %) and every other cell's at most 0.48.
+The median error against the kit's tables was 3.15 % at tt_1p20V_25C and 3.74 % at ss_1p08V_125C
 (bound 25 % for a plain netlist).
 
 The planted fault `doubled_length` (`tests/faults/doubled_length.sh`) doubles the length of the
-NMOS of the inv_1 copy and writes the file of ss_0p675V_125C again, with inv_1 alone, from it. signoff's
-`arcs` must then fail at inv_1. In the same CI run it failed on the fall delay at ss_0p675V_125C,
-434 ps in the table against 538 ps in ngspice at one grid point.
+NMOS of the inv_1 copy and writes the file of ss_0p675V_125C again, with inv_1 alone, from it.
+signoff's `arcs` must then fail at inv_1. In the same run it failed on the fall delay at
+ss_0p675V_125C, 434 ps in the table against 538 ps in ngspice at one grid point.
 
 `tests/test_mapping.py` maps two small designs with Yosys onto each of our Liberty files and
 proves each netlist equal to its RTL: `tests/cases/mapping/parity_vote.v`, which uses inv_1, buf_8

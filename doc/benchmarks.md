@@ -225,6 +225,22 @@ multiply the runs: a221oi_1 holds 21 arcs, each on its pin's grid, and its runs 
 71 % of a corner. mux2_2 is left out at every corner, so it is not counted; its grids hold 1,544
 to 2,200 points a corner.
 
+Since commit a4bf746 each output edge of a grid point has its own run from the operating point,
+so a point takes two runs, each about half as long as the pulse it replaces. The files were
+rebuilt on the same grids: `avtrunc characterize --probe` ran the final probe of inv_1, buf_8,
+nand3_1, a221oi_1 and xnor2_1 on 2026-12-24 and 25 with 7 workers on the 8-core machine from a
+cold cache, with other runs beside it, and the corner files then took every grid point from its
+cache. The CI sample now takes 4,833 runs (547, 603 and 677 for inv_1 at tt_1p20V_25C,
+ss_1p08V_125C and tt_0p75V_25C, 3,006 for both cells at ss_0p675V_125C).
+
+| item | ngspice runs | cost |
+|---|---|---|
+| final probe alone at tt_1p20V_25C, five cells | 26,788 | 28 min on 7 workers |
+| the same at ss_1p08V_125C | 28,336 | 30 min on 7 workers |
+| the same at tt_0p75V_25C | 30,868 | 25 min on 7 workers |
+| the same at ss_0p675V_125C | 35,378 | 51 min on 7 workers, with the nets sign-off on the same cores |
+| corner files, from tt_1p20V_25C to ss_0p675V_125C (a221oi_1 left out at the first) | 4,271, 15,394, 16,738 and 19,082, all but 30 from the cache | |
+
 ## Driver library grids
 
 Each arc's grid at each corner starts from the proof grid of its driver at that corner (the slew
@@ -329,19 +345,22 @@ themselves, from the cache.
 It ran on 2026-12-24 on the grids of commit 376489d, with the script not yet committed
 (296 to 360 fine runs a corner). Its first pass over tt_1p20V_25C took the proof grid, whose
 slowest slew and lightest load are those of the refined grid, and a second pass took the refined
-grid; the table gives the second. The worst change of each cell and corner over the 5 % or 2 ps
-allowance, the fine run taken as the truth:
+grid; the table gives the second. mux2_2 and a221oi_1 ran again at every corner on 2026-12-24
+and 25 at commit a4bf746, where each output edge has its own run from the operating point
+(Driver library in README), and their rows give that run. a221oi_1 came out as before at the
+1.2 V-class corners, whose worst edges a pulse took first. The xnor2_1 rows are from the first run. The worst change of each cell and corner over the 5 % or 2 ps allowance, the
+fine run taken as the truth:
 
 | cell | corner | worst | where | at 1000 points | at 16000 points |
 |---|---|---|---|---|---|
 | sg13g2_a221oi_1 | tt_1p20V_25C | 2.26 | C1->Y (A1=0 A2=1 B1=1 B2=0) fall delay at 20 ns, 0.001 pF | 44.37 ps | 50.03 ps |
-| sg13g2_a221oi_1 | ss_1p08V_125C | 0.55 | C1->Y (A1=0 A2=1 B1=1 B2=0) fall delay at 40 ns, 0.001 pF | 241.45 ps | 248.23 ps |
+| sg13g2_a221oi_1 | ss_1p08V_125C | 0.55 | C1->Y (A1=1 A2=0 B1=0 B2=1) fall delay at 40 ns, 0.001 pF | 241.45 ps | 248.23 ps |
 | sg13g2_a221oi_1 | tt_0p75V_25C | 0.03 | C1->Y (A1=1 A2=0 B1=1 B2=0) fall delay at 80 ns, 0.001 pF | 6078.63 ps | 6070.60 ps |
-| sg13g2_a221oi_1 | ss_0p675V_125C | 0.03 | B1->Y (A1=0 A2=0 B2=1 C1=0) rise delay at 160 ns, 0.001 pF | 4516.83 ps | 4510.52 ps |
-| sg13g2_mux2_2 | tt_1p20V_25C | 12.03 | S->X (A0=1 A1=0) rise slew at 20 ns, 0.001 pF | 84.01 ps | 52.45 ps |
-| sg13g2_mux2_2 | ss_1p08V_125C | 13.49 | S->X (A0=1 A1=0) rise slew at 40 ns, 0.001 pF | 165.96 ps | 99.11 ps |
-| sg13g2_mux2_2 | tt_0p75V_25C | 9.57 | S->X (A0=1 A1=0) rise slew at 77.5 ns, 0.001 pF | 332.23 ps | 224.73 ps |
-| sg13g2_mux2_2 | ss_0p675V_125C | 6.96 | S->X (A0=1 A1=0) rise slew at 160 ns, 0.001 pF | 674.60 ps | 500.43 ps |
+| sg13g2_a221oi_1 | ss_0p675V_125C | 0.03 | B1->Y (A1=0 A2=1 B2=1 C1=0) rise delay at 160 ns, 0.001 pF | 4722.13 ps | 4716.01 ps |
+| sg13g2_mux2_2 | tt_1p20V_25C | 11.39 | S->X (A0=1 A1=0) rise slew at 20 ns, 0.001 pF | 81.64 ps | 52.01 ps |
+| sg13g2_mux2_2 | ss_1p08V_125C | 13.73 | S->X (A0=1 A1=0) rise slew at 40 ns, 0.001 pF | 166.59 ps | 98.78 ps |
+| sg13g2_mux2_2 | tt_0p75V_25C | 8.39 | S->X (A0=1 A1=0) rise slew at 77.5 ns, 0.001 pF | 314.25 ps | 221.41 ps |
+| sg13g2_mux2_2 | ss_0p675V_125C | 6.02 | S->X (A0=1 A1=0) rise slew at 160 ns, 0.001 pF | 647.89 ps | 497.96 ps |
 | sg13g2_xnor2_1 | tt_1p20V_25C | 0.52 | A->Y (B=1) rise slew at 20 ns, 0.0038 pF | 249.64 ps | 243.26 ps |
 | sg13g2_xnor2_1 | ss_1p08V_125C | 0.48 | A->Y (B=1) rise slew at 40 ns, 0.001 pF | 439.48 ps | 429.18 ps |
 | sg13g2_xnor2_1 | tt_0p75V_25C | 0.13 | A->Y (B=1) rise slew at 80 ns, 0.0038 pF | 1463.85 ps | 1454.09 ps |
@@ -356,10 +375,7 @@ The probe's misses are left out (`[[library.left_out]]` in `config/avtrunc.toml`
 `signoff/pending`: a221oi_1 at tt_1p20V_25C, where the C1 fall delay with one input of each AND
 pair high is 50 ps under a 20 ns input and the table has it 5.7 ps short, and mux2_2 at every corner, where the final probe leaves it out as well. signoff's
 own arcs check passed a221oi_1 at tt_1p20V_25C (its sample points lie elsewhere), so only our
-probe sees that miss. a221oi_1 is also left out at tt_0p75V_25C and ss_0p675V_125C for another
-cause: signoff's runs of A2 in one side state spread over 8 % to 9 %, and our table lies at the
-fast end, 1.67 and 1.60 of the allowance short of the slowest (`config/avtrunc.toml`,
-`[[library.left_out]]`). The probe covers three points an arc. A step bounded by the output's own
+probe sees that miss. The probe covers three points an arc. A step bounded by the output's own
 edge, not only by the window, would remove the fault; that changes every table at the slow end
 and needs the whole library refined again, so it is not done here. The committed files of inv_1,
 buf_8 and nand3_1 were checked at every entry against 8000 points a window (Time step, the study
