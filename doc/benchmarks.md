@@ -160,27 +160,27 @@ lower setting stays out of reach.
 ## CI cost
 
 Each step of `make test` prints its wall time. The figures below come from a clean-clone
-`CI=true taskset -c 0,1 bash .ci/run` at commit 9cd2c6c on 2026-12-24, two cores of the 8-core
-machine, with the other cores idle.
+`CI=true taskset -c 0,1 bash .ci/run` at commit ce356fc on 2026-12-25, two cores of the 8-core
+machine, with the other cores idle, beside those of the same command at commit 9cd2c6c on
+2026-12-24.
 
-| item | ngspice runs | wall time on 2 cores | CPU time |
+| item | wall time on 2 cores at 9cd2c6c | at ce356fc | CPU time at ce356fc |
 |---|---|---|---|
-| pytest (1326 tests) | | 234 s | 387 s |
-| demo | 16, and 3 from the cache | 6 s | 8 s |
-| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 2418, and 10 from the cache | 199 s | 378 s |
-| `signoff run signoff/drivers.toml`, its fault run included | | 52 s | 93 s |
-| `signoff run signoff/nets.toml`, six proof benches at four corners | 4249, and 620 from the cache | 3186 s of bench time | |
-| the same, five paths benches at 17 driver corners | 79, and 1584 from the cache | 109 s of bench time | |
-| the same, the pF fault, pi_inv_1 at four corners | 559, and 48 from the cache | 118 s | |
-| `signoff run signoff/nets.toml` whole | | 1798 s (spec 1679 s) | 3528 s |
-| whole CI | | 2318 s | |
+| pytest | 234 s (1326 tests) | 291 s (1408 tests) | 452 s |
+| demo | 6 s | 6 s | 7 s |
+| CI characterisation sample, inv_1 at four corners and nand3_1 at ss_0p675V_125C | 199 s (2418 runs) | 309 s (4833 runs) | 576 s |
+| `signoff run signoff/drivers.toml`, its fault run included | 52 s | 343 s | 594 s |
+| the same, bench `settled_start` at four corners | | 291 s of spec | |
+| `signoff run signoff/nets.toml` whole | 1798 s (spec 1679 s) | 2244 s (spec 1936 s, faults 308 s) | 4012 s |
+| whole CI | 2318 s | 3227 s | |
 
-The proof benches gained short_metal2_4sinks and the pin runs of its receivers, so their runs
-rose from 3750 (clean clone at f090b6a) to 4249. A paths bench reads the full nets of the proof
-bench of its driver from the cache and costs one to two seconds a corner. Only
-paths_xnor2_1 at ss_0p675V_125C started while its proof bench was still running and simulated its
-79 runs itself. The whole run is over its 30 min budget by 518 s, inside the 60 min limit. Most of
-it is the proof benches at 2000 time points a window.
+Each output edge of the characteriser has its own run since a4bf746, so the sample takes twice the
+runs, each about half as long. The drivers sign-off gained the settled-start bench, which runs
+every written arc at four points a table at every corner, a221oi_1 at three of them. The nets
+sign-off gained the a221oi_1 paths at tt_0p75V_25C and ss_0p675V_125C, and its two fault runs
+copy a build folder that has grown to 920 MB, most of it the result cache. The whole run is
+inside the 60 min limit on this host by 373 s and over its 30 min budget by 1427 s. Most of it is
+still the proof benches at 2000 time points a window.
 
 ## Driver library cost
 
