@@ -6,6 +6,7 @@ import pytest
 from avtrunc import cli, config, kit, liberty
 from avtrunc.characterize import settled
 from avtrunc.characterize.cells import load_cell
+from avtrunc.characterize.command import header_thresholds
 from avtrunc.errors import InputError
 from avtrunc.liberty.library import read_timing
 from avtrunc.spice.measure import Edge
@@ -163,7 +164,7 @@ def xnor_b(tmp_path_factory):
     header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
     netlist = folder / "cells.sp"
     netlist.write_text(kit.cell_subckt(cell.name))
-    probe = settled.Probe(cfg, corner, header, netlist, settled.thresholds(timings.header), folder, root=folder)
+    probe = settled.Probe(cfg, corner, header, netlist, header_thresholds(timings.header), folder, root=folder)
     checks = settled.probe_cells(probe, XNOR, [cell], {cell.name: claims}, pattern=[(0, 0)], pins=["B"])
     return {"corner": corner, "checks": checks[cell.name], "probe": probe, "folder": folder}
 

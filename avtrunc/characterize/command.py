@@ -108,13 +108,18 @@ def library_name(corner):
     return f"avtrunc_sg13g2_{corner.name}"
 
 
-def thresholds():
-    header = liberty.read_header()
+def header_thresholds(header):
+    """The one delay threshold and slew pair of a Liberty header, which must give rise and fall alike."""
     if len({header.input_rise, header.input_fall, header.output_rise, header.output_fall}) != 1:
         raise InputError(header.path, None, "the input and output delay thresholds differ; we take one")
     if header.slew_lower_rise != header.slew_lower_fall or header.slew_upper_rise != header.slew_upper_fall:
         raise InputError(header.path, None, "the rise and fall slew thresholds differ; we take one pair")
-    return header, Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
+    return Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
+
+
+def thresholds():
+    header = liberty.read_header()
+    return header, header_thresholds(header)
 
 
 def jobs_of(cfg, runs, cells, grids, leakage, extra=None):

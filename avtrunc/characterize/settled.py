@@ -16,6 +16,7 @@ from ..proof.points import interval
 from ..spice import engine
 from ..spice.measure import NotCrossed, Thresholds, measure_edge, off_rail
 from .cells import load_cell, netlist_ports
+from .command import header_thresholds
 from .grid import interpolate
 from .probe import ratio
 
@@ -85,14 +86,6 @@ def arguments(argv):
     if args.cell and len(set(args.cell)) != len(args.cell):
         parser.error(f"a cell is named twice in {', '.join(args.cell)}")
     return args
-
-
-def thresholds(header):
-    if len({header.input_rise, header.input_fall, header.output_rise, header.output_fall}) != 1:
-        raise InputError(header.path, None, "the input and output delay thresholds differ; the probe takes one")
-    if header.slew_lower_rise != header.slew_lower_fall or header.slew_upper_rise != header.slew_upper_fall:
-        raise InputError(header.path, None, "the rise and fall slew thresholds differ; the probe takes one pair")
-    return Thresholds(header.input_rise, header.slew_lower_rise, header.slew_upper_rise)
 
 
 def literals(when):
@@ -385,7 +378,7 @@ def main(argv=None):
     corner = cfg.corner(args.corner)
     path = Path(args.liberty) if args.liberty else configuration.ROOT / "liberty" / f"avtrunc_sg13g2_{corner.name}.lib"
     timings = read_timing(path)
-    levels = thresholds(timings.header)
+    levels = header_thresholds(timings.header)
     if "nom_voltage" in timings.attributes:
         text, line = timings.attributes["nom_voltage"]
         try:

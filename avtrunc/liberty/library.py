@@ -200,15 +200,20 @@ def _parse(path, tokens):
     return root
 
 
-def _pins(path, header, cell):
-    pins = {}
+def _pin_groups(cell):
+    """The pin groups of a cell group, those inside its buses and bundles too."""
     groups = list(cell.groups)
     while groups:
         group = groups.pop(0)
         if group.kind in ("bus", "bundle"):
             groups.extend(group.groups)
-        if group.kind != "pin":
-            continue
+        if group.kind == "pin":
+            yield group
+
+
+def _pins(path, header, cell):
+    pins = {}
+    for group in _pin_groups(cell):
         direction = None
         if "direction" in group.attributes:
             text, line = group.attributes["direction"]
@@ -485,13 +490,7 @@ def read_timing(path):
             raise InputError(path, group.line, f"cell {name} is defined twice (first at line {lines[name]})")
         lines[name] = group.line
         found = []
-        pins = list(group.groups)
-        while pins:
-            child = pins.pop(0)
-            if child.kind in ("bus", "bundle"):
-                pins.extend(child.groups)
-            if child.kind != "pin":
-                continue
+        for child in _pin_groups(group):
             for timing in (item for item in child.groups if item.kind == "timing"):
                 for pin in child.names:
                     found.append(_timing_tables(path, header, name, pin, timing, templates))
