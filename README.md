@@ -133,6 +133,11 @@ the arc declared in `config/avtrunc.toml`, with its other inputs tied to the lev
 | sg13g2_mux2_2 | A0 to X | A1 = 0, S = 0 | positive_unate |
 | sg13g2_xnor2_1 | A to Y | B = 0 | negative_unate |
 
+In the proof each sink of a pi follows the pi's driver pin through a transfer matched to the
+sink's first two moments (three, with a zero, where two give no stable pair of poles, and the
+Elmore pole where neither does). The SPEF and Tcl files carry the pi and each sink's Elmore delay
+alone, so OpenSTA forms each sink from one Elmore pole, which `avtrunc paths` checks.
+
 Before anything runs, the arc of the driver, of the receiver and of each holder is held against
 the kit's typical Liberty. The pins must exist, every other input must have a level, the declared
 sense must equal the `timing_sense` of the kit's timing group whose `when` holds under the side
@@ -373,6 +378,10 @@ the ITF, area, fringe and side-wall capacitance from the Magic extraction rules)
 | coupled_metal2_1mm_spaced | the same pair 1.1 µm apart, a coupling share of 0.450 |
 | short_metal2_4sinks | 20 µm of Metal2 (1.46 fF) into sg13g2_inv_1 A, sg13g2_nand3_1 A, sg13g2_nand3_1 C and sg13g2_buf_8 A, one every 5 µm, so the receivers' pins are most of the load |
 | magic_metal3_wire | a bent Metal3 wire with via stacks to Metal1, drawn and extracted by Magic |
+
+Every case names its driver pin `drv:Z` (and the coupled pairs their aggressor's `agg:Z`), a
+placeholder that no kit cell has, and the demo's `pi.spef` and `pi.tcl` keep it, so rename it to
+the driver's output pin (`drv:Y` or `drv:X`) before reading them onto a netlist.
 
 A sink branch names its receiver (`receiver`, `pin` and `side` for the levels of its other
 inputs), and takes the `[receiver]` cell otherwise. Each receiver's pin capacitance is measured by
