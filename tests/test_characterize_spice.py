@@ -18,22 +18,27 @@ CORNER = "ss_0p675V_125C"
 TOLERANCE = 0.005
 
 
+def characteriser(folder, corner_name, cell_name):
+    """The characteriser's runs for one cell at one corner, with their model header in folder."""
+    cfg = config.load()
+    corner = cfg.corner(corner_name)
+    _, levels = thresholds()
+    cell = load_cell(cell_name, folder / "cells")
+    header = folder / "header.sp"
+    header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
+    return cfg, corner, cell, Runs(cfg, corner, header.resolve(), levels, folder)
+
+
 @pytest.fixture(scope="module")
 def inv_point(tmp_path_factory):
     """inv_1 at the slow low-supply corner, at the grid point of the kit's index values 0.3294 ns and
     0.18 pF: the characteriser's measurement, its raw run and what the run needs to be read again."""
     folder = tmp_path_factory.mktemp("inv")
-    cfg = config.load()
-    corner = cfg.corner(CORNER)
-    _, levels = thresholds()
-    cell = load_cell(CELL, folder / "cells")
+    cfg, corner, cell, runs = characteriser(folder, CORNER, CELL)
     arc = cell.arcs()[0]
     slews, loads = library_grid(cfg, arc, corner)
     point = (slews[[round(slew * 1e13) for slew in slews].index(3294)],
              loads[[round(load * 1e16) for load in loads].index(1800)])
-    header = folder / "header.sp"
-    header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
-    runs = Runs(cfg, corner, header.resolve(), levels, folder)
     leakage = runs.leakage(cell)
     static = arc_leakage(cell, arc, leakage, corner.vdd)
     measured = runs.arcs([(cell, arc, [point], (slews[0], loads[-1]), static)])[0][point]
@@ -184,13 +189,7 @@ XNOR_POINT = (0.3294e-9, 0.0941e-12)
 def xnor_a(tmp_path_factory):
     """{B level: Measured} of xnor2_1 pin A at one point at tt_0p75V_25C, from the characteriser."""
     folder = tmp_path_factory.mktemp("xnor")
-    cfg = config.load()
-    corner = cfg.corner(XNOR_CORNER)
-    _, levels = thresholds()
-    cell = load_cell("sg13g2_xnor2_1", folder / "cells")
-    header = folder / "header.sp"
-    header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
-    runs = Runs(cfg, corner, header.resolve(), levels, folder)
+    cfg, corner, cell, runs = characteriser(folder, XNOR_CORNER, "sg13g2_xnor2_1")
     leakage = runs.leakage(cell)
     arcs = cell.states("A")
     jobs = []
@@ -239,13 +238,7 @@ A221_POINT = (0.0576e-9, 0.0024e-12)
 
 
 def test_an_edge_starts_from_the_settled_input(tmp_path):
-    cfg = config.load()
-    corner = cfg.corner(A221_CORNER)
-    _, levels = thresholds()
-    cell = load_cell("sg13g2_a221oi_1", tmp_path / "cells")
-    header = tmp_path / "header.sp"
-    header.write_text(kit.model_header(corner, cfg.seeds["ngspice"]))
-    runs = Runs(cfg, corner, header.resolve(), levels, tmp_path)
+    cfg, corner, cell, runs = characteriser(tmp_path, A221_CORNER, "sg13g2_a221oi_1")
     arc = cell.arc("A1", {"A2": 1, "B1": 0, "B2": 0, "C1": 0})
     slews, loads = library_grid(cfg, arc, corner)
     static = arc_leakage(cell, arc, runs.leakage(cell), corner.vdd)
